@@ -1,0 +1,29 @@
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def um(value):
+    return f"{value:.4g}u"
+
+
+def render_fvf(design, out_path):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template("fvf.spice.j2")
+    text = template.render(
+        source=design.path.as_posix(),
+        mos=design.mos(),
+        rt=design.devices["rt"],
+        cc=design.devices["cc"],
+        um=um,
+    )
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return out_path

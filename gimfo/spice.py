@@ -1,0 +1,73 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def bench_deck(bench_path, include_paths, vdd, lines=()):
+    """The bench with its supply parameter, extra lines and includes ahead of .end."""
+    text = Path(bench_path).read_text()
+    title, _, body = text.partition("\n")
+    head = [title, f".param vdd = {vdd}", *lines]
+    head += [f".include {Path(path).resolve()}" for path in include_paths]
+    body, count = re.subn(r"^\.end\s*$", "", body, flags=re.M | re.I)
+    if count != 1:
+        raise SpiceError(f"{bench_path}: expected exactly one .end line, found {count}")
+    return "\n".join(head) + "\n" + body.rstrip() + "\n.end\n"
+
+
+def parse_figures(text, source):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SpiceError(f"{source}: figure {name} has no number ({value!r})") from None
+    return figures
+
+
+def run_deck(deck_text, folder, name="deck", kit=None, count=None):
+    """Runs one deck in its own folder with one ngspice thread and returns its printed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if kit is not None:
+        root = Path(environment.get("PDK_ROOT", "/opt/pdk"))
+        spiceinit = root / kit / "libs.tech" / "ngspice" / ".spiceinit"
+        if not spiceinit.is_file():
+            raise SpiceError(f"kit {kit} is not installed under {root}")
+        shutil.copy(spiceinit, folder / ".spiceinit")
+        environment["PDK"] = kit
+
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, env=environment,
+        capture_output=True, text=True,
+    )
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*(Error|error)\b", line)]
+    if result.returncode != 0 or errors:
+        reason = errors[0].strip() if errors else f"exit status {result.returncode}"
+        raise SpiceError(f"{deck}: ngspice failed ({reason}); log {log}")
+
+    figures = parse_figures(output, log)
+    if count is not None and len(figures) < count:
+        raise SpiceError(f"{deck}: expected {count} figures, found {len(figures)}; log {log}")
+    return figures
