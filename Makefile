@@ -1,7 +1,13 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-GIMFO := $(BIN)/gimfo
+# run from the tree, so a patched copy of the project runs its own code
+GIMFO := $(BIN)/python -m gimfo.cli
+DESIGN := specs/fvf_start.toml
+NETLIST := build/fvf/gimfo_fvf.spice
+LAYOUT := build/fvf/gimfo_fvf.gds
+SOURCES := $(wildcard gimfo/*.py gimfo/templates/*.j2)
+LAYOUT_SOURCES := $(wildcard gimfo/layout/*.py)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
@@ -17,11 +23,15 @@ $(BIN)/activate: pyproject.toml
 
 build: netlist layout
 
-netlist: $(BIN)/activate
-	$(GIMFO) render fvf
+netlist: $(NETLIST)
 
-layout: $(BIN)/activate
-	$(GIMFO) layout fvf
+layout: $(LAYOUT)
+
+$(NETLIST): $(DESIGN) $(SOURCES) $(BIN)/activate
+	$(GIMFO) render fvf --design $(DESIGN)
+
+$(LAYOUT): $(DESIGN) $(SOURCES) $(LAYOUT_SOURCES) $(BIN)/activate
+	$(GIMFO) layout fvf --design $(DESIGN)
 
 test: $(BIN)/activate
 	$(BIN)/pytest -q

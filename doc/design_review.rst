@@ -68,4 +68,71 @@ A finding that is not covered yet names the step that builds its cover, as numbe
 Second review
 -------------
 
-The cases of the second review follow in the same form.
+A second reading of the plan and the specification, with no simulation, gave three cases. Each was then run on the block where the block exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Span measured around the point of greatest slope passes a buffer biased at the edge of its range. With a 90 % range of 0.80 V to 1.00 V and the quiescent output at 0.83 V, span reads 200 mV while a symmetrical signal clips after 30 mV. Sizing favours such a point, because a lower output level saves load current.
+     - fails a row
+     - span_mv is twice the distance from the quiescent output (in at v(vcm)) to the nearer edge of the contiguous 90 % range around it, and 0 when the quiescent slope itself is below 90 % of the greatest slope. The sizing step must predict the same figure.
+     - benches/fvf_span.sp at every locked corner and in the 30 mismatch samples of sign-off. tests/test_benches.py holds the method to ideal cells with the nearer edge below, the nearer edge above and the quiescent point outside the range. The sizing prediction is not built yet, step 3.
+   * - S2
+     - With loads to vdd only, holding the VGA outputs at vcm fixes the load current at (vdd − v(vcm))/R_L, which falls by about 20 % from slow and cold to fast and hot, while a constant-g_m tail must rise by 31 % or more. Either the gain steps move or the outputs fall to about 0.09 V.
+     - fails a row
+     - The tails stay on the constant-g_m reference, and the common-mode feedback drives PMOS current sources of its own into the outputs, counted in the noise, headroom and supply budgets.
+     - Not built yet, step 7. The rule stands in the VGA description and the case in signoff/pending.
+   * - S3
+     - A VGA whose common-mode loop oscillates passes every row, because the rows come from operating-point, AC and noise analyses and a differential signal does not excite the common-mode loop. A loop gain of 100 with poles at 5 MHz, 50 MHz and 300 MHz has about 185 ° of lag at its unity-gain frequency.
+     - fails a row
+     - A transient testbench steps the common-mode input with both buffers connected, at every corner, temperature and gain setting, and fails unless both outputs settle at v(vcm) without sustained ringing.
+     - Not built yet, step 7. The rule stands in the VGA description and the case in signoff/pending.
+
+Review of the built buffer
+--------------------------
+
+The replica that sets vcm, the testbenches and the span definition were then reviewed as built, with ngspice runs of the schematic at every locked corner at 0 °C and 85 °C and 30 mismatch samples. The reviewer had no part in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The testbenches feed ibias from an ideal, noiseless source. With the 5:1 mirror, noise on ibias reaches the input through 4 kΩ, and M4 alone gave 5.4 of 8.27 nV/√Hz. Fed from one PMOS output device of a real bias generator (2 µm/1 µm at 20 µA), the noise rose to 10.5 nV/√Hz at three corners at 85 °C.
+     - fails a row (in the chip)
+     - An RC low-pass (rppd RF and a MOS capacitor CF) between the gate of M4 and the gates of the mirror outputs.
+     - The noise row of sign-off, and the project's own row noise_real_bias, which feeds ibias from a PMOS mirror device in benches/fvf_noise_bias.sp.
+   * - B2
+     - v(vcm) runs from 0.13 V to 0.44 V over the corners. An NMOS pair with loads to vdd can't hold its outputs there, and the replica's sink M5R was in triode at 6 of 10 points.
+     - blocks the VGA
+     - M1 at a lower current density and the mirror at a lower overdrive raise vcm and keep M5R closer to saturation. The VGA of step 7 must accept the buffer's vcm range, for example with a PMOS input pair and loads to vss.
+     - The op testbench prints vcm at every corner. The VGA part is not built yet, step 7, and stands in signoff/pending.
+   * - B3
+     - The replica ran M2R at 16 µA to 20 µA per finger against 29 µA to 35 µA for M2, because M2 also carries the load current. M1 then held 92 mV to 126 mV more than I·R_T, and a sizing step that took I·R_T as the target would miss the quiescent point by about 100 mV.
+     - wrong figure
+     - M2R is drawn 0.45 µm wide, at M2's current density at the nominal output level.
+     - The op testbench (vsd1_mv) at every corner. The quiescent solution of the sizing step, step 3, must solve the replica and the main path together.
+   * - B4
+     - A netlist rendered from an older design point was simulated, because nothing tied the rendered file to its source.
+     - wrong figure
+     - The Makefile renders the netlist again whenever the design point or the template changes, and CI builds everything from source.
+     - CI, which removes build/ first.
+   * - B5
+     - M3 at the slow corner at 85 °C and M2 at the fast corner with slow passives at 85 °C sat just out of saturation, which set the worst R_out without failing a row.
+     - none
+     - The mirror unit was widened, which gives M3 at least 80 mV of margin. M2 at the fast, hot corner with slow passives keeps less than 20 mV, because the slow rppd raises the output level there. The sizing step keeps both margins as screening terms.
+     - Not built yet, step 3.
+
+The review found the start-up sound (a supply ramp settles to the same operating point at every corner) and found that the 160 Hz filter in the testbenches hides replica noise and supply gain that are common to both buffers of a channel. The differential noise row of the chain testbench, step 7, must show that they cancel.

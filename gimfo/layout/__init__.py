@@ -1,0 +1,60 @@
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from gimfo.layout.assemble import RING, RING_TILE, TAP, assemble, mos_cell
+
+PCELLS = Path(__file__).with_name("pcells.py")
+
+
+def length(value_um):
+    return f"{round(value_um, 4):g}u"
+
+
+def requests(design):
+    devices = {}
+    for device in design.mos():
+        devices[mos_cell(device)] = {
+            "pcell": device.model.split("_")[-1],
+            "params": {"w": length(device.total_w_um), "l": length(device.l_um), "ng": str(device.fingers)},
+        }
+    rt, cc = design.devices["rt"], design.devices["cc"]
+    devices["rppd"] = {"pcell": "rppd", "params": {"w": length(rt.w_um), "l": length(rt.l_um), "b": str(rt.bends)}}
+    devices["cmim"] = {"pcell": "cmim", "params": {"w": length(cc.w_um), "l": length(cc.l_um)}}
+    devices["ptap"] = {"pcell": "ptap1", "params": {"w": length(RING_TILE), "l": length(RING)}}
+    devices["ntap"] = {"pcell": "ntap1", "params": {"w": length(TAP), "l": length(TAP)}}
+    return [{"name": name, **entry} for name, entry in devices.items()]
+
+
+def place_devices(design, folder):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise SystemExit("gimfo layout: klayout is not on PATH")
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    tech = pdk_root / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not tech.is_dir():
+        raise SystemExit(f"gimfo layout: {tech} is missing, check PDK_ROOT")
+
+    output = folder / "devices.gds"
+    request = folder / "devices.json"
+    request.write_text(json.dumps({"output": str(output.resolve()), "devices": requests(design)}, indent=1))
+    output.unlink(missing_ok=True)
+
+    environment = dict(os.environ, KLAYOUT_PATH=str(tech), PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2",
+                       GIMFO_DEVICES=str(request.resolve()))
+    run = subprocess.run([klayout, "-zz", "-r", str(PCELLS)], env=environment, capture_output=True, text=True)
+    if run.returncode != 0 or not output.exists():
+        log = folder / "devices.log"
+        log.write_text(run.stdout + run.stderr)
+        raise SystemExit(f"gimfo layout: klayout failed to place the PCells, see {log}")
+    return request, output
+
+
+def build_fvf(design, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    request, devices = place_devices(design, folder)
+    layout = assemble(design, devices, folder / "gimfo_fvf.gds")
+    return [request, devices, layout]

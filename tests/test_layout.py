@@ -1,0 +1,75 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from gimfo.design import FVF_PORTS, load_fvf
+from gimfo.layout import build_fvf
+from gimfo.layout.assemble import centroid_order
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+METALS = {8, 10, 30, 50, 67, 126, 134}
+
+
+def layout(design, folder):
+    command = [sys.executable, "-m", "gimfo.cli", "layout", "fvf", "--design", str(design)]
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fvf")
+    paths = build_fvf(load_fvf(ROOT / "specs" / "fvf_start.toml"), folder)
+    assert all(path.exists() for path in paths)
+    devices, cell = (path for path in paths if path.suffix == ".gds")
+    return gdstk.read_gds(str(devices)), gdstk.read_gds(str(cell))
+
+
+def test_missing_design_point(tmp_path):
+    path = CASES / "absent.toml"
+    run = layout(path, tmp_path)
+    assert run.returncode == 2
+    assert str(path) in run.stderr and "can't read" in run.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_garbled_design_point(tmp_path):
+    path = CASES / "fvf_garbled.toml"
+    run = layout(path, tmp_path)
+    assert run.returncode == 2
+    assert str(path) in run.stderr and "device.m2.w_um" in run.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_mirror_about_common_centroid():
+    order = centroid_order("m3", "m4", 10, 2)
+    assert order.count("m3") == 10 and order.count("m4") == 2
+    for role in ("m3", "m4"):
+        spots = [k for k, name in enumerate(order) if name == role]
+        assert sum(spots) / len(spots) == (len(order) - 1) / 2
+
+
+def test_devices_without_context_cell(built):
+    devices, _ = built
+    names = [cell.name for cell in devices.cells]
+    assert "$$$CONTEXT_INFO$$$" not in names
+    assert {"ptap", "ntap", "rppd", "cmim"} <= set(names)
+
+
+def test_single_top_cell(built):
+    _, cell = built
+    assert [top.name for top in cell.top_level()] == ["gimfo_fvf"]
+
+
+@pytest.mark.parametrize("port", FVF_PORTS)
+def test_port_labelled_on_metal(built, port):
+    _, cell = built
+    top = cell.top_level()[0]
+    labels = [label for label in top.labels if label.text == port and label.layer in METALS]
+    assert labels, f"no label {port} on a metal layer"
+    for label in labels:
+        shapes = [p for p in top.polygons if (p.layer, p.datatype) == (label.layer, 0)]
+        assert any(gdstk.inside([label.origin], shapes)), f"label {port} lies on no drawn metal"
