@@ -50,7 +50,7 @@ Devices
      - in
      - out
      - out
-     - 10 fingers of 4 µm, L 0.26 µm
+     - 8 fingers of 8 µm, L 0.26 µm
    * - M2
      - sg13_lv_pmos
      - out
@@ -61,17 +61,31 @@ Devices
    * - M3
      - sg13_lv_nmos
      - x
-     - ibias
+     - ibf
      - vss
      - vss
-     - 10 units of 0.5 µm, L 1 µm
+     - 8 units of 1 µm, L 1 µm
    * - M4
      - sg13_lv_nmos
      - ibias
      - ibias
      - vss
      - vss
-     - 2 units of 0.5 µm, L 1 µm
+     - 2 units of 1 µm, L 1 µm
+   * - RF
+     - rppd
+     - ibias
+     - ibf
+     -
+     - vss
+     - 0.5 µm wide, 12 µm long with 3 bends
+   * - CF
+     - sg13_lv_nmos
+     - vss
+     - ibf
+     - vss
+     - vss
+     - 2 units of 10 µm, L 10 µm, as a capacitor
    * - M1R
      - sg13_lv_pmos
      - vcm
@@ -85,49 +99,59 @@ Devices
      - xr
      - vdd
      - vdd
-     - one finger of M2
+     - one finger of 0.45 µm, L 0.13 µm
    * - M3R, M5R
      - sg13_lv_nmos
      - xr, vcm
-     - ibias
+     - ibf
      - vss
      - vss
-     - one unit of M3 each
+     - one mirror unit each
    * - RT
      - rppd
      - sr
      - xr
      -
      - vss
-     - 0.5 µm wide, 11.5 µm long with 3 bends
+     - 0.5 µm wide, 17 µm long with 3 bends
    * - CC
      - cap_cmim
      - x (top plate)
      -
      - out (bottom plate)
      -
-     - 16.3 µm × 16.3 µm, about 0.4 pF
+     - 17.5 µm × 17.5 µm, about 0.46 pF
 
-The sizes are those of specs/fvf_start.toml, the starting design point, which was chosen by ngspice runs of the schematic and not by the sizing step.
+The sizes are those of specs/fvf_start.toml, the starting design point, which was chosen by ngspice runs of the schematic and not by the sizing step. Each mirror unit carries 10 µA, so M1 runs at 80 µA.
 
 Input level
 -----------
 
 M2 holds node x at vdd − V_SG2, so M1 stays saturated only while v(out) − v(x) exceeds its saturation voltage. Both source-gate voltages fall by well over 100 mV from the slow, cold corner to the fast, hot one, and a fixed input level would push M1 into triode at the fast corner. The block therefore exports the input level at which M1 keeps about 0.35 V across it.
 
-The replica carries one finger of M2 and one finger of M1 at close to their main-path current densities. M2R, with its gate at xr, copies the shunt, so xr stands for x. The rppd resistor RT carries the 10 µA of M3R from sr to xr, so sr lies I·R_T above xr and stands for the output. M1R hangs from sr as a diode into M5R, so v(vcm) = v(sr) − V_SG1. The VGA's common-mode feedback holds its outputs at vcm, and M1 then sees v(out) − v(x) ≈ I·R_T over every corner. The supply current follows the output level at 0.5 µA per millivolt through the load.
+The replica carries one finger of M1 and a copy of M2 at close to their main-path current densities. M2R, with its gate at xr, is drawn 0.45 µm wide so that its 20 µA match the density of an M2 finger, which also carries its share of the load current. xr then stands for x. The rppd resistor RT carries the 10 µA of M3R from sr to xr, so sr lies I·R_T above xr and stands for the output. M1R hangs from sr as a diode into M5R, so v(vcm) = v(sr) − V_SG1. The VGA's common-mode feedback holds its outputs at vcm, and M1 then sees about I·R_T across it over every corner. The supply current follows the output level at 0.5 µA per millivolt through the load.
 
-On the schematic the level held across M1 ranges from 0.31 V to 0.39 V over the locked corners at 0 °C and 85 °C, while the output level moves from 0.68 V to 0.85 V and v(vcm) from 0.13 V to 0.44 V (``signoff sim signoff/fvf.toml op --schematic``, figures vsd1_mv, vout and vcm). The rppd corner alone moves the held level by 35 mV to 55 mV, and the transistor corners at equal passives by 6 mV to 25 mV.
+On the schematic the level held across M1 ranges from 0.31 V to 0.42 V over the locked corners at 0 °C and 85 °C, while the output level moves from 0.66 V to 0.88 V and v(vcm) from 0.15 V to 0.52 V (``signoff sim signoff/fvf.toml op --schematic``, figures vsd1_mv, vout and vcm). The rppd corner and the transistor corner add at the two crossings, which set both ends of these ranges. At the slow corner with fast passives v(vcm) is low enough that the replica's sink M5R leaves saturation by about 50 mV and M1R runs 10 % below its density, which moves the held level by a few millivolts only.
+
+Bias filter
+-----------
+
+Noise on the mirror gate reaches the input through the transconductance of M3, and with the 4:1 mirror the diode M4 alone was the largest source of noise. RF and CF form a low-pass of about 2 MHz between M4 and the gates of M3, M3R and M5R. With an ideal bias source the noise at 10 MHz falls from 7.8 nV/√Hz to 6.5 nV/√Hz at the worst corner, and with ibias fed from one PMOS mirror device of a bias generator it falls from 9.5 nV/√Hz to 6.7 nV/√Hz (noise and noise_bias testbenches on the schematic with and without RF and CF). The second figure is the project's own sign-off row noise_real_bias.
 
 Compensation
 ------------
 
-Without CC the local loop has two poles near each other, one at x (r_o1 ∥ r_o3 with the gate of M2) and one at the output (the 1 pF load), and the closed-loop gain peaks by 5.1 dB to 7.8 dB over the locked corners (the ac testbench on the schematic with CC taken out). CC from x to out splits them. About 0.4 pF keeps the peaking below 0.6 dB at every locked corner with its cap corner, and the bandwidth stays above 300 MHz.
+Without CC the local loop has two poles near each other, one at x (r_o1 ∥ r_o3 with the gate of M2) and one at the output (the 1 pF load), and the closed-loop gain peaks by 8.7 dB to 10.0 dB over the locked corners (the ac testbench on the schematic with CC taken out). CC from x to out splits them. About 0.46 pF keeps the peaking below 0.5 dB at every locked corner with its cap corner, and the bandwidth stays near 300 MHz.
+
+Layout
+------
+
+``gimfo layout fvf`` places one instance of each distinct device from the kit's SG13_dev PCells with KLayout and assembles the cell with gdstk. The mirror units M3 and M4 and the replica sinks M3R and M5R share one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid. CF lies below the row, and RF and RT lie above and beside the PMOS devices, under the capacitor. M2R and M2 share the n-well at vdd, and M1 and M1R sit in n-wells of their own, tied to out and sr by n-taps. Each replica device sits directly above the mirror unit that feeds it. Node x stays on Metal1 and Metal2 between the drains of M1 and M3 and the gate of M2. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell. The cell measures 30.6 µm × 36.9 µm.
 
 Testbenches
 -----------
 
-Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parameter vdd, loads out with 2 kΩ ∥ 1 pF to ground and sinks 20 µA into ibias from an ideal source on vdd. The input is driven by an ideal source that follows v(vcm) through a 160 Hz low-pass, plus the signal. The low-pass stands for the VGA's common-mode loop, which is far slower than the 10 MHz noise figure, and it keeps the replica's noise out of the input. That noise is common to both buffers of a channel and cancels in the differential signal. The ideal elements belong to the testbenches only.
+Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parameter vdd, loads out with 2 kΩ ∥ 1 pF to ground and sinks 20 µA into ibias from an ideal source on vdd. The input is driven by an ideal source that follows v(vcm) through a 160 Hz low-pass, plus the signal. The low-pass stands for the VGA's common-mode loop, which is far slower than the 10 MHz noise figure, and it keeps the replica's noise out of the input. That noise is common to both buffers of a channel and cancels in the differential signal. The ideal elements belong to the testbenches only. benches/fvf_noise_bias.sp replaces the ideal bias source by a PMOS mirror, whose two kit devices sign-off notes as lying in no layout.
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +177,9 @@ Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parame
    * - benches/fvf_psrr.sp
      - psrr_10meg_db
      - −20·log10 of v(out)/v(vdd) at 10 MHz, input held
+   * - benches/fvf_noise_bias.sp
+     - vn_10meg
+     - as fvf_noise, with ibias fed from one PMOS output device (2 µm, L 1 µm) of a mirror whose gate is held by a large capacitor, so that only that device adds noise
 
 Span is measured about the quiescent point, not about the point of greatest slope, because a buffer biased near one edge of its range clips a symmetrical signal long before the width of its range is used. The measurement methods of every testbench are held to hand calculations by tests/test_benches.py, which runs each testbench on ideal cells of known span, gain, bandwidth, peaking, output resistance, noise and supply gain.
 
@@ -170,47 +197,144 @@ The figures below are the worst of the five locked corners at 0 °C and 85 °C a
      - Where
    * - gain
      - ≥ 0.90 V/V
-     - 0.949
+     - 0.959
      - slow_fast_passives, 85 °C
    * - rout
      - ≤ 60 Ω
-     - 32.1
-     - slow, 85 °C
+     - 22.6
+     - slow_fast_passives, 85 °C
    * - bandwidth
      - ≥ 150 MHz
-     - 344
-     - slow, 85 °C
+     - 298
+     - fast_slow_passives, 85 °C
    * - peaking
      - ≤ 1 dB
-     - 0.57
+     - 0.48
      - slow_fast_passives, 0 °C
    * - noise
      - ≤ 10 nV/√Hz
-     - 8.27
+     - 6.53
      - slow_fast_passives, 85 °C
    * - supply current
      - ≤ 600 µA
-     - 564
+     - 561
      - fast_slow_passives, 85 °C
    * - span
      - ≥ 200 mV
-     - 249
-     - fast, 85 °C
+     - 254
+     - slow_fast_passives, 85 °C
    * - gain under mismatch
      - ≥ 0.90 V/V
-     - 0.954
-     - sample 25
+     - 0.962
+     - sample 8
    * - span under mismatch
      - ≥ 200 mV
-     - 256
-     - sample 2
+     - 297
+     - sample 9
+   * - noise_real_bias (own row)
+     - ≤ 10 nV/√Hz
+     - 6.66
+     - slow_fast_passives, 85 °C
    * - level-shift sigma (stretch)
      - ≤ 5 mV
-     - 2.39
+     - 1.36
      - 30 samples
    * - PSRR (stretch)
      - ≥ 20 dB
-     - 21.8
+     - 24.4
      - slow, 85 °C
 
-The supply current is the row with the least margin, because the load takes 0.5 µA for every millivolt of output level and the fast corners raise the output level.
+The supply current is the row with the least margin, because the load takes 0.5 µA for every millivolt of output level and the fast corner with slow passives raises the output level most.
+
+Figures after extraction
+------------------------
+
+``signoff run signoff/fvf.toml`` extracts the layout with its wiring resistance and capacitance (89 fF of wiring), runs every testbench on the extracted netlist at the same corners and samples, and ends in SIGNOFF PASS. The run behind this table was made on the design point above, from a clean build, and took 32 s on 8 cores with the three faults included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst after extraction
+     - Where
+   * - gain
+     - ≥ 0.90 V/V
+     - 0.959
+     - slow_fast_passives, 85 °C
+   * - rout
+     - ≤ 60 Ω
+     - 22.8
+     - slow_fast_passives, 85 °C
+   * - bandwidth
+     - ≥ 150 MHz
+     - 284
+     - fast_slow_passives, 85 °C
+   * - peaking
+     - ≤ 1 dB
+     - 0.34
+     - slow_fast_passives, 0 °C
+   * - noise
+     - ≤ 10 nV/√Hz
+     - 6.53
+     - slow_fast_passives, 85 °C
+   * - supply current
+     - ≤ 600 µA
+     - 561
+     - fast_slow_passives, 85 °C
+   * - span
+     - ≥ 200 mV
+     - 256
+     - slow_fast_passives, 85 °C
+   * - gain under mismatch
+     - ≥ 0.90 V/V
+     - 0.963
+     - sample 6
+   * - span under mismatch
+     - ≥ 200 mV
+     - 310
+     - sample 6
+   * - noise_real_bias (own row)
+     - ≤ 10 nV/√Hz
+     - 6.66
+     - slow_fast_passives, 85 °C
+   * - level-shift sigma (stretch)
+     - ≤ 5 mV
+     - 1.12
+     - 30 samples
+   * - PSRR (stretch)
+     - ≥ 20 dB
+     - 24.3
+     - slow, 85 °C
+   * - area (stretch)
+     - ≤ 2500 µm²
+     - 1132
+     - bounding box
+
+Extraction lowers the bandwidth by about 5 % and the peaking by 0.14 dB. R_out rises by 1 %, and the other corner rows move by less than 1 %.
+
+Corners and crossings
+---------------------
+
+Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The specification fixes the supply at 1.2 V, so no low-supply point applies. The operating-point testbench on the extracted netlist (``signoff sim signoff/fvf.toml op``) shows the block working at all ten points, with M1 holding 0.31 V to 0.42 V and the output between 0.66 V and 0.88 V. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and were not run.
+
+Faults
+------
+
+Three planted faults are part of the sign-off configuration. Each is a patch that sign-off applies to a copy of the project before it builds the netlist and layout again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - shunt_shrunk
+     - M2 narrowed from 15 to 8 fingers in the design point
+     - spec:rout, 92.8 Ω at the slow corner at 85 °C
+   * - x_wire_open
+     - the Metal1 link from the drains of M1 to the gate of M2 stopped 0.3 µm short
+     - lvs, M2's gate on a net of its own
+   * - poly_spacing_cut
+     - the first ibf gate-bus segment lengthened to 0.10 µm from the dummy's gate
+     - drc, rule Gat.b

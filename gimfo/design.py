@@ -8,12 +8,14 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 FVF_DEVICES = {
     "m1": ("mos", ("x", "in", "out", "out")),
     "m2": ("mos", ("out", "x", "vdd", "vdd")),
-    "m3": ("mos", ("x", "ibias", "vss", "vss")),
+    "m3": ("mos", ("x", "ibf", "vss", "vss")),
     "m4": ("mos", ("ibias", "ibias", "vss", "vss")),
     "m1r": ("mos", ("vcm", "vcm", "sr", "sr")),
     "m2r": ("mos", ("sr", "xr", "vdd", "vdd")),
-    "m3r": ("mos", ("xr", "ibias", "vss", "vss")),
-    "m5r": ("mos", ("vcm", "ibias", "vss", "vss")),
+    "m3r": ("mos", ("xr", "ibf", "vss", "vss")),
+    "m5r": ("mos", ("vcm", "ibf", "vss", "vss")),
+    "cf": ("mos", ("vss", "ibf", "vss", "vss")),
+    "rf": ("rppd", ("ibias", "ibf", "vss")),
     "rt": ("rppd", ("sr", "xr", "vss")),
     "cc": ("cap_cmim", ("x", "out")),
 }

@@ -19,7 +19,7 @@ def render_fvf(design, out_path):
     text = template.render(
         source=design.path.as_posix(),
         mos=design.mos(),
-        rt=design.devices["rt"],
+        resistors=[d for d in design.devices.values() if d.model == "rppd"],
         cc=design.devices["cc"],
         um=um,
     )

@@ -7,7 +7,7 @@ import pytest
 
 from gimfo.design import FVF_PORTS, load_fvf
 from gimfo.layout import build_fvf
-from gimfo.layout.assemble import centroid_order
+from gimfo.layout.assemble import centroid_order, mos_cell, resistor_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -20,9 +20,14 @@ def layout(design, folder):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def design():
+    return load_fvf(ROOT / "specs" / "fvf_start.toml")
+
+
+@pytest.fixture(scope="module")
+def built(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("fvf")
-    paths = build_fvf(load_fvf(ROOT / "specs" / "fvf_start.toml"), folder)
+    paths = build_fvf(design, folder)
     assert all(path.exists() for path in paths)
     devices, cell = (path for path in paths if path.suffix == ".gds")
     return gdstk.read_gds(str(devices)), gdstk.read_gds(str(cell))
@@ -52,11 +57,31 @@ def test_mirror_about_common_centroid():
         assert sum(spots) / len(spots) == (len(order) - 1) / 2
 
 
-def test_devices_without_context_cell(built):
+def test_devices_without_context_cell(built, design):
     devices, _ = built
     names = [cell.name for cell in devices.cells]
     assert "$$$CONTEXT_INFO$$$" not in names
-    assert {"ptap", "ntap", "rppd", "cmim"} <= set(names)
+    wanted = {mos_cell(device) for device in design.mos()}
+    wanted |= {resistor_cell(design.devices[name]) for name in ("rt", "rf")}
+    assert wanted | {"ptap", "ntap", "cmim"} <= set(names)
+
+
+def test_every_device_placed(built, design):
+    _, cell = built
+    top = cell.top_level()[0]
+    placed = {}
+    for reference in top.references:
+        placed[reference.cell.name] = placed.get(reference.cell.name, 0) + 1
+
+    # the two dummies at the row ends are copies of an m3 unit
+    wanted = {mos_cell(design.devices["m3"]): 2}
+    for device in design.mos():
+        wanted[mos_cell(device)] = wanted.get(mos_cell(device), 0) + device.units
+    for name in ("rt", "rf"):
+        key = resistor_cell(design.devices[name])
+        wanted[key] = wanted.get(key, 0) + 1
+    wanted["cmim"] = 1
+    assert {name: placed.get(name, 0) for name in wanted} == wanted
 
 
 def test_single_top_cell(built):

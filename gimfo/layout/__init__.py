@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from gimfo.layout.assemble import RING, RING_TILE, TAP, assemble, mos_cell
+from gimfo.layout.assemble import RING, RING_TILE, TAP, assemble, mos_cell, resistor_cell
 
 PCELLS = Path(__file__).with_name("pcells.py")
 
@@ -20,8 +20,13 @@ def requests(design):
             "pcell": device.model.split("_")[-1],
             "params": {"w": length(device.total_w_um), "l": length(device.l_um), "ng": str(device.fingers)},
         }
-    rt, cc = design.devices["rt"], design.devices["cc"]
-    devices["rppd"] = {"pcell": "rppd", "params": {"w": length(rt.w_um), "l": length(rt.l_um), "b": str(rt.bends)}}
+    for name in ("rt", "rf"):
+        resistor = design.devices[name]
+        devices[resistor_cell(resistor)] = {
+            "pcell": "rppd",
+            "params": {"w": length(resistor.w_um), "l": length(resistor.l_um), "b": str(resistor.bends)},
+        }
+    cc = design.devices["cc"]
     devices["cmim"] = {"pcell": "cmim", "params": {"w": length(cc.w_um), "l": length(cc.l_um)}}
     devices["ptap"] = {"pcell": "ptap1", "params": {"w": length(RING_TILE), "l": length(RING)}}
     devices["ntap"] = {"pcell": "ntap1", "params": {"w": length(TAP), "l": length(TAP)}}

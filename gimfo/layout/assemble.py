@@ -91,6 +91,10 @@ def mos_cell(device):
     return f"{kind}_w{device.w_um:g}_l{device.l_um:g}_ng{device.fingers}".replace(".", "p")
 
 
+def resistor_cell(device):
+    return f"rppd_w{device.w_um:g}_l{device.l_um:g}_b{device.bends}".replace(".", "p")
+
+
 class Footprint:
     def __init__(self, cell):
         self.cell = cell
@@ -193,10 +197,10 @@ class Floorplan:
     def footprint(self, role):
         return self.footprints["m3" if role == "dummy" else role]
 
-    def line(self, roles, x):
+    def line(self, roles, x, y=None):
         placed = []
         for role in roles:
-            mos = Mos(role, self.footprint(role), x, self.row_y)
+            mos = Mos(role, self.footprint(role), x, self.row_y if y is None else y)
             placed.append(mos)
             x = snap(mos.activ.x1 + ROW_GAP)
         return placed
@@ -204,14 +208,21 @@ class Floorplan:
     def place(self, shift):
         devices = self.design.devices
 
+        # cf along the bottom of the ring, its gate strip below the nmos row's vss bar
+        self.cf = self.line(["cf"] * devices["cf"].units, snap(RING + MARGIN + 0.2), snap(RING + 0.8))
+        cf_top = max(m.activ.y1 for m in self.cf)
+        self.cf_strip = (snap(cf_top + 0.18), snap(cf_top + 0.56))
+        self.cf_y = snap(cf_top + 0.37)
+        self.vss_bar = (snap(cf_top + 0.85), snap(cf_top + 1.35))
+
         # nmos row levels
-        self.row_y = snap(RING + 0.8)
+        self.row_y = snap(self.vss_bar[1] + 0.6)
         heights = [self.footprint(r).extent("activ") for r in self.left_roles + self.right_roles]
         self.row_top = snap(self.row_y + max(b.y1 - b.y0 for b in heights))
         self.bus = (snap(self.row_top + 0.18), snap(self.row_top + 0.50))
-        self.ibias_y = snap(self.row_top + 0.90)
-        self.x_y = snap(self.row_top + 1.55)
-        self.band_y = snap(self.row_top + 2.60)
+        self.ibias_y = snap(self.row_top + 1.00)
+        self.x_y = snap(self.row_top + 1.65)
+        self.band_y = snap(self.row_top + 2.70)
         left = self.line(self.left_roles, snap(RING + MARGIN + 0.2 + shift))
         m3r = [m for m in left if m.role == "m3r"]
 
@@ -286,16 +297,17 @@ def assemble(design, devices_path, output):
     source = gdstk.read_gds(str(devices_path))
     cells = {cell.name: cell for cell in source.cells}
     footprints = {name: Footprint(cells[mos_cell(design.devices[name])]) for name in
-                  ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r")}
+                  ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r", "cf")}
     plan = Floorplan(design, footprints)
 
     top = gdstk.Cell("gimfo_fvf")
     draw = Canvas(top)
-    mos = plan.row + plan.m2r + plan.m2 + plan.m1 + plan.m1r
+    mos = plan.cf + plan.row + plan.m2r + plan.m2 + plan.m1 + plan.m1r
     for device in mos:
         top.add(device.reference())
 
-    row_wiring(draw, plan)
+    row_wiring(draw, plan, design.path)
+    filter_wiring(draw, plan)
     band_wiring(draw, plan)
 
     # cc over the middle of the row, with out's bar beneath its bottom plate
@@ -306,13 +318,15 @@ def assemble(design, devices_path, output):
     plan.island_x = snap(max(middle, RING + 0.3 + half))
     x_node(draw, plan)
     wells(draw, plan, Footprint(cells["ntap"]), top)
-    resistor = place_resistor(draw, plan, Footprint(cells["rppd"]), top)
+    rt = place_resistor(draw, plan, Footprint(cells[resistor_cell(design.devices["rt"])]), top)
+    rf = place_filter(draw, plan, Footprint(cells[resistor_cell(design.devices["rf"])]), top, rt)
     capacitor = place_capacitor(draw, plan, cmim, top, design.path)
 
-    width = snap(max(plan.row[-1].activ.x1 + 0.8, plan.well_b.x1 + MARGIN, resistor.x1 + MARGIN,
-                     capacitor.x1 + 0.3) + RING)
-    height = snap(max(plan.well_a.y1 + MARGIN, resistor.y1 + MARGIN, capacitor.y1 + 0.3) + RING)
+    width = snap(max(plan.row[-1].activ.x1 + 0.8, plan.cf[-1].activ.x1 + 0.8, plan.well_b.x1 + MARGIN,
+                     rt.x1 + MARGIN, rf.x1 + MARGIN, capacitor.x1 + 0.3) + RING)
+    height = snap(max(plan.well_a.y1 + MARGIN, rt.y1 + MARGIN, rf.y1 + MARGIN, capacitor.y1 + 0.3) + RING)
     ring(draw, Footprint(cells["ptap"]), top, width, height)
+    draw.box("metal1", RING - 0.1, plan.vss_bar[0], width - RING + 0.1, plan.vss_bar[1])
     pins(draw, plan, width)
 
     library = gdstk.Library("gimfo", unit=1e-6, precision=1e-9)
@@ -321,30 +335,62 @@ def assemble(design, devices_path, output):
     return output
 
 
-def row_wiring(draw, plan):
+def row_wiring(draw, plan, path):
     row = plan.row
     active = [m for m in row if m.role != "dummy"]
     bus_y0, bus_y1 = plan.bus
+    bus_y = snap((bus_y0 + bus_y1) / 2)
+    floor = plan.vss_bar[0]
 
-    # dummies: gate, source and drain to the ring
+    # dummies: gate, source and drain to the vss bar
     for dummy in (m for m in row if m.role == "dummy"):
-        draw.box("metal1", dummy.columns[0].x0, RING - 0.1, dummy.columns[-1].x1, plan.row_y)
+        draw.box("metal1", dummy.columns[0].x0, floor, dummy.columns[-1].x1, plan.row_y)
         for gate in dummy.gates:
             half = max(gate.x1 - gate.x0, CONT + 0.14) / 2
             draw.box("poly", gate.cx - half, gate.y0 - CONT - 0.14, gate.cx + half, gate.y0)
             draw.square("cont", gate.cx, gate.y0 - CONT / 2 - 0.07, CONT)
 
-    # gate bus
-    draw.box("poly", active[0].activ.x0, bus_y0, active[-1].activ.x1, bus_y1)
+    # gate bus on ibf, broken around each diode
+    runs = [[]]
+    for unit in active:
+        if unit.role == "m4":
+            runs.append([])
+        else:
+            runs[-1].append(unit)
+    for run in (r for r in runs if r):
+        draw.box("poly", run[0].activ.x0, bus_y0, run[-1].activ.x1, bus_y1)
     for unit in active:
         for gate in unit.gates:
             if gate.y1 < bus_y0:
                 draw.box("poly", gate.x0, gate.y1, gate.x1, bus_y0)
 
+    # ibf contacts on the gates clear of the rising drains
+    spots = []
+    for run in (r for r in runs if r):
+        rising = [c for unit in run for c in unit.drains]
+        found = [g.cx for unit in run for g in unit.gates
+                 if all(abs(g.cx - c.cx) >= PAD[1] / 2 + 0.18 + (c.x1 - c.x0) / 2 for c in rising)]
+        if not found:
+            raise DesignError(path, "device.m3.l_um", "no room for a contact on the mirror's gate bus")
+        spots += found
+    for x in spots:
+        draw.square("cont", x, bus_y, CONT)
+        draw.via(x, bus_y)
+    plan.ibf_spots = spots
+    plan.ibf_line = Box(snap(min(spots) - PAD[2] / 2), snap(bus_y - PAD[2] / 2), snap(max(spots) + PAD[2] / 2),
+                        snap(bus_y + PAD[2] / 2))
+    draw.rect("metal2", plan.ibf_line)
+
+    # m4: its gates and drains on a poly piece of their own
+    for unit in (m for m in active if m.role == "m4"):
+        x0 = min(g.x0 for g in unit.gates)
+        x1 = max([g.x1 for g in unit.gates] + [c.cx + CONT / 2 + 0.07 for c in unit.drains])
+        draw.box("poly", x0, bus_y0, x1, bus_y1)
+
     # sources down, drains up
     for unit in active:
         for column in unit.sources:
-            draw.box("metal1", column.x0, RING - 0.1, column.x1, column.y0)
+            draw.box("metal1", column.x0, floor, column.x1, column.y0)
         for column in unit.drains:
             if unit.role == "m3":
                 draw.box("metal1", column.x0, column.y1, column.x1, plan.x_y)
@@ -352,7 +398,7 @@ def row_wiring(draw, plan):
             elif unit.role == "m4":
                 draw.box("metal1", column.x0, column.y1, column.x1, plan.ibias_y)
                 draw.via(column.cx, plan.ibias_y)
-                draw.square("cont", column.cx, (bus_y0 + bus_y1) / 2, CONT)
+                draw.square("cont", column.cx, bus_y, CONT)
             else:
                 draw.box("metal1", column.x0, column.y1, column.x1, plan.x_y + PAD[1] / 2)
 
@@ -370,6 +416,34 @@ def row_wiring(draw, plan):
     plan.ibias_track = Box(snap(x0 - PAD[2] / 2), snap(plan.ibias_y - PAD[2] / 2), snap(x1 + PAD[2] / 2),
                            snap(plan.ibias_y + PAD[2] / 2))
     draw.rect("metal2", plan.ibias_track)
+
+
+def filter_wiring(draw, plan):
+    # cf: drains and sources down to the ring, gates on one strip tied to the row's ibf line
+    for device in plan.cf:
+        for column in device.columns:
+            draw.box("metal1", column.x0, RING - 0.1, column.x1, column.y0)
+    gates = [g for d in plan.cf for g in d.gates]
+    y0, y1 = plan.cf_strip
+    draw.box("poly", min(g.x0 for g in gates), y0, max(g.x1 for g in gates), y1)
+    y = plan.cf_y
+    spots = []
+    for gate in gates:
+        if gate.y1 < y0:
+            draw.box("poly", gate.x0, gate.y1, gate.x1, y0)
+        count = max(1, int((gate.x1 - gate.x0 - 0.4) / 0.5) + 1)
+        step = (gate.x1 - gate.x0 - 0.4) / max(count - 1, 1)
+        xs = [snap(gate.x0 + 0.2 + k * step) if count > 1 else gate.cx for k in range(count)]
+        for x in xs:
+            draw.square("cont", x, y, CONT)
+        draw.box("metal1", xs[0] - PAD[1] / 2, y - PAD[1] / 2, xs[-1] + PAD[1] / 2, y + PAD[1] / 2)
+        spots += xs[::4]
+    for x in spots:
+        draw.via(x, y)
+    link = plan.ibf_spots[0]
+    draw.box("metal2", min(spots + [link]) - PAD[2] / 2, y - PAD[2] / 2, max(spots + [link]) + PAD[2] / 2,
+             y + PAD[2] / 2)
+    draw.box("metal2", link - 0.15, y, link + 0.15, plan.ibf_line.cy)
 
 
 def gate_bus(draw, device, contacted):
@@ -538,6 +612,37 @@ def place_resistor(draw, plan, rppd, top):
     draw.via(sr.cx, plan.sr_y)
     spots = [sr.cx, plan.sr_x0, plan.sr_x1]
     draw.box("metal2", min(spots) - PAD[2] / 2, plan.sr_y - PAD[2] / 2, max(spots) + PAD[2] / 2, plan.sr_y + PAD[2] / 2)
+    return extent.moved(dx, dy)
+
+
+def place_filter(draw, plan, rppd, top, above):
+    # rf above well c with its ends on the left, or above rt where it can't fit left of well a
+    ends = sorted((box.turned() for box in rppd.boxes("metal1")), key=lambda b: (b.cx, b.cy))
+    extent = union(box.turned() for key in rppd.shapes for box in rppd.shapes[key])
+    dx = snap(RING + MARGIN - extent.x0)
+    if extent.x1 + dx < plan.well_a.x0 - 1.0:
+        bottom = max(plan.well_c.y1, plan.bar_c[1]) + 0.8
+    else:
+        bottom = above.y1 + 1.0
+    dy = snap(bottom - extent.y0)
+    top.add(gdstk.Reference(rppd.cell, (dx, dy), rotation=-math.pi / 2))
+    ends = [end.moved(dx, dy) for end in ends]
+    if abs(ends[-1].cx - ends[0].cx) < 1.0:
+        ends.sort(key=lambda b: b.cy)
+
+    # ibf and ibias down to the row on metal4
+    lanes = [snap(ends[0].cx + 1.0), snap(ends[0].cx + 1.8)]
+    for end, lane in zip(ends, lanes):
+        draw.via(end.cx, end.cy, 1, 4)
+        draw.box("metal4", end.cx, end.cy - 0.15, lane, end.cy + 0.15)
+        draw.box("metal4", lane - 0.15, plan.ibias_y, lane + 0.15, end.cy + 0.15)
+    ibf, ibias = lanes
+    draw.box("metal4", ibf - 0.15, plan.ibf_line.cy, ibf + 0.15, plan.ibias_y)
+    draw.via(ibf, plan.ibf_line.cy, 2, 4)
+    draw.via(ibias, plan.ibias_y, 2, 4)
+    line, track = plan.ibf_line, plan.ibias_track
+    draw.box("metal2", min(line.x0, ibf - PAD[2] / 2), line.y0, line.x1, line.y1)
+    draw.box("metal2", min(track.x0, ibias - PAD[2] / 2), track.y0, track.x1, track.y1)
     return extent.moved(dx, dy)
 
 

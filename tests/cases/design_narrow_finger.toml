@@ -10,9 +10,9 @@ ibias_ua = 20
 # units the number of repeated instances in the netlist and in the layout
 [device.m1]
 model = "sg13_lv_pmos"
-w_um = 4.0
+w_um = 8.0
 l_um = 0.26
-fingers = 10
+fingers = 8
 units = 1
 
 [device.m2]
@@ -27,50 +27,63 @@ model = "sg13_lv_nmos"
 w_um = 0.25
 l_um = 1.0
 fingers = 1
-units = 10
+units = 8
 
 [device.m4]
 model = "sg13_lv_nmos"
-w_um = 0.5
+w_um = 1.0
 l_um = 1.0
 fingers = 1
 units = 2
 
 [device.m1r]
 model = "sg13_lv_pmos"
-w_um = 4.0
+w_um = 8.0
 l_um = 0.26
 fingers = 1
 units = 1
 
 [device.m2r]
 model = "sg13_lv_pmos"
-w_um = 0.7
+w_um = 0.45
 l_um = 0.13
 fingers = 1
 units = 1
 
 [device.m3r]
 model = "sg13_lv_nmos"
-w_um = 0.5
+w_um = 1.0
 l_um = 1.0
 fingers = 1
 units = 1
 
 [device.m5r]
 model = "sg13_lv_nmos"
-w_um = 0.5
+w_um = 1.0
 l_um = 1.0
 fingers = 1
 units = 1
 
+[device.cf]
+model = "sg13_lv_nmos"
+w_um = 10.0
+l_um = 10.0
+fingers = 1
+units = 2
+
+[device.rf]
+model = "rppd"
+w_um = 0.5
+l_um = 12.0
+bends = 3
+
 [device.rt]
 model = "rppd"
 w_um = 0.5
-l_um = 11.5
+l_um = 17.0
 bends = 3
 
 [device.cc]
 model = "cap_cmim"
-w_um = 16.3
-l_um = 16.3
+w_um = 17.5
+l_um = 17.5
