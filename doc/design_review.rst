@@ -98,7 +98,7 @@ A second reading of the plan and the specification, with no simulation, gave thr
 Review of the built buffer
 --------------------------
 
-The replica that sets vcm, the testbenches and the span definition were then reviewed as built, with ngspice runs of the schematic at every locked corner at 0 °C and 85 °C and 30 mismatch samples. The reviewer had no part in the design.
+The replica that sets vcm, the testbenches and the span definition then went through a review of the block as built, run apart from the design work, with ngspice runs of the schematic at every locked corner at 0 °C and 85 °C and 30 mismatch samples.
 
 .. list-table::
    :header-rows: 1

@@ -33,19 +33,15 @@ def built(design, tmp_path_factory):
     return gdstk.read_gds(str(devices)), gdstk.read_gds(str(cell))
 
 
-def test_missing_design_point(tmp_path):
-    path = CASES / "absent.toml"
+@pytest.mark.parametrize("case, reason", [
+    ("absent.toml", "can't read"),
+    ("fvf_garbled.toml", "device.m2.w_um"),
+])
+def test_bad_design_point(tmp_path, case, reason):
+    path = CASES / case
     run = layout(path, tmp_path)
     assert run.returncode == 2
-    assert str(path) in run.stderr and "can't read" in run.stderr
-    assert not (tmp_path / "build").exists()
-
-
-def test_garbled_design_point(tmp_path):
-    path = CASES / "fvf_garbled.toml"
-    run = layout(path, tmp_path)
-    assert run.returncode == 2
-    assert str(path) in run.stderr and "device.m2.w_um" in run.stderr
+    assert str(path) in run.stderr and reason in run.stderr
     assert not (tmp_path / "build").exists()
 
 
