@@ -136,3 +136,25 @@ The replica that sets vcm, the testbenches and the span definition then went thr
      - Not built yet, step 3.
 
 The review found the start-up sound (a supply ramp settles to the same operating point at every corner) and found that the 160 Hz filter in the testbenches hides replica noise and supply gain that are common to both buffers of a channel. The differential noise row of the chain testbench, step 7, must show that they cancel.
+
+Review of the filtered bias and the final sizes
+-----------------------------------------------
+
+The bias filter, the final sizes and the project's own noise row went through one more review of the block as built, run apart from the design work, with ngspice runs of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Every testbench drives in from an ideal source. With a source resistance in front of the buffer, as the VGA's loads will present, the peaking rose from 0.34 dB to 1.22 dB at 1 kΩ and 2.74 dB at 3 kΩ at the slow corner with fast passives at 0 °C, because the follower's input has a negative real part at high frequency.
+     - fails a row (in the chain)
+     - CC widened from 17.5 µm to 21 µm, sized for a 1 kΩ source. The VGA must present 1 kΩ or less at the buffer's input.
+     - The project's own row peaking_source with benches/fvf_ac_source.sp. The VGA's part is not built yet, step 7, and stands in signoff/pending.
+
+The same review found the start-up, the single operating point, the filter's settling after steps of ibias and of the supply, the MOS capacitor's inversion at every corner, its gate leakage and the noise of RF sound. Over 500 mismatch samples at the fast corner with slow passives at 85 °C the supply current reached 582 µA at most, and over 500 samples at the slow corner with fast passives at 85 °C the span fell to 201 mV at least, 3.1σ below its mean of 256 mV. RT was then lengthened from 17 µm to 18 µm to move the quiescent point away from the lower edge. The same scratch runs over 300 samples on the extracted netlist then gave a span of 228 mV at least (mean 281 mV, σ 19 mV) and a supply current of 588 µA at most (mean 569 µA, σ 6 µA). These corner Monte Carlo runs are not part of the project or of sign-off, which runs mismatch at the typical corner only.

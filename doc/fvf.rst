@@ -113,25 +113,25 @@ Devices
      - xr
      -
      - vss
-     - 0.5 µm wide, 17 µm long with 3 bends
+     - 0.5 µm wide, 18 µm long with 3 bends
    * - CC
      - cap_cmim
      - x (top plate)
      -
      - out (bottom plate)
      -
-     - 17.5 µm × 17.5 µm, about 0.46 pF
+     - 21 µm × 21 µm, about 0.66 pF
 
 The sizes are those of specs/fvf_start.toml, the starting design point, which was chosen by ngspice runs of the schematic and not by the sizing step. Each mirror unit carries 10 µA, so M1 runs at 80 µA.
 
 Input level
 -----------
 
-M2 holds node x at vdd − V_SG2, so M1 stays saturated only while v(out) − v(x) exceeds its saturation voltage. Both source-gate voltages fall by well over 100 mV from the slow, cold corner to the fast, hot one, and a fixed input level would push M1 into triode at the fast corner. The block therefore exports the input level at which M1 keeps about 0.35 V across it.
+M2 holds node x at vdd − V_SG2, so M1 stays saturated only while v(out) − v(x) exceeds its saturation voltage. Both source-gate voltages fall by well over 100 mV from the slow, cold corner to the fast, hot one, and a fixed input level would push M1 into triode at the fast corner. The block therefore exports the input level at which M1 keeps about 0.38 V across it.
 
 The replica carries one finger of M1 and a copy of M2 at close to their main-path current densities. M2R, with its gate at xr, is drawn 0.45 µm wide so that its 20 µA match the density of an M2 finger, which also carries its share of the load current. xr then stands for x. The rppd resistor RT carries the 10 µA of M3R from sr to xr, so sr lies I·R_T above xr and stands for the output. M1R hangs from sr as a diode into M5R, so v(vcm) = v(sr) − V_SG1. The VGA's common-mode feedback holds its outputs at vcm, and M1 then sees about I·R_T across it over every corner. The supply current follows the output level at 0.5 µA per millivolt through the load.
 
-On the schematic the level held across M1 ranges from 0.31 V to 0.42 V over the locked corners at 0 °C and 85 °C, while the output level moves from 0.66 V to 0.88 V and v(vcm) from 0.15 V to 0.52 V (``signoff sim signoff/fvf.toml op --schematic``, figures vsd1_mv, vout and vcm). The rppd corner and the transistor corner add at the two crossings, which set both ends of these ranges. At the slow corner with fast passives v(vcm) is low enough that the replica's sink M5R leaves saturation by about 50 mV and M1R runs 10 % below its density, which moves the held level by a few millivolts only.
+On the schematic the level held across M1 ranges from 0.32 V to 0.45 V over the locked corners at 0 °C and 85 °C, while the output level moves from 0.67 V to 0.90 V and v(vcm) from 0.16 V to 0.54 V (``signoff sim signoff/fvf.toml op --schematic``, figures vsd1_mv, vout and vcm). The rppd corner and the transistor corner add at the two crossings, which set both ends of these ranges. At the slow corner with fast passives v(vcm) is low enough that the replica's sink M5R leaves saturation by about 50 mV and M1R runs 10 % below its density, which moves the held level by a few millivolts only.
 
 Bias filter
 -----------
@@ -141,12 +141,14 @@ Noise on the mirror gate reaches the input through the transconductance of M3, a
 Compensation
 ------------
 
-Without CC the local loop has two poles near each other, one at x (r_o1 ∥ r_o3 with the gate of M2) and one at the output (the 1 pF load), and the closed-loop gain peaks by 8.7 dB to 10.0 dB over the locked corners (the ac testbench on the schematic with CC taken out). CC from x to out splits them. About 0.46 pF keeps the peaking below 0.5 dB at every locked corner with its cap corner, and the bandwidth stays near 300 MHz.
+Without CC the local loop has two poles near each other, one at x (r_o1 ∥ r_o3 with the gate of M2) and one at the output (the 1 pF load), and the closed-loop gain peaks by 8.7 dB to 10.0 dB over the locked corners (the ac testbench on the schematic with CC taken out). CC from x to out splits them.
+
+The buffer's input is a follower's, with about 50 fF to ground and a negative real part at high frequency, so the source resistance in front of it takes phase margin away. CC is sized for the VGA's output resistance at 1 kΩ. With that source the schematic peaks by 0.51 dB at most, and by 1.21 dB at 2 kΩ (benches/fvf_ac_source.sp with its source resistor changed). The VGA must therefore present 1 kΩ or less at the buffer's input. From the ideal source of the ac testbench the peaking is below 0.03 dB and the bandwidth at least 201 MHz on the schematic.
 
 Layout
 ------
 
-``gimfo layout fvf`` places one instance of each distinct device from the kit's SG13_dev PCells with KLayout and assembles the cell with gdstk. The mirror units M3 and M4 and the replica sinks M3R and M5R share one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid. CF lies below the row, and RF and RT lie above and beside the PMOS devices, under the capacitor. M2R and M2 share the n-well at vdd, and M1 and M1R sit in n-wells of their own, tied to out and sr by n-taps. Each replica device sits directly above the mirror unit that feeds it. Node x stays on Metal1 and Metal2 between the drains of M1 and M3 and the gate of M2. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell. The cell measures 30.6 µm × 36.9 µm.
+``gimfo layout fvf`` places one instance of each distinct device from the kit's SG13_dev PCells with KLayout and assembles the cell with gdstk. The mirror units M3 and M4 and the replica sinks M3R and M5R share one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid. CF lies below the row, and RF and RT lie above and beside the PMOS devices, under the capacitor. M2R and M2 share the n-well at vdd, and M1 and M1R sit in n-wells of their own, tied to out and sr by n-taps. Each replica device sits directly above the mirror unit that feeds it. Node x stays on Metal1 and Metal2 between the drains of M1 and M3 and the gate of M2. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell. The cell measures 30.6 µm × 40.4 µm.
 
 Testbenches
 -----------
@@ -165,6 +167,9 @@ Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parame
    * - benches/fvf_ac.sp
      - gain, bw_mhz, peaking_db
      - magnitude of v(out)/v(in) at 1 MHz, first frequency 3 dB below it, and the greatest gain over the 1 MHz value up to 100 GHz
+   * - benches/fvf_ac_source.sp
+     - gain, bw_mhz, peaking_db
+     - as fvf_ac, with 1 kΩ between the source and in, and the gain taken from the source
    * - benches/fvf_rout.sp
      - rout_1meg
      - 1 A AC into out with the input held, the 2 kΩ load's conductance taken from the admittance at 1 MHz
@@ -197,19 +202,19 @@ The figures below are the worst of the five locked corners at 0 °C and 85 °C a
      - Where
    * - gain
      - ≥ 0.90 V/V
-     - 0.959
+     - 0.961
      - slow_fast_passives, 85 °C
    * - rout
      - ≤ 60 Ω
-     - 22.6
+     - 22.0
      - slow_fast_passives, 85 °C
    * - bandwidth
      - ≥ 150 MHz
-     - 298
+     - 201
      - fast_slow_passives, 85 °C
    * - peaking
      - ≤ 1 dB
-     - 0.48
+     - 0.02
      - slow_fast_passives, 0 °C
    * - noise
      - ≤ 10 nV/√Hz
@@ -217,39 +222,43 @@ The figures below are the worst of the five locked corners at 0 °C and 85 °C a
      - slow_fast_passives, 85 °C
    * - supply current
      - ≤ 600 µA
-     - 561
+     - 569
      - fast_slow_passives, 85 °C
    * - span
      - ≥ 200 mV
-     - 254
+     - 280
      - slow_fast_passives, 85 °C
    * - gain under mismatch
      - ≥ 0.90 V/V
-     - 0.962
+     - 0.964
      - sample 8
    * - span under mismatch
      - ≥ 200 mV
-     - 297
+     - 328
      - sample 9
    * - noise_real_bias (own row)
      - ≤ 10 nV/√Hz
-     - 6.66
+     - 6.65
      - slow_fast_passives, 85 °C
+   * - peaking_source (own row)
+     - ≤ 1 dB
+     - 0.51
+     - slow_fast_passives, 0 °C
    * - level-shift sigma (stretch)
      - ≤ 5 mV
-     - 1.36
+     - 1.35
      - 30 samples
    * - PSRR (stretch)
      - ≥ 20 dB
-     - 24.4
-     - slow, 85 °C
+     - 23.0
+     - fast_slow_passives, 85 °C
 
 The supply current is the row with the least margin, because the load takes 0.5 µA for every millivolt of output level and the fast corner with slow passives raises the output level most.
 
 Figures after extraction
 ------------------------
 
-``signoff run signoff/fvf.toml`` extracts the layout with its wiring resistance and capacitance (89 fF of wiring), runs every testbench on the extracted netlist at the same corners and samples, and ends in SIGNOFF PASS. The run behind this table was made on the design point above, from a clean build, and took 32 s on 8 cores with the three faults included.
+``signoff run signoff/fvf.toml`` extracts the layout with its wiring resistance and capacitance, runs every testbench on the extracted netlist at the same corners and samples, and ends in SIGNOFF PASS. The run behind this table was made on the design point above after ``make build``, and took 33 s on 8 cores with the three faults included.
 
 .. list-table::
    :header-rows: 1
@@ -260,63 +269,67 @@ Figures after extraction
      - Where
    * - gain
      - ≥ 0.90 V/V
-     - 0.959
+     - 0.961
      - slow_fast_passives, 85 °C
    * - rout
      - ≤ 60 Ω
-     - 22.8
+     - 22.3
      - slow_fast_passives, 85 °C
    * - bandwidth
      - ≥ 150 MHz
-     - 284
+     - 191
      - fast_slow_passives, 85 °C
    * - peaking
      - ≤ 1 dB
-     - 0.34
-     - slow_fast_passives, 0 °C
+     - 0
+     - every corner
    * - noise
      - ≤ 10 nV/√Hz
-     - 6.53
+     - 6.52
      - slow_fast_passives, 85 °C
    * - supply current
      - ≤ 600 µA
-     - 561
+     - 569
      - fast_slow_passives, 85 °C
    * - span
      - ≥ 200 mV
-     - 256
+     - 281
      - slow_fast_passives, 85 °C
    * - gain under mismatch
      - ≥ 0.90 V/V
-     - 0.963
-     - sample 6
+     - 0.964
+     - sample 7
    * - span under mismatch
      - ≥ 200 mV
-     - 310
-     - sample 6
+     - 334
+     - sample 7
    * - noise_real_bias (own row)
      - ≤ 10 nV/√Hz
-     - 6.66
+     - 6.65
      - slow_fast_passives, 85 °C
+   * - peaking_source (own row)
+     - ≤ 1 dB
+     - 0.28
+     - slow_fast_passives, 0 °C
    * - level-shift sigma (stretch)
      - ≤ 5 mV
-     - 1.12
+     - 1.65
      - 30 samples
    * - PSRR (stretch)
      - ≥ 20 dB
-     - 24.3
-     - slow, 85 °C
+     - 22.9
+     - fast_slow_passives, 85 °C
    * - area (stretch)
      - ≤ 2500 µm²
-     - 1132
+     - 1239
      - bounding box
 
-Extraction lowers the bandwidth by about 5 % and the peaking by 0.14 dB. R_out rises by 1 %, and the other corner rows move by less than 1 %.
+Extraction lowers the bandwidth by about 5 % and the peaking from the 1 kΩ source by 0.23 dB. R_out rises by 1 %, and the other corner rows move by less than 1 %.
 
 Corners and crossings
 ---------------------
 
-Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The specification fixes the supply at 1.2 V, so no low-supply point applies. The operating-point testbench on the extracted netlist (``signoff sim signoff/fvf.toml op``) shows the block working at all ten points, with M1 holding 0.31 V to 0.42 V and the output between 0.66 V and 0.88 V. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and were not run.
+Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The specification fixes the supply at 1.2 V, so no low-supply point applies. The operating-point testbench on the extracted netlist (``signoff sim signoff/fvf.toml op``) shows the block working at all ten points, with M1 holding 0.32 V to 0.45 V and the output between 0.67 V and 0.90 V. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and were not run.
 
 Faults
 ------
@@ -331,7 +344,7 @@ Three planted faults are part of the sign-off configuration. Each is a patch tha
      - Caught by
    * - shunt_shrunk
      - M2 narrowed from 15 to 8 fingers in the design point
-     - spec:rout, 92.8 Ω at the slow corner at 85 °C
+     - spec:rout, 103 Ω at the slow corner at 85 °C
    * - x_wire_open
      - the Metal1 link from the drains of M1 to the gate of M2 stopped 0.3 µm short
      - lvs, M2's gate on a net of its own

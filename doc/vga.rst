@@ -10,4 +10,8 @@ The tails stay on the constant-g_m reference. The common-mode feedback must not 
 
 The common-mode loop needs a testbench of its own, because the differential rows (gain, steps, noise, bandwidth) are blind to it and pass around an unstable equilibrium. A transient testbench steps the common-mode input with both buffers connected, at every locked corner, at 0 °C and 85 °C and at every gain setting. It fails unless both outputs settle at v(vcm) without sustained ringing.
 
-Both cases stand in signoff/pending until the VGA exists.
+Each output must present 1 kΩ or less to its buffer. The buffer's compensation is sized for a 1 kΩ source, and it peaks by more than 1 dB from 2 kΩ (the buffer's description, section Compensation). The chain testbench drives the buffers from the VGA's own outputs and so holds this rule.
+
+The buffer's vcm lies between 0.16 V and 0.54 V over the corners, well below the level an NMOS pair with loads to vdd can hold at its outputs. The VGA must accept that range, for example with a PMOS input pair, loads to vss and common-mode current sinks of its own.
+
+These cases stand in signoff/pending until the VGA exists.

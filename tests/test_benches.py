@@ -54,6 +54,13 @@ def test_ac_with_peaking(tmp_path):
     assert figures["bw_mhz"] == pytest.approx(200 * edge, rel=0.01)
 
 
+def test_ac_from_the_source_resistor(tmp_path):
+    figures = measure(tmp_path, "ac_source", "ac_input_cap")
+    assert figures["gain"] == pytest.approx(0.95, rel=1e-3)
+    assert figures["bw_mhz"] == pytest.approx(1e-6 / (2 * math.pi * 1e3 * 1e-12), rel=0.01)
+    assert figures["peaking_db"] == pytest.approx(0, abs=0.01)
+
+
 def test_rout_removes_the_load(tmp_path):
     assert measure(tmp_path, "rout", "rout_50")["rout_1meg"] == pytest.approx(50, rel=0.01)
 
