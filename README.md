@@ -11,7 +11,7 @@ The sign-off step is
 
     signoff run signoff/fvf.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is printed by CI.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is printed by CI. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds two rows of the project's own, noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source.
 
 gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, which drives 2 kΩ ∥ 1 pF after a baseband VGA. Its design and measured figures are described in doc/fvf.rst.
 
