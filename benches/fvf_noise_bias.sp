@@ -11,7 +11,7 @@ xmp0 bp bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 cbp bp vdd 1u
 xmp1 ib bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 
-* in follows v(vcm) through a slow low-pass, as the vga's common-mode loop does
+* input at v(vcm)
 evcm vcmb 0 vcm 0 1
 rcm vcmb vcmf 1meg noisy=0
 ccm vcmf 0 1n

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 iref vdd ib {ibias_ref}
 xdut vdd 0 in out ib vcm gimfo_fvf
 
-* in follows v(vcm) through a slow low-pass, as the vga's common-mode loop does
+* input at v(vcm)
 evcm vcmb 0 vcm 0 1
 rcm vcmb vcmf 1meg noisy=0
 ccm vcmf 0 1n

@@ -124,6 +124,56 @@ Devices
 
 The sizes are those of specs/fvf_start.toml, the starting design point, which was chosen by ngspice runs of the schematic and not by the sizing step. Each mirror unit carries 10 µA, so M1 runs at 80 µA.
 
+Design point
+------------
+
+A design point is a TOML file that ``gimfo render`` and ``gimfo layout`` read. Each device is a table ``[device.NAME]`` with its model and sizes. A MOS device is drawn as ``units`` repeated instances of one PCell of ``fingers`` gates, each finger ``w_um`` wide. Every bound below is checked when the file is read, and a value outside it stops the command with the file, the key and exit status 2. A bound named by a kit parameter is read from the kit's technology file under PDK_ROOT. The other ceilings are the project's own, far above any real size, so that a size typed in nanometres is caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+     - Bounds
+   * - cell
+     - the cell's name
+     - gimfo_fvf
+   * - origin
+     - how the point was made, printed in the netlist header
+     - simulation or sizing
+   * - ibias_ua
+     - reference current into ibias
+     - 1 µA to 200 µA
+   * - model
+     - kit device
+     - sg13_lv_nmos or sg13_lv_pmos for M1 to M5R and CF, rppd for RF and RT, cap_cmim for CC
+   * - w_um (MOS)
+     - width of one finger
+     - 0.3 µm to nmos_maxW (10 µm), on a 10 nm grid, because the PCells draw fingers without contacts below 0.3 µm off that grid
+   * - l_um (MOS)
+     - gate length
+     - nmos_minL (0.13 µm) to nmos_maxL (10 µm), on the kit's 5 nm grid
+   * - fingers
+     - gates of one instance
+     - 1 to nmos_maxNG (100)
+   * - units
+     - repeated instances
+     - 1 to 32
+   * - w_um (rppd)
+     - resistor width
+     - rppd_minW (0.5 µm) to 10 µm, on the 5 nm grid
+   * - l_um (rppd)
+     - resistor length
+     - rppd_minL (0.5 µm) to 500 µm, on the 5 nm grid
+   * - bends
+     - bends of the resistor
+     - 0 to rppd_maxB (100)
+   * - w_um, l_um (cap_cmim)
+     - plate width and length
+     - cmim_minLW (1.14 µm) or more, on the 5 nm grid, with an area of at most Mim_g (5625 µm²)
+
+The netlist carries every size exactly as the PCell draws it, so a finger of 8.01 µm in 16 fingers is written as w=128.16u.
+
 Input level
 -----------
 
@@ -188,143 +238,91 @@ Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parame
 
 Span is measured about the quiescent point, not about the point of greatest slope, because a buffer biased near one edge of its range clips a symmetrical signal long before the width of its range is used. The measurement methods of every testbench are held to hand calculations by tests/test_benches.py, which runs each testbench on ideal cells of known span, gain, bandwidth, peaking, output resistance, noise and supply gain.
 
-Figures on the schematic
-------------------------
+Figures
+-------
 
-The figures below are the worst of the five locked corners at 0 °C and 85 °C and of 30 mismatch samples at the typical corner, as printed by ``signoff sim signoff/fvf.toml BENCH --schematic`` for each testbench on the starting design point.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst on the schematic
-     - Where
-   * - gain
-     - ≥ 0.90 V/V
-     - 0.961
-     - slow_fast_passives, 85 °C
-   * - rout
-     - ≤ 60 Ω
-     - 22.0
-     - slow_fast_passives, 85 °C
-   * - bandwidth
-     - ≥ 150 MHz
-     - 201
-     - fast_slow_passives, 85 °C
-   * - peaking
-     - ≤ 1 dB
-     - 0.02
-     - slow_fast_passives, 0 °C
-   * - noise
-     - ≤ 10 nV/√Hz
-     - 6.53
-     - slow_fast_passives, 85 °C
-   * - supply current
-     - ≤ 600 µA
-     - 569
-     - fast_slow_passives, 85 °C
-   * - span
-     - ≥ 200 mV
-     - 280
-     - slow_fast_passives, 85 °C
-   * - gain under mismatch
-     - ≥ 0.90 V/V
-     - 0.964
-     - sample 8
-   * - span under mismatch
-     - ≥ 200 mV
-     - 328
-     - sample 9
-   * - noise_real_bias (own row)
-     - ≤ 10 nV/√Hz
-     - 6.65
-     - slow_fast_passives, 85 °C
-   * - peaking_source (own row)
-     - ≤ 1 dB
-     - 0.51
-     - slow_fast_passives, 0 °C
-   * - level-shift sigma (stretch)
-     - ≤ 5 mV
-     - 1.35
-     - 30 samples
-   * - PSRR (stretch)
-     - ≥ 20 dB
-     - 23.0
-     - fast_slow_passives, 85 °C
-
-The supply current is the row with the least margin, because the load takes 0.5 µA for every millivolt of output level and the fast corner with slow passives raises the output level most.
-
-Figures after extraction
-------------------------
-
-``signoff run signoff/fvf.toml`` extracts the layout with its wiring resistance and capacitance, runs every testbench on the extracted netlist at the same corners and samples, and ends in SIGNOFF PASS. The run behind this table was made on the design point above after ``make build``, and took 33 s on 8 cores with the three faults included.
+The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``signoff sim signoff/fvf.toml BENCH --schematic`` for each testbench on the starting design point. The extracted figures come from ``signoff run signoff/fvf.toml`` on the same design point after ``make build``, which ended in SIGNOFF PASS and took 33 s on 8 cores with the three faults included.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Limit
-     - Worst after extraction
+     - Schematic
+     - Where
+     - Extracted
      - Where
    * - gain
-     - ≥ 0.90 V/V
+     - 0.961
+     - slow_fast_passives, 85 °C
      - 0.961
      - slow_fast_passives, 85 °C
    * - rout
-     - ≤ 60 Ω
-     - 22.3
+     - 22.0 Ω
+     - slow_fast_passives, 85 °C
+     - 22.3 Ω
      - slow_fast_passives, 85 °C
    * - bandwidth
-     - ≥ 150 MHz
-     - 191
+     - 201 MHz
+     - fast_slow_passives, 85 °C
+     - 191 MHz
      - fast_slow_passives, 85 °C
    * - peaking
-     - ≤ 1 dB
-     - 0
+     - 0.02 dB
+     - slow_fast_passives, 0 °C
+     - 0 dB
      - every corner
    * - noise
-     - ≤ 10 nV/√Hz
-     - 6.52
+     - 6.53 nV/√Hz
+     - slow_fast_passives, 85 °C
+     - 6.52 nV/√Hz
      - slow_fast_passives, 85 °C
    * - supply current
-     - ≤ 600 µA
-     - 569
+     - 569 µA
+     - fast_slow_passives, 85 °C
+     - 569 µA
      - fast_slow_passives, 85 °C
    * - span
-     - ≥ 200 mV
-     - 281
+     - 280 mV
+     - slow_fast_passives, 85 °C
+     - 281 mV
      - slow_fast_passives, 85 °C
    * - gain under mismatch
-     - ≥ 0.90 V/V
+     - 0.964
+     - sample 8
      - 0.964
      - sample 7
    * - span under mismatch
-     - ≥ 200 mV
-     - 334
+     - 328 mV
+     - sample 9
+     - 334 mV
      - sample 7
    * - noise_real_bias (own row)
-     - ≤ 10 nV/√Hz
-     - 6.65
+     - 6.65 nV/√Hz
+     - slow_fast_passives, 85 °C
+     - 6.65 nV/√Hz
      - slow_fast_passives, 85 °C
    * - peaking_source (own row)
-     - ≤ 1 dB
-     - 0.28
+     - 0.51 dB
+     - slow_fast_passives, 0 °C
+     - 0.28 dB
      - slow_fast_passives, 0 °C
    * - level-shift sigma (stretch)
-     - ≤ 5 mV
-     - 1.65
+     - 1.35 mV
+     - 30 samples
+     - 1.65 mV
      - 30 samples
    * - PSRR (stretch)
-     - ≥ 20 dB
-     - 22.9
+     - 23.0 dB
+     - fast_slow_passives, 85 °C
+     - 22.9 dB
      - fast_slow_passives, 85 °C
    * - area (stretch)
-     - ≤ 2500 µm²
-     - 1239
+     -
+     -
+     - 1239 µm²
      - bounding box
 
-Extraction lowers the bandwidth by about 5 % and the peaking from the 1 kΩ source by 0.23 dB. R_out rises by 1 %, and the other corner rows move by less than 1 %.
+The supply current is the row with the least margin, because the load takes 0.5 µA for every millivolt of output level and the fast corner with slow passives raises the output level most. Extraction lowers the bandwidth by about 5 % and the peaking from the 1 kΩ source by 0.23 dB. R_out rises by 1 %, and the other corner rows move by less than 1 %.
 
 Corners and crossings
 ---------------------

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from gimfo.design import DesignError, load_fvf
+from gimfo.kit import KitError
 
 DEFAULT_DESIGN = Path("specs/fvf_start.toml")
 BUILD = Path("build")
@@ -39,7 +40,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.handler(args)
-    except DesignError as error:
+    except (DesignError, KitError) as error:
         print(f"gimfo {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

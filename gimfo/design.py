@@ -1,8 +1,12 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from gimfo import kit
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+ORIGINS = {"simulation": "chosen by ngspice runs of the schematic", "sizing": "written by gimfo size"}
 
 # device name: (model family, terminals in netlist order)
 FVF_DEVICES = {
@@ -21,6 +25,17 @@ FVF_DEVICES = {
 }
 
 FVF_PORTS = ("vdd", "vss", "in", "out", "ibias", "vcm")
+
+# the project's own ceilings, far above any real size, so that a value typed
+# in nanometres or a stray digit stops the read
+IBIAS_MAX_UA = 200
+UNITS_MAX = 32
+RPPD_MAX_W_UM = 10
+RPPD_MAX_L_UM = 500
+
+# the PCells draw contactless fingers below 0.3 um that are off the 10 nm grid
+FINGER_MIN_UM = 0.3
+FINGER_GRID_UM = 0.01
 
 
 class DesignError(Exception):
@@ -59,41 +74,106 @@ class Design:
         return [d for d in self.devices.values() if d.model in MOS_MODELS]
 
 
-def _number(path, key, value, low=None, integer=False):
+def um(value):
+    """A size in um as the netlist and the PCells take it, exactly as drawn."""
+    return f"{round(value, 4):.10g}u"
+
+
+def bounds():
+    """Each device key's (low, high, grid) in um or as a count, read from the kit where it states them."""
+    grid = kit.rule("grid")
+    cmim_side = math.floor(kit.rule("Mim_g") / kit.size_um("cmim_minLW") / grid) * grid
+    return {
+        "mos": {
+            "w_um": (max(FINGER_MIN_UM, kit.size_um("nmos_minW")), kit.size_um("nmos_maxW"), FINGER_GRID_UM),
+            "l_um": (kit.size_um("nmos_minL"), kit.size_um("nmos_maxL"), grid),
+            "fingers": (1, kit.count("nmos_maxNG"), 1),
+            "units": (1, UNITS_MAX, 1),
+        },
+        "rppd": {
+            "w_um": (kit.size_um("rppd_minW"), RPPD_MAX_W_UM, grid),
+            "l_um": (kit.size_um("rppd_minL"), RPPD_MAX_L_UM, grid),
+            "bends": (0, kit.count("rppd_maxB"), 1),
+        },
+        "cap_cmim": {
+            "w_um": (kit.size_um("cmim_minLW"), cmim_side, grid),
+            "l_um": (kit.size_um("cmim_minLW"), cmim_side, grid),
+        },
+    }
+
+
+def _number(path, key, value, low, high, step=None, integer=False):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(path, key, f"expected a number, found {value!r}")
+    if not math.isfinite(value):
+        raise DesignError(path, key, f"expected a finite number, found {value!r}")
     if integer and not isinstance(value, int):
         raise DesignError(path, key, f"expected a whole number, found {value!r}")
-    if low is not None and value < low:
-        raise DesignError(path, key, f"{value} is below {low}")
+    if value < low:
+        raise DesignError(path, key, f"{value:g} is below {low:g}")
+    if value > high:
+        raise DesignError(path, key, f"{value:g} is above {high:g}")
+    if step is not None and not integer and abs(round(value / step) * step - value) > 1e-9:
+        raise DesignError(path, key, f"{value:g} um is not on the {step * 1000:g} nm grid")
     return value
 
 
-def _finger_width(path, key, value):
-    # the kit's PCells draw contactless fingers below 0.3 um off the 10 nm grid
-    _number(path, key, value, low=0.3)
-    if abs(round(value * 100) - value * 100) > 1e-6:
-        raise DesignError(path, key, f"{value} um is not on the 10 nm grid")
-    return value
+def _table(path):
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except OSError as error:
+        raise DesignError(path, "-", f"can't read the file ({error.strerror})")
+    except UnicodeDecodeError as error:
+        raise DesignError(path, "-", f"not UTF-8 text (byte {error.start})")
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(path, "-", f"not valid TOML ({error})")
+
+
+def _device(path, name, family, terminals, entry, limits):
+    key = f"device.{name}"
+    if not isinstance(entry, dict):
+        raise DesignError(path, key, f"expected a table, found {entry!r}")
+    model = entry.get("model")
+    if family == "mos" and model not in MOS_MODELS:
+        raise DesignError(path, f"{key}.model", f"expected one of {', '.join(MOS_MODELS)}, found {model!r}")
+    if family != "mos" and model != family:
+        raise DesignError(path, f"{key}.model", f"expected {family}, found {model!r}")
+
+    known = {"model", *limits}
+    for field in entry:
+        if field not in known:
+            raise DesignError(path, f"{key}.{field}", "unknown key")
+    values = {}
+    for field, (low, high, step) in limits.items():
+        if field in ("w_um", "l_um") and field not in entry:
+            raise DesignError(path, f"{key}.{field}", "missing")
+        value = entry.get(field, 0 if field == "bends" else 1)
+        values[field] = _number(path, f"{key}.{field}", value, low, high, step, integer=field not in ("w_um", "l_um"))
+
+    if family == "cap_cmim":
+        area = values["w_um"] * values["l_um"]
+        if area > kit.rule("Mim_g"):
+            raise DesignError(path, key, f"{area:g} um2 is above the kit's largest MIM area (Mim_g, {kit.rule('Mim_g'):g} um2)")
+    return Device(name, model, terminals, **values)
 
 
 def load_fvf(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(path, "-", f"can't read the file ({error.strerror})")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(path, "-", f"not valid TOML ({error})")
+    data = _table(path)
 
     for key in ("cell", "origin", "ibias_ua", "device"):
         if key not in data:
             raise DesignError(path, key, "missing")
+    for key in data:
+        if key not in ("cell", "origin", "ibias_ua", "device"):
+            raise DesignError(path, key, "unknown key")
     if data["cell"] != "gimfo_fvf":
         raise DesignError(path, "cell", f"expected gimfo_fvf, found {data['cell']!r}")
-    ibias = _number(path, "ibias_ua", data["ibias_ua"], low=1)
+    if data["origin"] not in ORIGINS:
+        raise DesignError(path, "origin", f"expected one of {', '.join(ORIGINS)}, found {data['origin']!r}")
+    ibias = float(_number(path, "ibias_ua", data["ibias_ua"], 1, IBIAS_MAX_UA))
 
     table = data["device"]
     if not isinstance(table, dict):
@@ -102,47 +182,14 @@ def load_fvf(path):
         if name not in FVF_DEVICES:
             raise DesignError(path, f"device.{name}", "not a device of gimfo_fvf")
 
+    try:
+        limits = bounds()
+    except kit.KitError as error:
+        raise DesignError(path, "-", str(error))
     devices = {}
     for name, (family, terminals) in FVF_DEVICES.items():
-        key = f"device.{name}"
         if name not in table:
-            raise DesignError(path, key, "missing")
-        entry = table[name]
-        model = entry.get("model")
-        if family == "mos" and model not in MOS_MODELS:
-            raise DesignError(path, f"{key}.model", f"expected one of {', '.join(MOS_MODELS)}, found {model!r}")
-        if family != "mos" and model != family:
-            raise DesignError(path, f"{key}.model", f"expected {family}, found {model!r}")
-        for field in ("w_um", "l_um"):
-            if field not in entry:
-                raise DesignError(path, f"{key}.{field}", "missing")
-        known = {"model", "w_um", "l_um"}
-        if family == "mos":
-            known |= {"fingers", "units"}
-            device = Device(
-                name, model, terminals,
-                w_um=_finger_width(path, f"{key}.w_um", entry["w_um"]),
-                l_um=_number(path, f"{key}.l_um", entry["l_um"], low=0.13),
-                fingers=_number(path, f"{key}.fingers", entry.get("fingers", 1), low=1, integer=True),
-                units=_number(path, f"{key}.units", entry.get("units", 1), low=1, integer=True),
-            )
-        elif family == "rppd":
-            known |= {"bends"}
-            device = Device(
-                name, model, terminals,
-                w_um=_number(path, f"{key}.w_um", entry["w_um"], low=0.4),
-                l_um=_number(path, f"{key}.l_um", entry["l_um"], low=0.4),
-                bends=_number(path, f"{key}.bends", entry.get("bends", 0), low=0, integer=True),
-            )
-        else:
-            device = Device(
-                name, model, terminals,
-                w_um=_number(path, f"{key}.w_um", entry["w_um"], low=7.0),
-                l_um=_number(path, f"{key}.l_um", entry["l_um"], low=7.0),
-            )
-        for field in entry:
-            if field not in known:
-                raise DesignError(path, f"{key}.{field}", "unknown key")
-        devices[name] = device
+            raise DesignError(path, f"device.{name}", "missing")
+        devices[name] = _device(path, name, family, terminals, table[name], limits[family])
 
     return Design(path, data["cell"], data["origin"], ibias, devices)

@@ -2,11 +2,9 @@ from pathlib import Path
 
 import jinja2
 
+from gimfo.design import ORIGINS, um
+
 TEMPLATES = Path(__file__).parent / "templates"
-
-
-def um(value):
-    return f"{value:.4g}u"
 
 
 def render_fvf(design, out_path):
@@ -18,6 +16,7 @@ def render_fvf(design, out_path):
     template = environment.get_template("fvf.spice.j2")
     text = template.render(
         source=design.path.as_posix(),
+        origin=ORIGINS[design.origin],
         mos=design.mos(),
         resistors=[d for d in design.devices.values() if d.model == "rppd"],
         cc=design.devices["cc"],

@@ -4,13 +4,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from gimfo import kit
+from gimfo.design import um as length
 from gimfo.layout.assemble import RING, RING_TILE, TAP, assemble, mos_cell, resistor_cell
 
 PCELLS = Path(__file__).with_name("pcells.py")
-
-
-def length(value_um):
-    return f"{round(value_um, 4):g}u"
 
 
 def requests(design):
@@ -37,10 +35,8 @@ def place_devices(design, folder):
     klayout = shutil.which("klayout")
     if klayout is None:
         raise SystemExit("gimfo layout: klayout is not on PATH")
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    tech = pdk_root / "ihp-sg13g2" / "libs.tech" / "klayout"
-    if not tech.is_dir():
-        raise SystemExit(f"gimfo layout: {tech} is missing, check PDK_ROOT")
+    pdk_root = kit.pdk_root()
+    tech = kit.kit_folder() / "libs.tech" / "klayout"
 
     output = folder / "devices.gds"
     request = folder / "devices.json"

@@ -3,9 +3,8 @@ from dataclasses import dataclass
 
 import gdstk
 
+from gimfo import kit
 from gimfo.design import DesignError
-
-GRID = 0.005
 
 LAYER = {
     "activ": (1, 0),
@@ -27,30 +26,42 @@ LAYER = {
 }
 PIN, TEXT = 2, 25
 
+# kit rules
+GRID = kit.rule("grid")
+CONT = kit.rule("Cnt_a")
+POLY_PAD = CONT + 2 * kit.rule("Cnt_d")
+END_CAP = kit.rule("Gat_c")
+METAL1_SPACE = kit.rule("M1_b")
+CUT = {1: kit.rule("V1_a"), 2: kit.rule("Vn_a"), 3: kit.rule("Vn_a"), 4: kit.rule("Vn_a")}
+TOPVIA = kit.rule("TV1_a")
+ISLAND = TOPVIA + 2 * kit.rule("TV1_c")
+STRAP = kit.rule("TM1_a")
+WELL_SPACE = kit.rule("NW_b1")
+WELL_ENCLOSURE = kit.rule("NW_c")
+TAP_ENCLOSURE = kit.rule("NW_e")
+PSD_ENCLOSURE = kit.rule("pSD_c1")
+
 # ring and taps
-TAP = 1.0
-RING = 0.78
+RING = kit.size_um("ptap1_minLW")
 RING_TILE = 4.0
 RING_GAP = 0.4
+TAP = 1.0
 
-# cuts and the pads around them
-CONT = 0.16
-CUT = 0.19
+# n-taps go at most 16 um apart, under the kit's 20 um latch-up limit (LU_a),
+# as that limit counts from any part of the p+ activ and so also across the
+# height of the devices
+TAP_PITCH = 16.0
+
+# the pads are square and a little over the kit's minimum metal areas (M1_d,
+# Mn_d), which bind before the via enclosures do
 PAD = {1: 0.31, 2: 0.39, 3: 0.39, 4: 0.39, 5: 0.39}
-TOPVIA = 0.42
-ISLAND = 0.62
-STRAP = 1.64
 
 # spacing
 ROW_GAP = 0.30
 COPY_GAP = 0.60
 REPLICA_GAP = 1.0
 TAP_GAP = 0.8
-WELL_SPACE = 1.8
-WELL_ENCLOSURE = 0.31
-TAP_ENCLOSURE = 0.24
 TAP_INSET = 1.0
-LATCH = 16.0
 MARGIN = 0.6
 
 
@@ -154,7 +165,7 @@ class Canvas:
     def via(self, x, y, low=1, high=2):
         for level in range(low, high):
             self.square(f"metal{level}", x, y, PAD[level])
-            self.square(f"via{level}", x, y, CUT)
+            self.square(f"via{level}", x, y, CUT[level])
             self.square(f"metal{level + 1}", x, y, PAD[level + 1])
 
     def pin(self, metal, text, box):
@@ -208,10 +219,10 @@ class Floorplan:
     def place(self, shift):
         devices = self.design.devices
 
-        # cf along the bottom of the ring, its gate strip below the nmos row's vss bar
+        # cf along the ring's bottom
         self.cf = self.line(["cf"] * devices["cf"].units, snap(RING + MARGIN + 0.2), snap(RING + 0.8))
         cf_top = max(m.activ.y1 for m in self.cf)
-        self.cf_strip = (snap(cf_top + 0.18), snap(cf_top + 0.56))
+        self.cf_strip = (snap(cf_top + END_CAP), snap(cf_top + 0.56))
         self.cf_y = snap(cf_top + 0.37)
         self.vss_bar = (snap(cf_top + 0.85), snap(cf_top + 1.35))
 
@@ -219,43 +230,43 @@ class Floorplan:
         self.row_y = snap(self.vss_bar[1] + 0.6)
         heights = [self.footprint(r).extent("activ") for r in self.left_roles + self.right_roles]
         self.row_top = snap(self.row_y + max(b.y1 - b.y0 for b in heights))
-        self.bus = (snap(self.row_top + 0.18), snap(self.row_top + 0.50))
+        self.bus = (snap(self.row_top + END_CAP), snap(self.row_top + 0.50))
         self.ibias_y = snap(self.row_top + 1.00)
         self.x_y = snap(self.row_top + 1.65)
         self.band_y = snap(self.row_top + 2.70)
         left = self.line(self.left_roles, snap(RING + MARGIN + 0.2 + shift))
         m3r = [m for m in left if m.role == "m3r"]
 
-        # well c: n-tap, m2r over m3r, then m2
-        self.well_c_x0 = snap(RING + MARGIN)
-        self.tap_c = Box(snap(self.well_c_x0 + TAP_ENCLOSURE), self.band_y, snap(self.well_c_x0 + TAP_ENCLOSURE + TAP),
-                         snap(self.band_y + TAP))
-        low = snap(self.tap_c.x1 + TAP_GAP)
+        # vdd well: n-tap, m2r over m3r, then m2
+        vdd_x0 = snap(RING + MARGIN)
+        vdd_tap = Box(snap(vdd_x0 + TAP_ENCLOSURE), self.band_y, snap(vdd_x0 + TAP_ENCLOSURE + TAP),
+                      snap(self.band_y + TAP))
+        low = snap(vdd_tap.x1 + TAP_GAP)
         m2r = self.copies("m2r", devices["m2r"].units, low)
         target = snap(low + m3r[0].drains[0].cx - m2r[-1].columns[-1].cx)
         lag = low - target
         self.m2r = self.copies("m2r", devices["m2r"].units, max(low, target))
         self.m2 = self.copies("m2", devices["m2"].units, snap(self.m2r[-1].activ.x1 + REPLICA_GAP))
-        self.taps_c = [self.tap_c]
-        x1 = snap(self.m2[-1].activ.x1 + WELL_ENCLOSURE)
-        if self.m2[-1].activ.x1 - self.tap_c.x0 > LATCH:
+        self.vdd_taps = [vdd_tap]
+        vdd_x1 = snap(self.m2[-1].activ.x1 + WELL_ENCLOSURE)
+        if self.m2[-1].activ.x1 - vdd_tap.x0 > TAP_PITCH:
             x = snap(self.m2[-1].activ.x1 + TAP_GAP)
-            self.taps_c.append(Box(x, self.band_y, snap(x + TAP), snap(self.band_y + TAP)))
-            x1 = snap(x + TAP + TAP_INSET)
-        self.well_c = Box(self.well_c_x0, snap(self.band_y - WELL_ENCLOSURE), x1,
-                          snap(max(self.tap_c.y1 + TAP_ENCLOSURE,
-                                   max(m.activ.y1 for m in self.m2 + self.m2r) + WELL_ENCLOSURE)))
+            self.vdd_taps.append(Box(x, self.band_y, snap(x + TAP), snap(self.band_y + TAP)))
+            vdd_x1 = snap(x + TAP + TAP_INSET)
+        self.vdd_well = Box(vdd_x0, snap(self.band_y - WELL_ENCLOSURE), vdd_x1,
+                            snap(max(vdd_tap.y1 + TAP_ENCLOSURE,
+                                     max(m.activ.y1 for m in self.m2 + self.m2r) + WELL_ENCLOSURE)))
 
-        # well a: m1 with its n-tap above
-        x0 = snap(self.well_c.x1 + WELL_SPACE)
-        self.m1 = self.copies("m1", devices["m1"].units, snap(x0 + WELL_ENCLOSURE))
-        x1 = snap(max(self.m1[-1].activ.x1 + WELL_ENCLOSURE, x0 + 2 * TAP_INSET + TAP))
-        self.top_a = max(m.activ.y1 for m in self.m1)
+        # m1 well
+        m1_x0 = snap(self.vdd_well.x1 + WELL_SPACE)
+        self.m1 = self.copies("m1", devices["m1"].units, snap(m1_x0 + WELL_ENCLOSURE))
+        m1_x1 = snap(max(self.m1[-1].activ.x1 + WELL_ENCLOSURE, m1_x0 + 2 * TAP_INSET + TAP))
+        self.m1_top = max(m.activ.y1 for m in self.m1)
 
-        # well b: m1r's first drain over m5r's, m5r moving right when the band is longer
+        # m1r well, its first drain over m5r's
         m1r = self.copies("m1r", devices["m1r"].units, 0.0)
         width = m1r[-1].activ.x1 - m1r[0].activ.x0
-        low = snap(x1 + WELL_SPACE + max(WELL_ENCLOSURE, (TAP + 2 * TAP_INSET - width) / 2))
+        low = snap(m1_x1 + WELL_SPACE + max(WELL_ENCLOSURE, (TAP + 2 * TAP_INSET - width) / 2))
         start = snap(left[-1].activ.x1 + ROW_GAP)
         right = self.line(self.right_roles, start)
         target = snap(right[0].drains[0].cx - m1r[0].drains[0].cx)
@@ -264,19 +275,20 @@ class Floorplan:
             target = low
         self.row = left + right
         self.m1r = self.copies("m1r", devices["m1r"].units, target)
-        self.top_b = max(m.activ.y1 for m in self.m1r)
+        self.m1r_top = max(m.activ.y1 for m in self.m1r)
 
-        self.tap_y = snap(max(self.top_a, self.top_b) + 0.8)
-        self.taps_a = self.tap_row(x0 + TAP_INSET, x1 - TAP_INSET)
-        self.well_a = Box(x0, snap(self.band_y - WELL_ENCLOSURE), x1, snap(self.tap_y + TAP + TAP_ENCLOSURE))
+        # taps above m1 and m1r
+        self.tap_y = snap(max(self.m1_top, self.m1r_top) + 0.8)
+        self.m1_taps = self.tap_row(m1_x0 + TAP_INSET, m1_x1 - TAP_INSET)
+        self.m1_well = Box(m1_x0, snap(self.band_y - WELL_ENCLOSURE), m1_x1, snap(self.tap_y + TAP + TAP_ENCLOSURE))
         span = Box(self.m1r[0].activ.x0, 0, self.m1r[-1].activ.x1, 0)
-        self.taps_b = self.tap_row(min(span.x0, span.cx - TAP / 2), max(span.x1, span.cx + TAP / 2))
-        self.well_b = Box(snap(min(span.x0 - WELL_ENCLOSURE, self.taps_b[0].x0 - TAP_INSET)), self.well_a.y0,
-                          snap(max(span.x1 + WELL_ENCLOSURE, self.taps_b[-1].x1 + TAP_INSET)), self.well_a.y1)
+        self.m1r_taps = self.tap_row(min(span.x0, span.cx - TAP / 2), max(span.x1, span.cx + TAP / 2))
+        self.m1r_well = Box(snap(min(span.x0 - WELL_ENCLOSURE, self.m1r_taps[0].x0 - TAP_INSET)), self.m1_well.y0,
+                            snap(max(span.x1 + WELL_ENCLOSURE, self.m1r_taps[-1].x1 + TAP_INSET)), self.m1_well.y1)
         return lag
 
     def tap_row(self, x0, x1):
-        count = max(1, math.ceil((x1 - x0) / LATCH))
+        count = max(1, math.ceil((x1 - x0) / TAP_PITCH))
         pitch = (x1 - x0) / count
         centers = [snap(x0 + pitch * (k + 0.5)) for k in range(count)]
         return [Box(snap(x - TAP / 2), self.tap_y, snap(x + TAP / 2), snap(self.tap_y + TAP)) for x in centers]
@@ -306,25 +318,26 @@ def assemble(design, devices_path, output):
     for device in mos:
         top.add(device.reference())
 
+    ntap = Footprint(cells["ntap"])
     row_wiring(draw, plan, design.path)
     filter_wiring(draw, plan)
-    band_wiring(draw, plan)
+    band_wiring(draw, plan, ntap)
 
-    # cc over the middle of the row, with out's bar beneath its bottom plate
+    # cc over the row's middle
     cmim = Footprint(cells["cmim"])
     half = (cmim.extent("metal5").x1 - cmim.extent("metal5").x0) / 2
     middle = (RING + plan.row[-1].activ.x1) / 2
-    middle = min(max(middle, plan.bar_a.x0 + 1.5 - half), plan.bar_a.x1 - 1.5 + half)
+    middle = min(max(middle, plan.out_bar.x0 + 1.5 - half), plan.out_bar.x1 - 1.5 + half)
     plan.island_x = snap(max(middle, RING + 0.3 + half))
     x_node(draw, plan)
-    wells(draw, plan, Footprint(cells["ntap"]), top)
+    wells(draw, plan, ntap, top)
     rt = place_resistor(draw, plan, Footprint(cells[resistor_cell(design.devices["rt"])]), top)
     rf = place_filter(draw, plan, Footprint(cells[resistor_cell(design.devices["rf"])]), top, rt)
     capacitor = place_capacitor(draw, plan, cmim, top, design.path)
 
-    width = snap(max(plan.row[-1].activ.x1 + 0.8, plan.cf[-1].activ.x1 + 0.8, plan.well_b.x1 + MARGIN,
+    width = snap(max(plan.row[-1].activ.x1 + 0.8, plan.cf[-1].activ.x1 + 0.8, plan.m1r_well.x1 + MARGIN,
                      rt.x1 + MARGIN, rf.x1 + MARGIN, capacitor.x1 + 0.3) + RING)
-    height = snap(max(plan.well_a.y1 + MARGIN, rt.y1 + MARGIN, rf.y1 + MARGIN, capacitor.y1 + 0.3) + RING)
+    height = snap(max(plan.m1_well.y1 + MARGIN, rt.y1 + MARGIN, rf.y1 + MARGIN, capacitor.y1 + 0.3) + RING)
     ring(draw, Footprint(cells["ptap"]), top, width, height)
     draw.box("metal1", RING - 0.1, plan.vss_bar[0], width - RING + 0.1, plan.vss_bar[1])
     pins(draw, plan, width)
@@ -342,15 +355,15 @@ def row_wiring(draw, plan, path):
     bus_y = snap((bus_y0 + bus_y1) / 2)
     floor = plan.vss_bar[0]
 
-    # dummies: gate, source and drain to the vss bar
+    # dummies to vss
     for dummy in (m for m in row if m.role == "dummy"):
         draw.box("metal1", dummy.columns[0].x0, floor, dummy.columns[-1].x1, plan.row_y)
         for gate in dummy.gates:
-            half = max(gate.x1 - gate.x0, CONT + 0.14) / 2
-            draw.box("poly", gate.cx - half, gate.y0 - CONT - 0.14, gate.cx + half, gate.y0)
-            draw.square("cont", gate.cx, gate.y0 - CONT / 2 - 0.07, CONT)
+            half = max(gate.x1 - gate.x0, POLY_PAD) / 2
+            draw.box("poly", gate.cx - half, gate.y0 - POLY_PAD, gate.cx + half, gate.y0)
+            draw.square("cont", gate.cx, gate.y0 - POLY_PAD / 2, CONT)
 
-    # gate bus on ibf, broken around each diode
+    # ibf gate bus, split at m4
     runs = [[]]
     for unit in active:
         if unit.role == "m4":
@@ -364,12 +377,12 @@ def row_wiring(draw, plan, path):
             if gate.y1 < bus_y0:
                 draw.box("poly", gate.x0, gate.y1, gate.x1, bus_y0)
 
-    # ibf contacts on the gates clear of the rising drains
+    # ibf contacts clear of drains
     spots = []
     for run in (r for r in runs if r):
         rising = [c for unit in run for c in unit.drains]
         found = [g.cx for unit in run for g in unit.gates
-                 if all(abs(g.cx - c.cx) >= PAD[1] / 2 + 0.18 + (c.x1 - c.x0) / 2 for c in rising)]
+                 if all(abs(g.cx - c.cx) >= PAD[1] / 2 + METAL1_SPACE + (c.x1 - c.x0) / 2 for c in rising)]
         if not found:
             raise DesignError(path, "device.m3.l_um", "no room for a contact on the mirror's gate bus")
         spots += found
@@ -381,10 +394,10 @@ def row_wiring(draw, plan, path):
                         snap(bus_y + PAD[2] / 2))
     draw.rect("metal2", plan.ibf_line)
 
-    # m4: its gates and drains on a poly piece of their own
+    # m4 diode poly
     for unit in (m for m in active if m.role == "m4"):
         x0 = min(g.x0 for g in unit.gates)
-        x1 = max([g.x1 for g in unit.gates] + [c.cx + CONT / 2 + 0.07 for c in unit.drains])
+        x1 = max([g.x1 for g in unit.gates] + [c.cx + POLY_PAD / 2 for c in unit.drains])
         draw.box("poly", x0, bus_y0, x1, bus_y1)
 
     # sources down, drains up
@@ -402,7 +415,7 @@ def row_wiring(draw, plan, path):
             else:
                 draw.box("metal1", column.x0, column.y1, column.x1, plan.x_y + PAD[1] / 2)
 
-    # xr joins the replica sinks, the first rising to m2r's gate strip
+    # xr over replica sinks
     drains = [c for m in row if m.role == "m3r" for c in m.drains]
     draw.box("metal1", drains[0].cx - PAD[1] / 2, plan.x_y - PAD[1] / 2, drains[-1].cx + PAD[1] / 2,
              plan.x_y + PAD[1] / 2)
@@ -419,10 +432,12 @@ def row_wiring(draw, plan, path):
 
 
 def filter_wiring(draw, plan):
-    # cf: drains and sources down to the ring, gates on one strip tied to the row's ibf line
+    # cf to the ring
     for device in plan.cf:
         for column in device.columns:
             draw.box("metal1", column.x0, RING - 0.1, column.x1, column.y0)
+
+    # cf gates to ibf
     gates = [g for d in plan.cf for g in d.gates]
     y0, y1 = plan.cf_strip
     draw.box("poly", min(g.x0 for g in gates), y0, max(g.x1 for g in gates), y1)
@@ -447,17 +462,22 @@ def filter_wiring(draw, plan):
 
 
 def gate_bus(draw, device, contacted):
-    y0, y1 = snap(device.activ.y0 - 0.50), snap(device.activ.y0 - 0.18)
+    y0, y1 = snap(device.activ.y0 - 0.50), snap(device.activ.y0 - END_CAP)
     spots = [c.cx for c in contacted]
-    x0 = min([g.x0 for g in device.gates] + [x - CONT / 2 - 0.07 for x in spots])
-    x1 = max([g.x1 for g in device.gates] + [x + CONT / 2 + 0.07 for x in spots])
+    x0 = min([g.x0 for g in device.gates] + [x - POLY_PAD / 2 for x in spots])
+    x1 = max([g.x1 for g in device.gates] + [x + POLY_PAD / 2 for x in spots])
     draw.box("poly", x0, y0, x1, y1)
     for x in spots:
         draw.square("cont", x, snap(device.activ.y0 - 0.35), CONT)
 
 
-def band_wiring(draw, plan):
-    # one pSD over the copies of a device and its gate bus, as the PCells'
+def tap_metal(ntap, tap):
+    activ = ntap.extent("activ")
+    return ntap.extent("metal1").moved(tap.x0 - activ.x0, tap.y0 - activ.y0)
+
+
+def band_wiring(draw, plan, ntap):
+    # one pSD covers each device's copies and gate bus, as the PCells' own
     # would leave gaps too narrow
     for group in plan.pmos_groups():
         implant = union(box.moved(m.dx, m.dy) for m in group for box in m.footprint.boxes("psd"))
@@ -466,53 +486,54 @@ def band_wiring(draw, plan):
     pad_y = snap(plan.band_y - 0.35)
     strip = (snap(pad_y - PAD[1] / 2), snap(pad_y + PAD[1] / 2))
     vdd_y = snap(plan.band_y + max(m.activ.y1 - m.activ.y0 for m in plan.m2 + plan.m2r) + 0.35)
-    bar_c = snap(vdd_y + PAD[1] / 2 + 0.30)
-    plan.bar_c = (bar_c, snap(bar_c + 0.40))
-    top_a = max(plan.top_a, plan.top_b)
+    drain_y = snap(vdd_y + PAD[1] / 2 + 0.30)
+    plan.drain_bar = (drain_y, snap(drain_y + 0.40))
     plan.sr_y = snap(plan.tap_y + TAP + 0.5)
-    plan.stack_y = snap(top_a + 0.55)
-    gap_x = snap((plan.well_c.x1 + plan.well_a.x0) / 2)
+    plan.stack_y = snap(max(plan.m1_top, plan.m1r_top) + 0.55)
+    gap_x = snap((plan.vdd_well.x1 + plan.m1_well.x0) / 2)
 
-    # m2: gate strip on x, sources to the vdd bar, drains up to out
+    # m2 gates on x
     for device in plan.m2:
         gate_bus(draw, device, device.columns)
         draw.box("metal1", device.columns[0].cx - PAD[1] / 2, strip[0], device.columns[-1].cx + PAD[1] / 2, strip[1])
     draw.box("metal1", plan.m2[0].columns[0].cx, strip[0], gap_x + 0.15, strip[1])
     plan.gap_x = gap_x
 
-    # m2r: gate strip on xr, sources to the vdd bar, drains to sr
+    # m2r gates on xr
     for device in plan.m2r:
         gate_bus(draw, device, device.columns)
     plan.xr_x = snap(plan.m2r[0].columns[0].cx - 0.6)
     draw.box("metal1", plan.xr_x - PAD[1] / 2, strip[0], plan.m2r[-1].columns[-1].cx + PAD[1] / 2, strip[1])
     draw.via(plan.xr_x, pad_y, 1, 3)
 
+    # vdd bar
     for device in plan.m2r + plan.m2:
         for column in device.sources:
             draw.box("metal1", column.x0, column.y1, column.x1, vdd_y)
             draw.via(column.cx, vdd_y)
     sources = [c for d in plan.m2r + plan.m2 for c in d.sources]
-    ends = [c.cx for c in sources] + [t.cx for t in plan.taps_c]
+    ends = [c.cx for c in sources] + [t.cx for t in plan.vdd_taps]
     draw.box("metal2", min(ends) - PAD[2] / 2, vdd_y - PAD[2] / 2, max(ends) + PAD[2] / 2, vdd_y + PAD[2] / 2)
     plan.vdd_bar = Box(min(ends), snap(vdd_y - PAD[2] / 2), max(ends), snap(vdd_y + PAD[2] / 2))
 
+    # m2 drains to out
     drains = [c for d in plan.m2 for c in d.drains]
     for column in drains:
-        draw.box("metal1", column.x0, column.y1, column.x1, plan.bar_c[1])
-    draw.box("metal1", drains[0].x0, plan.bar_c[0], gap_x + 0.2, plan.bar_c[1])
-    plan.bar_c_x = (drains[0].x0, snap(gap_x + 0.2))
-    plan.bar_c_y = snap(plan.bar_c[0] + 0.2)
+        draw.box("metal1", column.x0, column.y1, column.x1, plan.drain_bar[1])
+    plan.m2_out_bar = Box(drains[0].x0, plan.drain_bar[0], snap(gap_x + 0.2), plan.drain_bar[1])
+    draw.rect("metal1", plan.m2_out_bar)
 
-    replica_drains = [c for d in plan.m2r for c in d.drains]
-    for column in replica_drains:
-        draw.box("metal1", column.x0, column.y1, column.x1, plan.bar_c[1])
-    sr_x = replica_drains[-1].cx
-    plan.sr_x0 = sr_x
-    draw.box("metal1", replica_drains[0].cx - PAD[1] / 2, plan.bar_c[0], sr_x + PAD[1] / 2, plan.bar_c[1])
-    draw.via(sr_x, (plan.bar_c[0] + plan.bar_c[1]) / 2)
-    draw.box("metal2", sr_x - PAD[2] / 2, (plan.bar_c[0] + plan.bar_c[1]) / 2, sr_x + PAD[2] / 2, plan.sr_y)
+    # m2r drains to sr
+    drains = [c for d in plan.m2r for c in d.drains]
+    for column in drains:
+        draw.box("metal1", column.x0, column.y1, column.x1, plan.drain_bar[1])
+    sr_x = drains[-1].cx
+    plan.m2r_sr_x = sr_x
+    draw.box("metal1", drains[0].cx - PAD[1] / 2, plan.drain_bar[0], sr_x + PAD[1] / 2, plan.drain_bar[1])
+    draw.via(sr_x, (plan.drain_bar[0] + plan.drain_bar[1]) / 2)
+    draw.box("metal2", sr_x - PAD[2] / 2, (plan.drain_bar[0] + plan.drain_bar[1]) / 2, sr_x + PAD[2] / 2, plan.sr_y)
 
-    # m1: gate pads under the sources, drains down to x, sources up to out
+    # m1 to in, x and out
     for device in plan.m1:
         gate_bus(draw, device, device.sources)
         for column in device.sources:
@@ -525,13 +546,13 @@ def band_wiring(draw, plan):
                       snap(pad_y + PAD[2] / 2))
     draw.rect("metal2", plan.in_bar)
     sources = [c for d in plan.m1 for c in d.sources]
-    bar_a = Box(snap(gap_x - 0.2), snap(plan.top_a + 0.3), snap(max(sources[-1].x1, plan.taps_a[-1].x1 - 0.08)),
-                snap(plan.tap_y + TAP - 0.03))
-    draw.rect("metal1", bar_a)
-    draw.box("metal1", gap_x - 0.2, plan.bar_c[0], gap_x + 0.2, bar_a.y0 + 0.4)
-    plan.bar_a = bar_a
+    last = tap_metal(ntap, plan.m1_taps[-1])
+    out_bar = Box(snap(gap_x - 0.2), snap(plan.m1_top + 0.3), snap(max(sources[-1].x1, last.x1)), last.y1)
+    draw.rect("metal1", out_bar)
+    draw.box("metal1", gap_x - 0.2, plan.drain_bar[0], gap_x + 0.2, out_bar.y0 + 0.4)
+    plan.out_bar = out_bar
 
-    # m1r: diode contacts where the drains cross the gate bus, sources up to sr
+    # m1r to vcm and sr
     for device in plan.m1r:
         gate_bus(draw, device, device.drains)
         for column in device.drains:
@@ -543,18 +564,19 @@ def band_wiring(draw, plan):
                        snap(max(c.cx for c in drains) + PAD[1] / 2), snap(plan.x_y + PAD[1] / 2))
     draw.rect("metal1", plan.vcm_bar)
     sources = [c for d in plan.m1r for c in d.sources]
-    bar_b = Box(snap(min(sources[0].x0, plan.taps_b[0].x0 + 0.08)), snap(plan.top_b + 0.3),
-                snap(max(sources[-1].x1, plan.taps_b[-1].x1 - 0.08)), snap(plan.sr_y + PAD[1] / 2))
-    draw.rect("metal1", bar_b)
-    draw.via(bar_b.cx, plan.sr_y)
-    plan.sr_x1 = bar_b.cx
+    first, last = tap_metal(ntap, plan.m1r_taps[0]), tap_metal(ntap, plan.m1r_taps[-1])
+    sr_bar = Box(snap(min(sources[0].x0, first.x0)), snap(plan.m1r_top + 0.3), snap(max(sources[-1].x1, last.x1)),
+                 snap(plan.sr_y + PAD[1] / 2))
+    draw.rect("metal1", sr_bar)
+    draw.via(sr_bar.cx, plan.sr_y)
+    plan.m1r_sr_x = sr_bar.cx
 
 
 def x_node(draw, plan):
     sinks = sorted(c.cx for m in plan.row if m.role == "m3" for c in m.drains)
     drains = [c.cx for d in plan.m1 for c in d.drains]
 
-    # m1's drains on a bar that also takes the sinks beneath it
+    # x bar over m1 and sinks
     x0, x1 = snap(plan.gap_x - 0.15), snap(max(drains) + PAD[1] / 2)
     for x in sinks:
         if x0 - 0.8 < x < x0:
@@ -580,16 +602,17 @@ def x_link(draw, plan):
 
 
 def wells(draw, plan, ntap, top):
-    for well in (plan.well_a, plan.well_b, plan.well_c):
+    for well in (plan.m1_well, plan.m1r_well, plan.vdd_well):
         draw.rect("nwell", well)
     activ = ntap.extent("activ")
-    for tap in plan.taps_a + plan.taps_b + plan.taps_c:
+    for tap in plan.m1_taps + plan.m1r_taps + plan.vdd_taps:
         top.add(gdstk.Reference(ntap.cell, (snap(tap.x0 - activ.x0), snap(tap.y0 - activ.y0))))
-        draw.box("metal1", tap.x0 + 0.08, tap.y0 + 0.03, tap.x1 - 0.08, tap.y1 - 0.03)
+        draw.rect("metal1", tap_metal(ntap, tap))
 
-    # well c's taps to the vdd bar
-    for tap in plan.taps_c:
-        draw.box("metal1", tap.x0 + 0.08, tap.y0 + 0.03, tap.x1 - 0.08, plan.vdd_bar.cy + PAD[1] / 2)
+    # vdd taps to vdd bar
+    for tap in plan.vdd_taps:
+        metal = tap_metal(ntap, tap)
+        draw.box("metal1", metal.x0, metal.y0, metal.x1, plan.vdd_bar.cy + PAD[1] / 2)
         draw.via(tap.cx, plan.vdd_bar.cy)
 
 
@@ -600,28 +623,28 @@ def place_resistor(draw, plan, rppd, top):
     if sr.cx - xr.cx < 1.0:
         xr, sr = sorted(ends, key=lambda b: -b.cy)
     extent = union(box.turned() for key in rppd.shapes for box in rppd.shapes[key])
-    bottom = snap(max(plan.well_a.y1, plan.well_c.y1, plan.sr_y + 0.5) + 1.0)
+    bottom = snap(max(plan.m1_well.y1, plan.vdd_well.y1, plan.sr_y + 0.5) + 1.0)
     dx, dy = snap(plan.xr_x - xr.cx), snap(bottom - extent.y0)
     top.add(gdstk.Reference(rppd.cell, (dx, dy), rotation=-math.pi / 2))
     xr, sr = xr.moved(dx, dy), sr.moved(dx, dy)
 
-    # xr on metal3 from m2r's gate strip, sr down to its metal2 line
+    # xr and sr ends
     draw.via(xr.cx, xr.cy, 1, 3)
     draw.box("metal3", plan.xr_x - 0.15, plan.band_y - 0.35, plan.xr_x + 0.15, xr.cy)
     draw.box("metal1", sr.cx - 0.15, plan.sr_y, sr.cx + 0.15, sr.cy)
     draw.via(sr.cx, plan.sr_y)
-    spots = [sr.cx, plan.sr_x0, plan.sr_x1]
+    spots = [sr.cx, plan.m2r_sr_x, plan.m1r_sr_x]
     draw.box("metal2", min(spots) - PAD[2] / 2, plan.sr_y - PAD[2] / 2, max(spots) + PAD[2] / 2, plan.sr_y + PAD[2] / 2)
     return extent.moved(dx, dy)
 
 
 def place_filter(draw, plan, rppd, top, above):
-    # rf above well c with its ends on the left, or above rt where it can't fit left of well a
+    # rf above the vdd well, or above rt where it can't fit left of the m1 well
     ends = sorted((box.turned() for box in rppd.boxes("metal1")), key=lambda b: (b.cx, b.cy))
     extent = union(box.turned() for key in rppd.shapes for box in rppd.shapes[key])
     dx = snap(RING + MARGIN - extent.x0)
-    if extent.x1 + dx < plan.well_a.x0 - 1.0:
-        bottom = max(plan.well_c.y1, plan.bar_c[1]) + 0.8
+    if extent.x1 + dx < plan.m1_well.x0 - 1.0:
+        bottom = max(plan.vdd_well.y1, plan.drain_bar[1]) + 0.8
     else:
         bottom = above.y1 + 1.0
     dy = snap(bottom - extent.y0)
@@ -630,7 +653,7 @@ def place_filter(draw, plan, rppd, top, above):
     if abs(ends[-1].cx - ends[0].cx) < 1.0:
         ends.sort(key=lambda b: b.cy)
 
-    # ibf and ibias down to the row on metal4
+    # ibf and ibias on metal4
     lanes = [snap(ends[0].cx + 1.0), snap(ends[0].cx + 1.8)]
     for end, lane in zip(ends, lanes):
         draw.via(end.cx, end.cy, 1, 4)
@@ -654,15 +677,15 @@ def place_capacitor(draw, plan, cmim, top, path):
     top.add(gdstk.Reference(cmim.cell, (dx, dy)))
     bottom, upper = bottom.moved(dx, dy), upper.moved(dx, dy)
 
-    # top plate to x through an island beside the bottom plate
+    # top plate to x
     draw.via(island_x, island_y, 2, 5)
     draw.square("metal5", island_x, island_y, ISLAND)
     draw.square("topvia1", island_x, island_y, TOPVIA)
     draw.box("topmetal1", island_x - STRAP / 2, island_y - STRAP / 2, island_x + STRAP / 2, upper.y0 + 0.5)
 
-    # bottom plate to out, from whichever out bar lies under it
-    for x0, x1, y in ((plan.bar_a.x0, plan.bar_a.x1, plan.stack_y), (*plan.bar_c_x, plan.bar_c_y)):
-        x0, x1 = max(x0, bottom.x0) + 0.5, min(x1, bottom.x1) - 0.5
+    # bottom plate to out
+    for bar, y in ((plan.out_bar, plan.stack_y), (plan.m2_out_bar, plan.m2_out_bar.cy)):
+        x0, x1 = max(bar.x0, bottom.x0) + 0.5, min(bar.x1, bottom.x1) - 0.5
         if x1 >= x0 and bottom.y0 + 0.5 < y:
             break
     else:
@@ -691,7 +714,7 @@ def ring(draw, ptap, top, width, height):
             top.add(gdstk.Reference(ptap.cell, (snap(x + activ.y0), snap(RING + RING_GAP + y - activ.x0)),
                                     rotation=math.pi / 2))
 
-    for name, grow in (("metal1", 0.0), ("psd", 0.03)):
+    for name, grow in (("metal1", 0.0), ("psd", PSD_ENCLOSURE)):
         draw.box(name, -grow, -grow, width + grow, RING + grow)
         draw.box(name, -grow, height - RING - grow, width + grow, height + grow)
         draw.box(name, -grow, -grow, RING + grow, height + grow)
@@ -703,6 +726,6 @@ def pins(draw, plan, width):
     draw.pin("metal2", "ibias", plan.ibias_track)
     draw.pin("metal2", "in", plan.in_bar)
     draw.pin("metal2", "vdd", plan.vdd_bar)
-    bar = plan.bar_a
+    bar = plan.out_bar
     draw.pin("metal1", "out", Box(bar.x0, bar.y0, snap(bar.x0 + 0.4), bar.y1))
     draw.pin("metal1", "vcm", plan.vcm_bar)

@@ -1,41 +1,45 @@
 # gimfo
 
+gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. Its design and measured figures are described in doc/fvf.rst.
+
 On a fresh machine:
 
     make
     make test
 
-`make` creates a virtual environment in .venv, installs gimfo with numpy, scipy, jinja2, gdstk and matplotlib, renders the netlist of the flipped voltage follower gimfo_fvf and draws its layout. `make test` runs the tests with pytest.
+`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, renders the netlist of gimfo_fvf and draws its layout. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
 
 The sign-off step is
 
     signoff run signoff/fvf.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is printed by CI. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds two rows of the project's own, noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds two rows of the project's own, noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source.
 
-gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, which drives 2 kΩ ∥ 1 pF after a baseband VGA. Its design and measured figures are described in doc/fvf.rst.
+## What the machine needs
 
-## Tools
-
-| Tool | Used for |
+| Item | Used for |
 |---|---|
-| ngspice 45 | every bench, with the kit's OSDI models |
-| KLayout 0.30 | the kit's SG13_dev PCells (stage one of `gimfo layout`) and the kit's DRC deck |
-| signoff | DRC, LVS, extraction and the benches on the extracted netlist against the locked limits |
-| IHP SG13G2 kit in $PDK_ROOT (/opt/pdk) | models, PCells and rule decks |
+| Python 3.11 or newer, with venv | gimfo and its tests |
+| a Python package index (PyPI) | jinja2, gdstk, pytest and the build backend flit_core, installed into .venv by `make` |
+| the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk) | models, PCells, technology parameters and rule decks |
+| ngspice 45 | every testbench, with the kit's OSDI models |
+| KLayout 0.30 | the kit's SG13_dev PCells, stage one of `gimfo layout` |
+| signoff | DRC, LVS, extraction and the testbenches on the extracted netlist against the locked limits |
 
-signoff is installed on the machine and is not part of this repository. It runs Magic and Netgen for LVS and extraction.
+signoff is installed on the machine and is not part of this repository. It runs KLayout, Magic and Netgen for DRC, LVS and extraction. With PDK_ROOT set to a folder that holds no ihp-sg13g2 kit, `make test` stops at once with a message that names PDK_ROOT.
 
 ## Commands
 
 | Command | Writes |
 |---|---|
 | `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice from specs/fvf_start.toml through gimfo/templates/fvf.spice.j2 |
-| `gimfo layout fvf [--design FILE]` | build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
+| `gimfo layout fvf [--design FILE]` | build/fvf/devices.json (the PCell request), build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
 | `make build` | both of the above |
-| `signoff run signoff/fvf.toml` | build/signoff/fvf/report.json |
+| `signoff run signoff/fvf.toml` | build/signoff/fvf/, which holds report.json and each tool's scripts, logs and netlists |
 
-A design point that can't be read, lacks a key or holds a value that can't be drawn stops both commands with the file, the key and the reason, and exit status 2.
+`make clean` removes build/ and everything in it. The virtual environment .venv stays.
+
+A design point that can't be read, lacks a key or holds a value that can't be drawn stops both commands with the file, the key and the reason, and exit status 2. The keys of a design point and their bounds are listed in doc/fvf.rst, section Design point.
 
 The design point in specs/fvf_start.toml was chosen by ngspice runs of the schematic at every locked corner. It is replaced by the output of `gimfo size fvf` once the device tables and the sizing step exist. Items that are not built or not met yet stand in signoff/pending.
 
