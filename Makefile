@@ -11,9 +11,9 @@ LAYOUT_SOURCES := $(wildcard gimfo/layout/*.py)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build netlist layout test clean
+.PHONY: all build netlist layout tables test clean
 
-all: build
+all: tables build
 
 $(BIN)/activate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,6 +22,10 @@ $(BIN)/activate: pyproject.toml
 	touch $@
 
 build: netlist layout
+
+# gimfo lut keeps every table whose header matches the kit and the grid
+tables: $(BIN)/activate
+	$(GIMFO) lut --plot
 
 netlist: $(NETLIST)
 

@@ -3,7 +3,6 @@ import sys
 from pathlib import Path
 
 from gimfo.design import DesignError, load_fvf
-from gimfo.kit import KitError
 
 DEFAULT_DESIGN = Path("specs/fvf_start.toml")
 BUILD = Path("build")
@@ -25,7 +24,33 @@ def layout(args):
         print(f"wrote {path}")
 
 
+def lut(args):
+    from gimfo import lut as tables
+
+    tables.build(args.device, args.L, args.corners, args.temps, args.out, kit_name=args.kit, workers=args.jobs)
+    if args.plot:
+        for path in tables.plot(args.out, args.device, args.L):
+            print(f"wrote {path}")
+
+
+def listed(kind):
+    def parse(text):
+        items = [item.strip() for item in text.split(",")]
+        if not all(items):
+            raise argparse.ArgumentTypeError(f"empty item in {text!r}")
+        if kind is str:
+            return items
+        try:
+            return [float(item) for item in items]
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"expected numbers separated by commas, found {text!r}") from None
+    return parse
+
+
 def main(argv=None):
+    from gimfo import kit, lut as tables
+    from gimfo.spice import SpiceError
+
     parser = argparse.ArgumentParser(prog="gimfo")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler, about in (
@@ -37,10 +62,21 @@ def main(argv=None):
         command.add_argument("--design", type=Path, default=DEFAULT_DESIGN)
         command.set_defaults(handler=handler)
 
+    command = commands.add_parser("lut", help="build the device tables")
+    command.add_argument("--device", type=listed(str), default=list(tables.DEVICES))
+    command.add_argument("--L", type=listed(float), default=list(tables.DEFAULT_LENGTHS), help="lengths in um")
+    command.add_argument("--corners", type=listed(str), default=list(tables.DEFAULT_CORNERS))
+    command.add_argument("--temps", type=listed(float), default=list(tables.DEFAULT_TEMPS), help="in degC")
+    command.add_argument("--kit", default=kit.KIT)
+    command.add_argument("--out", type=Path, default=BUILD / "lut")
+    command.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: cores)")
+    command.add_argument("--plot", action="store_true", help="also write plots to OUT/plots")
+    command.set_defaults(handler=lut)
+
     args = parser.parse_args(argv)
     try:
         args.handler(args)
-    except (DesignError, KitError) as error:
+    except (DesignError, tables.TableError, SpiceError, kit.KitError) as error:
         print(f"gimfo {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -45,7 +45,9 @@ def run_deck(deck_text, folder, name="deck", kit=None, count=None):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # ngspice starts a second openmp thread even with one thread asked for, and
+    # its spinning starves the other runs of a pool; the thread limit stops it
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_THREAD_LIMIT="1")
     if kit is not None:
         root = Path(environment.get("PDK_ROOT", "/opt/pdk"))
         spiceinit = root / kit / "libs.tech" / "ngspice" / ".spiceinit"

@@ -1,0 +1,115 @@
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import interpn
+
+from gimfo import lut
+from gimfo.lut import TableError
+
+
+class DeviceTables:
+    """One device at one corner, over the lengths and temperatures asked for."""
+
+    def __init__(self, folder, device, corner, lengths, temps, version=None):
+        self.device, self.corner = device, corner
+        self.lengths = np.array(sorted(lengths), dtype=float)
+        self.temps = np.array(sorted(temps), dtype=float)
+        version = version or lut.kit_version()
+        data = {quantity: np.empty((self.temps.size, self.lengths.size, len(lut.VSB), lut.VGS.size, lut.VDS.size))
+                for quantity in lut.QUANTITIES}
+        for t, temp in enumerate(self.temps):
+            for k, length in enumerate(self.lengths):
+                path = lut.table_path(folder, device, length, corner, temp)
+                command = lut.build_command(device, length, corner, temp)
+                if not path.exists():
+                    raise TableError(f"{path}: missing table, built by `{command}`")
+                header = lut.read_header(path)
+                if header != lut.header_for(device, length, corner, temp, version):
+                    raise TableError(f"{path}: built for another kit or grid, rebuild it with `{command}`")
+                with np.load(path) as table:
+                    for quantity in lut.QUANTITIES:
+                        data[quantity][t, k] = table[quantity]
+        self.data = data
+        self.axes = (self.temps, self.lengths, np.array(lut.VSB), lut.VGS, lut.VDS)
+
+    def value(self, quantity, vgs, vds, vsb=0.0, length=None, temp=27.0):
+        """The quantity per um of width (voltages as they are), interpolated linearly."""
+        length = self.lengths[0] if length is None else length
+        shape = np.broadcast(vgs, vds, vsb, length, temp).shape
+        point = [np.broadcast_to(np.asarray(v, dtype=float), shape).ravel() for v in (temp, length, vsb, vgs, vds)]
+        names = ("temperature", "length", "vsb", "vgs", "vds")
+        axes, values, columns = [], self.data[quantity], []
+        for index, (axis, column, name) in enumerate(zip(self.axes, point, names)):
+            if axis.size == 1:
+                if not np.allclose(column, axis[0], atol=1e-9):
+                    raise TableError(f"{self.device} {self.corner}: {name} {column[0]:g} is not in the tables")
+                values = values.take(0, axis=len(axes))
+                continue
+            if column.min() < axis[0] - 1e-9 or column.max() > axis[-1] + 1e-9:
+                raise TableError(f"{self.device} {self.corner}: {name} outside {axis[0]:g} to {axis[-1]:g}")
+            axes.append(axis)
+            columns.append(np.clip(column, axis[0], axis[-1]))
+        result = interpn(tuple(axes), values, np.stack(columns, axis=-1)) if axes else np.full(len(point[0]), values)
+        return result.reshape(shape) if shape else float(result[0])
+
+    def plane(self, quantity, length, temp, vsb=0.0):
+        """A fast bilinear lookup over (V_GS, V_DS) at one length, temperature and body bias."""
+        grid = np.empty((lut.VGS.size, lut.VDS.size))
+        gates, drains = np.meshgrid(lut.VGS, lut.VDS, indexing="ij")
+        grid[:] = self.value(quantity, gates, drains, vsb, length, temp)
+        return Plane(grid)
+
+    def gm_id(self, *bias, **where):
+        return self.value("gm", *bias, **where) / self.value("id", *bias, **where)
+
+    def gds_id(self, *bias, **where):
+        return self.value("gds", *bias, **where) / self.value("id", *bias, **where)
+
+    def gmb_gm(self, *bias, **where):
+        return self.value("gmb", *bias, **where) / self.value("gm", *bias, **where)
+
+    def id_w(self, *bias, **where):
+        return self.value("id", *bias, **where)
+
+    def ft(self, *bias, **where):
+        return self.value("gm", *bias, **where) / (2 * math.pi * self.value("cgg", *bias, **where))
+
+    def noise(self, frequency, *bias, **where):
+        """Drain-current noise density in A^2/Hz per um at a frequency: thermal plus flicker."""
+        return self.value("sid", *bias, **where) + self.value("sfl", *bias, **where) / frequency
+
+    def vgs_for_gm_id(self, target, vds, vsb=0.0, length=None, temp=27.0):
+        """The gate voltage at which g_m/I_D falls to target, on the side above threshold."""
+        # deep below threshold the current is too small for a clean ratio
+        gates = lut.VGS[lut.VGS >= 0.1]
+        gm_id = self.gm_id(gates, vds, vsb, length, temp)
+        peak = int(np.argmax(gm_id))
+        falling = gm_id[peak:]
+        if not falling[-1] <= target <= falling[0]:
+            raise TableError(f"{self.device} {self.corner}: g_m/I_D {target:g} is outside "
+                             f"{falling[-1]:.3g} to {falling[0]:.3g} at vds {vds:g}")
+        return float(np.interp(target, falling[::-1], gates[peak:][::-1]))
+
+
+def load(device, corner, lengths=lut.DEFAULT_LENGTHS, temps=lut.DEFAULT_TEMPS, folder=Path("build/lut")):
+    return DeviceTables(folder, device, corner, lengths, temps)
+
+
+class Plane:
+    """Bilinear interpolation on the tables' uniform V_GS and V_DS grid, clipped to its edges."""
+
+    def __init__(self, grid):
+        self.grid = grid
+        self.gate_step = lut.VGS[1] - lut.VGS[0]
+        self.drain_step = lut.VDS[1] - lut.VDS[0]
+
+    def __call__(self, vgs, vds):
+        g = np.clip(np.asarray(vgs, dtype=float) / self.gate_step, 0, self.grid.shape[0] - 1)
+        d = np.clip(np.asarray(vds, dtype=float) / self.drain_step, 0, self.grid.shape[1] - 1)
+        i = np.minimum(g.astype(int), self.grid.shape[0] - 2)
+        j = np.minimum(d.astype(int), self.grid.shape[1] - 2)
+        a, b = g - i, d - j
+        grid = self.grid
+        return ((1 - a) * (1 - b) * grid[i, j] + a * (1 - b) * grid[i + 1, j]
+                + (1 - a) * b * grid[i, j + 1] + a * b * grid[i + 1, j + 1])

@@ -1,0 +1,189 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gimfo import lut
+from gimfo.lut import TableError
+from gimfo.spice import run_deck
+from gimfo.tables import DeviceTables
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lut")
+    lut.build(list(DEVICES), [0.13, 0.5], ["mos_tt"], [27.0], folder, report=lambda line: None)
+    return folder
+
+
+def gimfo(*arguments, cwd, environment=None):
+    return subprocess.run([sys.executable, "-m", "gimfo.cli", *arguments], cwd=cwd, capture_output=True, text=True,
+                          env=environment)
+
+
+def device_deck(device, vgs, vds, vsb, length, analysis):
+    sign = DEVICES[device]
+    return "\n".join([
+        f"* one {device}",
+        ".lib cornerMOSlv.lib mos_tt",
+        f"vg g 0 {sign * vgs} ac 1",
+        f"vd d 0 {sign * vds}",
+        f"vb b 0 {-sign * vsb}",
+        "vm d dm 0",
+        f"xm dm g 0 b {device} w={lut.WIDTH_UM:g}u l={length:g}u ng=1",
+        "hout sense 0 vm 1",
+        ".control",
+        *analysis,
+        ".endc",
+        ".end",
+    ])
+
+
+def single_device(tmp_path, device, vgs, vds, vsb, length):
+    """g_m by a difference of two operating points, g_ds likewise, C_gg from the ac gate current."""
+    sign = DEVICES[device]
+    step = 1e-3
+    analysis = [
+        "op", "let id0 = abs(i(vm))",
+        f"alter vg dc = {sign * (vgs + step)}", "op", "let idg = abs(i(vm))",
+        f"alter vg dc = {sign * vgs}", f"alter vd dc = {sign * (vds + step)}", "op", "let idd = abs(i(vm))",
+        f"alter vd dc = {sign * vds}", "ac lin 1 1e6 1e6", "let cgg = abs(i(vg)) / (2 * pi * 1e6)",
+        f"let gm = (op2.idg - op1.id0) / {step}", f"let gds = (op3.idd - op1.id0) / {step}",
+        "let id0 = op1.id0",
+        'echo "id = $&id0"', 'echo "gm = $&gm"', 'echo "gds = $&gds"', 'echo "cgg = $&cgg"',
+        "noise v(sense) vg lin 1 1e7 1e7", "let sid = onoise_spectrum ^ 2",
+        'echo "sid = $&sid"',
+    ]
+    figures = run_deck(device_deck(device, vgs, vds, vsb, length, analysis), tmp_path, kit="ihp-sg13g2")
+    return {name: value / lut.WIDTH_UM for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("vgs, vds, vsb, tolerance", [
+    (0.6, 0.6, 0.0, 0.01),
+    (0.555, 0.5125, 0.1, 0.03),
+])
+def test_table_against_one_device(tmp_path, folder, device, vgs, vds, vsb, tolerance):
+    tables = DeviceTables(folder, device, "mos_tt", [0.13, 0.5], [27.0])
+    measured = single_device(tmp_path, device, vgs, vds, vsb, 0.13)
+    where = dict(length=0.13, temp=27.0)
+
+    assert tables.id_w(vgs, vds, vsb, **where) == pytest.approx(measured["id"], rel=tolerance)
+    assert tables.value("gm", vgs, vds, vsb, **where) == pytest.approx(measured["gm"], rel=tolerance)
+    assert tables.value("gds", vgs, vds, vsb, **where) == pytest.approx(measured["gds"], rel=2 * tolerance)
+    ft = measured["gm"] / (2 * math.pi * measured["cgg"])
+    assert tables.ft(vgs, vds, vsb, **where) == pytest.approx(ft, rel=2 * tolerance)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_noise_against_noise_analysis(tmp_path, folder, device):
+    # at 10 MHz the flicker term is still a large part of the total at L = 0.13 um
+    tables = DeviceTables(folder, device, "mos_tt", [0.13, 0.5], [27.0])
+    measured = single_device(tmp_path, device, 0.6, 0.6, 0.0, 0.13)
+    table = tables.noise(1e7, 0.6, 0.6, 0.0, length=0.13, temp=27.0)
+    assert table == pytest.approx(measured["sid"], rel=0.03)
+    assert tables.value("sid", 0.6, 0.6, 0.0, length=0.13) < table
+
+
+def test_interpolates_between_lengths(folder):
+    tables = DeviceTables(folder, "sg13_lv_nmos", "mos_tt", [0.13, 0.5], [27.0])
+    short, long = (tables.value("gds", 0.6, 0.6, 0.0, length=length) for length in (0.13, 0.5))
+    middle = tables.value("gds", 0.6, 0.6, 0.0, length=0.315)
+    assert middle == pytest.approx((short + long) / 2)
+    assert long < short
+
+
+def test_gm_id_inverse(folder):
+    tables = DeviceTables(folder, "sg13_lv_pmos", "mos_tt", [0.13, 0.5], [27.0])
+    for target in (8.0, 12.0, 16.0):
+        vgs = tables.vgs_for_gm_id(target, 0.4, length=0.5)
+        assert tables.gm_id(vgs, 0.4, length=0.5) == pytest.approx(target, rel=0.01)
+    with pytest.raises(TableError, match="outside"):
+        tables.vgs_for_gm_id(60.0, 0.4, length=0.5)
+
+
+def test_point_outside_the_tables(folder):
+    tables = DeviceTables(folder, "sg13_lv_nmos", "mos_tt", [0.13, 0.5], [27.0])
+    with pytest.raises(TableError, match="length outside"):
+        tables.value("gm", 0.6, 0.6, length=1.0)
+    with pytest.raises(TableError, match="temperature 85 is not in the tables"):
+        tables.value("gm", 0.6, 0.6, length=0.13, temp=85.0)
+
+
+def test_kept_when_the_header_matches(folder):
+    lines = []
+    lut.build(["sg13_lv_nmos"], [0.13], ["mos_tt"], [27.0], folder, report=lines.append)
+    assert lines[0].startswith("tables: 0 built and 1 kept")
+
+
+def test_rebuilt_when_the_header_differs(tmp_path, folder):
+    path = lut.table_path(folder, "sg13_lv_nmos", 0.13, "mos_tt", 27.0)
+    copy = lut.table_path(tmp_path, "sg13_lv_nmos", 0.13, "mos_tt", 27.0)
+    copy.parent.mkdir(parents=True)
+    with np.load(path) as table:
+        arrays = dict(table)
+    arrays["header"] = arrays["header"].item().replace("SG13G2", "SG13G1")
+    np.savez(copy, **arrays)
+    with pytest.raises(TableError, match="another kit or grid"):
+        DeviceTables(tmp_path, "sg13_lv_nmos", "mos_tt", [0.13], [27.0])
+    lines = []
+    lut.build(["sg13_lv_nmos"], [0.13], ["mos_tt"], [27.0], tmp_path, report=lines.append)
+    assert lines[0].startswith("tables: 1 built and 0 kept")
+    DeviceTables(tmp_path, "sg13_lv_nmos", "mos_tt", [0.13], [27.0])
+
+
+def test_interrupted_table_is_never_read(tmp_path, monkeypatch):
+    def interrupted(handle, **arrays):
+        handle.write(b"PK\x03\x04 half a table")
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(np, "savez", interrupted)
+    header = lut.header_for("sg13_lv_nmos", 0.13, "mos_tt", 27.0, lut.kit_version())
+    with pytest.raises(KeyboardInterrupt):
+        lut.build_table("sg13_lv_nmos", 0.13, "mos_tt", 27.0, tmp_path, tmp_path / "runs", header)
+    path = lut.table_path(tmp_path, "sg13_lv_nmos", 0.13, "mos_tt", 27.0)
+    assert not path.exists() and path.with_name(path.name + ".part").exists()
+    with pytest.raises(TableError, match="missing table, built by `gimfo lut --device sg13_lv_nmos --L 0.13 "
+                                         "--corners mos_tt --temps 27`"):
+        DeviceTables(tmp_path, "sg13_lv_nmos", "mos_tt", [0.13], [27.0])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--device", "sg13_hv_nmos"], "--device: unknown device sg13_hv_nmos"),
+    (["--kit", "nokit"], "kit nokit is not installed"),
+    (["--L", "0.12"], "--L: 0.12 um is outside the models' range 0.13 to 10 um"),
+    (["--L", "10.5"], "--L: 10.5 um is outside the models' range 0.13 to 10 um"),
+    (["--corners", "mos_xx"], "--corners: mos_xx is not a corner"),
+    (["--L", "0.13,abc"], "expected numbers separated by commas, found '0.13,abc'"),
+    (["--temps", "27,"], "empty item in '27,'"),
+])
+def test_bad_request(tmp_path, arguments, message):
+    run = gimfo("lut", "--out", str(tmp_path / "lut"), *arguments, cwd=tmp_path)
+    assert run.returncode == 2
+    assert message in run.stderr
+    assert "Traceback" not in run.stderr
+    assert not (tmp_path / "lut").exists()
+
+
+def test_ngspice_failure(tmp_path):
+    # a stand-in ngspice that fails as a broken model load would
+    environment = dict(os.environ, PATH=f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}")
+    run = gimfo("lut", "--device", "sg13_lv_nmos", "--L", "0.13", "--corners", "mos_tt", "--temps", "27",
+                "--out", str(tmp_path / "lut"), cwd=tmp_path, environment=environment)
+    assert run.returncode == 2
+    assert "ngspice failed" in run.stderr and "sweep.sp" in run.stderr and "sweep.log" in run.stderr
+    assert not lut.table_path(tmp_path / "lut", "sg13_lv_nmos", 0.13, "mos_tt", 27.0).exists()
+
+
+def test_plots(tmp_path, folder):
+    paths = lut.plot(folder, lengths=[0.13, 0.5])
+    assert [path.name for path in paths] == ["sg13_lv_nmos_mos_tt_27.png", "sg13_lv_pmos_mos_tt_27.png"]
+    assert all(path.read_bytes().startswith(b"\x89PNG") for path in paths)

@@ -7,7 +7,7 @@ On a fresh machine:
     make
     make test
 
-`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, renders the netlist of gimfo_fvf and draws its layout. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
+`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, renders the netlist of gimfo_fvf and draws its layout. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
 
 The sign-off step is
 
@@ -20,7 +20,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 | Item | Used for |
 |---|---|
 | Python 3.11 or newer, with venv | gimfo and its tests |
-| a Python package index (PyPI) | jinja2, gdstk, pytest and the build backend flit_core, installed into .venv by `make` |
+| a Python package index (PyPI) | numpy, scipy, matplotlib, jinja2, gdstk, pytest and the build backend flit_core, installed into .venv by `make` |
 | the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk) | models, PCells, technology parameters and rule decks |
 | ngspice 45 | every testbench, with the kit's OSDI models |
 | KLayout 0.30 | the kit's SG13_dev PCells, stage one of `gimfo layout` |
@@ -32,9 +32,10 @@ signoff is installed on the machine and is not part of this repository. It runs 
 
 | Command | Writes |
 |---|---|
+| `gimfo lut [--device ...] [--L ...] [--corners ...] [--temps ...] [--plot]` | build/lut/DEVICE/L_CORNER_TEMP.npz, one folder a run under build/lut/runs/, and with --plot build/lut/plots/*.png (doc/tables.rst) |
 | `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice from specs/fvf_start.toml through gimfo/templates/fvf.spice.j2 |
 | `gimfo layout fvf [--design FILE]` | build/fvf/devices.json (the PCell request), build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
-| `make build` | both of the above |
+| `make build` | the netlist and the layout |
 | `signoff run signoff/fvf.toml` | build/signoff/fvf/, which holds report.json and each tool's scripts, logs and netlists |
 
 `make clean` removes build/ and everything in it. The virtual environment .venv stays.
@@ -47,12 +48,13 @@ The design point in specs/fvf_start.toml was chosen by ngspice runs of the schem
 
 | Path | Holds |
 |---|---|
-| gimfo/ | the Python package |
+| gimfo/ | the Python package, with the device tables in lut.py and their lookup in tables.py |
 | gimfo/templates/ | the Jinja2 netlist template |
 | gimfo/layout/ | the PCell script and the gdstk assembly |
 | benches/ | ngspice testbenches shared by sign-off and the project's own runs |
 | specs/ | the buffer specification and the starting design point |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the block description and the design review |
+| benchmarks/ | timing scripts that are run by hand, outside the tests |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere, tests/faults the fault patches |
 | .ci/run | the CI entry |
