@@ -3,7 +3,9 @@ VENV := .venv
 BIN := $(VENV)/bin
 # run from the tree, so a patched copy of the project runs its own code
 GIMFO := $(BIN)/python -m gimfo.cli
-DESIGN := specs/fvf_start.toml
+SPEC := specs/vga_buffer.toml
+OBJECTIVE := noise
+DESIGN := build/fvf/design.toml
 NETLIST := build/fvf/gimfo_fvf.spice
 LAYOUT := build/fvf/gimfo_fvf.gds
 SOURCES := $(wildcard gimfo/*.py gimfo/templates/*.j2)
@@ -11,7 +13,7 @@ LAYOUT_SOURCES := $(wildcard gimfo/layout/*.py)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build netlist layout tables test clean
+.PHONY: all build design netlist layout tables test clean
 
 all: tables build
 
@@ -21,15 +23,21 @@ $(BIN)/activate: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-build: netlist layout
+build: design netlist layout
 
 # gimfo lut keeps every table whose header matches the kit and the grid
 tables: $(BIN)/activate
 	$(GIMFO) lut --plot
 
+design: $(DESIGN)
+
 netlist: $(NETLIST)
 
 layout: $(LAYOUT)
+
+# the tables are kept by header, so they are only ordered before the sizing
+$(DESIGN): $(SPEC) $(SOURCES) $(BIN)/activate | tables
+	$(GIMFO) size fvf --spec $(SPEC) --minimise $(OBJECTIVE)
 
 $(NETLIST): $(DESIGN) $(SOURCES) $(BIN)/activate
 	$(GIMFO) render fvf --design $(DESIGN)

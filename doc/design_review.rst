@@ -33,12 +33,12 @@ A finding that is not covered yet names the step that builds its cover, as numbe
      - One 10 % margin on every row turns gain ≥ 0.90 into ≥ 0.99, which needs g_m1·r_o1 of at least 115. No table length reaches that, and ``gimfo size`` would exit with status 2 and stop CI. The 10 % was also less than the 15 % prediction error it was meant to absorb.
      - stops sign-off
      - Each binding row carries its own design margin in its own terms in the specification file (gain ≥ 0.92, R_out ≤ 52 Ω, noise ≤ 8.7 nV/√Hz and so on).
-     - The margins are in specs/vga_buffer.toml now. tests/test_spec.py holds its limits equal to the locked ones and refuses a margin that is not tighter than its limit. The test that the default specification leaves survivors is not built yet, step 3 (equation layer and sizing).
+     - The margins are in specs/vga_buffer.toml. tests/test_spec.py holds its limits equal to the locked ones and refuses a margin that is not tighter than its limit. tests/test_size.py holds that the default specification leaves survivors, and that the sized design keeps every margin in its predictions.
    * - R5
      - With the input at a fixed level, V_SD1 = v(in) + V_SG1 + V_SG2 − vdd falls by 150 mV to 180 mV from tt 27 °C to ff 85 °C and M1 enters triode. The only range relation of the plan, V_GS + V_Dsat of the sink, belongs to a plain follower and moves the wrong way.
      - fails a row
      - A replica of M2 and M1 sets port vcm, and the VGA's common-mode feedback and the benches hold the input at v(vcm). The equation layer holds the FVF window, the quiescent point is solved at every corner, and span is predicted by a large-signal sweep that takes the greatest slope as its reference.
-     - The replica branch and the benches that drive the input from v(vcm) are built, and the gain and span rows run at every locked corner at 0 °C and 85 °C in sign-off now. The window, the quiescent solution and the span prediction are not built yet, step 3 (equation layer and sizing).
+     - The replica branch and the benches that drive the input from v(vcm) are built, and the gain and span rows run at every locked corner at 0 °C and 85 °C in sign-off. gimfo/equations.py holds the window, and gimfo/fvf.py solves the quiescent point with the replica at every corner point and predicts the span by the testbench's rule on a large-signal sweep (doc/sizing.rst).
    * - R6
      - A resistively loaded pair at 1.2 V has g_m·R_L of at most (g_m/I_D)·0.85 V, so a degeneration R_S/2 that is large against 1/g_m leaves only 6.8 dB to 11.3 dB at the top setting. With 1/g_m drifting against rppd and without the g_mb term, the first step errs by 0.52 dB at ff 0 °C with slow resistors.
      - fails a row
@@ -48,7 +48,7 @@ A finding that is not covered yet names the step that builds its cover, as numbe
      - Sizing and check used the MOS corners only. At ff 0 °C the locked fast capacitor corner lowers Cc by 10 % and raises peaking from 0.78 dB to 1.07 dB, which would first show at sign-off. Nothing ran ss with fast passives or ff with slow passives.
      - fails a row
      - Sizing and check read every corner of the limits file and scale Cc and rppd by their corner. Cc is sized at the fast corner with fast passives. Both crossings are corners of both locked limit files.
-     - Sign-off runs every locked corner, crossings included, now. Sizing is not built yet, step 3 (equation layer and sizing), and check is step 4.
+     - Sign-off runs every locked corner, crossings included. ``gimfo size fvf`` predicts every candidate at all 15 corner points with RT and CC taken from ngspice runs of the passives at their corner, and chooses CC at the points with fast capacitors. The comparison with simulation at every corner is step 4 (check).
    * - R8
      - The VGA supply row read a bench vga_op that no deck provided, the VGA's sign-off configuration did not name the buffer that the chain instantiates, and the bias net was nb in one table and ibias in another.
      - stops sign-off
@@ -58,12 +58,12 @@ A finding that is not covered yet names the step that builds its cover, as numbe
      - 1/(g_m + g_mb) gives 3300 Ω from the lesson's values instead of the required 3282 Ω, and the loaded gain of 0.6327 follows only from the printed 3298 Ω. The FVF form left out r_o3 at node x, which is a factor of 2 in R_out at a real bias.
      - wrong figure
      - R_out = 1/(g_m + g_mb + g_ds). The loaded-gain test takes 3298 Ω as its input. The FVF output resistance uses r_o1 ∥ r_o3.
-     - Not built yet, step 3 (equation layer and sizing). The equation tests on the lesson's values and the closed forms against the two-node model come with it.
+     - tests/test_equations.py recomputes the lesson's gain, output resistance and loaded gain, and holds the FVF closed forms against the two-node model, where leaving r_o3 out is a factor of 2. The fault gmb_dropped in signoff/fvf.toml plants the dropped g_mb and is caught by these tests.
    * - R10
      - A full grid over lengths, g_m/I_D, currents, ratios and Cc is 1.7 million candidates, each predicted at 9 points with about 500 table look-ups. That takes 190 s to 375 s on 2 cores against a budget of 30 s.
      - over budget
      - Every candidate is screened at tt 27 °C first, and only the survivors are predicted at the other corners. Cc and the ratios follow from closed forms. The budget states the grid and the candidate count.
-     - Not built yet, step 3 (equation layer and sizing). The runtime printed by ``gimfo size`` covers it.
+     - ``gimfo size fvf`` screens about 10^6 candidates at tt 27 °C and predicts at most 1000 at every corner point, and prints the count and the time. The search takes about 40 s on one core, over the 30 s budget (doc/sizing.rst).
 
 Second review
 -------------
@@ -83,7 +83,7 @@ A second reading of the plan and the specification, with no simulation, gave thr
      - Span measured around the point of greatest slope passes a buffer biased at the edge of its range. With a 90 % range of 0.80 V to 1.00 V and the quiescent output at 0.83 V, span reads 200 mV while a symmetrical signal clips after 30 mV. Sizing favours such a point, because a lower output level saves load current.
      - fails a row
      - span_mv is twice the distance from the quiescent output (in at v(vcm)) to the nearer edge of the contiguous 90 % range around it, and 0 when the quiescent slope itself is below 90 % of the greatest slope. The sizing step must predict the same figure.
-     - benches/fvf_span.sp at every locked corner and in the 30 mismatch samples of sign-off. tests/test_benches.py holds the method to ideal cells with the nearer edge below, the nearer edge above and the quiescent point outside the range. The sizing prediction is not built yet, step 3.
+     - benches/fvf_span.sp at every locked corner and in the 30 mismatch samples of sign-off. tests/test_benches.py holds the method to ideal cells with the nearer edge below, the nearer edge above and the quiescent point outside the range. The sizing step predicts the same figure by the same rule on a large-signal sweep.
    * - S2
      - With loads to vdd only, holding the VGA outputs at vcm fixes the load current at (vdd − v(vcm))/R_L, which falls by about 20 % from slow and cold to fast and hot, while a constant-g_m tail must rise by 31 % or more. Either the gain steps move or the outputs fall to about 0.09 V.
      - fails a row
@@ -123,7 +123,7 @@ The replica that sets vcm, the testbenches and the span definition then went thr
      - The replica ran M2R at 16 µA to 20 µA per finger against 29 µA to 35 µA for M2, because M2 also carries the load current. M1 then held 92 mV to 126 mV more than I·R_T, and a sizing step that took I·R_T as the target would miss the quiescent point by about 100 mV.
      - wrong figure
      - M2R is drawn 0.45 µm wide, at M2's current density at the nominal output level.
-     - The op testbench (vsd1_mv) at every corner. The quiescent solution of the sizing step, step 3, must solve the replica and the main path together.
+     - The op testbench (vsd1_mv) at every corner. The sizing step solves the replica and the main path together at every corner point and sizes M2R at M2's density with the load current included.
    * - B4
      - A netlist rendered from an older design point was simulated, because nothing tied the rendered file to its source.
      - wrong figure
@@ -133,7 +133,7 @@ The replica that sets vcm, the testbenches and the span definition then went thr
      - M3 at the slow corner at 85 °C and M2 at the fast corner with slow passives at 85 °C sat just out of saturation, which set the worst R_out without failing a row.
      - none
      - The mirror unit was widened, which gives M3 at least 80 mV of margin. M2 at the fast, hot corner with slow passives keeps less than 20 mV, because the slow rppd raises the output level there. The sizing step keeps both margins as screening terms.
-     - Not built yet, step 3.
+     - The sizing step holds M1 and M3 saturated at every corner point, lets M2, M4 and the replica devices leave saturation by 50 mV at most, and ranks a candidate whose every device stays saturated first. The sized design keeps every device saturated in its predictions.
 
 The review found the start-up sound (a supply ramp settles to the same operating point at every corner) and found that the 160 Hz filter in the testbenches hides replica noise and supply gain that are common to both buffers of a channel. The differential noise row of the chain testbench, step 7, must show that they cancel.
 

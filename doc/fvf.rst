@@ -50,28 +50,28 @@ Devices
      - in
      - out
      - out
-     - 8 fingers of 8 µm, L 0.26 µm
+     - fingers, width and length from the search, one finger for each mirror unit
    * - M2
      - sg13_lv_pmos
      - out
      - x
      - vdd
      - vdd
-     - 15 fingers of 0.7 µm, L 0.13 µm
+     - M1's and the load's current at the chosen output level, in fingers near 1 µm
    * - M3
      - sg13_lv_nmos
      - x
      - ibf
      - vss
      - vss
-     - 8 units of 1 µm, L 1 µm
+     - one unit of 10 µA for each finger of M1
    * - M4
      - sg13_lv_nmos
      - ibias
      - ibias
      - vss
      - vss
-     - 2 units of 1 µm, L 1 µm
+     - 2 units, for the 20 µA reference
    * - RF
      - rppd
      - ibias
@@ -99,7 +99,7 @@ Devices
      - xr
      - vdd
      - vdd
-     - one finger of 0.45 µm, L 0.13 µm
+     - one finger at M2's current density, 20 µA
    * - M3R, M5R
      - sg13_lv_nmos
      - xr, vcm
@@ -113,16 +113,16 @@ Devices
      - xr
      -
      - vss
-     - 0.5 µm wide, 18 µm long with 3 bends
+     - 0.5 µm wide with 3 bends, long enough to hold the V_SD1 target at 10 µA
    * - CC
      - cap_cmim
      - x (top plate)
      -
      - out (bottom plate)
      -
-     - 21 µm × 21 µm, about 0.66 pF
+     - the smallest square that keeps the peaking rows and a 60 ° phase margin
 
-The sizes are those of specs/fvf_start.toml, the starting design point, which was chosen by ngspice runs of the schematic and not by the sizing step. Each mirror unit carries 10 µA, so M1 runs at 80 µA.
+The table gives the roles. The sizes are chosen by ``gimfo size fvf`` and written to build/fvf/design.toml, and those of the default specification are listed in doc/sizing.rst, section The design. Each mirror unit carries 10 µA, and M1 has one finger for each unit of M3.
 
 Design point
 ------------
@@ -177,28 +177,28 @@ The netlist carries every size exactly as the PCell draws it, so a finger of 8.0
 Input level
 -----------
 
-M2 holds node x at vdd − V_SG2, so M1 stays saturated only while v(out) − v(x) exceeds its saturation voltage. Both source-gate voltages fall by well over 100 mV from the slow, cold corner to the fast, hot one, and a fixed input level would push M1 into triode at the fast corner. The block therefore exports the input level at which M1 keeps about 0.38 V across it.
+M2 holds node x at vdd − V_SG2, so M1 stays saturated only while v(out) − v(x) exceeds its saturation voltage. Both source-gate voltages fall by well over 100 mV from the slow, cold corner to the fast, hot one, and a fixed input level would push M1 into triode at the fast corner. The block therefore exports the input level at which M1 keeps its V_SD target (0.30 V in the sized design) across it.
 
-The replica carries one finger of M1 and a copy of M2 at close to their main-path current densities. M2R, with its gate at xr, is drawn 0.45 µm wide so that its 20 µA match the density of an M2 finger, which also carries its share of the load current. xr then stands for x. The rppd resistor RT carries the 10 µA of M3R from sr to xr, so sr lies I·R_T above xr and stands for the output. M1R hangs from sr as a diode into M5R, so v(vcm) = v(sr) − V_SG1. The VGA's common-mode feedback holds its outputs at vcm, and M1 then sees about I·R_T across it over every corner. The supply current follows the output level at 0.5 µA per millivolt through the load.
+The replica carries one finger of M1 and a copy of M2 at close to their main-path current densities. M2R, with its gate at xr, is drawn so that its 20 µA match M2's current density, which includes the load current at the nominal output level. xr then stands for x. The rppd resistor RT carries the 10 µA of M3R from sr to xr, so sr lies I·R_T above xr and stands for the output. M1R hangs from sr as a diode into M5R, so v(vcm) = v(sr) − V_SG1. The VGA's common-mode feedback holds its outputs at vcm, and M1 then sees about I·R_T across it over every corner. The supply current follows the output level at 0.5 µA per millivolt through the load.
 
-On the schematic the level held across M1 ranges from 0.32 V to 0.45 V over the locked corners at 0 °C and 85 °C, while the output level moves from 0.67 V to 0.90 V and v(vcm) from 0.16 V to 0.54 V (``signoff sim signoff/fvf.toml op --schematic``, figures vsd1_mv, vout and vcm). The rppd corner and the transistor corner add at the two crossings, which set both ends of these ranges. At the slow corner with fast passives v(vcm) is low enough that the replica's sink M5R leaves saturation by about 50 mV and M1R runs 10 % below its density, which moves the held level by a few millivolts only.
+On the schematic of the sized design the level held across M1 ranges from 0.28 V to 0.36 V over the locked corners at 0 °C and 85 °C, while the output level moves from 0.68 V to 0.82 V and v(vcm) from 0.16 V to 0.50 V (``signoff sim signoff/fvf.toml op --schematic``, figures vsd1_mv, vout and vcm). The rppd corner and the transistor corner add at the two crossings, which set both ends of these ranges. The sizing keeps the replica's sink M5R saturated where v(vcm) is lowest, at the slow corner with fast passives at 0 °C, by 9 mV in its prediction.
 
 Bias filter
 -----------
 
-Noise on the mirror gate reaches the input through the transconductance of M3, and with the 4:1 mirror the diode M4 alone was the largest source of noise. RF and CF form a low-pass of about 2 MHz between M4 and the gates of M3, M3R and M5R. With an ideal bias source the noise at 10 MHz falls from 7.8 nV/√Hz to 6.5 nV/√Hz at the worst corner, and with ibias fed from one PMOS mirror device of a bias generator it falls from 9.5 nV/√Hz to 6.7 nV/√Hz (noise and noise_bias testbenches on the schematic with and without RF and CF). The second figure is the project's own sign-off row noise_real_bias.
+Noise on the mirror gate reaches the input through the transconductance of M3, and with the 4:1 mirror the diode M4 alone was the largest source of noise. RF and CF form a low-pass of a few MHz between M4 and the gates of M3, M3R and M5R. On the hand-chosen design point that the sizing step later replaced, the noise at 10 MHz fell from 7.8 nV/√Hz to 6.5 nV/√Hz at the worst corner with an ideal bias source, and from 9.5 nV/√Hz to 6.7 nV/√Hz with ibias fed from one PMOS mirror device of a bias generator (noise and noise_bias testbenches on the schematic with and without RF and CF). The second testbench is the project's own sign-off row noise_real_bias, which the sized design meets at 6.73 nV/√Hz on the schematic.
 
 Compensation
 ------------
 
-Without CC the local loop has two poles near each other, one at x (r_o1 ∥ r_o3 with the gate of M2) and one at the output (the 1 pF load), and the closed-loop gain peaks by 8.7 dB to 10.0 dB over the locked corners (the ac testbench on the schematic with CC taken out). CC from x to out splits them.
+Without CC the local loop has two poles near each other, one at x (r_o1 ∥ r_o3 with the gate of M2) and one at the output (the 1 pF load). On the hand-chosen design point the closed-loop gain peaked by 8.7 dB to 10.0 dB over the locked corners with CC taken out. CC from x to out splits them.
 
-The buffer's input is a follower's, with about 50 fF to ground and a negative real part at high frequency, so the source resistance in front of it takes phase margin away. CC is sized for the VGA's output resistance at 1 kΩ. With that source the schematic peaks by 0.51 dB at most, and by 1.21 dB at 2 kΩ (benches/fvf_ac_source.sp with its source resistor changed). The VGA must therefore present 1 kΩ or less at the buffer's input. From the ideal source of the ac testbench the peaking is below 0.03 dB and the bandwidth at least 201 MHz on the schematic.
+The buffer's input is a follower's, with a negative real part at high frequency, so the source resistance in front of it takes phase margin away. The sizing chooses CC for the VGA's output resistance at 1 kΩ, as the smallest square that keeps the peaking from that source within the design margin of the peaking row. On the hand-chosen design point the peaking from a 2 kΩ source was 1.21 dB, so the VGA must present 1 kΩ or less at the buffer's input. On the schematic of the sized design the peaking from 1 kΩ is 0.59 dB at most, and from the ideal source of the ac testbench 0.26 dB, with a bandwidth of at least 240 MHz.
 
 Layout
 ------
 
-``gimfo layout fvf`` places one instance of each distinct device from the kit's SG13_dev PCells with KLayout and assembles the cell with gdstk. The mirror units M3 and M4 and the replica sinks M3R and M5R share one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid. CF lies below the row, and RF and RT lie above and beside the PMOS devices, under the capacitor. M2R and M2 share the n-well at vdd, and M1 and M1R sit in n-wells of their own, tied to out and sr by n-taps. Each replica device sits directly above the mirror unit that feeds it. Node x stays on Metal1 and Metal2 between the drains of M1 and M3 and the gate of M2. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell. The cell measures 30.6 µm × 40.4 µm.
+``gimfo layout fvf`` places one instance of each distinct device from the kit's SG13_dev PCells with KLayout and assembles the cell with gdstk. The mirror units M3 and M4 and the replica sinks M3R and M5R share one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid. CF lies below the row, and RF and RT lie above and beside the PMOS devices, under the capacitor. M2R and M2 share the n-well at vdd, and M1 and M1R sit in n-wells of their own, tied to out and sr by n-taps. Each replica device sits directly above the mirror unit that feeds it. Node x stays on Metal1 and Metal2 between the drains of M1 and M3 and the gate of M2. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell. The sized design's cell measures 50.5 µm × 42.1 µm.
 
 Testbenches
 -----------
@@ -241,7 +241,7 @@ Span is measured about the quiescent point, not about the point of greatest slop
 Figures
 -------
 
-The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``signoff sim signoff/fvf.toml BENCH --schematic`` for each testbench on the starting design point. The extracted figures come from ``signoff run signoff/fvf.toml`` on the same design point after ``make build``, which ended in SIGNOFF PASS and took 33 s on 8 cores with the three faults included.
+The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row of the sized design over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``signoff sim signoff/fvf.toml BENCH --schematic`` for each testbench. The extracted figures come from ``signoff run signoff/fvf.toml`` after ``make build``, which ended in SIGNOFF PASS with the four faults included. The predictions of the sizing step for the same rows are in doc/sizing.rst.
 
 .. list-table::
    :header-rows: 1
@@ -252,87 +252,87 @@ The limits of every row are those of the specification, locked in signoff/fvf.li
      - Extracted
      - Where
    * - gain
-     - 0.961
+     - 0.923
      - slow_fast_passives, 85 °C
-     - 0.961
+     - 0.923
      - slow_fast_passives, 85 °C
    * - rout
-     - 22.0 Ω
+     - 43.6 Ω
      - slow_fast_passives, 85 °C
-     - 22.3 Ω
+     - 43.8 Ω
      - slow_fast_passives, 85 °C
    * - bandwidth
-     - 201 MHz
+     - 240 MHz
      - fast_slow_passives, 85 °C
-     - 191 MHz
+     - 226 MHz
      - fast_slow_passives, 85 °C
    * - peaking
-     - 0.02 dB
+     - 0.26 dB
      - slow_fast_passives, 0 °C
-     - 0 dB
-     - every corner
+     - 0.10 dB
+     - slow_fast_passives, 0 °C
    * - noise
-     - 6.53 nV/√Hz
+     - 6.64 nV/√Hz
      - slow_fast_passives, 85 °C
-     - 6.52 nV/√Hz
+     - 6.62 nV/√Hz
      - slow_fast_passives, 85 °C
    * - supply current
-     - 569 µA
-     - fast_slow_passives, 85 °C
-     - 569 µA
-     - fast_slow_passives, 85 °C
+     - 536 µA
+     - fast_slow_passives, 0 °C
+     - 536 µA
+     - fast_slow_passives, 0 °C
    * - span
-     - 280 mV
+     - 248 mV
      - slow_fast_passives, 85 °C
-     - 281 mV
+     - 248 mV
      - slow_fast_passives, 85 °C
    * - gain under mismatch
-     - 0.964
-     - sample 8
-     - 0.964
-     - sample 7
+     - 0.923
+     - sample 25
+     - 0.927
+     - sample 25
    * - span under mismatch
-     - 328 mV
-     - sample 9
-     - 334 mV
-     - sample 7
+     - 283 mV
+     - sample 20
+     - 279 mV
+     - sample 13
    * - noise_real_bias (own row)
-     - 6.65 nV/√Hz
+     - 6.73 nV/√Hz
      - slow_fast_passives, 85 °C
-     - 6.65 nV/√Hz
+     - 6.71 nV/√Hz
      - slow_fast_passives, 85 °C
    * - peaking_source (own row)
-     - 0.51 dB
+     - 0.59 dB
      - slow_fast_passives, 0 °C
      - 0.28 dB
      - slow_fast_passives, 0 °C
    * - level-shift sigma (stretch)
-     - 1.35 mV
+     - 1.90 mV
      - 30 samples
-     - 1.65 mV
+     - 1.70 mV
      - 30 samples
    * - PSRR (stretch)
-     - 23.0 dB
+     - 20.8 dB
      - fast_slow_passives, 85 °C
-     - 22.9 dB
+     - 20.7 dB
      - fast_slow_passives, 85 °C
    * - area (stretch)
      -
      -
-     - 1239 µm²
+     - 2125 µm²
      - bounding box
 
-The supply current is the row with the least margin, because the load takes 0.5 µA for every millivolt of output level and the fast corner with slow passives raises the output level most. Extraction lowers the bandwidth by about 5 % and the peaking from the 1 kΩ source by 0.23 dB. R_out rises by 1 %, and the other corner rows move by less than 1 %.
+The supply current, the span and the gain are the rows with the least margin. The sizing minimises the noise and so spends the margins of the other rows down to their design margins. Extraction lowers the bandwidth by about 6 % and the peaking from the 1 kΩ source by 0.3 dB, and moves the other corner rows by 1 % or less.
 
 Corners and crossings
 ---------------------
 
-Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The specification fixes the supply at 1.2 V, so no low-supply point applies. The operating-point testbench on the extracted netlist (``signoff sim signoff/fvf.toml op``) shows the block working at all ten points, with M1 holding 0.32 V to 0.45 V and the output between 0.67 V and 0.90 V. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and were not run.
+Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The specification fixes the supply at 1.2 V, so no low-supply point applies. The operating-point testbench on the schematic shows the sized block working at all ten points, with M1 holding 0.28 V to 0.36 V and the output between 0.68 V and 0.82 V. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and were not run.
 
 Faults
 ------
 
-Three planted faults are part of the sign-off configuration. Each is a patch that sign-off applies to a copy of the project before it builds the netlist and layout again.
+Four planted faults are part of the sign-off configuration. Each is a patch that sign-off applies to a copy of the project before it builds the design point, netlist and layout again, or before it runs the test that must catch it.
 
 .. list-table::
    :header-rows: 1
@@ -341,11 +341,14 @@ Three planted faults are part of the sign-off configuration. Each is a patch tha
      - Patch
      - Caught by
    * - shunt_shrunk
-     - M2 narrowed from 15 to 8 fingers in the design point
-     - spec:rout, 103 Ω at the slow corner at 85 °C
+     - the sizing writes M2 with half the fingers it chose
+     - spec:rout, 78.9 Ω at the slow corner at 85 °C
    * - x_wire_open
      - the Metal1 link from the drains of M1 to the gate of M2 stopped 0.3 µm short
      - lvs, M2's gate on a net of its own
    * - poly_spacing_cut
      - the first ibf gate-bus segment lengthened to 0.10 µm from the dummy's gate
      - drc, rule Gat.b
+   * - gmb_dropped
+     - g_mb dropped from the follower gain of the equation layer
+     - tests/test_equations.py, whose lesson gain of 0.8414 comes out as 0.994

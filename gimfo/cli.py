@@ -4,8 +4,8 @@ from pathlib import Path
 
 from gimfo.design import DesignError, load_fvf
 
-DEFAULT_DESIGN = Path("specs/fvf_start.toml")
 BUILD = Path("build")
+DEFAULT_DESIGN = BUILD / "fvf" / "design.toml"
 
 
 def render(args):
@@ -33,6 +33,13 @@ def lut(args):
             print(f"wrote {path}")
 
 
+def size(args):
+    from gimfo.size import size_fvf
+
+    for path in size_fvf(args.spec, args.minimise, BUILD / "fvf", args.tables):
+        print(f"wrote {path}")
+
+
 def listed(kind):
     def parse(text):
         items = [item.strip() for item in text.split(",")]
@@ -49,6 +56,8 @@ def listed(kind):
 
 def main(argv=None):
     from gimfo import kit, lut as tables
+    from gimfo.fvf import PredictionError
+    from gimfo.size import SizingError
     from gimfo.spice import SpiceError
 
     parser = argparse.ArgumentParser(prog="gimfo")
@@ -61,6 +70,14 @@ def main(argv=None):
         command.add_argument("block", choices=["fvf"])
         command.add_argument("--design", type=Path, default=DEFAULT_DESIGN)
         command.set_defaults(handler=handler)
+
+    command = commands.add_parser("size", help="size a block from its specification")
+    command.add_argument("block", choices=["fvf"])
+    command.add_argument("--spec", type=Path, default=Path("specs/vga_buffer.toml"))
+    command.add_argument("--minimise", choices=["noise", "current", "area"],
+                         help="the objective (default: the specification's)")
+    command.add_argument("--tables", type=Path, default=BUILD / "lut")
+    command.set_defaults(handler=size)
 
     command = commands.add_parser("lut", help="build the device tables")
     command.add_argument("--device", type=listed(str), default=list(tables.DEVICES))
@@ -76,7 +93,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.handler(args)
-    except (DesignError, tables.TableError, SpiceError, kit.KitError) as error:
+    except (DesignError, tables.TableError, SpiceError, kit.KitError, SizingError, PredictionError) as error:
         print(f"gimfo {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

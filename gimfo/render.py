@@ -7,14 +7,22 @@ from gimfo.design import ORIGINS, um
 TEMPLATES = Path(__file__).parent / "templates"
 
 
-def render_fvf(design, out_path):
+def render_fvf(design, out_path, probe=False):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
     template = environment.get_template("fvf.spice.j2")
+    def terminals(device):
+        if probe and device.name == "m2":
+            return [("xg" if node == "x" else node) for node in device.terminals]
+        return device.terminals
+
     text = template.render(
+        cell="gimfo_fvf_probe" if probe else "gimfo_fvf",
+        probe=probe,
+        terminals=terminals,
         source=design.path.as_posix(),
         origin=ORIGINS[design.origin],
         mos=design.mos(),

@@ -84,7 +84,7 @@ def test_operating_point(tmp_path):
 
 
 def test_benches_use_the_design_point_bias():
-    design = load_fvf(ROOT / "specs" / "fvf_start.toml")
+    design = load_fvf(ROOT / "tests" / "cases" / "design_point.toml")
     for bench in sorted(BENCHES.glob("fvf_*.sp")):
         match = re.search(r"^\.param ibias_ref = (\S+)u$", bench.read_text(), flags=re.M)
         assert match, bench.name

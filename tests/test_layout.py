@@ -21,7 +21,7 @@ def layout(design, folder):
 
 @pytest.fixture(scope="module")
 def design():
-    return load_fvf(ROOT / "specs" / "fvf_start.toml")
+    return load_fvf(ROOT / "tests" / "cases" / "design_point.toml")
 
 
 @pytest.fixture(scope="module")

@@ -15,7 +15,7 @@ NGSPICE_FUNCTIONS = {"ln", "log", "exp", "sqrt", "sin", "cos", "abs", "pow", "mi
 
 @pytest.fixture
 def netlist(tmp_path):
-    path = render_fvf(load_fvf(ROOT / "specs" / "fvf_start.toml"), tmp_path / "gimfo_fvf.spice")
+    path = render_fvf(load_fvf(ROOT / "tests" / "cases" / "design_point.toml"), tmp_path / "gimfo_fvf.spice")
     return path.read_text()
 
 
@@ -24,7 +24,7 @@ def test_ports_in_order(netlist):
 
 
 def test_units_are_repeated_instances(netlist):
-    design = load_fvf(ROOT / "specs" / "fvf_start.toml")
+    design = load_fvf(ROOT / "tests" / "cases" / "design_point.toml")
     for device in design.mos():
         prefix = f"X{device.name.upper()}"
         instances = re.findall(rf"^{prefix}(?:_\d+)? ", netlist, flags=re.M)

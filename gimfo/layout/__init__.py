@@ -2,6 +2,7 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from gimfo import kit
@@ -43,9 +44,13 @@ def place_devices(design, folder):
     request.write_text(json.dumps({"output": str(output.resolve()), "devices": requests(design)}, indent=1))
     output.unlink(missing_ok=True)
 
-    environment = dict(os.environ, KLAYOUT_PATH=str(tech), PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2",
-                       GIMFO_DEVICES=str(request.resolve()))
-    run = subprocess.run([klayout, "-zz", "-r", str(PCELLS)], env=environment, capture_output=True, text=True)
+    # each run gets a temp folder of its own, as the kit's PCell library writes
+    # its preprocessed modules there under fixed names and deletes them after
+    # loading, which breaks klayout runs that load it at the same time
+    with tempfile.TemporaryDirectory(prefix="gimfo-pcells-") as scratch:
+        environment = dict(os.environ, KLAYOUT_PATH=str(tech), PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2",
+                           GIMFO_DEVICES=str(request.resolve()), TMPDIR=scratch)
+        run = subprocess.run([klayout, "-zz", "-r", str(PCELLS)], env=environment, capture_output=True, text=True)
     if run.returncode != 0 or not output.exists():
         log = folder / "devices.log"
         log.write_text(run.stdout + run.stderr)

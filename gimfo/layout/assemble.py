@@ -40,6 +40,7 @@ WELL_SPACE = kit.rule("NW_b1")
 WELL_ENCLOSURE = kit.rule("NW_c")
 TAP_ENCLOSURE = kit.rule("NW_e")
 PSD_ENCLOSURE = kit.rule("pSD_c1")
+BLOCK_SPACE = kit.rule("Sal_b")
 
 # ring and taps
 RING = kit.size_um("ptap1_minLW")
@@ -639,15 +640,14 @@ def place_resistor(draw, plan, rppd, top):
 
 
 def place_filter(draw, plan, rppd, top, above):
-    # rf above the vdd well, or above rt where it can't fit left of the m1 well
+    # rf above the vdd well, or above rt where it can't fit there left of the
+    # m1 well and below rt
     ends = sorted((box.turned() for box in rppd.boxes("metal1")), key=lambda b: (b.cx, b.cy))
     extent = union(box.turned() for key in rppd.shapes for box in rppd.shapes[key])
     dx = snap(RING + MARGIN - extent.x0)
-    if extent.x1 + dx < plan.m1_well.x0 - 1.0:
-        bottom = max(plan.vdd_well.y1, plan.drain_bar[1]) + 0.8
-    else:
-        bottom = above.y1 + 1.0
-    dy = snap(bottom - extent.y0)
+    dy = snap(max(plan.vdd_well.y1, plan.drain_bar[1]) + 0.8 - extent.y0)
+    if extent.x1 + dx >= plan.m1_well.x0 - 1.0 or extent.y1 + dy + BLOCK_SPACE > above.y0:
+        dy = snap(above.y1 + 1.0 - extent.y0)
     top.add(gdstk.Reference(rppd.cell, (dx, dy), rotation=-math.pi / 2))
     ends = [end.moved(dx, dy) for end in ends]
     if abs(ends[-1].cx - ends[0].cx) < 1.0:
@@ -686,10 +686,15 @@ def place_capacitor(draw, plan, cmim, top, path):
     # bottom plate to out
     for bar, y in ((plan.out_bar, plan.stack_y), (plan.m2_out_bar, plan.m2_out_bar.cy)):
         x0, x1 = max(bar.x0, bottom.x0) + 0.5, min(bar.x1, bottom.x1) - 0.5
-        if x1 >= x0 and bottom.y0 + 0.5 < y:
+        if x1 >= x0 and bottom.y0 + 0.5 < y < bottom.y1 - 0.5:
             break
     else:
-        raise DesignError(path, "device.cc", "no out bar lies under the bottom plate")
+        # a plate that stops short of both bars reaches the out bar on a metal5 strap
+        bar, y = plan.out_bar, plan.stack_y
+        x0, x1 = max(bar.x0, bottom.x0) + 0.5, min(bar.x1, bottom.x1) - 0.5
+        if x1 < x0:
+            raise DesignError(path, "device.cc", "no out bar lies under the bottom plate")
+        draw.box("metal5", x0 - PAD[5] / 2, bottom.y1, x1 + PAD[5] / 2, y + PAD[5] / 2)
     count = min(4, int((x1 - x0) / 1.5) + 1)
     for k in range(count):
         draw.via(snap(x0 + k * (x1 - x0) / max(count - 1, 1)), y, 1, 5)

@@ -1,0 +1,151 @@
+Sizing
+======
+
+``gimfo size fvf`` chooses the devices of gimfo_fvf from the specification file and the device tables, and writes the design point that every later step reads.
+
+::
+
+    gimfo size fvf --spec specs/vga_buffer.toml --minimise noise
+
+It writes build/fvf/design.toml, build/fvf/prediction.json with every predicted figure at every corner point, the netlist build/fvf/gimfo_fvf.spice and its probe variant build/fvf/gimfo_fvf_probe.spice, whose M2 gate is brought out as port xg beside x so that a loop probe can open the local loop there. It then prints each row of the specification as predicted at its worst corner point, with the row's design margin and its margin to the limit. ``--minimise`` takes noise, current or area, and defaults to the objective of the specification file.
+
+Equation layer
+--------------
+
+gimfo/equations.py holds the follower relations as plain functions of small-signal values, without tables or ngspice. The closed forms are the follower's gain g_m/(g_m + g_mb + g_ds + g_L) and output resistance 1/(g_m + g_mb + g_ds), the loaded gain, the FVF short-circuit transconductance g_m1·r_o1·g_m2, its output resistance 1/(g_m1·(r_o1 ∥ r_o3)·g_m2), the poles at x and at the output, the follower's lower follow limit and the FVF window.
+
+The class Fvf is the two-node small-signal model of the buffer. It stamps M1, M2, M3, CC, the load and an optional source resistance into conductance and capacitance matrices over the nodes x, out and in, and solves them for the closed-loop gain, the output impedance with the load conductance removed, the supply gain, the loop gain with M2's gate driven apart from x, and the input-referred noise of the drain-current noise of M1, M2 and M3 and of the load. Every parameter may be an array, so a batch of candidates is solved at once.
+
+tests/test_equations.py reads the lesson "The source follower" from its line of expected measurements in tests/fixtures and recomputes the gain 0.8414, the output resistance 3282 Ω and the loaded gain 0.6327 into 10 kΩ with 3298 Ω. The same file holds the closed forms against the model at their limits: the output resistance within 2 % (and a factor of 2 away when r_o3 is left out), the short-circuit transconductance within 2 %, the output pole within 3 % and the pole at x within 3 % of the open loop's 3 dB point.
+
+Operating point
+---------------
+
+A design is evaluated at a corner point by solving its DC operating point over the tables, with every device at V_SB = 0 because each body is tied to its source. The mirror diode M4 sets the gate of the sinks. The replica branch is solved for v(xr) and v(vcm), with RT taken from the passives' fit at that corner point, and the main path for v(x) and v(out) with the input held at v(vcm). The passives are measured in ngspice at every corner point, rppd as a straight line in its length and cap_cmim as area and perimeter terms. The small-signal values then come from the tables at that operating point. The bias noise of M4 and RF reaches M3 through the RF-CF low-pass, and CF, a gate longer than any table, takes the capacitance per area of the 1 µm gate.
+
+The span is predicted by the same rule as the span testbench, on a DC sweep of the input ±0.5 V about v(vcm) in 4 mV steps, each point solved from its neighbour. The mismatch rows come from the kit's threshold mismatch (delvto_mm over the root of each instance's gate area), with the block's sensitivity to each device found by solving it again with that threshold moved by 1 mV. The level-shift sigma is predicted directly. The span under mismatch is the lower of the spans with the input held 2.04 σ of V_SD1 above and below v(vcm), 2.04 being the expected greatest of 30 normal samples. The gain under mismatch is the typical gain.
+
+Search
+------
+
+The candidates are every combination of the values below, about 10^6 in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Values
+   * - L of M1, M1R
+     - 0.13, 0.26, 0.5, 1.0 µm
+   * - L of M2, M2R
+     - 0.13, 0.26, 0.5 µm
+   * - L of the mirror units
+     - 0.5, 1.0 µm
+   * - fingers of M1, units of M3
+     - 4 to 12, one finger and one 10 µA unit each
+   * - g_m/I_D of M1
+     - 10 to 22 in steps of 2
+   * - g_m/I_D of the mirror units
+     - 6, 8, 10, 12
+   * - output level
+     - 0.600 V to 0.950 V in 25 mV steps
+   * - V_SD1 target
+     - 0.250 V to 0.500 V in 25 mV steps
+
+The widths follow at the typical corner and 27 °C. M1's finger carries 10 µA at its g_m/I_D and V_SD target, M1R is one finger of M1, and M2 carries M1's current and the load's at the gate and drain voltages that the output level and V_SD1 give. M2 is split into fingers near 1 µm, M2R carries 20 µA at M2's density, and RT holds the V_SD1 target at 10 µA at the typical corner. Finger widths are rounded to 10 nm and kept at 0.3 µm or more.
+
+Every candidate is screened at the typical corner and 27 °C against the design margins of the specification file (bandwidth and peaking wait for the compensation), with v(vcm) at 0.2 V or more so that the VGA's output sinks keep headroom, and M1 and M3 saturated. The static and low-frequency rows are screened again at the two points where the output level and v(vcm) drift furthest, the fast corner with slow passives at 85 °C and the slow corner with fast passives at 0 °C. The 1000 best by the screened noise, with candidates whose every device stays saturated first, are predicted at all 15 corner points. CC is chosen for each by bisection over square sides of 6 µm to 30 µm, as the smallest that keeps the peaking, the peaking from a 1 kΩ source and a phase margin of 60 ° at the points with fast capacitors.
+
+A candidate is kept where every binding row keeps its design margin at every corner point, M1 and M3 stay saturated, and M2, M4 and the replica devices leave saturation by 50 mV at most. The kept candidates are ranked by whether every device stays saturated everywhere, then by the objective at its worst corner point, then by the other two objectives and last by the sizes themselves, so the order is total. The span and the mismatch rows are predicted in that order, 20 candidates at a time, and the first that keeps both design margins is the design. When none is left, the command names the binding row and the best margin found, and exits with status 2.
+
+On this machine the search takes about 40 s on one core, of which about 11 s is the screening (``gimfo size fvf`` prints the count and the time). That is over the 30 s of the budget.
+
+The design
+----------
+
+The sizing of the default specification chose the design point below (``make``, which runs ``gimfo size fvf --spec specs/vga_buffer.toml --minimise noise``). Every device stays saturated at every corner point, with M2 keeping 2 mV at the fast corner with slow passives at 85 °C as its least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+   * - M1
+     - 8 fingers of 9.71 µm, L 0.13 µm
+   * - M2
+     - 32 fingers of 1.01 µm, L 0.5 µm
+   * - M3, M4
+     - 8 and 2 units of 1.67 µm, L 0.5 µm
+   * - M1R
+     - one finger of M1
+   * - M2R
+     - one finger of 1.46 µm, L 0.5 µm
+   * - M3R, M5R
+     - one unit each
+   * - RT
+     - rppd 0.5 µm wide, 14.155 µm long with 3 bends
+   * - CC
+     - cap_cmim 22 µm × 22 µm
+
+Predictions against sign-off
+----------------------------
+
+The table sets the prediction of ``gimfo size fvf`` at the worst corner point beside the worst figure of ``signoff run signoff/fvf.toml`` on the extracted netlist of the same design point, both from the run described above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Predicted
+     - Extracted
+     - Where
+   * - gain
+     - 0.924
+     - 0.923
+     - slow_fast_passives, 85 °C
+   * - rout
+     - 44.2 Ω
+     - 43.8 Ω
+     - slow_fast_passives, 85 °C
+   * - bandwidth
+     - 222 MHz
+     - 226 MHz
+     - fast_slow_passives, 85 °C
+   * - peaking
+     - 0.18 dB
+     - 0.10 dB
+     - slow_fast_passives, 0 °C
+   * - noise
+     - 6.56 nV/√Hz
+     - 6.62 nV/√Hz
+     - slow_fast_passives, 85 °C
+   * - supply current
+     - 533 µA
+     - 536 µA
+     - fast_slow_passives, 0 °C
+   * - span
+     - 246 mV
+     - 248 mV
+     - slow_fast_passives, 85 °C
+   * - gain under mismatch
+     - 0.930
+     - 0.927
+     - 30 samples at typ
+   * - span under mismatch
+     - 269 mV
+     - 279 mV
+     - 30 samples at typ
+   * - peaking_source (own row)
+     - 0.48 dB
+     - 0.28 dB
+     - slow_fast_passives, 0 °C
+   * - level-shift sigma (stretch)
+     - 1.89 mV
+     - 1.70 mV
+     - 30 samples at typ
+   * - PSRR (stretch)
+     - 21.0 dB
+     - 20.7 dB
+     - fast_slow_passives, 85 °C
+
+The peaking figures differ most in dB, but as the ratio |H|max/|H(1 MHz)| behind them they agree within 2.5 %. ``gimfo check fvf`` (step 4) compares every prediction with simulation of the schematic at every corner point.

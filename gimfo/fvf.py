@@ -1,0 +1,438 @@
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gimfo import equations, lut
+from gimfo.design import um
+from gimfo.spice import run_deck
+from gimfo.tables import DeviceTables
+
+FREQUENCIES = np.logspace(6, 10.5, 113)
+LOW, NOISE_AT, PSRR_AT = 1e6, 1e7, 1e7
+SPAN_STEP = 0.004
+SPAN_REACH = 0.5
+SOURCE_OHM = 1000.0
+MAIN = ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r")
+
+# reference geometries of the passives' characterisation
+RPPD_LENGTHS = (10.0, 20.0)
+CMIM_SIDES = (10.0, 20.0)
+
+
+class PredictionError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    process: str
+    res: str
+    cap: str
+    temp: float
+
+    @property
+    def label(self):
+        return f"{self.corner} {self.temp:g} degC"
+
+
+def points(spec, temps):
+    return [Point(c.name, c.process, c.res, c.cap, float(t)) for c in spec.corners for t in temps]
+
+
+# passives
+
+def _passive_deck(res, cap, temp, width, bends):
+    lines = [
+        f"* gimfo passives res_{res} cap_{cap} {temp:g} degC",
+        f".lib cornerRES.lib res_{res}",
+        f".lib cornerCAP.lib cap_{cap}",
+        f".temp {temp:g}",
+    ]
+    for k, length in enumerate(RPPD_LENGTHS):
+        lines += [f"vr{k} r{k} 0 0.4", f"xr{k} r{k} 0 0 rppd w={um(width)} l={um(length)} b={bends}"]
+    for k, side in enumerate(CMIM_SIDES):
+        lines += [f"vc{k} c{k} 0 dc 0 ac 1", f"xc{k} c{k} 0 cap_cmim w={um(side)} l={um(side)}"]
+    lines += [".control", "op"]
+    lines += [f'let r{k} = 0.4 / abs(i(vr{k}))' for k in range(len(RPPD_LENGTHS))]
+    lines += [f'echo "r{k} = $&r{k}"' for k in range(len(RPPD_LENGTHS))]
+    lines += ["ac lin 1 1e6 1e6"]
+    lines += [f"let c{k} = abs(i(vc{k})) / (2 * pi * 1e6)" for k in range(len(CMIM_SIDES))]
+    lines += [f'echo "c{k} = $&c{k}"' for k in range(len(CMIM_SIDES))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def _passive_job(arguments):
+    res, cap, temp, width, bends, folder = arguments
+    figures = run_deck(_passive_deck(res, cap, temp, width, bends), folder, name="passives", kit="ihp-sg13g2",
+                       count=4)
+    r0, r1 = figures["r0"], figures["r1"]
+    c0, c1 = figures["c0"], figures["c1"]
+    slope = (r1 - r0) / (RPPD_LENGTHS[1] - RPPD_LENGTHS[0])
+    # c = area * a + perimeter * p, from the two squares
+    (s0, s1) = CMIM_SIDES
+    matrix = np.array([[s0 * s0, 4 * s0], [s1 * s1, 4 * s1]])
+    area, perimeter = np.linalg.solve(matrix, [c0, c1])
+    return {"rppd_ohm": r0 - slope * RPPD_LENGTHS[0], "rppd_ohm_per_um": slope,
+            "cmim_f_per_um2": area, "cmim_f_per_um": perimeter}
+
+
+class Passives:
+    """The rppd and cap_cmim devices at each (res, cap, temp), as linear fits of ngspice runs."""
+
+    def __init__(self, grid, folder, width=0.5, bends=3):
+        self.width, self.bends = width, bends
+        keys = sorted({(p.res, p.cap, p.temp) for p in grid})
+        jobs = [(res, cap, temp, width, bends, Path(folder) / f"res_{res}_cap_{cap}_{temp:g}")
+                for res, cap, temp in keys]
+        with ProcessPoolExecutor() as pool:
+            self.fits = dict(zip(keys, pool.map(_passive_job, jobs)))
+
+    def fit(self, point):
+        return self.fits[(point.res, point.cap, point.temp)]
+
+    def rppd(self, point, length):
+        fit = self.fit(point)
+        return fit["rppd_ohm"] + fit["rppd_ohm_per_um"] * np.asarray(length)
+
+    def rppd_length(self, point, resistance):
+        fit = self.fit(point)
+        return (np.asarray(resistance) - fit["rppd_ohm"]) / fit["rppd_ohm_per_um"]
+
+    def cmim(self, point, width, length):
+        fit = self.fit(point)
+        width, length = np.asarray(width), np.asarray(length)
+        return fit["cmim_f_per_um2"] * width * length + fit["cmim_f_per_um"] * 2 * (width + length)
+
+
+# devices over the tables
+
+class Library:
+    """Fast planes of the device tables, built once for each device, length, corner, temperature and quantity."""
+
+    def __init__(self, folder, lengths=lut.DEFAULT_LENGTHS, temps=lut.DEFAULT_TEMPS):
+        self.folder, self.lengths, self.temps = folder, list(lengths), list(temps)
+        self.tables, self.planes = {}, {}
+
+    def device(self, model, process):
+        key = (model, process)
+        if key not in self.tables:
+            self.tables[key] = DeviceTables(self.folder, model, f"mos_{process}", self.lengths, self.temps)
+        return self.tables[key]
+
+    def plane(self, model, process, length, temp, quantity):
+        key = (model, process, length, temp, quantity)
+        if key not in self.planes:
+            self.planes[key] = self.device(model, process).plane(quantity, length, temp)
+        return self.planes[key]
+
+
+def newton(residual, start, bounds, count=80, tolerance=1e-6):
+    """Damped Newton on two unknowns, vectorised over their shape."""
+    u, v = (np.array(value, dtype=float) for value in start)
+    step = 1e-4
+    for _ in range(count):
+        r1, r2 = residual(u, v)
+        if max(np.max(np.abs(r1)), np.max(np.abs(r2))) < tolerance:
+            return u, v
+        a1, a2 = residual(u + step, v)
+        b1, b2 = residual(u, v + step)
+        j11, j21 = (a1 - r1) / step, (a2 - r2) / step
+        j12, j22 = (b1 - r1) / step, (b2 - r2) / step
+        det = j11 * j22 - j12 * j21
+        det = np.where(np.abs(det) < 1e-30, 1e-30, det)
+        du = np.clip((r1 * j22 - r2 * j12) / det, -0.05, 0.05)
+        dv = np.clip((r2 * j11 - r1 * j21) / det, -0.05, 0.05)
+        u = np.clip(u - du, *bounds[0])
+        v = np.clip(v - dv, *bounds[1])
+    r1, r2 = residual(u, v)
+    if max(np.max(np.abs(r1)), np.max(np.abs(r2))) > 1e-3:
+        raise PredictionError("the operating point did not converge")
+    return u, v
+
+
+@dataclass
+class Sizes:
+    """A batch of candidates that share every device length: widths (W times units) in um as arrays."""
+
+    models: dict
+    lengths: dict
+    widths: dict
+    ibias_a: np.ndarray
+    rt_um: np.ndarray
+    rf_um: float
+    cc_um: np.ndarray
+    cf_area_um2: float
+
+    def take(self, keep):
+        return Sizes(self.models, self.lengths, {name: value[keep] for name, value in self.widths.items()},
+                     self.ibias_a[keep], self.rt_um[keep], self.rf_um, self.cc_um[keep], self.cf_area_um2)
+
+    @classmethod
+    def of(cls, design):
+        devices = design.devices
+        return cls(
+            models={name: devices[name].model for name in MAIN},
+            lengths={name: devices[name].l_um for name in MAIN},
+            widths={name: np.array([devices[name].total_w_um * devices[name].units]) for name in MAIN},
+            ibias_a=np.array([design.ibias_ua * 1e-6]),
+            rt_um=np.array([devices["rt"].l_um]),
+            rf_um=devices["rf"].l_um,
+            cc_um=np.array([devices["cc"].w_um]),
+            cf_area_um2=devices["cf"].total_w_um * devices["cf"].units * devices["cf"].l_um,
+        )
+
+
+class Block:
+    """A batch of candidates evaluated at one corner and temperature."""
+
+    def __init__(self, sizes, point, library, passives, vdd=1.2, rload=2000.0, cload=1e-12):
+        self.sizes, self.point, self.library = sizes, point, library
+        self.vdd, self.rload, self.cload = vdd, rload, cload
+        self.rt = passives.rppd(point, sizes.rt_um)
+        self.rf = passives.rppd(point, sizes.rf_um)
+        self.cc = passives.cmim(point, sizes.cc_um, sizes.cc_um)
+        self.passives = passives
+        self.shifts = {}
+
+    def plane(self, name, quantity):
+        return self.library.plane(self.sizes.models[name], self.point.process, self.sizes.lengths[name],
+                                  self.point.temp, quantity)
+
+    def current(self, name, vgs, vds):
+        return self.sizes.widths[name] * self.plane(name, "id")(vgs - self.shifts.get(name, 0.0), vds)
+
+    def small(self, name, quantity, vgs, vds):
+        value = self.plane(name, quantity)(vgs, vds)
+        return value if quantity in ("vdsat", "vth") else self.sizes.widths[name] * value
+
+    def solve(self):
+        vdd = self.vdd
+        ibias = self.sizes.ibias_a
+
+        # mirror diode
+        low, high = np.zeros_like(ibias), np.full_like(ibias, 1.2)
+        for _ in range(40):
+            middle = (low + high) / 2
+            above = self.current("m4", middle, middle) > ibias
+            high, low = np.where(above, middle, high), np.where(above, low, middle)
+        self.gate = (low + high) / 2
+        gate = self.gate
+
+        # replica: xr and vcm
+        def replica(xr, vcm):
+            i3r = self.current("m3r", gate, xr)
+            i5r = self.current("m5r", gate, vcm)
+            sr = xr + i3r * self.rt
+            r1 = self.current("m2r", vdd - xr, vdd - sr) - (i3r + i5r)
+            r2 = self.current("m1r", sr - vcm, sr - vcm) - i5r
+            return r1 / 1e-5, r2 / 1e-5
+
+        shape = ibias.shape
+        xr, vcm = newton(replica, (np.full(shape, 0.4), np.full(shape, 0.3)), ((0.0, vdd), (-0.5, vdd)))
+        i3r = self.current("m3r", gate, xr)
+        i5r = self.current("m5r", gate, vcm)
+        self.replica = {"xr": xr, "sr": xr + i3r * self.rt, "vcm": vcm}
+        x, out = self.main(vcm)
+        self.quiescent = {"in": vcm, "x": x, "out": out}
+        self.idd = ibias + i3r + i5r + self.current("m3", gate, x) + out / self.rload
+        return self
+
+    def main(self, vin, start=None):
+        vdd, gate = self.vdd, self.gate
+
+        def loop(x, out):
+            i3 = self.current("m3", gate, x)
+            r1 = self.current("m1", out - vin, out - x) - i3
+            r2 = self.current("m2", vdd - x, vdd - out) - (i3 + out / self.rload)
+            return r1 / 1e-5, r2 / 1e-5
+
+        shape = np.shape(vin)
+        start = start or (np.full(shape, 0.4), np.full(shape, 0.75))
+        return newton(loop, start, ((0.0, vdd), (0.0, vdd)))
+
+    def biases(self):
+        q, r, vdd, gate = self.quiescent, self.replica, self.vdd, self.gate
+        return {
+            "m1": (q["out"] - q["in"], q["out"] - q["x"]),
+            "m2": (vdd - q["x"], vdd - q["out"]),
+            "m3": (gate, q["x"]),
+            "m4": (gate, gate),
+            "m1r": (r["sr"] - r["vcm"], r["sr"] - r["vcm"]),
+            "m2r": (vdd - r["xr"], vdd - r["sr"]),
+            "m3r": (gate, r["xr"]),
+            "m5r": (gate, r["vcm"]),
+        }
+
+    def model(self, rsource=0.0, cc=None):
+        bias = self.biases()
+        get = self.small
+        cgg1, cgd1, cdd1 = (get("m1", k, *bias["m1"]) for k in ("cgg", "cgd", "cdd"))
+        cgg2, cgd2, cdd2 = (get("m2", k, *bias["m2"]) for k in ("cgg", "cgd", "cdd"))
+        noise = {name: get(name, "sid", *bias[name]) + get(name, "sfl", *bias[name]) / NOISE_AT
+                 for name in ("m1", "m2", "m3")}
+        noise["m3"] = noise["m3"] + self.bias_noise()
+        return equations.Fvf(
+            gm1=get("m1", "gm", *bias["m1"]), gds1=get("m1", "gds", *bias["m1"]),
+            gm2=get("m2", "gm", *bias["m2"]), gds2=get("m2", "gds", *bias["m2"]),
+            gds3=get("m3", "gds", *bias["m3"]),
+            cgs1=cgg1 - cgd1, cgd1=cgd1, cdb1=cdd1 - cgd1,
+            cgs2=cgg2 - cgd2, cgd2=cgd2, cdb2=cdd2 - cgd2,
+            cdd3=get("m3", "cdd", *bias["m3"]),
+            cc=self.cc if cc is None else cc,
+            gload=1 / self.rload, cload=self.cload, rsource=rsource, noise=noise,
+        )
+
+    def bias_noise(self):
+        """Noise of the mirror diode and RF, through the RF-CF low-pass, as drain current of m3 at NOISE_AT."""
+        gate, x = self.gate, self.quiescent["x"]
+        gm4 = self.small("m4", "gm", gate, gate)
+        s4 = self.small("m4", "sid", gate, gate) + self.small("m4", "sfl", gate, gate) / NOISE_AT
+        gm3 = self.small("m3", "gm", gate, x)
+
+        # cf is a gate longer than any table, so it takes the 1 um gate's capacitance per area
+        per_area = self.library.plane("sg13_lv_nmos", self.point.process, 1.0, self.point.temp, "cgg")(gate, 0.0)
+        capacitance = per_area * self.sizes.cf_area_um2
+        lowpass = 1 / np.abs(1 + 2j * math.pi * NOISE_AT * (self.rf + 1 / gm4) * capacitance)
+        thermal = 4 * equations.BOLTZMANN * (self.point.temp + 273.15) * self.rf
+        return gm3 ** 2 * (s4 / gm4 ** 2 + thermal) * lowpass ** 2
+
+    def saturation(self):
+        """V_DS - V_Dsat of each device of the main path, mirror and replica."""
+        return {name: vds - self.small(name, "vdsat", vgs, vds) for name, (vgs, vds) in self.biases().items()}
+
+    def span(self, offset=0.0):
+        """The span rule of the span testbench on a swept large-signal solution, in V, with the
+        quiescent input held offset from v(vcm)."""
+        centre = self.quiescent["in"] + offset
+        offsets = np.round(np.arange(-SPAN_REACH, SPAN_REACH + SPAN_STEP / 2, SPAN_STEP), 6)
+        middle = int(np.argmin(np.abs(offsets)))
+        outs = np.empty(centre.shape + (offsets.size,))
+        start = self.main(centre, (self.quiescent["x"], self.quiescent["out"]))
+        for order in (range(middle, offsets.size), range(middle, -1, -1)):
+            state = start
+            for k in order:
+                state = self.main(centre + offsets[k], state)
+                outs[..., k] = state[1]
+        return span_rule(offsets, outs, middle)
+
+
+# Pelgrom coefficients of the kit's threshold mismatch (its delvto_mm), in V um
+THRESHOLD_MISMATCH = {"sg13_lv_nmos": 0.0039, "sg13_lv_pmos": 0.0022}
+# the expected greatest of 30 samples of a unit normal
+WORST_OF_SAMPLES = 2.04
+
+
+def mismatch(block):
+    """Sigma of the level shift and of M1's quiescent V_SD, in V, from each device's threshold
+    mismatch (one sigma of delvto over the root of its instance's gate area) and the block's own
+    sensitivity to it, found by re-solving with one threshold moved at a time."""
+    base = dict(block.quiescent)
+    step = 1e-3
+    level, vsd = 0.0, 0.0
+    sizes = block.sizes
+    for name in MAIN:
+        coefficient = THRESHOLD_MISMATCH[sizes.models[name]]
+        sigma = coefficient / np.sqrt(sizes.widths[name] * sizes.lengths[name])
+        block.shifts = {name: step}
+        block.solve()
+        moved = block.quiescent
+        level = level + ((moved["out"] - moved["in"] - base["out"] + base["in"]) / step * sigma) ** 2
+        vsd = vsd + ((moved["out"] - moved["x"] - base["out"] + base["x"]) / step * sigma) ** 2
+    block.shifts = {}
+    block.solve()
+    return np.sqrt(level), np.sqrt(vsd)
+
+
+def span_rule(vin, vout, quiescent):
+    """Twice the distance from the quiescent output to the nearer edge of the 90 % range, along the last axis."""
+    slope = np.gradient(vout, vin, axis=-1)
+    threshold = 0.9 * slope.max(axis=-1, keepdims=True)
+    inside = slope >= threshold
+    n = slope.shape[-1]
+    index = np.arange(n)
+    # the contiguous run of inside points through the quiescent point
+    outside_low = np.where(~inside & (index < quiescent), index, -1).max(axis=-1)
+    outside_high = np.where(~inside & (index > quiescent), index, n).min(axis=-1)
+    low, high = outside_low + 1, outside_high - 1
+    take = lambda k: np.take_along_axis(vout, np.asarray(k)[..., None], axis=-1)[..., 0]
+    centre = vout[..., quiescent]
+    span = 2 * np.minimum(centre - take(low), take(high) - centre)
+    return np.where(inside[..., quiescent], span, 0.0)
+
+
+def static(block):
+    """The operating-point figures of a batch, in the units the testbenches print."""
+    q = block.quiescent
+    result = {
+        "op.idd_ua": block.idd * 1e6,
+        "op.vout": q["out"],
+        "op.vcm": q["in"],
+        "op.level_shift_mv": (q["out"] - q["in"]) * 1e3,
+        "op.vsd1_mv": (q["out"] - q["x"]) * 1e3,
+    }
+    result.update({f"saturation.{name}": value for name, value in block.saturation().items()})
+    return result
+
+
+def dynamic(block, cc=None, frequencies=FREQUENCIES, rsource=SOURCE_OHM):
+    """The small-signal figures of a batch; cc may add leading axes of trial capacitances."""
+    model = block.model(cc=cc)
+    result = {
+        "rout.rout_1meg": model.rout(LOW)[..., 0],
+        "noise.vn_10meg": model.input_noise(NOISE_AT, block.point.temp)[..., 0] * 1e9,
+        "psrr.psrr_10meg_db": model.psrr_db(PSRR_AT)[..., 0],
+    }
+    if frequencies is None:
+        result["ac.gain"] = np.abs(model.gain(LOW)[..., 0])
+        return result
+    gain = model.gain(frequencies)
+    source = block.model(rsource=rsource, cc=cc).gain(frequencies)
+    phase_margin, crossing = equations.phase_margin(frequencies, model.loop_gain(frequencies))
+    result.update({
+        "ac.gain": np.abs(gain[..., 0]),
+        "ac.bw_mhz": equations.bandwidth(frequencies, gain) / 1e6,
+        "ac.peaking_db": 20 * np.log10(equations.peaking(gain)),
+        "ac_source.peaking_db": 20 * np.log10(equations.peaking(source)),
+        "stb.pm_deg": phase_margin,
+        "stb.ugf_mhz": crossing / 1e6,
+    })
+    return result
+
+
+def figures(block, span=True):
+    """Every predicted figure of a batch at one corner point."""
+    result = {**static(block), **dynamic(block)}
+    if span:
+        result["span.span_mv"] = block.span() * 1e3
+    return result
+
+
+def typical(grid):
+    return next(point for point in grid if point.process == "tt" and point.res == "typ" and point.temp == 27.0)
+
+
+def predict(design, spec, grid, library, passives):
+    """Every figure of one design point at every corner point, and its mismatch rows at the typical one."""
+    sizes = Sizes.of(design)
+    options = dict(vdd=spec.supply_v, rload=spec.load_ohm, cload=spec.load_pf * 1e-12)
+    results = {}
+    for point in grid:
+        block = Block(sizes, point, library, passives, **options).solve()
+        figures = {**static(block), **dynamic(block), "span.span_mv": block.span() * 1e3}
+        results[point] = {name: float(np.asarray(value).ravel()[0]) for name, value in figures.items()}
+
+    block = Block(sizes, typical(grid), library, passives, **options).solve()
+    level, vsd = mismatch(block)
+    offset = WORST_OF_SAMPLES * vsd
+    spread = {
+        "mismatch.ac.gain": results[typical(grid)]["ac.gain"],
+        "mismatch.span.span_mv": float(min(block.span(offset), block.span(-offset))[0] * 1e3),
+        "mismatch.op.level_shift_mv": float(level[0] * 1e3),
+        "mismatch.op.vsd1_mv": float(vsd[0] * 1e3),
+    }
+    return results, spread

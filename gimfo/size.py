@@ -1,0 +1,583 @@
+import itertools
+import json
+import math
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gimfo import fvf, lut
+from gimfo.design import FINGER_GRID_UM, load_fvf
+from gimfo.fvf import Block, Library, Passives, Point, PredictionError, Sizes
+
+TEMPS = (0.0, 27.0, 85.0)
+SCREEN = Point("typ", "tt", "typ", "typ", 27.0)
+
+# search grid
+LENGTHS_M1 = (0.13, 0.26, 0.5, 1.0)
+LENGTHS_M2 = (0.13, 0.26, 0.5)
+LENGTHS_M3 = (0.5, 1.0)
+FINGERS_M1 = tuple(range(4, 13))
+GM_ID_M1 = (10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 22.0)
+GM_ID_M3 = (6.0, 8.0, 10.0, 12.0)
+OUTPUT_LEVELS = tuple(np.round(np.arange(0.600, 0.951, 0.025), 3))
+VSD1_TARGETS = tuple(np.round(np.arange(0.250, 0.501, 0.025), 3))
+CC_SIDES = tuple(float(side) for side in range(6, 31, 2))
+
+# fixed parts of the cell
+UNITS_M4 = 2
+M2_FINGER_UM = 1.0
+M2_FINGERS = (6, 40)
+RT_BOUNDS_UM = (8.0, 40.0)
+RF = {"w_um": 0.5, "l_um": 12.0, "bends": 3}
+CF = {"w_um": 10.0, "l_um": 10.0, "units": 2}
+
+# the vga's output sinks need some headroom below v(vcm) at the typical corner
+VCM_MIN = 0.2
+# the signal path must stay saturated at every corner; the shunt, the mirror and
+# the replica only rank a candidate higher when they do too
+SATURATION_MIN = 0.0
+SIGNAL_PATH = ("m1", "m3")
+# the shunt, mirror and replica may leave saturation by this much where nothing better is found
+SATURATION_FLOOR = -0.05
+# at most this many screened candidates are predicted at every corner
+SURVIVORS = 1000
+BATCH = 250
+SPAN_BATCH = 20
+
+OBJECTIVES = {
+    "noise": "noise.vn_10meg",
+    "current": "op.idd_ua",
+    "area": "area_um2",
+}
+
+
+class SizingError(Exception):
+    pass
+
+
+def snap_width(value):
+    return np.round(np.asarray(value) / FINGER_GRID_UM) * FINGER_GRID_UM
+
+
+@dataclass
+class Candidates:
+    """Candidates of one length group as arrays of equal size."""
+
+    lengths: dict
+    fingers: np.ndarray
+    gm_id1: np.ndarray
+    gm_id3: np.ndarray
+    vout: np.ndarray
+    vsd1: np.ndarray
+
+    def __len__(self):
+        return self.fingers.size
+
+    def take(self, keep):
+        return Candidates(self.lengths, *(getattr(self, name)[keep] for name in
+                                          ("fingers", "gm_id1", "gm_id3", "vout", "vsd1")))
+
+
+class Sizer:
+    def __init__(self, spec, library, passives, ibias_a=20e-6, report=print):
+        self.spec, self.library, self.passives, self.report = spec, library, passives, report
+        self.ibias = ibias_a
+        self.unit = ibias_a / UNITS_M4
+        self.vdd = spec.supply_v
+        self.rload = spec.load_ohm
+        self.cload = spec.load_pf * 1e-12
+        self.rows = {row.figure: row for row in spec.rows.values() if not row.stretch and row.samples is None}
+        self.grid = fvf.points(spec, TEMPS)
+        self.closest = None
+        self.extremes = [point for point in self.grid if (point.process, point.res, point.temp) in
+                         (("ff", "wcs", max(TEMPS)), ("ss", "bcs", min(TEMPS)))]
+
+    def plane(self, model, length, quantity, point=SCREEN):
+        return self.library.plane(model, point.process, length, point.temp, quantity)
+
+    def gate_for(self, model, length, gm_id, vds=None):
+        """V_GS where g_m/I_D falls to gm_id, at a fixed V_DS or on the diode line V_DS = V_GS."""
+        gates = lut.VGS[lut.VGS >= 0.1]
+        drains = gates if vds is None else np.full_like(gates, vds)
+        gm = self.plane(model, length, "gm")(gates, drains)
+        current = self.plane(model, length, "id")(gates, drains)
+        ratio = gm / current
+        peak = int(np.argmax(ratio))
+        falling, at = ratio[peak:][::-1], gates[peak:][::-1]
+        return np.interp(gm_id, falling, at, left=np.nan, right=np.nan)
+
+    def sizes(self, group):
+        """Widths and passives of every candidate of a group, or None where one can't be drawn."""
+        lengths = group.lengths
+        unit = self.unit
+        valid = np.ones(len(group), dtype=bool)
+
+        # sink unit from its gm/id on the mirror diode
+        gate3 = np.array([self.gate_for("sg13_lv_nmos", lengths["m3"], value) for value in GM_ID_M3])
+        gate3 = gate3[np.searchsorted(GM_ID_M3, group.gm_id3)]
+        w3 = snap_width(unit / self.plane("sg13_lv_nmos", lengths["m3"], "id")(gate3, gate3))
+        valid &= np.isfinite(w3) & (w3 >= 0.3) & (w3 <= 10)
+
+        # m1 from its gm/id at its target V_SD
+        gate1 = np.full(len(group), np.nan)
+        for gm_id in GM_ID_M1:
+            for vsd in VSD1_TARGETS:
+                pick = (group.gm_id1 == gm_id) & (group.vsd1 == vsd)
+                if pick.any():
+                    gate1[pick] = self.gate_for("sg13_lv_pmos", lengths["m1"], gm_id, vsd)
+        current1 = group.fingers * unit
+        w1 = snap_width(unit / self.plane("sg13_lv_pmos", lengths["m1"], "id")(gate1, group.vsd1))
+        valid &= np.isfinite(w1) & (w1 >= 0.3) & (w1 <= 10)
+
+        # m2 carries m1's current and the load's
+        x = group.vout - group.vsd1
+        current2 = current1 + group.vout / self.rload
+        density2 = self.plane("sg13_lv_pmos", lengths["m2"], "id")(self.vdd - x, self.vdd - group.vout)
+        width2 = current2 / density2
+        fingers2 = np.clip(np.round(width2 / M2_FINGER_UM), *M2_FINGERS)
+        w2 = snap_width(width2 / fingers2)
+        valid &= (w2 >= 0.3) & (w2 <= 10) & (x > 0.15)
+        w2r = snap_width(w2 * fingers2 * 2 * unit / current2)
+        valid &= w2r >= 0.3
+
+        # rt holds the replica's V_SD1 target at the typical corner
+        rt = np.round(self.passives.rppd_length(SCREEN, group.vsd1 / unit) / 0.005) * 0.005
+        valid &= (rt >= RT_BOUNDS_UM[0]) & (rt <= RT_BOUNDS_UM[1])
+
+        finite = lambda array: np.where(valid, array, 1.0)
+        return valid, {
+            "w1": finite(w1), "w2": finite(w2), "fingers2": finite(fingers2).astype(int), "w2r": finite(w2r),
+            "w3": finite(w3), "rt": finite(rt),
+        }
+
+    def to_sizes(self, group, widths, cc_um):
+        lengths = group.lengths
+        fingers = group.fingers
+        models = {"m1": "sg13_lv_pmos", "m2": "sg13_lv_pmos", "m1r": "sg13_lv_pmos", "m2r": "sg13_lv_pmos",
+                  "m3": "sg13_lv_nmos", "m4": "sg13_lv_nmos", "m3r": "sg13_lv_nmos", "m5r": "sg13_lv_nmos"}
+        device_lengths = {"m1": lengths["m1"], "m1r": lengths["m1"], "m2": lengths["m2"], "m2r": lengths["m2"],
+                          "m3": lengths["m3"], "m4": lengths["m3"], "m3r": lengths["m3"], "m5r": lengths["m3"]}
+        w = widths
+        return Sizes(
+            models=models, lengths=device_lengths,
+            widths={"m1": w["w1"] * fingers, "m1r": w["w1"], "m2": w["w2"] * w["fingers2"], "m2r": w["w2r"],
+                    "m3": w["w3"] * fingers, "m4": w["w3"] * UNITS_M4, "m3r": w["w3"], "m5r": w["w3"]},
+            ibias_a=np.full(len(group), self.ibias), rt_um=w["rt"], rf_um=RF["l_um"],
+            cc_um=np.broadcast_to(np.asarray(cc_um, dtype=float), (len(group),)).copy(),
+            cf_area_um2=CF["w_um"] * CF["units"] * CF["l_um"],
+        )
+
+    def margin_ok(self, figures):
+        """Whether each candidate keeps every binding row's design margin."""
+        ok = np.ones(np.shape(next(iter(figures.values()))), dtype=bool)
+        for figure, row in self.rows.items():
+            if figure not in figures:
+                continue
+            value = figures[figure]
+            ok &= (value >= row.margin) if row.sense == "min" else (value <= row.margin)
+        return ok
+
+    def groups(self):
+        for l1, l2, l3 in itertools.product(LENGTHS_M1, LENGTHS_M2, LENGTHS_M3):
+            grid = np.array(list(itertools.product(FINGERS_M1, GM_ID_M1, GM_ID_M3, OUTPUT_LEVELS, VSD1_TARGETS)))
+            yield Candidates({"m1": l1, "m2": l2, "m3": l3}, grid[:, 0].astype(int), grid[:, 1], grid[:, 2],
+                             grid[:, 3], grid[:, 4])
+
+    def screen(self):
+        """Every candidate at the typical corner and 27 degC, with no compensation yet."""
+        kept, count = [], 0
+        for group in self.groups():
+            count += len(group)
+            valid, widths = self.sizes(group)
+            group, widths = group.take(valid), {k: v[valid] for k, v in widths.items()}
+            if not len(group):
+                continue
+            block = Block(self.to_sizes(group, widths, CC_SIDES[0]), SCREEN, self.library, self.passives, self.vdd,
+                          self.rload, self.cload)
+            try:
+                block.solve()
+            except PredictionError:
+                continue
+            figures = {**fvf.static(block), **fvf.dynamic(block, frequencies=None)}
+            ok = self.margin_ok(figures) & self.saturated(figures) & (figures["op.vcm"] >= VCM_MIN)
+            saturated = self.saturated(figures, fvf.MAIN)
+            self.note_closest(figures)
+
+            # the output level and v(vcm) drift most at the crossings, so the static rows are screened there too
+            for point in self.extremes:
+                if not ok.any():
+                    break
+                subset = Block(self.to_sizes(group.take(ok), {k: v[ok] for k, v in widths.items()}, CC_SIDES[0]),
+                               point, self.library, self.passives, self.vdd, self.rload, self.cload)
+                try:
+                    subset.solve()
+                except PredictionError:
+                    ok[:] = False
+                    break
+                extreme = {**fvf.static(subset), **fvf.dynamic(subset, frequencies=None)}
+                saturated[ok] &= self.saturated(extreme, fvf.MAIN)
+                ok[ok] = self.margin_ok(extreme) & self.saturated(extreme)
+            if ok.any():
+                # candidates whose every device stays saturated go first, then the lower noise
+                rank = figures["noise.vn_10meg"] + np.where(saturated, 0.0, 1e3)
+                kept.append((group.take(ok), {k: v[ok] for k, v in widths.items()}, rank[ok]))
+        return kept, count
+
+    def note_closest(self, figures):
+        """Keeps the candidate nearest to meeting every screened row, and its binding row."""
+        screened = {name: value for name, value in figures.items() if name not in ("ac.bw_mhz", "ac.peaking_db")}
+        margins = self.margins(screened)
+        stack = np.stack(list(margins.values()))
+        worst = stack.min(axis=0)
+        k = int(np.argmax(worst))
+        name = list(margins)[int(np.argmin(stack[:, k]))]
+        if self.closest is None or worst[k] > self.closest[1]:
+            self.closest = (name, float(worst[k]))
+
+    def saturated(self, figures, names=SIGNAL_PATH):
+        ok = np.ones(np.shape(figures["op.idd_ua"]), dtype=bool)
+        for name in names:
+            ok &= figures[f"saturation.{name}"] >= SATURATION_MIN
+        return ok
+
+    def predict(self, group, widths):
+        """Compensation and every figure at every corner point for a batch of one length group."""
+        n = len(group)
+        sizes = self.to_sizes(group, widths, CC_SIDES[0])
+        blocks = {point: Block(sizes, point, self.library, self.passives, self.vdd, self.rload,
+                               self.cload).solve() for point in self.grid}
+
+        # the smallest cc that keeps the peaking rows and the phase-margin goal where the caps are
+        # fast, found by bisection over the sides, as a larger cc only damps the loop more
+        sides = np.array(CC_SIDES)
+        low, high = np.full(n, -1), np.full(n, sides.size - 1)
+        while np.any(high - low > 1):
+            middle = (low + high) // 2
+            trial = sides[np.maximum(middle, 0)]
+            ok = np.ones(n, dtype=bool)
+            for point, block in blocks.items():
+                if point.cap == "bcs":
+                    ok &= self.peaking_ok(fvf.dynamic(block, cc=self.passives.cmim(point, trial, trial)))
+            active = high - low > 1
+            high = np.where(active & ok, middle, high)
+            low = np.where(active & ~ok, middle, low)
+        cc = sides[high]
+
+        results = {}
+        for point, block in blocks.items():
+            capacitance = self.passives.cmim(point, cc, cc)
+            results[point] = {**fvf.static(block), **fvf.dynamic(block, cc=capacitance)}
+
+        for figures in results.values():
+            figures["span.span_mv"] = np.full(n, np.nan)
+        return cc, results, sizes
+
+    def span(self, sizes, keep):
+        """The span of the kept candidates at every corner point, by large-signal sweeps."""
+        subset = sizes.take(keep)
+        spans = {}
+        for point in self.grid:
+            block = Block(subset, point, self.library, self.passives, self.vdd, self.rload, self.cload).solve()
+            spans[point] = block.span() * 1e3
+        return spans
+
+
+    def peaking_ok(self, figures):
+        peaking = self.spec.rows["peaking"].margin
+        return ((figures["ac.peaking_db"] <= peaking) & (figures["ac_source.peaking_db"] <= peaking)
+                & (figures["stb.pm_deg"] >= PHASE_MARGIN_GOAL))
+
+    def run(self, objective):
+        start = time.monotonic()
+        kept, count = self.screen()
+        screened = sum(len(group) for group, _, _ in kept)
+        self.count, self.screened = count, screened
+        self.report(f"size: {count} candidates screened at {SCREEN.label}, {screened} kept")
+        if not kept:
+            name, value = self.closest
+            raise SizingError(f"no candidate keeps the design margins at {SCREEN.label}; the binding row is "
+                              f"{name}, with a best margin of {value:+.3g} against its design margin")
+
+        # the best by the screening noise go on to every corner
+        order = np.argsort(np.concatenate([noise for _, _, noise in kept]), kind="stable")[:SURVIVORS]
+        index = np.concatenate([np.full(len(group), k) for k, (group, _, _) in enumerate(kept)])
+        within = np.concatenate([np.arange(len(group)) for group, _, _ in kept])
+        survivors = []
+        for k in sorted(set(index[order])):
+            picks = np.sort(within[order][index[order] == k])
+            group, widths, _ = kept[k]
+            for first in range(0, picks.size, BATCH):
+                batch = picks[first:first + BATCH]
+                sub, subwidths = group.take(batch), {name: value[batch] for name, value in widths.items()}
+                try:
+                    cc, results, sizes = self.predict(sub, subwidths)
+                except PredictionError:
+                    continue
+                survivors.append((sub, subwidths, cc, results, sizes))
+        predicted = sum(len(group) for group, _, _, _, _ in survivors)
+        self.report(f"size: {predicted} survivors predicted at {len(self.grid)} corner points")
+
+        best = self.choose(survivors, objective)
+        self.report(f"size: search took {time.monotonic() - start:.1f} s")
+        return best, predicted
+
+    def choose(self, survivors, objective):
+        """The best candidate that keeps every margin; spans are swept in ranking order until one holds."""
+        rows = []
+        closest = None
+        for number, (group, widths, cc, results, sizes) in enumerate(survivors):
+            worst = worst_figures(results, self.spec)
+            without_span = {name: value for name, value in worst.items() if name != "span.span_mv"}
+            ok = self.margin_ok(without_span) & self.peaking_ok(worst) & self.saturated(worst)
+            for name in fvf.MAIN:
+                ok &= worst[f"saturation.{name}"] >= SATURATION_FLOOR
+            margins = self.margins(without_span)
+            for k in range(len(group)):
+                binding = min(margins, key=lambda name: margins[name][k])
+                if closest is None or margins[binding][k] > closest[1]:
+                    closest = (binding, float(margins[binding][k]))
+                if not ok[k]:
+                    continue
+                worst_k = {name: float(value[k]) for name, value in worst.items()}
+                worst_k["area_um2"] = estimate_area(group, widths, cc, k)
+                unsaturated = int(not self.saturated(worst, fvf.MAIN)[k])
+                key = (unsaturated,) + ranking(worst_k, objective, group, widths, cc, k)
+                rows.append((key, number, k))
+        if not rows:
+            name, value = closest or ("none", math.nan)
+            raise SizingError(f"no candidate meets the specification; the binding row is {name}, "
+                              f"with a best margin of {value:+.3g} against its design margin")
+        rows.sort(key=lambda row: row[0])
+
+        span_row = self.spec.rows["span"]
+        best_span = None
+        for first in range(0, len(rows), SPAN_BATCH):
+            batch = rows[first:first + SPAN_BATCH]
+            for number in sorted({number for _, number, _ in batch}):
+                group, widths, cc, results, sizes = survivors[number]
+                picks = [k for _, n, k in batch if n == number]
+                keep = np.zeros(len(group), dtype=bool)
+                keep[picks] = True
+                for point, spans in self.span(sizes, keep).items():
+                    results[point]["span.span_mv"][keep] = spans
+            for key, number, k in batch:
+                group, widths, cc, results, sizes = survivors[number]
+                span = min(figures["span.span_mv"][k] for figures in results.values())
+                if best_span is None or span > best_span:
+                    best_span = span
+                if span < span_row.margin:
+                    continue
+                spread = self.spread(sizes, k, results)
+                if not self.spread_ok(spread):
+                    continue
+                worst = worst_figures(results, self.spec)
+                worst_k = {name: float(value[k]) for name, value in worst.items()}
+                worst_k["area_um2"] = estimate_area(group, widths, cc, k)
+                worst_k.update(spread)
+                return key, group, widths, cc, results, k, worst_k
+        raise SizingError(f"no candidate meets the specification; the binding row is span, with a best margin "
+                          f"of {(best_span - span_row.margin) / span_row.margin:+.3g} against its design margin")
+
+    def spread(self, sizes, k, results):
+        """The mismatch rows' predictions for candidate k: the typical gain, the span with the input
+        held off v(vcm) by the V_SD1 error of the worst of the samples, either way, and the level-shift sigma."""
+        keep = np.zeros(sizes.rt_um.size, dtype=bool)
+        keep[k] = True
+        block = Block(sizes.take(keep), SCREEN, self.library, self.passives, self.vdd, self.rload,
+                      self.cload).solve()
+        level, vsd = fvf.mismatch(block)
+        offset = fvf.WORST_OF_SAMPLES * vsd
+        span = min(block.span(offset), block.span(-offset))
+        return {
+            "mismatch.ac.gain": float(results[SCREEN]["ac.gain"][k]),
+            "mismatch.span.span_mv": float(span[0] * 1e3),
+            "mismatch.op.level_shift_mv": float(level[0] * 1e3),
+        }
+
+    def spread_ok(self, spread):
+        for row in self.spec.rows.values():
+            if row.samples is None or row.stretch:
+                continue
+            value = spread[f"mismatch.{row.figure}"]
+            if (value < row.margin) if row.sense == "min" else (value > row.margin):
+                return False
+        return True
+
+    def margins(self, worst):
+        """Each binding row's distance to its design margin, relative to the margin (positive keeps it)."""
+        margins = {}
+        for figure, row in self.rows.items():
+            if figure not in worst:
+                continue
+            value = worst[figure]
+            margins[row.name] = (value - row.margin) / abs(row.margin) if row.sense == "min" \
+                else (row.margin - value) / abs(row.margin)
+        if "stb.pm_deg" in worst:
+            margins["phase_margin"] = (worst["stb.pm_deg"] - PHASE_MARGIN_GOAL) / PHASE_MARGIN_GOAL
+        return margins
+
+
+PHASE_MARGIN_GOAL = 60.0
+
+
+def worst_figures(results, spec):
+    """The worst value of every figure over the corner points, in the sense of its row."""
+    senses = {row.figure: row.sense for row in spec.rows.values()}
+    senses.update({"ac_source.peaking_db": "max", "stb.pm_deg": "min"})
+    worst = {}
+    for figure in next(iter(results.values())):
+        stack = np.stack([figures[figure] for figures in results.values()])
+        sense = senses.get(figure, "min" if figure.startswith("saturation.") else None)
+        # a phase margin without a crossing is nan and counts as the worst
+        if sense == "min":
+            worst[figure] = np.min(np.where(np.isnan(stack), -np.inf, stack), axis=0)
+        elif sense == "max":
+            worst[figure] = np.max(np.where(np.isnan(stack), np.inf, stack), axis=0)
+    return worst
+
+
+def estimate_area(group, widths, cc, k):
+    """Active gate area plus the capacitor, in um2, as the area objective's measure."""
+    fingers = group.fingers[k]
+    gates = (widths["w1"][k] * (fingers + 1) * group.lengths["m1"]
+             + widths["w2"][k] * widths["fingers2"][k] * group.lengths["m2"]
+             + widths["w3"][k] * (fingers + UNITS_M4 + 2) * group.lengths["m3"])
+    return float(gates + cc[k] ** 2)
+
+
+def ranking(worst, objective, group, widths, cc, k):
+    """A total order: the objective, then the other two, then the sizes themselves."""
+    names = [objective] + [name for name in OBJECTIVES if name != objective]
+    figures = tuple(round(worst[OBJECTIVES[name]], 6) for name in names)
+    sizes = (group.lengths["m1"], group.lengths["m2"], group.lengths["m3"], int(group.fingers[k]),
+             float(group.gm_id1[k]), float(group.gm_id3[k]), float(group.vout[k]), float(group.vsd1[k]),
+             float(cc[k]))
+    return figures + sizes
+
+
+def design_text(spec_path, sizer, choice):
+    """The chosen candidate as a design point file."""
+    _, group, widths, cc, _, k, _ = choice
+    lengths = group.lengths
+    fingers = int(group.fingers[k])
+    devices = [
+        ("m1", "sg13_lv_pmos", widths["w1"][k], lengths["m1"], fingers, 1),
+        ("m2", "sg13_lv_pmos", widths["w2"][k], lengths["m2"], int(widths["fingers2"][k]), 1),
+        ("m3", "sg13_lv_nmos", widths["w3"][k], lengths["m3"], 1, fingers),
+        ("m4", "sg13_lv_nmos", widths["w3"][k], lengths["m3"], 1, UNITS_M4),
+        ("m1r", "sg13_lv_pmos", widths["w1"][k], lengths["m1"], 1, 1),
+        ("m2r", "sg13_lv_pmos", widths["w2r"][k], lengths["m2"], 1, 1),
+        ("m3r", "sg13_lv_nmos", widths["w3"][k], lengths["m3"], 1, 1),
+        ("m5r", "sg13_lv_nmos", widths["w3"][k], lengths["m3"], 1, 1),
+        ("cf", "sg13_lv_nmos", CF["w_um"], CF["l_um"], 1, CF["units"]),
+    ]
+    lines = [
+        f"# design point written by gimfo size fvf from {spec_path}, do not edit",
+        "",
+        'cell = "gimfo_fvf"',
+        'origin = "sizing"',
+        f"ibias_ua = {sizer.ibias * 1e6:g}",
+    ]
+    for name, model, w, l, count, units in devices:
+        lines += ["", f"[device.{name}]", f'model = "{model}"', f"w_um = {round(float(w), 4):g}",
+                  f"l_um = {l:g}", f"fingers = {count}", f"units = {units}"]
+    lines += ["", "[device.rf]", 'model = "rppd"', f"w_um = {RF['w_um']:g}", f"l_um = {RF['l_um']:g}",
+              f"bends = {RF['bends']}"]
+    lines += ["", "[device.rt]", 'model = "rppd"', "w_um = 0.5", f"l_um = {round(float(widths['rt'][k]), 4):g}",
+              "bends = 3"]
+    side = round(float(cc[k]), 4)
+    lines += ["", "[device.cc]", 'model = "cap_cmim"', f"w_um = {side:g}", f"l_um = {side:g}", ""]
+    return "\n".join(lines)
+
+
+def choice_figures(choice):
+    """The chosen candidate's predicted figures at every corner point."""
+    _, _, _, _, results, k, worst = choice
+    per_point = {point: {name: float(value[k]) for name, value in figures.items()} for point, figures in results.items()}
+    return per_point, worst
+
+
+def worst_of(results, spread, spec):
+    """Each row of the specification as predicted: (value, where) at its worst corner point."""
+    rows = {}
+    for row in spec.rows.values():
+        if row.samples is not None:
+            key = f"mismatch.{row.figure}"
+            if key in spread:
+                rows[row.name] = (spread[key], "30 samples, typ 27 degC")
+            continue
+        values = [(figures[row.figure], point) for point, figures in results.items() if row.figure in figures]
+        if not values:
+            rows[row.name] = (math.nan, "not predicted, a figure of the layout")
+            continue
+        pick = min if row.sense == "min" else max
+        value, point = pick(values, key=lambda item: item[0])
+        rows[row.name] = (value, point.label)
+    values = [(figures["stb.pm_deg"], point) for point, figures in results.items()]
+    value, point = min(values, key=lambda item: -math.inf if math.isnan(item[0]) else item[0])
+    rows["phase_margin"] = (value, point.label)
+    return rows
+
+
+def table(spec, rows):
+    """The printed table of predictions at the worst corner, with each row's margin to its limit."""
+    lines = [f"{'row':<20} {'limit':>12} {'design':>10} {'predicted':>10}  {'margin':>8}  at"]
+    for name, (value, where) in rows.items():
+        if name == "phase_margin":
+            lines.append(f"{name:<20} {'goal >= 60':>12} {'':>10} {value:>10.4g}  {value - 60:>+8.3g}  {where}")
+            continue
+        row = spec.rows[name]
+        limit = f"{'>=' if row.sense == 'min' else '<='} {row.limit:g}"
+        design = "" if row.margin is None else f"{row.margin:g}"
+        if math.isnan(value):
+            lines.append(f"{name:<20} {limit:>12} {design:>10} {'-':>10}  {'-':>8}  {where}")
+            continue
+        margin = value - row.limit if row.sense == "min" else row.limit - value
+        lines.append(f"{name:<20} {limit:>12} {design:>10} {value:>10.4g}  {margin:>+8.3g}  {where}"
+                     + ("  (stretch)" if row.stretch else ""))
+    return "\n".join(lines)
+
+
+def size_fvf(spec_path, objective, out_folder, tables_folder, report=print):
+    """Sizes gimfo_fvf for a specification file and writes the design point, its predictions and netlists."""
+    from gimfo.render import render_fvf
+    from gimfo.spec import load_spec
+
+    spec = load_spec(spec_path)
+    objective = objective or spec.objective
+    out_folder = Path(out_folder)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    grid = fvf.points(spec, TEMPS)
+    library = Library(tables_folder)
+    passives = Passives(grid, out_folder / "passives")
+    sizer = Sizer(spec, library, passives, report=report)
+
+    start = time.monotonic()
+    choice, predicted = sizer.run(objective)
+    seconds = time.monotonic() - start
+
+    design_path = out_folder / "design.toml"
+    design_path.write_text(design_text(spec_path, sizer, choice))
+    design = load_fvf(design_path)
+    results, spread = fvf.predict(design, spec, grid, library, passives)
+    rows = worst_of(results, spread, spec)
+    record = {
+        "design": str(design_path),
+        "spec": str(spec_path),
+        "objective": objective,
+        "search": {"candidates": sizer.count, "screened": sizer.screened, "survivors": predicted,
+                   "seconds": round(seconds, 1)},
+        "points": [{"corner": point.corner, "process": point.process, "res": point.res, "cap": point.cap,
+                    "temp": point.temp, "figures": figures} for point, figures in results.items()],
+        "mismatch": spread,
+        "rows": {name: {"value": None if math.isnan(value) else value, "at": where}
+                 for name, (value, where) in rows.items()},
+    }
+    (out_folder / "prediction.json").write_text(json.dumps(record, indent=1) + "\n")
+    paths = [design_path, out_folder / "prediction.json",
+             render_fvf(design, out_folder / "gimfo_fvf.spice"),
+             render_fvf(design, out_folder / "gimfo_fvf_probe.spice", probe=True)]
+    report(table(spec, rows))
+    return paths

@@ -1,13 +1,13 @@
 # gimfo
 
-gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. Its design and measured figures are described in doc/fvf.rst.
+gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. Its design and measured figures are described in doc/fvf.rst, and the sizing step in doc/sizing.rst.
 
 On a fresh machine:
 
     make
     make test
 
-`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, renders the netlist of gimfo_fvf and draws its layout. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
+`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, sizes gimfo_fvf from specs/vga_buffer.toml, renders its netlist and draws its layout. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
 
 The sign-off step is
 
@@ -33,26 +33,27 @@ signoff is installed on the machine and is not part of this repository. It runs 
 | Command | Writes |
 |---|---|
 | `gimfo lut [--device ...] [--L ...] [--corners ...] [--temps ...] [--plot]` | build/lut/DEVICE/L_CORNER_TEMP.npz, one folder a run under build/lut/runs/, and with --plot build/lut/plots/*.png (doc/tables.rst) |
-| `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice from specs/fvf_start.toml through gimfo/templates/fvf.spice.j2 |
+| `gimfo size fvf [--spec FILE] [--minimise noise\|current\|area]` | build/fvf/design.toml, build/fvf/prediction.json, build/fvf/gimfo_fvf.spice, build/fvf/gimfo_fvf_probe.spice and the passives' runs in build/fvf/passives/ (doc/sizing.rst) |
+| `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice from build/fvf/design.toml through gimfo/templates/fvf.spice.j2 |
 | `gimfo layout fvf [--design FILE]` | build/fvf/devices.json (the PCell request), build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
-| `make build` | the netlist and the layout |
+| `make build` | the design point, the netlist and the layout |
 | `signoff run signoff/fvf.toml` | build/signoff/fvf/, which holds report.json and each tool's scripts, logs and netlists |
 
 `make clean` removes build/ and everything in it. The virtual environment .venv stays.
 
 A design point that can't be read, lacks a key or holds a value that can't be drawn stops both commands with the file, the key and the reason, and exit status 2. The keys of a design point and their bounds are listed in doc/fvf.rst, section Design point.
 
-The design point in specs/fvf_start.toml was chosen by ngspice runs of the schematic at every locked corner. It is replaced by the output of `gimfo size fvf` once the device tables and the sizing step exist. Items that are not built or not met yet stand in signoff/pending.
+The design point is written by `gimfo size fvf` from the specification and the device tables, and every later step reads it. Items that are not built or not met yet stand in signoff/pending.
 
 ## Repository
 
 | Path | Holds |
 |---|---|
-| gimfo/ | the Python package, with the device tables in lut.py and their lookup in tables.py |
+| gimfo/ | the Python package: device tables (lut.py, tables.py), equation layer (equations.py), the buffer's operating point and predictions (fvf.py) and the sizing search (size.py) |
 | gimfo/templates/ | the Jinja2 netlist template |
 | gimfo/layout/ | the PCell script and the gdstk assembly |
 | benches/ | ngspice testbenches shared by sign-off and the project's own runs |
-| specs/ | the buffer specification and the starting design point |
+| specs/ | the buffer specification |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the block description and the design review |
 | benchmarks/ | timing scripts that are run by hand, outside the tests |
