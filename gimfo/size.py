@@ -41,6 +41,8 @@ SATURATION_MIN = 0.0
 SIGNAL_PATH = ("m1", "m3")
 # the shunt, mirror and replica may leave saturation by this much where nothing better is found
 SATURATION_FLOOR = -0.05
+PHASE_MARGIN_GOAL = 60.0
+
 # at most this many screened candidates are predicted at every corner
 SURVIVORS = 1000
 BATCH = 250
@@ -419,8 +421,6 @@ class Sizer:
         return margins
 
 
-PHASE_MARGIN_GOAL = 60.0
-
 
 def worst_figures(results, spec):
     """The worst value of every figure over the corner points, in the sense of its row."""
@@ -490,13 +490,6 @@ def design_text(spec_path, sizer, choice):
     side = round(float(cc[k]), 4)
     lines += ["", "[device.cc]", 'model = "cap_cmim"', f"w_um = {side:g}", f"l_um = {side:g}", ""]
     return "\n".join(lines)
-
-
-def choice_figures(choice):
-    """The chosen candidate's predicted figures at every corner point."""
-    _, _, _, _, results, k, worst = choice
-    per_point = {point: {name: float(value[k]) for name, value in figures.items()} for point, figures in results.items()}
-    return per_point, worst
 
 
 def worst_of(results, spread, spec):
