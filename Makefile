@@ -8,14 +8,15 @@ OBJECTIVE := noise
 DESIGN := build/fvf/design.toml
 NETLIST := build/fvf/gimfo_fvf.spice
 LAYOUT := build/fvf/gimfo_fvf.gds
+CHECK := build/fvf/check.json
 SOURCES := $(wildcard gimfo/*.py gimfo/templates/*.j2)
 LAYOUT_SOURCES := $(wildcard gimfo/layout/*.py)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build design netlist layout tables test clean
+.PHONY: all build design netlist layout tables check mc test clean
 
-all: tables build
+all: tables build check
 
 $(BIN)/activate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -44,6 +45,15 @@ $(NETLIST): $(DESIGN) $(SOURCES) $(BIN)/activate
 
 $(LAYOUT): $(DESIGN) $(SOURCES) $(LAYOUT_SOURCES) $(BIN)/activate
 	$(GIMFO) layout fvf --design $(DESIGN)
+
+check: $(CHECK)
+
+$(CHECK): $(DESIGN) $(NETLIST) $(SOURCES) $(wildcard benches/*.sp) $(BIN)/activate
+	$(GIMFO) check fvf --design $(DESIGN) --spec $(SPEC)
+
+# the 300-sample monte carlo, outside the default build
+mc: $(DESIGN) $(NETLIST) $(BIN)/activate
+	$(GIMFO) check fvf --design $(DESIGN) --spec $(SPEC) --samples 300
 
 test: $(BIN)/activate
 	$(BIN)/pytest -q

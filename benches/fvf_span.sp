@@ -22,35 +22,54 @@ let slope = deriv(vo)
 let threshold = 0.9 * vecmax(slope)
 let last = length(vo) - 1
 
-* the quiescent point is vsig = 0, the middle of the sweep
-let quiescent = 500
-let low = quiescent
-let high = quiescent
-if slope[quiescent] lt threshold
-  let span = 0
-else
-  while low gt 1
-    if slope[low - 1] lt threshold
-      break
+* the quiescent point at vsig = 0, the middle of the sweep, and with the
+* input held 30 mV below and above it, as the vga's common-mode offset may
+let quiescents = vector(3)
+let quiescents[0] = 500
+let quiescents[1] = 470
+let quiescents[2] = 530
+let spans = vector(3)
+let lows = vector(3)
+let highs = vector(3)
+let k = 0
+while k lt 3
+  let quiescent = quiescents[k]
+  let low = quiescent
+  let high = quiescent
+  if slope[quiescent] lt threshold
+    let spans[k] = 0
+  else
+    while low gt 1
+      if slope[low - 1] lt threshold
+        break
+      end
+      let low = low - 1
     end
-    let low = low - 1
-  end
-  while high lt last - 1
-    if slope[high + 1] lt threshold
-      break
+    while high lt last - 1
+      if slope[high + 1] lt threshold
+        break
+      end
+      let high = high + 1
     end
-    let high = high + 1
+    let below = vo[quiescent] - vo[low]
+    let above = vo[high] - vo[quiescent]
+    let spans[k] = 2e3 * below
+    if above lt below
+      let spans[k] = 2e3 * above
+    end
   end
-  let below = vo[quiescent] - vo[low]
-  let above = vo[high] - vo[quiescent]
-  let span = 2e3 * below
-  if above lt below
-    let span = 2e3 * above
-  end
+  let lows[k] = vo[low]
+  let highs[k] = vo[high]
+  let k = k + 1
 end
-let span_low = vo[low]
-let span_high = vo[high]
-echo "span_mv = $&span"
+let span_mv = spans[0]
+let span_below_mv = spans[1]
+let span_above_mv = spans[2]
+let span_low = lows[0]
+let span_high = highs[0]
+echo "span_mv = $&span_mv"
+echo "span_below_mv = $&span_below_mv"
+echo "span_above_mv = $&span_above_mv"
 echo "span_low = $&span_low"
 echo "span_high = $&span_high"
 .endc

@@ -23,12 +23,12 @@ A finding that is not covered yet names the step that builds its cover, as numbe
      - A figure in dB near 0 dB has no usable relative error. A peaking prediction of 0.00 dB against 0.05 dB simulated, or a VGA step error of 0.00 dB against 0.23 dB, can never come within 15 %. The plan also let the locked pending list take rows of one other family only, so the first prediction miss would have broken the lock.
      - stops sign-off
      - A figure in dB is compared as the linear quantity behind it (peaking as \|H\|max/\|H(1 MHz)\|, a step as its gain ratio). The locked pending list takes the families fvf, vga and gimfo, and a prediction miss stands as gimfo:prediction:ROW.
-     - The locked pending list holds the three families now. The comparison and its tests just past 15 % in both directions, and the test of the pending rows against check.json, are not built yet, step 4 (check).
+     - The locked pending list takes the families. ``gimfo check fvf`` compares dB figures as their linear quantity, and tests/test_check.py holds the rule just past 15 % in both directions, a peaking of 0 dB against 0.05 dB, and the pending rows against the misses of check.json in both directions. A prediction miss stands as gimfo:prediction:fvf:ROW.
    * - R3
      - A phase-margin goal of 45 ° admits about 2.4 dB of closed-loop peaking against the 1 dB limit. The two-node model gives 2.2 dB at 46 ° and 0.41 dB at 60 °.
      - fails a row
      - The phase-margin goal is 60 ° at every corner, measured by the probe at schematic level. The peaking row holds stability on the extracted netlist.
-     - The peaking row runs at every locked corner at 0 °C and 85 °C in ``signoff run signoff/fvf.toml`` now. The probe bench is not built yet, step 4 (check).
+     - The peaking row runs at every locked corner at 0 °C and 85 °C in ``signoff run signoff/fvf.toml``. benches/fvf_stb.sp measures the phase margin by double injection at every corner point in ``gimfo check fvf``, and the sizing holds 60 ° in its predictions. tests/test_check.py holds the probe's phase margin against the closed-loop peaking at the same corner.
    * - R4
      - One 10 % margin on every row turns gain ≥ 0.90 into ≥ 0.99, which needs g_m1·r_o1 of at least 115. No table length reaches that, and ``gimfo size`` would exit with status 2 and stop CI. The 10 % was also less than the 15 % prediction error it was meant to absorb.
      - stops sign-off

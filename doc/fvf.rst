@@ -177,28 +177,28 @@ The netlist carries every size exactly as the PCell draws it, so a finger of 8.0
 Input level
 -----------
 
-M2 holds node x at vdd − V_SG2, so M1 stays saturated only while v(out) − v(x) exceeds its saturation voltage. Both source-gate voltages fall by well over 100 mV from the slow, cold corner to the fast, hot one, and a fixed input level would push M1 into triode at the fast corner. The block therefore exports the input level at which M1 keeps its V_SD target (0.30 V in the sized design) across it.
+M2 holds node x at vdd − V_SG2, so M1 stays saturated only while v(out) − v(x) exceeds its saturation voltage. Both source-gate voltages fall by well over 100 mV from the slow, cold corner to the fast, hot one, and a fixed input level would push M1 into triode at the fast corner. The block therefore exports the input level at which M1 keeps its V_SD target (0.35 V in the sized design) across it.
 
 The replica carries one finger of M1 and a copy of M2 at close to their main-path current densities. M2R, with its gate at xr, is drawn so that its 20 µA match M2's current density, which includes the load current at the nominal output level. xr then stands for x. The rppd resistor RT carries the 10 µA of M3R from sr to xr, so sr lies I·R_T above xr and stands for the output. M1R hangs from sr as a diode into M5R, so v(vcm) = v(sr) − V_SG1. The VGA's common-mode feedback holds its outputs at vcm, and M1 then sees about I·R_T across it over every corner. The supply current follows the output level at 0.5 µA per millivolt through the load.
 
-On the schematic of the sized design the level held across M1 ranges from 0.28 V to 0.36 V over the locked corners at 0 °C and 85 °C, while the output level moves from 0.68 V to 0.82 V and v(vcm) from 0.16 V to 0.50 V (``signoff sim signoff/fvf.toml op --schematic``, figures vsd1_mv, vout and vcm). The rppd corner and the transistor corner add at the two crossings, which set both ends of these ranges. The sizing keeps the replica's sink M5R saturated where v(vcm) is lowest, at the slow corner with fast passives at 0 °C, by 9 mV in its prediction.
+On the schematic of the sized design the level held across M1 ranges from 0.32 V to 0.41 V over the locked corners at 0 °C and 85 °C, while the output level moves from 0.70 V to 0.85 V and v(vcm) from 0.17 V to 0.54 V (``signoff sim signoff/fvf.toml op --schematic``, figures vsd1_mv, vout and vcm). The rppd corner and the transistor corner add at the two crossings, which set both ends of these ranges. The sizing keeps v(vcm) at 0.16 V or more at every corner point, the low end of the range that the VGA is planned for. Where v(vcm) is lowest, at the slow corner with fast passives, the replica's sink M5R leaves saturation by about 30 mV, which moves the held level by a few millivolts only.
 
 Bias filter
 -----------
 
-Noise on the mirror gate reaches the input through the transconductance of M3, and with the 4:1 mirror the diode M4 alone was the largest source of noise. RF and CF form a low-pass of a few MHz between M4 and the gates of M3, M3R and M5R. On the hand-chosen design point that the sizing step later replaced, the noise at 10 MHz fell from 7.8 nV/√Hz to 6.5 nV/√Hz at the worst corner with an ideal bias source, and from 9.5 nV/√Hz to 6.7 nV/√Hz with ibias fed from one PMOS mirror device of a bias generator (noise and noise_bias testbenches on the schematic with and without RF and CF). The second testbench is the project's own sign-off row noise_real_bias, which the sized design meets at 6.73 nV/√Hz on the schematic.
+Noise on the mirror gate reaches the input through the transconductance of M3, and with the 4:1 mirror the diode M4 alone was the largest source of noise. RF and CF form a low-pass of a few MHz between M4 and the gates of M3, M3R and M5R. On the hand-chosen design point that the sizing step later replaced, the noise at 10 MHz fell from 7.8 nV/√Hz to 6.5 nV/√Hz at the worst corner with an ideal bias source, and from 9.5 nV/√Hz to 6.7 nV/√Hz with ibias fed from one PMOS mirror device of a bias generator (noise and noise_bias testbenches on the schematic with and without RF and CF). The second testbench is the project's own sign-off row noise_real_bias, which the sized design meets at 5.94 nV/√Hz on the schematic.
 
 Compensation
 ------------
 
 Without CC the local loop has two poles near each other, one at x (r_o1 ∥ r_o3 with the gate of M2) and one at the output (the 1 pF load). On the hand-chosen design point the closed-loop gain peaked by 8.7 dB to 10.0 dB over the locked corners with CC taken out. CC from x to out splits them.
 
-The buffer's input is a follower's, with a negative real part at high frequency, so the source resistance in front of it takes phase margin away. The sizing chooses CC for the VGA's output resistance at 1 kΩ, as the smallest square that keeps the peaking from that source within the design margin of the peaking row. On the hand-chosen design point the peaking from a 2 kΩ source was 1.21 dB, so the VGA must present 1 kΩ or less at the buffer's input. On the schematic of the sized design the peaking from 1 kΩ is 0.59 dB at most, and from the ideal source of the ac testbench 0.26 dB, with a bandwidth of at least 240 MHz.
+The buffer's input is a follower's, with a negative real part at high frequency, so the source resistance in front of it takes phase margin away. The sizing chooses CC for the VGA's output resistance at 1 kΩ, as the smallest square that keeps the peaking from that source within the design margin of the peaking row. On the hand-chosen design point the peaking from a 2 kΩ source was 1.21 dB, so the VGA must present 1 kΩ or less at the buffer's input. On the schematic of the sized design the peaking from 1 kΩ is 0.26 dB at most, and from the ideal source of the ac testbench 0.06 dB, with a bandwidth of at least 199 MHz.
 
 Layout
 ------
 
-``gimfo layout fvf`` places one instance of each distinct device from the kit's SG13_dev PCells with KLayout and assembles the cell with gdstk. The mirror units M3 and M4 and the replica sinks M3R and M5R share one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid. CF lies below the row, and RF and RT lie above and beside the PMOS devices, under the capacitor. M2R and M2 share the n-well at vdd, and M1 and M1R sit in n-wells of their own, tied to out and sr by n-taps. Each replica device sits directly above the mirror unit that feeds it. Node x stays on Metal1 and Metal2 between the drains of M1 and M3 and the gate of M2. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell. The sized design's cell measures 50.5 µm × 42.1 µm.
+``gimfo layout fvf`` places one instance of each distinct device from the kit's SG13_dev PCells with KLayout and assembles the cell with gdstk. The mirror units M3 and M4 and the replica sinks M3R and M5R share one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid. CF lies below the row, and RF and RT lie above and beside the PMOS devices, under the capacitor. M2R and M2 share the n-well at vdd, and M1 and M1R sit in n-wells of their own, tied to out and sr by n-taps. Each replica device sits directly above the mirror unit that feeds it. Node x stays on Metal1 and Metal2 between the drains of M1 and M3 and the gate of M2. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell. The sized design's cell measures 35.0 µm × 43.5 µm.
 
 Testbenches
 -----------
@@ -227,11 +227,14 @@ Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parame
      - vn_10meg
      - input-referred density at 10 MHz from .noise, in nV/√Hz
    * - benches/fvf_span.sp
-     - span_mv, span_low, span_high
-     - DC sweep of in over ±0.5 V about v(vcm) in 1 mV steps. The edges are those of the contiguous range around the quiescent point (in at v(vcm)) where dv(out)/dv(in) is at least 90 % of its greatest value in the sweep, and span_mv is twice the distance from the quiescent output to the nearer edge
+     - span_mv, span_below_mv, span_above_mv, span_low, span_high
+     - DC sweep of in over ±0.5 V about v(vcm) in 1 mV steps. The edges are those of the contiguous range around the quiescent point (in at v(vcm)) where dv(out)/dv(in) is at least 90 % of its greatest value in the sweep, and span_mv is twice the distance from the quiescent output to the nearer edge. span_below_mv and span_above_mv apply the same rule to the same sweep with the quiescent input 30 mV below and above v(vcm)
    * - benches/fvf_psrr.sp
      - psrr_10meg_db
      - −20·log10 of v(out)/v(vdd) at 10 MHz, input held
+   * - benches/fvf_stb.sp
+     - pm_deg, ugf_mhz
+     - loop gain of the local loop by Middlebrook's double injection at the gate of M2, on the probe variant of the netlist, schematic only (doc/check.rst)
    * - benches/fvf_noise_bias.sp
      - vn_10meg
      - as fvf_noise, with ibias fed from one PMOS output device (2 µm, L 1 µm) of a mirror whose gate is held by a large capacitor, so that only that device adds noise
@@ -241,7 +244,7 @@ Span is measured about the quiescent point, not about the point of greatest slop
 Figures
 -------
 
-The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row of the sized design over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``signoff sim signoff/fvf.toml BENCH --schematic`` for each testbench. The extracted figures come from ``signoff run signoff/fvf.toml`` after ``make build``, which ended in SIGNOFF PASS with the four faults included. The predictions of the sizing step for the same rows are in doc/sizing.rst.
+The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row of the sized design over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``gimfo check fvf`` (doc/check.rst). The extracted figures come from ``signoff run signoff/fvf.toml`` after ``make build``, which ended in SIGNOFF PASS with the four faults included. The predictions of the sizing step for the same rows are in doc/sizing.rst and doc/check.rst.
 
 .. list-table::
    :header-rows: 1
@@ -252,82 +255,92 @@ The limits of every row are those of the specification, locked in signoff/fvf.li
      - Extracted
      - Where
    * - gain
-     - 0.923
-     - slow_fast_passives, 85 °C
-     - 0.923
-     - slow_fast_passives, 85 °C
+     - 0.927
+     - fast_slow_passives, 85 °C
+     - 0.926
+     - fast_slow_passives, 85 °C
    * - rout
-     - 43.6 Ω
+     - 36.2 Ω
      - slow_fast_passives, 85 °C
-     - 43.8 Ω
+     - 36.4 Ω
      - slow_fast_passives, 85 °C
    * - bandwidth
-     - 240 MHz
+     - 199 MHz
      - fast_slow_passives, 85 °C
-     - 226 MHz
+     - 189 MHz
      - fast_slow_passives, 85 °C
    * - peaking
-     - 0.26 dB
+     - 0.06 dB
      - slow_fast_passives, 0 °C
-     - 0.10 dB
+     - 0.01 dB
      - slow_fast_passives, 0 °C
    * - noise
-     - 6.64 nV/√Hz
+     - 5.85 nV/√Hz
      - slow_fast_passives, 85 °C
-     - 6.62 nV/√Hz
+     - 5.85 nV/√Hz
      - slow_fast_passives, 85 °C
    * - supply current
-     - 536 µA
-     - fast_slow_passives, 0 °C
-     - 536 µA
-     - fast_slow_passives, 0 °C
+     - 545 µA
+     - fast_slow_passives, 85 °C
+     - 544 µA
+     - fast_slow_passives, 85 °C
    * - span
-     - 248 mV
-     - slow_fast_passives, 85 °C
-     - 248 mV
-     - slow_fast_passives, 85 °C
+     - 306 mV
+     - fast_slow_passives, 85 °C
+     - 299 mV
+     - fast_slow_passives, 85 °C
    * - gain under mismatch
-     - 0.923
-     - sample 25
      - 0.927
      - sample 25
+     - 0.930
+     - sample 1
    * - span under mismatch
-     - 283 mV
-     - sample 20
-     - 279 mV
-     - sample 13
+     - 357 mV
+     - sample 9
+     - 348 mV
+     - sample 19
    * - noise_real_bias (own row)
-     - 6.73 nV/√Hz
+     - 5.94 nV/√Hz
      - slow_fast_passives, 85 °C
-     - 6.71 nV/√Hz
+     - 5.94 nV/√Hz
      - slow_fast_passives, 85 °C
    * - peaking_source (own row)
-     - 0.59 dB
+     - 0.26 dB
      - slow_fast_passives, 0 °C
-     - 0.28 dB
+     - 0.09 dB
      - slow_fast_passives, 0 °C
+   * - span_below (own row)
+     - 251 mV
+     - slow_fast_passives, 85 °C
+     - 251 mV
+     - slow_fast_passives, 85 °C
+   * - span_above (own row)
+     - 251 mV
+     - fast_slow_passives, 85 °C
+     - 243 mV
+     - fast_slow_passives, 85 °C
    * - level-shift sigma (stretch)
-     - 1.90 mV
+     - 1.22 mV
      - 30 samples
-     - 1.70 mV
+     - 1.30 mV
      - 30 samples
    * - PSRR (stretch)
-     - 20.8 dB
+     - 21.0 dB
      - fast_slow_passives, 85 °C
-     - 20.7 dB
+     - 20.9 dB
      - fast_slow_passives, 85 °C
    * - area (stretch)
      -
      -
-     - 2125 µm²
+     - 1523 µm²
      - bounding box
 
-The supply current, the span and the gain are the rows with the least margin. The sizing minimises the noise and so spends the margins of the other rows down to their design margins. Extraction lowers the bandwidth by about 6 % and the peaking from the 1 kΩ source by 0.3 dB, and moves the other corner rows by 1 % or less.
+The gain and the supply current are the rows with the least margin. The sizing minimises the noise and so spends the margins of the other rows down to their design margins. Extraction lowers the bandwidth by about 5 % and the peaking from the 1 kΩ source by 0.2 dB, and moves the other corner rows by 3 % or less.
 
 Corners and crossings
 ---------------------
 
-Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The specification fixes the supply at 1.2 V, so no low-supply point applies. The operating-point testbench on the schematic shows the sized block working at all ten points, with M1 holding 0.28 V to 0.36 V and the output between 0.68 V and 0.82 V. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and were not run.
+Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The specification fixes the supply at 1.2 V, so no low-supply point applies. The operating-point testbench on the schematic shows the sized block working at all ten points, with M1 holding 0.32 V to 0.41 V and the output between 0.70 V and 0.85 V. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and were not run.
 
 Faults
 ------
@@ -342,7 +355,7 @@ Four planted faults are part of the sign-off configuration. Each is a patch that
      - Caught by
    * - shunt_shrunk
      - the sizing writes M2 with half the fingers it chose
-     - spec:rout, 78.9 Ω at the slow corner at 85 °C
+     - spec:rout, 142 Ω at the slow corner at 85 °C
    * - x_wire_open
      - the Metal1 link from the drains of M1 to the gate of M2 stopped 0.3 µm short
      - lvs, M2's gate on a net of its own

@@ -54,16 +54,16 @@ The candidates are every combination of the values below, about 10^6 in all.
 
 The widths follow at the typical corner and 27 °C. M1's finger carries 10 µA at its g_m/I_D and V_SD target, M1R is one finger of M1, and M2 carries M1's current and the load's at the gate and drain voltages that the output level and V_SD1 give. M2 is split into fingers near 1 µm, M2R carries 20 µA at M2's density, and RT holds the V_SD1 target at 10 µA at the typical corner. Finger widths are rounded to 10 nm and kept at 0.3 µm or more.
 
-Every candidate is screened at the typical corner and 27 °C against the design margins of the specification file (bandwidth and peaking wait for the compensation), with v(vcm) at 0.2 V or more so that the VGA's output sinks keep headroom, and M1 and M3 saturated. The static and low-frequency rows are screened again at the two points where the output level and v(vcm) drift furthest, the fast corner with slow passives at 85 °C and the slow corner with fast passives at 0 °C. The 1000 best by the screened noise, with candidates whose every device stays saturated first, are predicted at all 15 corner points. CC is chosen for each by bisection over square sides of 6 µm to 30 µm, as the smallest that keeps the peaking, the peaking from a 1 kΩ source and a phase margin of 60 ° at the points with fast capacitors.
+Every candidate is screened at the typical corner and 27 °C against the design margins of the specification file (bandwidth and peaking wait for the compensation), with v(vcm) at 0.2 V or more so that the VGA's output sinks keep headroom, and M1 and M3 saturated. The static and low-frequency rows are screened again at the two points where the output level and v(vcm) drift furthest, the fast corner with slow passives at 85 °C and the slow corner with fast passives at 0 °C, where v(vcm) must stay at 0.16 V or more. Of the screened candidates, 1000 are predicted at all 15 corner points: the best by the screened noise for each V_SD1 target in turn, with candidates whose every device stays saturated first, so that the targets that buy span with noise are not all cut away. CC is chosen for each by bisection over square sides of 6 µm to 30 µm, as the smallest that keeps the peaking, the peaking from a 1 kΩ source and a phase margin of 60 ° at the points with fast capacitors.
 
-A candidate is kept where every binding row keeps its design margin at every corner point, M1 and M3 stay saturated, and M2, M4 and the replica devices leave saturation by 50 mV at most. The kept candidates are ranked by whether every device stays saturated everywhere, then by the objective at its worst corner point, then by the other two objectives and last by the sizes themselves, so the order is total. The span and the mismatch rows are predicted in that order, 20 candidates at a time, and the first that keeps both design margins is the design. When none is left, the command names the binding row and the best margin found, and exits with status 2.
+A candidate is kept where every binding row keeps its design margin at every corner point, M1 and M3 stay saturated, M2, M4 and the replica devices leave saturation by 50 mV at most, and v(vcm) stays at 0.16 V or more. The kept candidates are ranked by whether every device stays saturated everywhere, then by the objective at its worst corner point, then by the other two objectives and last by the sizes themselves, so the order is total. The spans and the mismatch rows are predicted in that order, 20 candidates at a time, the spans at 85 °C first because they are least there. The VGA holds the input at v(vcm) only within its offset, so the spans with the input held 30 mV below and above v(vcm), the project's own rows span_below and span_above, must keep 220 mV beside the span row's 240 mV. The first candidate that keeps all of them is the design. When none is left, the command names the binding row and the best margin found, and exits with status 2.
 
-On this machine the search takes about 40 s on one core, of which about 11 s is the screening (``gimfo size fvf`` prints the count and the time). That is over the 30 s of the budget.
+On this machine the search takes about 100 s on one core, of which about 11 s is the screening and most of the rest the span sweeps (``gimfo size fvf`` prints the count and the time). That is over the 30 s of the budget.
 
 The design
 ----------
 
-The sizing of the default specification chose the design point below (``make``, which runs ``gimfo size fvf --spec specs/vga_buffer.toml --minimise noise``). Every device stays saturated at every corner point, with M2 keeping 2 mV at the fast corner with slow passives at 85 °C as its least.
+The sizing of the default specification chose the design point below (``make``, which runs ``gimfo size fvf --spec specs/vga_buffer.toml --minimise noise``). No candidate kept every device saturated together with the span rows, so the sizing chose one where M2 and M2R leave saturation by about 30 mV at the fast corner with slow passives at 85 °C, and M5R by up to 40 mV at the slow corner with fast passives (doc/check.rst gives the simulated margins).
 
 .. list-table::
    :header-rows: 1
@@ -71,26 +71,26 @@ The sizing of the default specification chose the design point below (``make``, 
    * - Device
      - Size
    * - M1
-     - 8 fingers of 9.71 µm, L 0.13 µm
+     - 8 fingers of 9.33 µm, L 0.13 µm
    * - M2
-     - 32 fingers of 1.01 µm, L 0.5 µm
+     - 18 fingers of 1.01 µm, L 0.26 µm
    * - M3, M4
-     - 8 and 2 units of 1.67 µm, L 0.5 µm
+     - 8 and 2 units of 1.11 µm, L 1 µm
    * - M1R
      - one finger of M1
    * - M2R
-     - one finger of 1.46 µm, L 0.5 µm
+     - one finger of 0.8 µm, L 0.26 µm
    * - M3R, M5R
      - one unit each
    * - RT
-     - rppd 0.5 µm wide, 14.155 µm long with 3 bends
+     - rppd 0.5 µm wide, 16.615 µm long with 3 bends, for a V_SD1 target of 0.35 V
    * - CC
-     - cap_cmim 22 µm × 22 µm
+     - cap_cmim 24 µm × 24 µm
 
 Predictions against sign-off
 ----------------------------
 
-The table sets the prediction of ``gimfo size fvf`` at the worst corner point beside the worst figure of ``signoff run signoff/fvf.toml`` on the extracted netlist of the same design point, both from the run described above.
+The table sets the prediction of ``gimfo size fvf`` at the worst corner point beside the worst figure of ``signoff run signoff/fvf.toml`` on the extracted netlist of the same design point.
 
 .. list-table::
    :header-rows: 1
@@ -100,52 +100,60 @@ The table sets the prediction of ``gimfo size fvf`` at the worst corner point be
      - Extracted
      - Where
    * - gain
-     - 0.924
-     - 0.923
-     - slow_fast_passives, 85 °C
+     - 0.928
+     - 0.926
+     - fast_slow_passives, 85 °C
    * - rout
-     - 44.2 Ω
-     - 43.8 Ω
+     - 36.9 Ω
+     - 36.4 Ω
      - slow_fast_passives, 85 °C
    * - bandwidth
-     - 222 MHz
-     - 226 MHz
+     - 191 MHz
+     - 189 MHz
      - fast_slow_passives, 85 °C
    * - peaking
-     - 0.18 dB
-     - 0.10 dB
+     - 0.04 dB
+     - 0.01 dB
      - slow_fast_passives, 0 °C
    * - noise
-     - 6.56 nV/√Hz
-     - 6.62 nV/√Hz
+     - 5.83 nV/√Hz
+     - 5.85 nV/√Hz
      - slow_fast_passives, 85 °C
    * - supply current
-     - 533 µA
-     - 536 µA
-     - fast_slow_passives, 0 °C
+     - 538 µA
+     - 544 µA
+     - fast_slow_passives, 85 °C
    * - span
-     - 246 mV
-     - 248 mV
-     - slow_fast_passives, 85 °C
+     - 289 mV
+     - 299 mV
+     - slow_fast_passives (predicted), fast_slow_passives (extracted), 85 °C
    * - gain under mismatch
+     - 0.932
      - 0.930
-     - 0.927
      - 30 samples at typ
    * - span under mismatch
-     - 269 mV
-     - 279 mV
+     - 329 mV
+     - 348 mV
      - 30 samples at typ
    * - peaking_source (own row)
-     - 0.48 dB
-     - 0.28 dB
+     - 0.23 dB
+     - 0.09 dB
      - slow_fast_passives, 0 °C
+   * - span_below (own row)
+     - 234 mV
+     - 251 mV
+     - slow_fast_passives, 85 °C
+   * - span_above (own row)
+     - 264 mV
+     - 243 mV
+     - fast_slow_passives, 85 °C
    * - level-shift sigma (stretch)
-     - 1.89 mV
-     - 1.70 mV
+     - 1.38 mV
+     - 1.30 mV
      - 30 samples at typ
    * - PSRR (stretch)
-     - 21.0 dB
-     - 20.7 dB
+     - 21.2 dB
+     - 20.9 dB
      - fast_slow_passives, 85 °C
 
-The peaking figures differ most in dB, but as the ratio |H|max/|H(1 MHz)| behind them they agree within 2.5 %. ``gimfo check fvf`` (step 4) compares every prediction with simulation of the schematic at every corner point.
+The peaking figures differ most in dB, but as the ratio \|H\|max/\|H(1 MHz)\| behind them they agree within 2 %. ``gimfo check fvf`` compares every prediction with simulation of the schematic at every corner point (doc/check.rst).

@@ -40,6 +40,16 @@ def size(args):
         print(f"wrote {path}")
 
 
+def check(args):
+    from gimfo.check import check_fvf, check_sky130_follower
+
+    if args.block == "sky130-follower":
+        check_sky130_follower(BUILD / "sky130_follower")
+        return
+    for path in check_fvf(args.design, args.spec, BUILD / "fvf", args.tables, args.samples, args.jobs):
+        print(f"wrote {path}")
+
+
 def listed(kind):
     def parse(text):
         items = [item.strip() for item in text.split(",")]
@@ -56,6 +66,7 @@ def listed(kind):
 
 def main(argv=None):
     from gimfo import kit, lut as tables
+    from gimfo.check import CheckError
     from gimfo.fvf import PredictionError
     from gimfo.size import SizingError
     from gimfo.spice import SpiceError
@@ -79,6 +90,15 @@ def main(argv=None):
     command.add_argument("--tables", type=Path, default=BUILD / "lut")
     command.set_defaults(handler=size)
 
+    command = commands.add_parser("check", help="simulate a block's schematic against its predictions")
+    command.add_argument("block", choices=["fvf", "sky130-follower"])
+    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN)
+    command.add_argument("--spec", type=Path, default=Path("specs/vga_buffer.toml"))
+    command.add_argument("--tables", type=Path, default=BUILD / "lut")
+    command.add_argument("--samples", type=int, default=30, help="mismatch samples, seeds 1 to SAMPLES")
+    command.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: cores)")
+    command.set_defaults(handler=check)
+
     command = commands.add_parser("lut", help="build the device tables")
     command.add_argument("--device", type=listed(str), default=list(tables.DEVICES))
     command.add_argument("--L", type=listed(float), default=list(tables.DEFAULT_LENGTHS), help="lengths in um")
@@ -93,7 +113,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.handler(args)
-    except (DesignError, tables.TableError, SpiceError, kit.KitError, SizingError, PredictionError) as error:
+    except (DesignError, tables.TableError, SpiceError, kit.KitError, SizingError, PredictionError,
+            CheckError) as error:
         print(f"gimfo {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

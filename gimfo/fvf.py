@@ -12,9 +12,10 @@ from gimfo.tables import DeviceTables
 
 FREQUENCIES = np.logspace(6, 10.5, 113)
 LOW, NOISE_AT, PSRR_AT = 1e6, 1e7, 1e7
-SPAN_STEP = 0.004
+SPAN_STEP = 0.003
 SPAN_REACH = 0.5
 SOURCE_OHM = 1000.0
+SPAN_OFFSET = 0.03
 MAIN = ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r")
 
 # reference geometries of the passives' characterisation
@@ -305,20 +306,33 @@ class Block:
         """V_DS - V_Dsat of each device of the main path, mirror and replica."""
         return {name: vds - self.small(name, "vdsat", vgs, vds) for name, (vgs, vds) in self.biases().items()}
 
-    def span(self, offset=0.0):
-        """The span rule of the span testbench on a swept large-signal solution, in V, with the
-        quiescent input held offset from v(vcm)."""
+    def spans(self, offsets=(0.0,)):
+        """The span rule of the span testbench on one large-signal sweep about v(vcm), in V, for the
+        quiescent input at v(vcm) plus each offset, as the testbench does for its three spans."""
+        vcm = self.quiescent["in"]
+        steps = np.round(np.arange(-SPAN_REACH, SPAN_REACH + SPAN_STEP / 2, SPAN_STEP), 6)
+        middle = int(np.argmin(np.abs(steps)))
+        outs = np.empty(vcm.shape + (steps.size,))
+        for order in (range(middle, steps.size), range(middle, -1, -1)):
+            state = (self.quiescent["x"], self.quiescent["out"])
+            for k in order:
+                state = self.main(vcm + steps[k], state)
+                outs[..., k] = state[1]
+        return [span_rule(steps, outs, int(np.argmin(np.abs(steps - offset)))) for offset in offsets]
+
+    def shifted_span(self, offset):
+        """The span with the whole sweep and its quiescent point moved off v(vcm) by offset, in V."""
         centre = self.quiescent["in"] + offset
-        offsets = np.round(np.arange(-SPAN_REACH, SPAN_REACH + SPAN_STEP / 2, SPAN_STEP), 6)
-        middle = int(np.argmin(np.abs(offsets)))
-        outs = np.empty(centre.shape + (offsets.size,))
+        steps = np.round(np.arange(-SPAN_REACH, SPAN_REACH + SPAN_STEP / 2, SPAN_STEP), 6)
+        middle = int(np.argmin(np.abs(steps)))
+        outs = np.empty(centre.shape + (steps.size,))
         start = self.main(centre, (self.quiescent["x"], self.quiescent["out"]))
-        for order in (range(middle, offsets.size), range(middle, -1, -1)):
+        for order in (range(middle, steps.size), range(middle, -1, -1)):
             state = start
             for k in order:
-                state = self.main(centre + offsets[k], state)
+                state = self.main(centre + steps[k], state)
                 outs[..., k] = state[1]
-        return span_rule(offsets, outs, middle)
+        return span_rule(steps, outs, middle)
 
 
 # Pelgrom coefficients of the kit's threshold mismatch (its delvto_mm), in V um
@@ -423,7 +437,9 @@ def predict(design, spec, grid, library, passives):
     results = {}
     for point in grid:
         block = Block(sizes, point, library, passives, **options).solve()
-        figures = {**static(block), **dynamic(block), "span.span_mv": block.span() * 1e3}
+        spans = block.spans((0.0, -SPAN_OFFSET, SPAN_OFFSET))
+        figures = {**static(block), **dynamic(block), "span.span_mv": spans[0] * 1e3,
+                   "span.span_below_mv": spans[1] * 1e3, "span.span_above_mv": spans[2] * 1e3}
         results[point] = {name: float(np.asarray(value).ravel()[0]) for name, value in figures.items()}
 
     block = Block(sizes, typical(grid), library, passives, **options).solve()
@@ -431,7 +447,7 @@ def predict(design, spec, grid, library, passives):
     offset = WORST_OF_SAMPLES * vsd
     spread = {
         "mismatch.ac.gain": results[typical(grid)]["ac.gain"],
-        "mismatch.span.span_mv": float(min(block.span(offset), block.span(-offset))[0] * 1e3),
+        "mismatch.span.span_mv": float(min(block.shifted_span(offset), block.shifted_span(-offset))[0] * 1e3),
         "mismatch.op.level_shift_mv": float(level[0] * 1e3),
         "mismatch.op.vsd1_mv": float(vsd[0] * 1e3),
     }

@@ -33,8 +33,10 @@ RT_BOUNDS_UM = (8.0, 40.0)
 RF = {"w_um": 0.5, "l_um": 12.0, "bends": 3}
 CF = {"w_um": 10.0, "l_um": 10.0, "units": 2}
 
-# the vga's output sinks need some headroom below v(vcm) at the typical corner
+# the vga's output sinks need headroom below v(vcm): this much at the typical
+# corner, and the floor of the vga's design at every corner
 VCM_MIN = 0.2
+VCM_FLOOR = 0.16
 # the signal path must stay saturated at every corner; the shunt, the mirror and
 # the replica only rank a candidate higher when they do too
 SATURATION_MIN = 0.0
@@ -47,6 +49,11 @@ PHASE_MARGIN_GOAL = 60.0
 SURVIVORS = 1000
 BATCH = 250
 SPAN_BATCH = 20
+
+# the vga holds the input at v(vcm) only within its offset, so the span is also
+# kept with the input held this far below and above, to a design margin of its own
+SPAN_OFFSETS = {"span.span_mv": 0.0, "span.span_below_mv": -0.03, "span.span_above_mv": 0.03}
+OFFSET_SPAN_MARGIN = 220.0
 
 OBJECTIVES = {
     "noise": "noise.vn_10meg",
@@ -220,7 +227,7 @@ class Sizer:
                     break
                 extreme = {**fvf.static(subset), **fvf.dynamic(subset, frequencies=None)}
                 saturated[ok] &= self.saturated(extreme, fvf.MAIN)
-                ok[ok] = self.margin_ok(extreme) & self.saturated(extreme)
+                ok[ok] = self.margin_ok(extreme) & self.saturated(extreme) & (extreme["op.vcm"] >= VCM_FLOOR)
             if ok.any():
                 # candidates whose every device stays saturated go first, then the lower noise
                 rank = figures["noise.vn_10meg"] + np.where(saturated, 0.0, 1e3)
@@ -273,18 +280,31 @@ class Sizer:
             results[point] = {**fvf.static(block), **fvf.dynamic(block, cc=capacitance)}
 
         for figures in results.values():
-            figures["span.span_mv"] = np.full(n, np.nan)
+            for name in SPAN_OFFSETS:
+                figures[name] = np.full(n, np.nan)
         return cc, results, sizes
 
-    def span(self, sizes, keep):
-        """The span of the kept candidates at every corner point, by large-signal sweeps."""
+    def span(self, sizes, keep, grid):
+        """The spans of the kept candidates at the given corner points, from one large-signal sweep
+        each, with the input at v(vcm) and held the vga's offset below and above it."""
         subset = sizes.take(keep)
         spans = {}
-        for point in self.grid:
+        for point in grid:
             block = Block(subset, point, self.library, self.passives, self.vdd, self.rload, self.cload).solve()
-            spans[point] = block.span() * 1e3
+            values = block.spans(tuple(SPAN_OFFSETS.values()))
+            spans[point] = {name: value * 1e3 for name, value in zip(SPAN_OFFSETS, values)}
         return spans
 
+    def spans_ok(self, results, grid):
+        """Whether each candidate keeps the span row's margin and the offset spans' at these points."""
+        span, offset = self.spec.rows["span"].margin, OFFSET_SPAN_MARGIN
+        ok = None
+        for point in grid:
+            figures = results[point]
+            held = ((figures["span.span_mv"] >= span) & (figures["span.span_below_mv"] >= offset)
+                    & (figures["span.span_above_mv"] >= offset))
+            ok = held if ok is None else ok & held
+        return ok
 
     def peaking_ok(self, figures):
         peaking = self.spec.rows["peaking"].margin
@@ -302,8 +322,9 @@ class Sizer:
             raise SizingError(f"no candidate keeps the design margins at {SCREEN.label}; the binding row is "
                               f"{name}, with a best margin of {value:+.3g} against its design margin")
 
-        # the best by the screening noise go on to every corner
-        order = np.argsort(np.concatenate([noise for _, _, noise in kept]), kind="stable")[:SURVIVORS]
+        # the best by the screening noise go on to every corner, spread over the V_SD1 targets
+        order = survivors_of(np.concatenate([noise for _, _, noise in kept]),
+                             np.concatenate([group.vsd1 for group, _, _ in kept]))
         index = np.concatenate([np.full(len(group), k) for k, (group, _, _) in enumerate(kept)])
         within = np.concatenate([np.arange(len(group)) for group, _, _ in kept])
         survivors = []
@@ -333,6 +354,7 @@ class Sizer:
             worst = worst_figures(results, self.spec)
             without_span = {name: value for name, value in worst.items() if name != "span.span_mv"}
             ok = self.margin_ok(without_span) & self.peaking_ok(worst) & self.saturated(worst)
+            ok &= worst["op.vcm"] >= VCM_FLOOR
             for name in fvf.MAIN:
                 ok &= worst[f"saturation.{name}"] >= SATURATION_FLOOR
             margins = self.margins(without_span)
@@ -355,21 +377,33 @@ class Sizer:
 
         span_row = self.spec.rows["span"]
         best_span = None
+        hot = [point for point in self.grid if point.temp == max(TEMPS)]
+        rest = [point for point in self.grid if point.temp != max(TEMPS)]
         for first in range(0, len(rows), SPAN_BATCH):
             batch = rows[first:first + SPAN_BATCH]
-            for number in sorted({number for _, number, _ in batch}):
-                group, widths, cc, results, sizes = survivors[number]
-                picks = [k for _, n, k in batch if n == number]
-                keep = np.zeros(len(group), dtype=bool)
-                keep[picks] = True
-                for point, spans in self.span(sizes, keep).items():
-                    results[point]["span.span_mv"][keep] = spans
+
+            # the spans are least at the hot points, so those are swept first and the rest only where they hold
+            for stage in (hot, rest):
+                for number in sorted({number for _, number, _ in batch}):
+                    group, widths, cc, results, sizes = survivors[number]
+                    keep = np.zeros(len(group), dtype=bool)
+                    keep[[k for _, n, k in batch if n == number]] = True
+                    if stage is rest:
+                        keep &= self.spans_ok(results, hot)
+                    if not keep.any():
+                        continue
+                    for point, spans in self.span(sizes, keep, stage).items():
+                        for name, values in spans.items():
+                            results[point][name][keep] = values
+
             for key, number, k in batch:
                 group, widths, cc, results, sizes = survivors[number]
-                span = min(figures["span.span_mv"][k] for figures in results.values())
-                if best_span is None or span > best_span:
-                    best_span = span
-                if span < span_row.margin:
+                spans = [results[point]["span.span_mv"][k] for point in self.grid]
+                if not np.all(np.isfinite(spans)):
+                    best_span = max(best_span or -math.inf, np.nanmin(spans))
+                    continue
+                best_span = max(best_span or -math.inf, min(spans))
+                if not self.spans_ok(results, self.grid)[k]:
                     continue
                 spread = self.spread(sizes, k, results)
                 if not self.spread_ok(spread):
@@ -391,7 +425,7 @@ class Sizer:
                       self.cload).solve()
         level, vsd = fvf.mismatch(block)
         offset = fvf.WORST_OF_SAMPLES * vsd
-        span = min(block.span(offset), block.span(-offset))
+        span = min(block.shifted_span(offset), block.shifted_span(-offset))
         return {
             "mismatch.ac.gain": float(results[SCREEN]["ac.gain"][k]),
             "mismatch.span.span_mv": float(span[0] * 1e3),
@@ -422,10 +456,23 @@ class Sizer:
 
 
 
+def survivors_of(rank, vsd1, count=SURVIVORS):
+    """The indices of the survivors: the best by rank for each V_SD1 target in turn, so that the targets
+    that buy span with noise are predicted at every corner too."""
+    order = np.argsort(rank, kind="stable")
+    queues = [order[vsd1[order] == target] for target in np.unique(vsd1)]
+    picked = []
+    depth = 0
+    while len(picked) < count and any(depth < queue.size for queue in queues):
+        picked += [int(queue[depth]) for queue in queues if depth < queue.size]
+        depth += 1
+    return np.array(sorted(picked[:count], key=lambda index: (rank[index], index)), dtype=int)
+
+
 def worst_figures(results, spec):
     """The worst value of every figure over the corner points, in the sense of its row."""
     senses = {row.figure: row.sense for row in spec.rows.values()}
-    senses.update({"ac_source.peaking_db": "max", "stb.pm_deg": "min"})
+    senses.update({"ac_source.peaking_db": "max", "stb.pm_deg": "min", "op.vcm": "min"})
     worst = {}
     for figure in next(iter(results.values())):
         stack = np.stack([figures[figure] for figures in results.values()])

@@ -50,10 +50,11 @@ def run_deck(deck_text, folder, name="deck", kit=None, count=None):
     environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_THREAD_LIMIT="1")
     if kit is not None:
         root = Path(environment.get("PDK_ROOT", "/opt/pdk"))
-        spiceinit = root / kit / "libs.tech" / "ngspice" / ".spiceinit"
-        if not spiceinit.is_file():
+        # ihp-sg13g2 ships a .spiceinit, sky130a the spinit of the same purpose
+        found = [path for name in (".spiceinit", "spinit") if (path := root / kit / "libs.tech" / "ngspice" / name).is_file()]
+        if not found:
             raise SpiceError(f"kit {kit} is not installed under {root}")
-        shutil.copy(spiceinit, folder / ".spiceinit")
+        shutil.copy(found[0], folder / ".spiceinit")
         environment["PDK"] = kit
 
     if shutil.which("ngspice") is None:

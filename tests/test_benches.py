@@ -95,7 +95,9 @@ def test_benches_start_with_a_title_and_take_the_supply_parameter():
     for bench in sorted(BENCHES.glob("fvf_*.sp")):
         text = bench.read_text()
         assert text.startswith("* "), bench.name
-        assert "{vdd}" in text and "xdut vdd 0 in out ib vcm gimfo_fvf" in text, bench.name
+        instance = "xdut vdd 0 in out ib vcm x xg gimfo_fvf_probe" if bench.name == "fvf_stb.sp" \
+            else "xdut vdd 0 in out ib vcm gimfo_fvf"
+        assert "{vdd}" in text and instance in text, bench.name
 
 
 def test_a_failing_deck_names_its_log(tmp_path):
@@ -118,3 +120,12 @@ def test_a_missing_figure_fails(tmp_path):
 def test_an_unknown_kit_fails(tmp_path):
     with pytest.raises(SpiceError, match="nokit"):
         run_deck("* empty\n.end\n", tmp_path, kit="nokit")
+
+
+def test_span_with_the_input_held_off_vcm(tmp_path):
+    low = measure(tmp_path / "low", "span", "span_low_near")
+    high = measure(tmp_path / "high", "span", "span_high_near")
+    assert low["span_below_mv"] == pytest.approx(100, abs=3)
+    assert low["span_above_mv"] == pytest.approx(220, abs=3)
+    assert high["span_below_mv"] == pytest.approx(220, abs=3)
+    assert high["span_above_mv"] == pytest.approx(100, abs=3)

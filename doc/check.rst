@@ -1,0 +1,118 @@
+Check
+=====
+
+``gimfo check fvf`` simulates the schematic of the current design point with the project's testbenches and holds every prediction of the sizing step against it. It is the proof of the sizing tool: each prediction must lie within 15 % of the figure simulated at the same corner and temperature.
+
+::
+
+    gimfo check fvf [--design build/fvf/design.toml] [--samples 30]
+
+The testbenches are the decks that sign-off runs (op, ac, ac_source, rout, noise, noise_bias, span and psrr), the loop-gain testbench fvf_stb on the probe variant of the netlist, and an operating point that prints V_DS − V_Dsat of every transistor instance. They run at every corner of signoff/fvf.limits.toml at 0, 27 and 85 °C, and op, ac and span run again on 30 mismatch samples at the typical corner with seeds 1 to 30 (``.options seed``), with the kit's mismatch libraries for the MOS devices, rppd and cap_cmim. ``make mc`` runs 300 samples. Each run has its own folder under build/fvf/check with the kit's .spiceinit beside the deck and one ngspice thread, and the runs share a process pool with one worker for each core.
+
+The predictions are made again from the design point by the operating-point and small-signal model of the sizing step, at the same corner points. The check writes build/fvf/check.json and build/fvf/check.md and prints one table with each row's prediction at its worst corner point, the simulated worst value and where it occurs, the margin to the limit and the prediction error, followed by the misses of the 15 % rule, the negative saturation margins and the mean, sigma and worst sample of the gain, the span and the level shift under mismatch.
+
+Comparison
+----------
+
+The error of a row is the largest relative error of its prediction over the corner points, taken against the simulated figure at the same point. A figure in dB is compared as the linear quantity behind it, the peaking as \|H\|max/\|H(1 MHz)\| and the PSRR as the supply gain, because a relative error of a figure near 0 dB has no meaning. The mismatch rows compare one prediction with the worst of the samples, and the level-shift sigma with the sigma of the samples. The area row is a miss by definition, because the sizing does not predict the drawn area, and the check shows the bounding box of the built layout. Every miss stands in signoff/pending as a row gimfo:prediction:fvf:ROW with both figures, and tests/test_check.py holds those rows equal to the misses of check.json in both directions.
+
+Loop gain
+---------
+
+benches/fvf_stb.sp opens the local loop at the gate of M2 with Middlebrook's double injection. The probe variant of the netlist brings x and the gate of M2 (xg) out as ports, and the testbench puts a series voltage source from x to xg and a shunt current source into x between them. One AC run injects the voltage and gives T_v = −v(x)/v(xg), a second injects the current and gives T_i from the currents into the two sides, and T = (T_v·T_i − 1)/(T_v + T_i + 2) is the loop gain with the loading of both sides. The testbench prints the phase margin pm_deg and the unity-gain frequency ugf_mhz. On a two-pole test loop with loading on both sides of the break (tests/cases/cells/stb_two_pole.sp) it reproduces the phase margin of the known loop gain within 0.5 ° and its unity-gain frequency within 1 %. The goal is 60 ° at every corner point, and a miss stands in signoff/pending as gimfo:check:fvf:phase_margin. A test holds the probe's phase margin at the corner point of the largest closed-loop peaking against the damping that the peaking implies for a second-order loop, within 12 °, which fails a probe that opens the wrong loop or reads the wrong sense.
+
+Saturation
+----------
+
+Every negative margin of V_DS − V_Dsat stands in signoff/pending as the row gimfo:check:fvf:saturation, with the device, the corner point and the figure.
+
+Level-shift sigma
+-----------------
+
+The level shift is V_SG of M1 at the mirror's current. By Pelgrom's rule with the kit's delvto_mm (2.2 mV·µm for the PMOS, 3.9 mV·µm for the NMOS) its sigma is the root sum of M1's threshold mismatch and the mirror's current mismatch, g_m/I_D of the mirror times the root sum of the threshold mismatch of M3 and M4, over g_m/I_D of M1. tests/test_check.py computes it so, with g_m/I_D read from the tables at the simulated operating point, and holds the simulated sigma within 35 % of it.
+
+SKY130 follower
+---------------
+
+``gimfo check sky130-follower`` runs benches/sky130_follower.sp, the source follower of the lesson "The source follower" (an nfet_01v8 of W = 4 µm and L = 0.5 µm into a 20 µA sink, body at ground, 1.2 V in, 1.8 V supply), on sky130A's combined model library, and prints its gain and output level beside the lesson's 0.8414 and 0.3776 V. It gates nothing. On this machine it printed a gain of 0.8414 and 0.3776 V.
+
+Results
+-------
+
+The table is the output of ``gimfo check fvf`` on the design point of doc/sizing.rst, section The design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Predicted
+     - Simulated
+     - Where
+     - Error
+   * - gain
+     - 0.928
+     - 0.927
+     - fast_slow_passives, 85 °C
+     - +0.1 %
+   * - rout
+     - 36.9 Ω
+     - 36.2 Ω
+     - slow_fast_passives, 85 °C
+     - +2.1 %
+   * - bandwidth
+     - 191 MHz
+     - 199 MHz
+     - fast_slow_passives, 85 °C
+     - −5.7 %
+   * - peaking
+     - 0.04 dB
+     - 0.06 dB
+     - slow_fast_passives, 0 °C
+     - −0.2 %
+   * - noise
+     - 5.83 nV/√Hz
+     - 5.85 nV/√Hz
+     - slow_fast_passives, 85 °C
+     - +0.5 %
+   * - supply current
+     - 538 µA
+     - 545 µA
+     - fast_slow_passives, 85 °C
+     - −1.3 %
+   * - span
+     - 289 mV
+     - 306 mV
+     - fast_slow_passives, 85 °C
+     - −9.6 %
+   * - gain under mismatch
+     - 0.932
+     - 0.927
+     - sample 25
+     - +0.6 %
+   * - span under mismatch
+     - 329 mV
+     - 357 mV
+     - sample 9
+     - −7.8 %
+   * - level-shift sigma
+     - 1.38 mV
+     - 1.22 mV
+     - 30 samples
+     - +12.8 %
+   * - PSRR
+     - 21.2 dB
+     - 21.0 dB
+     - fast_slow_passives, 85 °C
+     - −1.6 %
+   * - area
+     - not predicted
+     - 1523 µm²
+     - bounding box
+     - miss
+   * - phase margin
+     - 66.4 °
+     - 65.5 °
+     - slow_fast_passives, 0 °C
+     - +1.4 %
+
+The error column is each row's largest error over the corner points, which need not lie where the worst value does. M5R leaves saturation by 26 mV to 34 mV at the slow corner with fast passives, where v(vcm) is lowest, M2 by up to 41 mV and M2R by 31 mV at the fast corner with slow passives at 85 °C, where the slow rppd raises the output level. No row misses there. Over 30 mismatch samples the gain has a mean of 0.932 (sigma 0.0018), the span 390 mV (sigma 19 mV) and the level shift 429 mV (sigma 1.22 mV).

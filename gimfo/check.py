@@ -1,0 +1,383 @@
+import json
+import math
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from gimfo import fvf
+from gimfo.design import load_fvf
+from gimfo.spice import SpiceError, bench_deck, run_deck
+
+BENCHES = Path("benches")
+TEMPS = (0.0, 27.0, 85.0)
+TOLERANCE = 0.15
+PHASE_MARGIN_GOAL = 60.0
+
+# bench: figures the check reads from it
+CORNER_BENCHES = {
+    "op": ("idd_ua", "vout", "vcm", "level_shift_mv", "vsd1_mv"),
+    "ac": ("gain", "bw_mhz", "peaking_db"),
+    "ac_source": ("gain", "bw_mhz", "peaking_db"),
+    "rout": ("rout_1meg",),
+    "noise": ("vn_10meg",),
+    "noise_bias": ("vn_10meg",),
+    "span": ("span_mv", "span_below_mv", "span_above_mv"),
+    "psrr": ("psrr_10meg_db",),
+    "stb": ("pm_deg", "ugf_mhz"),
+}
+SAMPLE_BENCHES = ("op", "ac", "span")
+
+# figures in dB are compared as the linear quantity behind them
+LINEAR = {
+    "ac.peaking_db": lambda db: 10 ** (db / 20),
+    "ac_source.peaking_db": lambda db: 10 ** (db / 20),
+    "psrr.psrr_10meg_db": lambda db: 10 ** (-db / 20),
+}
+
+
+class CheckError(Exception):
+    pass
+
+
+def corner_lines(point):
+    return [
+        f".lib cornerMOSlv.lib mos_{point.process}",
+        f".lib cornerRES.lib res_{point.res}",
+        f".lib cornerCAP.lib cap_{point.cap}",
+        f".temp {point.temp:g}",
+    ]
+
+
+def sample_lines(seed):
+    return [
+        ".lib cornerMOSlv.lib mos_tt_mismatch",
+        ".lib cornerRES.lib res_typ_mismatch",
+        ".lib cornerCAP.lib cap_typ_mismatch",
+        ".temp 27",
+        f".options seed={seed}",
+    ]
+
+
+def saturation_deck(design, netlist):
+    """An operating point that prints V_DS - V_Dsat of every transistor instance of the design."""
+    lines = [
+        "* gimfo_fvf saturation margins",
+        ".param ibias_ref = 20u",
+        "vdd vdd 0 {vdd}",
+        "iref vdd ib {ibias_ref}",
+        "xdut vdd 0 in out ib vcm gimfo_fvf",
+        "evcm vcmb 0 vcm 0 1",
+        "rcm vcmb vcmf 1meg noisy=0",
+        "ccm vcmf 0 1n",
+        "ein in 0 vcmf 0 1",
+        "rl out 0 2k",
+        "cl out 0 1p",
+        ".control",
+        "op",
+    ]
+    for device in design.mos():
+        if device.name == "cf":
+            continue
+        for unit in range(device.units):
+            instance = f"x{device.name}" + (f"_{unit + 1}" if device.units > 1 else "")
+            node = f"@n.xdut.{instance}.n{device.model}"
+            name = f"{device.name}_{unit + 1}"
+            lines += [f"let {name} = {node}[vds] - {node}[vdss]", f'echo "{name} = $&{name}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def _run(job):
+    label, text, folder, expected = job
+    figures = run_deck(text, folder, name=label, kit="ihp-sg13g2")
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise SpiceError(f"{folder}/{label}.sp: printed no {', '.join(missing)}; log {folder}/{label}.log")
+    return figures
+
+
+def jobs_for(design, netlist, probe, grid, seeds, folder):
+    jobs, keys = [], []
+    for point in grid:
+        lines = corner_lines(point)
+        tag = f"{point.corner}_{point.temp:g}"
+        for bench, expected in CORNER_BENCHES.items():
+            include = probe if bench == "stb" else netlist
+            text = bench_deck(BENCHES / f"fvf_{bench}.sp", [include], vdd=1.2, lines=lines)
+            jobs.append((bench, text, folder / bench / tag, expected))
+            keys.append(("point", point, bench))
+        text = bench_deck_text(saturation_deck(design, netlist), netlist, lines)
+        jobs.append(("saturation", text, folder / "saturation" / tag, ()))
+        keys.append(("point", point, "saturation"))
+    for seed in seeds:
+        for bench in SAMPLE_BENCHES:
+            text = bench_deck(BENCHES / f"fvf_{bench}.sp", [netlist], vdd=1.2, lines=sample_lines(seed))
+            jobs.append((bench, text, folder / "samples" / bench / str(seed), CORNER_BENCHES[bench]))
+            keys.append(("sample", seed, bench))
+    return jobs, keys
+
+
+def bench_deck_text(text, netlist, lines):
+    title, _, body = text.partition("\n")
+    head = [title, ".param vdd = 1.2", *lines, f".include {Path(netlist).resolve()}"]
+    return "\n".join(head) + "\n" + body
+
+
+def simulate(design, netlist, probe, grid, seeds, folder, workers=None, report=print):
+    folder = Path(folder)
+    jobs, keys = jobs_for(design, netlist, probe, grid, seeds, folder)
+    workers = workers or len(os.sched_getaffinity(0))
+    start = time.monotonic()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(_run, jobs))
+    report(f"check: {len(jobs)} ngspice runs on {workers} workers in {time.monotonic() - start:.1f} s")
+
+    points, samples = {}, {}
+    for (kind, where, bench), figures in zip(keys, results):
+        if kind == "point":
+            target = points.setdefault(where, {})
+        else:
+            target = samples.setdefault(where, {})
+        if bench == "saturation":
+            for name, value in figures.items():
+                device = name.rsplit("_", 1)[0]
+                key = f"saturation.{device}"
+                target[key] = min(value, target.get(key, math.inf))
+        else:
+            target.update({f"{bench}.{name}": value for name, value in figures.items()})
+    return points, samples, len(jobs)
+
+
+def relative_error(figure, predicted, simulated):
+    """The prediction's error relative to the simulated figure, on the linear quantity behind a dB figure."""
+    convert = LINEAR.get(figure, lambda value: value)
+    p, s = convert(predicted), convert(simulated)
+    if s == 0:
+        return 0.0 if p == 0 else math.inf
+    return (p - s) / abs(s)
+
+
+def worst(values, sense):
+    """The worst (value, where) of a list in the sense of its row: the least for a min row, the greatest for a max."""
+    if not values:
+        raise CheckError("no values to take the worst of")
+    for value, where in values:
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise CheckError(f"figure at {where} is not a number ({value!r})")
+    pick = min if sense == "min" else max
+    return pick(values, key=lambda item: item[0])
+
+
+def compare(spec, points, samples, predicted, spread, layout_area=None):
+    """Each row's prediction, simulated worst, margin and prediction error, and the list of misses."""
+    rows, misses = {}, []
+    for row in spec.rows.values():
+        if row.figure.endswith(".area_um2"):
+            # the sizing does not predict the drawn area, so this row is a miss of the rule by definition
+            value = layout_area if layout_area is not None else math.nan
+            margin = value - row.limit if row.sense == "min" else row.limit - value
+            rows[row.name] = {"limit": row.limit, "sense": row.sense, "stretch": row.stretch, "prediction": None,
+                              "prediction_at": "not predicted", "simulated": value,
+                              "simulated_at": "bounding box of the drawn layout", "margin": margin,
+                              "error": math.nan, "error_at": "", "miss": True}
+            misses.append(row.name)
+            continue
+        if row.samples is None:
+            simulated = [(figures[row.figure], point.label) for point, figures in points.items()]
+            value, where = worst(simulated, row.sense)
+            errors = [(relative_error(row.figure, predicted[point][row.figure], figures[row.figure]), point.label)
+                      for point, figures in points.items()]
+            error, error_at = max(errors, key=lambda item: abs(item[0]))
+            prediction, prediction_at = worst([(predicted[point][row.figure], point.label) for point in points],
+                                              row.sense)
+        else:
+            series = [figures[row.figure] for figures in samples.values()]
+            if row.statistic == "sigma":
+                value, where = float(np.std(series, ddof=1)), f"sigma of {len(series)} samples"
+            else:
+                value, where = worst([(figures[row.figure], f"sample {seed}") for seed, figures in samples.items()],
+                                     row.sense)
+            prediction = spread[f"mismatch.{row.figure}"]
+            prediction_at = f"{len(series)} samples"
+            error, error_at = relative_error(row.figure, prediction, value), where
+        margin = value - row.limit if row.sense == "min" else row.limit - value
+        entry = {"limit": row.limit, "sense": row.sense, "stretch": row.stretch, "prediction": prediction,
+                 "prediction_at": prediction_at, "simulated": value, "simulated_at": where, "margin": margin,
+                 "error": error, "error_at": error_at, "miss": abs(error) > TOLERANCE}
+        rows[row.name] = entry
+        if entry["miss"]:
+            misses.append(row.name)
+
+    # phase margin from the probe, held to its goal
+    simulated = [(figures["stb.pm_deg"], point.label) for point, figures in points.items()]
+    value, where = worst(simulated, "min")
+    errors = [(relative_error("stb.pm_deg", predicted[point]["stb.pm_deg"], figures["stb.pm_deg"]), point.label)
+              for point, figures in points.items()]
+    error, error_at = max(errors, key=lambda item: abs(item[0]))
+    prediction, prediction_at = worst([(predicted[point]["stb.pm_deg"], point.label) for point in points], "min")
+    rows["phase_margin"] = {"limit": PHASE_MARGIN_GOAL, "sense": "min", "stretch": False, "goal": True,
+                            "prediction": prediction, "prediction_at": prediction_at, "simulated": value,
+                            "simulated_at": where, "margin": value - PHASE_MARGIN_GOAL, "error": error,
+                            "error_at": error_at, "miss": abs(error) > TOLERANCE}
+    if rows["phase_margin"]["miss"]:
+        misses.append("phase_margin")
+    return rows, misses
+
+
+def plain(value):
+    """The record with every nan written as null, so that check.json is strict JSON."""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, list):
+        return [plain(item) for item in value]
+    if isinstance(value, float) and math.isnan(value):
+        return None
+    return value
+
+
+def drawn_area(gds):
+    """The bounding-box area of the layout's top cell in um2, or None where no layout is built yet."""
+    if not Path(gds).exists():
+        return None
+    import gdstk
+
+    (x0, y0), (x1, y1) = gdstk.read_gds(str(gds)).top_level()[0].bounding_box()
+    return (x1 - x0) * (y1 - y0)
+
+
+def saturation_misses(points):
+    found = []
+    for point, figures in points.items():
+        for name, value in sorted(figures.items()):
+            if name.startswith("saturation.") and value < 0:
+                found.append({"device": name.split(".", 1)[1], "at": point.label, "margin_mv": value * 1e3})
+    return found
+
+
+def statistics(samples):
+    result = {}
+    for figure in ("ac.gain", "span.span_mv", "op.level_shift_mv"):
+        series = np.array([figures[figure] for figures in samples.values()])
+        low = int(np.argmin(series)) if figure != "op.level_shift_mv" else int(np.argmax(np.abs(series - series.mean())))
+        seed = list(samples)[low]
+        result[figure] = {"mean": float(series.mean()), "sigma": float(series.std(ddof=1)),
+                          "worst": float(series[low]), "worst_sample": seed}
+    return result
+
+
+def fmt(value):
+    if value is None:
+        return "-"
+    if isinstance(value, float) and (math.isinf(value) or math.isnan(value)):
+        return str(value)
+    return f"{value:.4g}"
+
+
+def table(rows):
+    header = f"{'row':<19} {'limit':>10} {'predicted':>10} {'simulated':>10}  {'at':<28} {'margin':>8} {'error':>7}"
+    lines = [header]
+    for name, row in rows.items():
+        limit = f"{'>=' if row['sense'] == 'min' else '<='} {row['limit']:g}"
+        flag = "  MISS" if row["miss"] else ""
+        kind = "  (goal)" if row.get("goal") else "  (stretch)" if row["stretch"] else ""
+        error = "-" if math.isnan(row["error"]) else f"{row['error'] * 100:+.1f}%"
+        lines.append(f"{name:<19} {limit:>10} {fmt(row['prediction']):>10} {fmt(row['simulated']):>10}  "
+                     f"{row['simulated_at']:<28} {fmt(row['margin']):>8} {error:>7}{flag}{kind}")
+    return "\n".join(lines)
+
+
+def markdown(rows, misses, saturation, stats, runs, seconds):
+    lines = ["# gimfo_fvf: predicted against simulated", "",
+             f"{runs} ngspice runs of the schematic in {seconds:.0f} s. The error is the prediction's, relative to "
+             "the simulated figure at the point where it is largest; a figure in dB is compared as the linear "
+             f"quantity behind it. A prediction more than {TOLERANCE:.0%} off is a miss.", "",
+             "| Row | Limit | Predicted | Simulated | At | Margin | Error |", "|---|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        limit = f"{'≥' if row['sense'] == 'min' else '≤'} {row['limit']:g}"
+        error = "-" if math.isnan(row["error"]) else f"{row['error'] * 100:+.1f} %"
+        lines.append(f"| {name} | {limit} | {fmt(row['prediction'])} | {fmt(row['simulated'])} | "
+                     f"{row['simulated_at']} | {fmt(row['margin'])} | {error}{' (miss)' if row['miss'] else ''} |")
+    lines += ["", "## Misses of the 15 % rule", ""]
+    lines += [f"- {name}" for name in misses] or ["None."]
+    lines += ["", "## Saturation margins below zero", ""]
+    lines += [f"- {entry['device']} at {entry['at']}: {entry['margin_mv']:.0f} mV" for entry in saturation] or ["None."]
+    lines += ["", "## Mismatch samples at the typical corner", "", "| Figure | Mean | Sigma | Worst | Sample |",
+              "|---|---|---|---|---|"]
+    for figure, entry in stats.items():
+        lines.append(f"| {figure} | {entry['mean']:.4g} | {entry['sigma']:.3g} | {entry['worst']:.4g} | "
+                     f"{entry['worst_sample']} |")
+    return "\n".join(lines) + "\n"
+
+
+def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, report=print):
+    from gimfo.spec import load_spec
+
+    spec = load_spec(spec_path)
+    design = load_fvf(design_path)
+    build = Path(build)
+    netlist, probe = build / "gimfo_fvf.spice", build / "gimfo_fvf_probe.spice"
+    for path in (netlist, probe):
+        if not path.exists():
+            raise CheckError(f"{path} is missing, rendered by `gimfo size fvf` (or `make netlist`)")
+
+    grid = fvf.points(spec, TEMPS)
+    start = time.monotonic()
+    points, sampled, runs = simulate(design, netlist, probe, grid, range(1, samples + 1), build / "check",
+                                     workers, report)
+    seconds = time.monotonic() - start
+
+    library = fvf.Library(tables)
+    passives = fvf.Passives(grid, build / "check" / "passives")
+    predicted, spread = fvf.predict(design, spec, grid, library, passives)
+    rows, misses = compare(spec, points, sampled, predicted, spread, drawn_area(build / "gimfo_fvf.gds"))
+    saturation = saturation_misses(points)
+    stats = statistics(sampled)
+
+    record = {
+        "design": str(design_path),
+        "runs": runs,
+        "seconds": round(seconds, 1),
+        "samples": samples,
+        "rows": rows,
+        "misses": misses,
+        "saturation": saturation,
+        "statistics": stats,
+        "points": [{"corner": point.corner, "temp": point.temp, "simulated": points[point],
+                    "predicted": predicted[point]} for point in grid],
+    }
+    (build / "check.json").write_text(json.dumps(plain(record), indent=1) + "\n")
+    (build / "check.md").write_text(markdown(rows, misses, saturation, stats, runs, seconds))
+
+    report(table(rows))
+    report("")
+    report(f"misses of the {TOLERANCE:.0%} rule: " + (", ".join(misses) if misses else "none"))
+    for entry in saturation:
+        report(f"saturation: {entry['device']} at {entry['at']} is {entry['margin_mv']:.0f} mV out of saturation")
+    if rows["phase_margin"]["simulated"] < PHASE_MARGIN_GOAL:
+        report(f"phase margin: {rows['phase_margin']['simulated']:.1f} deg at {rows['phase_margin']['simulated_at']},"
+               f" under the {PHASE_MARGIN_GOAL:g} deg goal")
+    for figure, entry in stats.items():
+        report(f"mismatch {figure}: mean {entry['mean']:.4g}, sigma {entry['sigma']:.3g}, "
+               f"worst {entry['worst']:.4g} (sample {entry['worst_sample']})")
+    return [build / "check.json", build / "check.md"]
+
+
+LESSON = {"gain": 0.8414, "vout": 0.3776}
+
+
+def check_sky130_follower(folder, report=print):
+    """The lesson's follower on sky130a, printed beside the lesson's figures. It gates nothing."""
+    from gimfo import kit
+
+    library = kit.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise CheckError(f"{library} is missing, the sky130A kit is not installed under PDK_ROOT")
+    deck = bench_deck(BENCHES / "sky130_follower.sp", [], vdd=1.8, lines=[f".lib {library} tt"])
+    figures = run_deck(deck, folder, name="sky130_follower", kit="sky130A", count=2)
+    report(f"{'figure':<8} {'simulated':>10} {'lesson':>8}")
+    for name, lesson in LESSON.items():
+        report(f"{name:<8} {figures[name]:>10.4f} {lesson:>8.4f}")
+    return figures

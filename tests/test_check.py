@@ -1,0 +1,214 @@
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gimfo import check, fvf
+from gimfo.design import load_fvf
+from gimfo.render import render_fvf
+from gimfo.spec import load_spec
+from gimfo.spice import SpiceError, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SPEC = ROOT / "specs" / "vga_buffer.toml"
+BUILT = ROOT / "build" / "fvf" / "check.json"
+PENDING = ROOT / "signoff" / "pending"
+
+
+def gimfo(*arguments, cwd, environment=None):
+    return subprocess.run([sys.executable, "-m", "gimfo.cli", *arguments], cwd=cwd, capture_output=True, text=True,
+                          env=environment)
+
+
+def built():
+    assert BUILT.exists(), f"{BUILT} is missing, written by `make` (gimfo check fvf)"
+    return json.loads(BUILT.read_text())
+
+
+# the 15 % rule
+
+A, B = fvf.Point("a", "tt", "typ", "typ", 0.0), fvf.Point("b", "ss", "wcs", "wcs", 85.0)
+FIGURES = {"ac.gain": 0.95, "rout.rout_1meg": 40.0, "ac.bw_mhz": 250.0, "ac.peaking_db": 0.05,
+           "noise.vn_10meg": 6.0, "op.idd_ua": 500.0, "span.span_mv": 300.0, "psrr.psrr_10meg_db": 22.0,
+           "stb.pm_deg": 65.0, "op.level_shift_mv": 400.0}
+
+
+def rows_for(changes):
+    spec = load_spec(SPEC)
+    points = {A: dict(FIGURES), B: dict(FIGURES)}
+    samples = {seed: dict(FIGURES) for seed in range(1, 4)}
+    predicted = {A: dict(FIGURES), B: dict(FIGURES)}
+    for figure, factor in changes.items():
+        predicted[B][figure] = FIGURES[figure] * factor
+    spread = {"mismatch.ac.gain": 0.95, "mismatch.span.span_mv": 300.0, "mismatch.op.level_shift_mv": 0.0}
+    return check.compare(spec, points, samples, predicted, spread)
+
+
+@pytest.mark.parametrize("factor, miss", [(1.151, True), (0.849, True), (1.149, False), (0.851, False)])
+def test_rule_just_past_fifteen_percent(factor, miss):
+    rows, misses = rows_for({"noise.vn_10meg": factor})
+    assert rows["noise"]["miss"] is miss
+    assert ("noise" in misses) is miss
+    assert rows["noise"]["error_at"] == "b 85 degC"
+
+
+def test_db_figure_near_zero_compared_linearly():
+    # 0.00 dB predicted against 0.05 dB simulated is 0.6 % in |H|max/|H(1 MHz)|
+    assert check.relative_error("ac.peaking_db", 0.0, 0.05) == pytest.approx(10 ** (-0.05 / 20) - 1)
+    rows, misses = rows_for({"ac.peaking_db": 0.0})
+    assert not rows["peaking"]["miss"] and "peaking" not in misses
+    # psrr compares the supply gain: 3 dB off is 41 % off
+    assert abs(check.relative_error("psrr.psrr_10meg_db", 19.0, 22.0)) > 0.15
+
+
+@pytest.mark.parametrize("sense, values, expected", [
+    ("min", [(0.95, "a"), (0.93, "b")], (0.93, "b")),
+    ("min", [(0.93, "b"), (0.95, "a")], (0.93, "b")),
+    ("max", [(500.0, "a"), (520.0, "b")], (520.0, "b")),
+    ("max", [(520.0, "b"), (500.0, "a")], (520.0, "b")),
+])
+def test_worst_in_both_orders(sense, values, expected):
+    assert check.worst(values, sense) == expected
+
+
+@pytest.mark.parametrize("values", [[], [(math.nan, "a")], [("0.9", "a")]])
+def test_worst_of_nothing_or_garbage_fails(values):
+    with pytest.raises(check.CheckError):
+        check.worst(values, "min")
+
+
+# bench output
+
+def test_bench_without_a_figure_names_deck_and_log(tmp_path):
+    text = "* prints nothing\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SpiceError) as caught:
+        check._run(("quiet", text, tmp_path, ("gain",)))
+    assert f"{tmp_path}/quiet.sp" in str(caught.value) and f"{tmp_path}/quiet.log" in str(caught.value)
+
+
+def test_garbled_figure_names_the_log(tmp_path):
+    text = "* garbled\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"gain = 0.9x5\"\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="gain has no number") as caught:
+        run_deck(text, tmp_path, name="garbled")
+    assert "garbled.log" in str(caught.value)
+
+
+def test_missing_netlist_names_its_command(tmp_path):
+    run = gimfo("check", "fvf", "--design", str(CASES / "design_point.toml"), "--spec", str(SPEC), cwd=tmp_path)
+    assert run.returncode == 2
+    assert "gimfo_fvf.spice is missing, rendered by `gimfo size fvf`" in run.stderr
+
+
+def test_ngspice_failure_names_deck_and_log(tmp_path):
+    design = load_fvf(CASES / "design_point.toml")
+    render_fvf(design, tmp_path / "build" / "fvf" / "gimfo_fvf.spice")
+    render_fvf(design, tmp_path / "build" / "fvf" / "gimfo_fvf_probe.spice", probe=True)
+    (tmp_path / "benches").symlink_to(ROOT / "benches")
+    environment = dict(os.environ, PATH=f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}")
+    run = gimfo("check", "fvf", "--design", str(CASES / "design_point.toml"), "--spec", str(SPEC), "--jobs", "1",
+                cwd=tmp_path,
+                environment=environment)
+    assert run.returncode == 2
+    assert "ngspice failed" in run.stderr and ".sp:" in run.stderr and ".log" in run.stderr
+    assert "Traceback" not in run.stderr
+
+
+# the probe bench on a loop of known phase margin
+
+def test_probe_on_a_known_loop(tmp_path):
+    from gimfo.spice import bench_deck
+
+    deck = bench_deck(ROOT / "benches" / "fvf_stb.sp", [CASES / "cells" / "stb_two_pole.sp"], vdd=1.2)
+    figures = run_deck(deck, tmp_path)
+    frequency = np.logspace(5, 11, 200001)
+    s = 2j * math.pi * frequency
+    z1 = 1 / (1 / 100e3 + s * 1.59155e-12)
+    zx = 1 / (1 / 1e3 + s * 1.59155e-12)
+    zin = 1 / (1 / 10e3 + s * 1e-12)
+    loop = 1e-3 * z1 * 1e-3 * (1 / (1 / zx + 1 / zin))
+    k = np.nonzero(np.abs(loop) < 1)[0][0]
+    assert figures["ugf_mhz"] == pytest.approx(frequency[k] / 1e6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(180 + math.degrees(np.angle(loop[k])), abs=0.5)
+
+
+# the built check
+
+def pending_rows():
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def test_pending_rows_equal_the_prediction_misses():
+    record = built()
+    listed = {key.split(":")[-1] for key in pending_rows() if key.startswith("gimfo:prediction:fvf:")}
+    assert listed == set(record["misses"])
+
+
+def test_pending_rows_name_every_device_out_of_saturation():
+    record = built()
+    rows = pending_rows()
+    devices = {entry["device"] for entry in record["saturation"]}
+    if devices:
+        assert all(device.upper() in rows["gimfo:check:fvf:saturation"] for device in devices)
+    else:
+        assert "gimfo:check:fvf:saturation" not in rows
+
+
+def test_pending_row_for_a_missed_phase_margin_goal():
+    record = built()
+    missed = record["rows"]["phase_margin"]["simulated"] < check.PHASE_MARGIN_GOAL
+    assert ("gimfo:check:fvf:phase_margin" in pending_rows()) is missed
+
+
+def test_level_shift_sigma_against_pelgrom():
+    # by hand: the level shift is V_SG of M1 at the mirror's current, so its sigma is M1's threshold
+    # mismatch and the mirror's current mismatch over M1's g_m/I_D, with g_m/I_D read from the tables
+    record = built()
+    design = load_fvf(record["design"])
+    typical = next(p for p in record["points"] if p["corner"] == "typ" and p["temp"] == 27.0)["simulated"]
+    devices = design.devices
+    avt_n, avt_p = 0.0039, 0.0022
+    area = lambda name: devices[name].total_w_um * devices[name].units * devices[name].l_um
+    sigma_m1 = avt_p / math.sqrt(area("m1"))
+
+    library = fvf.Library(ROOT / "build" / "lut")
+    nmos = library.device("sg13_lv_nmos", "tt")
+    pmos = library.device("sg13_lv_pmos", "tt")
+    unit = design.ibias_ua * 1e-6 / devices["m4"].units / devices["m3"].total_w_um
+    gates = np.linspace(0.2, 1.0, 801)
+    current = nmos.value("id", gates, gates, 0.0, devices["m3"].l_um, 27.0)
+    gate = float(np.interp(unit, current, gates))
+    gm_id3 = nmos.gm_id(gate, gate, 0.0, length=devices["m3"].l_um, temp=27.0)
+    vsg1 = typical["op.level_shift_mv"] / 1e3
+    vsd1 = typical["op.vsd1_mv"] / 1e3
+    gm_id1 = pmos.gm_id(vsg1, vsd1, 0.0, length=devices["m1"].l_um, temp=27.0)
+    mirror = gm_id3 * math.hypot(avt_n / math.sqrt(area("m3")), avt_n / math.sqrt(area("m4")))
+    hand = math.hypot(sigma_m1, mirror / gm_id1) * 1e3
+
+    simulated = record["rows"]["level_shift_sigma"]["simulated"]
+    assert simulated == pytest.approx(hand, rel=0.35)
+
+
+def test_probe_phase_margin_against_the_closed_loop_peaking():
+    # a second-order loop with this phase margin peaks as a closed loop of the damping it implies
+    record = built()
+    worst = max(record["points"], key=lambda p: p["simulated"]["ac.peaking_db"])
+    peaking = 10 ** (worst["simulated"]["ac.peaking_db"] / 20)
+    margin = worst["simulated"]["stb.pm_deg"]
+    damping = np.linspace(0.05, 1.0, 20000)
+    implied = np.degrees(np.arctan(2 * damping / np.sqrt(np.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+    if peaking > 1.001:
+        zeta = math.sqrt((1 - math.sqrt(1 - 1 / peaking ** 2)) / 2)
+        assert margin == pytest.approx(float(np.interp(zeta, damping, implied)), abs=12)
+    else:
+        assert margin >= float(np.interp(1 / math.sqrt(2), damping, implied)) - 12

@@ -1,19 +1,19 @@
 # gimfo
 
-gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. Its design and measured figures are described in doc/fvf.rst, and the sizing step in doc/sizing.rst.
+gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. Its design and measured figures are described in doc/fvf.rst, the sizing step in doc/sizing.rst and the check of its predictions in doc/check.rst.
 
 On a fresh machine:
 
     make
     make test
 
-`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, sizes gimfo_fvf from specs/vga_buffer.toml, renders its netlist and draws its layout. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
+`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, sizes gimfo_fvf from specs/vga_buffer.toml, renders its netlist, draws its layout and checks the sizing's predictions against simulation of the schematic. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
 
 The sign-off step is
 
     signoff run signoff/fvf.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds two rows of the project's own, noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds four rows of the project's own: noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source, and span_below and span_above, which hold the span with the input 30 mV off v(vcm).
 
 ## What the machine needs
 
@@ -23,6 +23,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 | a Python package index (PyPI) | numpy, scipy, matplotlib, jinja2, gdstk, pytest and the build backend flit_core, installed into .venv by `make` |
 | the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk) | models, PCells, technology parameters and rule decks |
 | ngspice 45 | every testbench, with the kit's OSDI models |
+| the sky130A kit under $PDK_ROOT | only for `gimfo check sky130-follower` |
 | KLayout 0.30 | the kit's SG13_dev PCells, stage one of `gimfo layout` |
 | signoff | DRC, LVS, extraction and the testbenches on the extracted netlist against the locked limits |
 
@@ -36,7 +37,10 @@ signoff is installed on the machine and is not part of this repository. It runs 
 | `gimfo size fvf [--spec FILE] [--minimise noise\|current\|area]` | build/fvf/design.toml, build/fvf/prediction.json, build/fvf/gimfo_fvf.spice, build/fvf/gimfo_fvf_probe.spice and the passives' runs in build/fvf/passives/ (doc/sizing.rst) |
 | `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice from build/fvf/design.toml through gimfo/templates/fvf.spice.j2 |
 | `gimfo layout fvf [--design FILE]` | build/fvf/devices.json (the PCell request), build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
+| `gimfo check fvf [--design FILE] [--samples N]` | build/fvf/check.json and build/fvf/check.md, one folder a run under build/fvf/check/ (doc/check.rst) |
+| `gimfo check sky130-follower` | build/sky130_follower/, the lesson's follower on sky130A, printed beside the lesson's figures |
 | `make build` | the design point, the netlist and the layout |
+| `make mc` | `gimfo check fvf` with 300 mismatch samples |
 | `signoff run signoff/fvf.toml` | build/signoff/fvf/, which holds report.json and each tool's scripts, logs and netlists |
 
 `make clean` removes build/ and everything in it. The virtual environment .venv stays.
@@ -49,7 +53,7 @@ The design point is written by `gimfo size fvf` from the specification and the d
 
 | Path | Holds |
 |---|---|
-| gimfo/ | the Python package: device tables (lut.py, tables.py), equation layer (equations.py), the buffer's operating point and predictions (fvf.py) and the sizing search (size.py) |
+| gimfo/ | the Python package: device tables (lut.py, tables.py), equation layer (equations.py), the buffer's operating point and predictions (fvf.py), the sizing search (size.py) and the check (check.py) |
 | gimfo/templates/ | the Jinja2 netlist template |
 | gimfo/layout/ | the PCell script and the gdstk assembly |
 | benches/ | ngspice testbenches shared by sign-off and the project's own runs |
