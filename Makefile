@@ -13,10 +13,13 @@ SOURCES := $(wildcard gimfo/*.py gimfo/templates/*.j2)
 LAYOUT_SOURCES := $(wildcard gimfo/layout/*.py)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# the own rule measurement needs a python with the klayout module
+export PYTHON_EXE ?= /opt/eda/bin/python3
+RULES := build/fvf/rules.txt
 
-.PHONY: all build design netlist layout tables check mc test clean
+.PHONY: all build design netlist layout rules tables check mc test clean
 
-all: tables build check
+all: tables build rules check
 
 $(BIN)/activate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -45,6 +48,13 @@ $(NETLIST): $(DESIGN) $(SOURCES) $(BIN)/activate
 
 $(LAYOUT): $(DESIGN) $(SOURCES) $(LAYOUT_SOURCES) $(BIN)/activate
 	$(GIMFO) layout fvf --design $(DESIGN)
+
+rules: $(RULES)
+
+$(RULES): $(LAYOUT) $(wildcard gimfo/rules/*.py)
+	$(PYTHON_EXE) -m gimfo.rules.measure $(LAYOUT) > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
 
 check: $(CHECK)
 

@@ -63,7 +63,7 @@ A finding that is not covered yet names the step that builds its cover, as numbe
      - A full grid over lengths, g_m/I_D, currents, ratios and Cc is 1.7 million candidates, each predicted at 9 points with about 500 table look-ups. That takes 190 s to 375 s on 2 cores against a budget of 30 s.
      - over budget
      - Every candidate is screened at tt 27 °C first, and only the survivors are predicted at the other corners. Cc and the ratios follow from closed forms. The budget states the grid and the candidate count.
-     - ``gimfo size fvf`` screens about 10^6 candidates at tt 27 °C and predicts at most 1000 at every corner point, and prints the count and the time. The search takes about 40 s on one core, over the 30 s budget (doc/sizing.rst).
+     - ``gimfo size fvf`` screens about 10^6 candidates at tt 27 °C and predicts at most 1000 at every corner point, and prints the count and the time. The search of the default specification took 25.7 s on one core (doc/sizing.rst).
 
 Second review
 -------------

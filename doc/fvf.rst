@@ -340,12 +340,124 @@ The gain and the supply current are the rows with the least margin. The sizing m
 Corners and crossings
 ---------------------
 
-Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The specification fixes the supply at 1.2 V, so no low-supply point applies. The operating-point testbench on the schematic shows the sized block working at all ten points, with M1 holding 0.32 V to 0.41 V and the output between 0.70 V and 0.85 V. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and were not run.
+Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The operating-point testbench on the schematic shows the sized block working at all ten points, with M1 holding 0.32 V to 0.41 V and the output between 0.70 V and 0.85 V.
+
+The crossings were also run once outside CI with ``gimfo check fvf --crossings``, which runs the corner testbenches of the check on the schematic at the points below, and 30 mismatch samples (seeds 1 to 30) at both passive crossings at 85 °C, where the review of the starting design found the span and the supply current closest to their limits. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and run with typical passives. The specification fixes the supply at 1.2 V, so no low-supply point is a corner, and the runs at 1.14 V and 1.26 V at the fast, hot point are informative only. The run wrote build/fvf/crossings.md and made 300 ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Gain
+     - R_out (Ω)
+     - Bandwidth (MHz)
+     - Noise (nV/√Hz)
+     - Supply (µA)
+     - Span (mV)
+     - Out of saturation
+   * - slow, 0 °C
+     - 0.933
+     - 29.5
+     - 275
+     - 4.69
+     - 488
+     - 449
+     - none
+   * - fast, 85 °C
+     - 0.928
+     - 32.4
+     - 258
+     - 5.82
+     - 517
+     - 323
+     - none
+   * - slow_fast_passives, 0 °C
+     - 0.930
+     - 31.1
+     - 325
+     - 4.79
+     - 462
+     - 344
+     - M5R by 34 mV
+   * - slow_fast_passives, 85 °C
+     - 0.928
+     - 36.2
+     - 265
+     - 5.85
+     - 463
+     - 306
+     - M5R by 26 mV
+   * - fast_slow_passives, 0 °C
+     - 0.932
+     - 27.4
+     - 258
+     - 4.70
+     - 543
+     - 359
+     - none
+   * - fast_slow_passives, 85 °C
+     - 0.927
+     - 32.1
+     - 199
+     - 5.73
+     - 545
+     - 306
+     - M2 by 41 mV, M2R by 31 mV
+   * - sf, 0 °C
+     - 0.933
+     - 28.2
+     - 289
+     - 4.77
+     - 512
+     - 406
+     - none
+   * - sf, 85 °C
+     - 0.929
+     - 32.7
+     - 230
+     - 5.81
+     - 515
+     - 370
+     - none
+   * - fs, 0 °C
+     - 0.932
+     - 29.6
+     - 300
+     - 4.73
+     - 489
+     - 400
+     - none
+   * - fs, 85 °C
+     - 0.930
+     - 34.4
+     - 241
+     - 5.78
+     - 490
+     - 364
+     - none
+   * - fast, 85 °C, 1.14 V
+     - 0.927
+     - 34.1
+     - 255
+     - 5.85
+     - 486
+     - 299
+     - none
+   * - fast, 85 °C, 1.26 V
+     - 0.929
+     - 30.9
+     - 260
+     - 5.79
+     - 549
+     - 348
+     - none
+
+No binding row is missed at any of these points, and the peaking stays below 0.06 dB. Over the 30 samples at the slow corner with fast passives at 85 °C the span fell to 268 mV at least (mean 305 mV, sigma 15 mV) and the supply current rose to 470 µA at most. At the fast corner with slow passives at 85 °C the span fell to 275 mV (mean 306 mV, sigma 17 mV) and the supply current rose to 553 µA (mean 545 µA, sigma 4.8 µA). The block keeps working at both supplies off 1.2 V, and at 1.26 V its supply current of 549 µA would still meet the 600 µA limit.
 
 Faults
 ------
 
-Four planted faults are part of the sign-off configuration. Each is a patch that sign-off applies to a copy of the project before it builds the design point, netlist and layout again, or before it runs the test that must catch it.
+Five planted faults are part of the sign-off configuration. Each is a patch that sign-off applies to a copy of the project before it builds the design point, netlist and layout again, or before it runs the test that must catch it.
 
 .. list-table::
    :header-rows: 1
@@ -362,6 +474,9 @@ Four planted faults are part of the sign-off configuration. Each is a patch that
    * - poly_spacing_cut
      - the first ibf gate-bus segment lengthened to 0.10 µm from the dummy's gate
      - drc, rule Gat.b
+   * - guard_ring_removed
+     - the p-tap ring left out of the layout
+     - the own LU.b measurement (``make rules``), which finds no substrate tie for the NMOS row
    * - gmb_dropped
      - g_mb dropped from the follower gain of the equation layer
      - tests/test_equations.py, whose lesson gain of 0.8414 comes out as 0.994

@@ -23,7 +23,7 @@ Operating point
 
 A design is evaluated at a corner point by solving its DC operating point over the tables, with every device at V_SB = 0 because each body is tied to its source. The mirror diode M4 sets the gate of the sinks. The replica branch is solved for v(xr) and v(vcm), with RT taken from the passives' fit at that corner point, and the main path for v(x) and v(out) with the input held at v(vcm). The passives are measured in ngspice at every corner point, rppd as a straight line in its length and cap_cmim as area and perimeter terms. The small-signal values then come from the tables at that operating point. The bias noise of M4 and RF reaches M3 through the RF-CF low-pass, and CF, a gate longer than any table, takes the capacitance per area of the 1 µm gate.
 
-The span is predicted by the same rule as the span testbench, on a DC sweep of the input ±0.5 V about v(vcm) in 4 mV steps, each point solved from its neighbour. The mismatch rows come from the kit's threshold mismatch (delvto_mm over the root of each instance's gate area), with the block's sensitivity to each device found by solving it again with that threshold moved by 1 mV. The level-shift sigma is predicted directly. The span under mismatch is the lower of the spans with the input held 2.04 σ of V_SD1 above and below v(vcm), 2.04 being the expected greatest of 30 normal samples. The gain under mismatch is the typical gain.
+The span is predicted by the same rule as the span testbench, on a DC sweep of the input ±0.5 V about v(vcm) in 3 mV steps. One sweep gives the span at v(vcm) and with the quiescent input held 30 mV below and above it, as in the testbench. The mismatch rows come from the kit's threshold mismatch (delvto_mm over the root of each instance's gate area), with the block's sensitivity to each device found by solving it again with that threshold moved by 1 mV. The level-shift sigma is predicted directly. The span under mismatch is the lower of the spans with the input held 2.04 σ of V_SD1 above and below v(vcm), 2.04 being the expected greatest of 30 normal samples. The gain under mismatch is the typical gain.
 
 Search
 ------
@@ -58,7 +58,7 @@ Every candidate is screened at the typical corner and 27 °C against the design 
 
 A candidate is kept where every binding row keeps its design margin at every corner point, M1 and M3 stay saturated, M2, M4 and the replica devices leave saturation by 50 mV at most, and v(vcm) stays at 0.16 V or more. The kept candidates are ranked by whether every device stays saturated everywhere, then by the objective at its worst corner point, then by the other two objectives and last by the sizes themselves, so the order is total. The spans and the mismatch rows are predicted in that order, 20 candidates at a time, the spans at 85 °C first because they are least there. The VGA holds the input at v(vcm) only within its offset, so the spans with the input held 30 mV below and above v(vcm), the project's own rows span_below and span_above, must keep 220 mV beside the span row's 240 mV. The first candidate that keeps all of them is the design. When none is left, the command names the binding row and the best margin found, and exits with status 2.
 
-On this machine the search takes about 100 s on one core, of which about 11 s is the screening and most of the rest the span sweeps (``gimfo size fvf`` prints the count and the time). That is over the 30 s of the budget.
+The span sweep solves all its points at once by Newton's method from the line through the quiescent point, and steps from point to point only where that does not converge. On this machine the search of the default specification screened 997920 candidates, kept 5646 and predicted 1000 at every corner point in 25.7 s on one core, of which about 11 s is the screening (``gimfo size fvf`` prints the counts and the time). That is within the 30 s of the budget.
 
 The design
 ----------

@@ -51,12 +51,15 @@ def corner_lines(point):
     ]
 
 
-def sample_lines(seed):
+TYPICAL = fvf.Point("typ", "tt", "typ", "typ", 27.0)
+
+
+def sample_lines(seed, point=TYPICAL):
     return [
-        ".lib cornerMOSlv.lib mos_tt_mismatch",
-        ".lib cornerRES.lib res_typ_mismatch",
-        ".lib cornerCAP.lib cap_typ_mismatch",
-        ".temp 27",
+        f".lib cornerMOSlv.lib mos_{point.process}_mismatch",
+        f".lib cornerRES.lib res_{point.res}_mismatch",
+        f".lib cornerCAP.lib cap_{point.cap}_mismatch",
+        f".temp {point.temp:g}",
         f".options seed={seed}",
     ]
 
@@ -99,36 +102,36 @@ def _run(job):
     return figures
 
 
-def jobs_for(design, netlist, probe, grid, seeds, folder):
+def jobs_for(design, netlist, probe, grid, seeds, folder, sampled=TYPICAL):
     jobs, keys = [], []
     for point in grid:
         lines = corner_lines(point)
-        tag = f"{point.corner}_{point.temp:g}"
+        tag = f"{point.corner}_{point.temp:g}" + ("" if point.vdd == 1.2 else f"_{point.vdd:g}v")
         for bench, expected in CORNER_BENCHES.items():
             include = probe if bench == "stb" else netlist
-            text = bench_deck(BENCHES / f"fvf_{bench}.sp", [include], vdd=1.2, lines=lines)
+            text = bench_deck(BENCHES / f"fvf_{bench}.sp", [include], vdd=point.vdd, lines=lines)
             jobs.append((bench, text, folder / bench / tag, expected))
             keys.append(("point", point, bench))
-        text = bench_deck_text(saturation_deck(design, netlist), netlist, lines)
+        text = bench_deck_text(saturation_deck(design, netlist), netlist, lines, point.vdd)
         jobs.append(("saturation", text, folder / "saturation" / tag, ()))
         keys.append(("point", point, "saturation"))
     for seed in seeds:
         for bench in SAMPLE_BENCHES:
-            text = bench_deck(BENCHES / f"fvf_{bench}.sp", [netlist], vdd=1.2, lines=sample_lines(seed))
+            text = bench_deck(BENCHES / f"fvf_{bench}.sp", [netlist], vdd=sampled.vdd, lines=sample_lines(seed, sampled))
             jobs.append((bench, text, folder / "samples" / bench / str(seed), CORNER_BENCHES[bench]))
             keys.append(("sample", seed, bench))
     return jobs, keys
 
 
-def bench_deck_text(text, netlist, lines):
+def bench_deck_text(text, netlist, lines, vdd=1.2):
     title, _, body = text.partition("\n")
-    head = [title, ".param vdd = 1.2", *lines, f".include {Path(netlist).resolve()}"]
+    head = [title, f".param vdd = {vdd}", *lines, f".include {Path(netlist).resolve()}"]
     return "\n".join(head) + "\n" + body
 
 
-def simulate(design, netlist, probe, grid, seeds, folder, workers=None, report=print):
+def simulate(design, netlist, probe, grid, seeds, folder, workers=None, report=print, sampled=TYPICAL):
     folder = Path(folder)
-    jobs, keys = jobs_for(design, netlist, probe, grid, seeds, folder)
+    jobs, keys = jobs_for(design, netlist, probe, grid, seeds, folder, sampled)
     workers = workers or len(os.sched_getaffinity(0))
     start = time.monotonic()
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -381,3 +384,75 @@ def check_sky130_follower(folder, report=print):
     for name, lesson in LESSON.items():
         report(f"{name:<8} {figures[name]:>10.4f} {lesson:>8.4f}")
     return figures
+
+
+def crossing_points():
+    """The points that the specification's ranges allow beside its corners, for runs outside CI."""
+    grid = [fvf.Point("slow", "ss", "wcs", "wcs", 0.0), fvf.Point("fast", "ff", "bcs", "bcs", 85.0)]
+    for temp in (0.0, 85.0):
+        grid += [fvf.Point("slow_fast_passives", "ss", "bcs", "bcs", temp),
+                 fvf.Point("fast_slow_passives", "ff", "wcs", "wcs", temp),
+                 fvf.Point("sf", "sf", "typ", "typ", temp), fvf.Point("fs", "fs", "typ", "typ", temp)]
+    # the supply is fixed at 1.2 V, so these two only tell what the block does off it
+    grid += [fvf.Point("fast", "ff", "bcs", "bcs", 85.0, 1.14), fvf.Point("fast", "ff", "bcs", "bcs", 85.0, 1.26)]
+    return grid
+
+
+def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, report=print):
+    """The corner benches at the crossing points and mismatch samples at both passive crossings at 85 degC,
+    each figure held against its row's limit."""
+    from gimfo.spec import load_spec
+
+    spec = load_spec(spec_path)
+    design = load_fvf(design_path)
+    build = Path(build)
+    netlist, probe = build / "gimfo_fvf.spice", build / "gimfo_fvf_probe.spice"
+    for path in (netlist, probe):
+        if not path.exists():
+            raise CheckError(f"{path} is missing, rendered by `gimfo size fvf` (or `make netlist`)")
+
+    folder = build / "crossings"
+    points, _, runs = simulate(design, netlist, probe, crossing_points(), (), folder, workers, report)
+    spread = {}
+    for corner in (fvf.Point("slow_fast_passives", "ss", "bcs", "bcs", 85.0),
+                   fvf.Point("fast_slow_passives", "ff", "wcs", "wcs", 85.0)):
+        _, sampled, count = simulate(design, netlist, probe, (), range(1, samples + 1),
+                                     folder / f"samples_{corner.corner}", workers, report, corner)
+        spread[corner.label] = statistics(sampled)
+        spread[corner.label]["op.idd_ua"] = {
+            "mean": float(np.mean([f["op.idd_ua"] for f in sampled.values()])),
+            "sigma": float(np.std([f["op.idd_ua"] for f in sampled.values()], ddof=1)),
+            "worst": float(max(f["op.idd_ua"] for f in sampled.values())),
+            "worst_sample": max(sampled, key=lambda seed: sampled[seed]["op.idd_ua"]),
+        }
+        runs += count
+
+    lines = [f"# gimfo_fvf at the crossing points", "", f"{runs} ngspice runs of the schematic of {design_path}.", "",
+             "| Point | " + " | ".join(row.name for row in spec.rows.values() if row.samples is None
+                                     and not row.figure.endswith(".area_um2")) + " | Out of saturation |",
+             "|---" * (2 + sum(1 for row in spec.rows.values() if row.samples is None
+                                and not row.figure.endswith(".area_um2"))) + "|"]
+    misses = []
+    for point, figures in points.items():
+        cells = []
+        for row in spec.rows.values():
+            if row.samples is not None or row.figure.endswith(".area_um2"):
+                continue
+            value = figures[row.figure]
+            held = value >= row.limit if row.sense == "min" else value <= row.limit
+            cells.append(f"{value:.4g}" + ("" if held else " (miss)"))
+            if not held and not row.stretch:
+                misses.append(f"{row.name} at {point.label}: {value:.4g}")
+        low = [f"{name.split('.')[1]} {value * 1e3:.0f} mV" for name, value in sorted(figures.items())
+               if name.startswith("saturation.") and value < 0]
+        lines.append(f"| {point.label} | " + " | ".join(cells) + f" | {', '.join(low) or 'none'} |")
+    lines += ["", "| Samples | Figure | Mean | Sigma | Worst | Sample |", "|---|---|---|---|---|---|"]
+    for label, stats in spread.items():
+        for figure, entry in stats.items():
+            lines.append(f"| {label} | {figure} | {entry['mean']:.4g} | {entry['sigma']:.3g} | {entry['worst']:.4g} | "
+                         f"{entry['worst_sample']} |")
+    lines += ["", "Binding rows missed: " + ("; ".join(misses) if misses else "none")]
+    text = "\n".join(lines) + "\n"
+    (build / "crossings.md").write_text(text)
+    report(text)
+    return [build / "crossings.md"]

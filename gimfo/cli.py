@@ -41,10 +41,13 @@ def size(args):
 
 
 def check(args):
-    from gimfo.check import check_fvf, check_sky130_follower
+    from gimfo.check import check_fvf, check_sky130_follower, crossings_fvf
 
     if args.block == "sky130-follower":
         check_sky130_follower(BUILD / "sky130_follower")
+        return
+    if args.crossings:
+        crossings_fvf(args.design, args.spec, BUILD / "fvf", args.samples, args.jobs)
         return
     for path in check_fvf(args.design, args.spec, BUILD / "fvf", args.tables, args.samples, args.jobs):
         print(f"wrote {path}")
@@ -97,6 +100,8 @@ def main(argv=None):
     command.add_argument("--tables", type=Path, default=BUILD / "lut")
     command.add_argument("--samples", type=int, default=30, help="mismatch samples, seeds 1 to SAMPLES")
     command.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: cores)")
+    command.add_argument("--crossings", action="store_true",
+                         help="run at the crossing points and sample both passive crossings at 85 degC instead")
     command.set_defaults(handler=check)
 
     command = commands.add_parser("lut", help="build the device tables")

@@ -34,10 +34,12 @@ class Point:
     res: str
     cap: str
     temp: float
+    vdd: float = 1.2
 
     @property
     def label(self):
-        return f"{self.corner} {self.temp:g} degC"
+        supply = "" if self.vdd == 1.2 else f" {self.vdd:g} V"
+        return f"{self.corner} {self.temp:g} degC{supply}"
 
 
 def points(spec, temps):
@@ -306,33 +308,38 @@ class Block:
         """V_DS - V_Dsat of each device of the main path, mirror and replica."""
         return {name: vds - self.small(name, "vdsat", vgs, vds) for name, (vgs, vds) in self.biases().items()}
 
-    def spans(self, offsets=(0.0,)):
-        """The span rule of the span testbench on one large-signal sweep about v(vcm), in V, for the
-        quiescent input at v(vcm) plus each offset, as the testbench does for its three spans."""
-        vcm = self.quiescent["in"]
+    def sweep(self, centre):
+        """v(out) over the span testbench's sweep of the input about centre, every point solved at once
+        from the line through the quiescent point, or stepped from it where that does not converge."""
         steps = np.round(np.arange(-SPAN_REACH, SPAN_REACH + SPAN_STEP / 2, SPAN_STEP), 6)
+
+        # the sweep runs along a leading axis, so that it broadcasts against the batch's widths
+        vin = np.asarray(centre) + steps.reshape((-1,) + (1,) * np.ndim(centre))
+        start = (np.broadcast_to(self.quiescent["x"], vin.shape).copy(),
+                 np.clip(self.quiescent["out"] + vin - self.quiescent["in"], 0.0, self.vdd))
+        try:
+            return steps, np.moveaxis(self.main(vin, start)[1], 0, -1)
+        except PredictionError:
+            pass
         middle = int(np.argmin(np.abs(steps)))
-        outs = np.empty(vcm.shape + (steps.size,))
+        outs = np.empty(vin.shape)
         for order in (range(middle, steps.size), range(middle, -1, -1)):
             state = (self.quiescent["x"], self.quiescent["out"])
             for k in order:
-                state = self.main(vcm + steps[k], state)
-                outs[..., k] = state[1]
+                state = self.main(vin[k], state)
+                outs[k] = state[1]
+        return steps, np.moveaxis(outs, 0, -1)
+
+    def spans(self, offsets=(0.0,)):
+        """The span rule of the span testbench on one large-signal sweep about v(vcm), in V, for the
+        quiescent input at v(vcm) plus each offset, as the testbench does for its three spans."""
+        steps, outs = self.sweep(self.quiescent["in"])
         return [span_rule(steps, outs, int(np.argmin(np.abs(steps - offset)))) for offset in offsets]
 
     def shifted_span(self, offset):
         """The span with the whole sweep and its quiescent point moved off v(vcm) by offset, in V."""
-        centre = self.quiescent["in"] + offset
-        steps = np.round(np.arange(-SPAN_REACH, SPAN_REACH + SPAN_STEP / 2, SPAN_STEP), 6)
-        middle = int(np.argmin(np.abs(steps)))
-        outs = np.empty(centre.shape + (steps.size,))
-        start = self.main(centre, (self.quiescent["x"], self.quiescent["out"]))
-        for order in (range(middle, steps.size), range(middle, -1, -1)):
-            state = start
-            for k in order:
-                state = self.main(centre + steps[k], state)
-                outs[..., k] = state[1]
-        return span_rule(steps, outs, middle)
+        steps, outs = self.sweep(self.quiescent["in"] + offset)
+        return span_rule(steps, outs, int(np.argmin(np.abs(steps))))
 
 
 # Pelgrom coefficients of the kit's threshold mismatch (its delvto_mm), in V um

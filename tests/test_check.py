@@ -212,3 +212,19 @@ def test_probe_phase_margin_against_the_closed_loop_peaking():
         assert margin == pytest.approx(float(np.interp(zeta, damping, implied)), abs=12)
     else:
         assert margin >= float(np.interp(1 / math.sqrt(2), damping, implied)) - 12
+
+
+def test_crossing_points_cover_the_ranges():
+    grid = check.crossing_points()
+    labels = {point.label for point in grid}
+    assert {"slow 0 degC", "fast 85 degC", "sf 0 degC", "sf 85 degC", "fs 0 degC", "fs 85 degC"} <= labels
+    assert {"slow_fast_passives 0 degC", "slow_fast_passives 85 degC", "fast_slow_passives 0 degC",
+            "fast_slow_passives 85 degC"} <= labels
+    assert {point.vdd for point in grid} == {1.14, 1.2, 1.26}
+    assert all(point.vdd == 1.2 or (point.process, point.temp) == ("ff", 85.0) for point in grid)
+
+
+def test_sample_lines_of_a_crossing():
+    lines = check.sample_lines(7, fvf.Point("x", "ss", "bcs", "bcs", 85.0))
+    assert lines == [".lib cornerMOSlv.lib mos_ss_mismatch", ".lib cornerRES.lib res_bcs_mismatch",
+                     ".lib cornerCAP.lib cap_bcs_mismatch", ".temp 85", ".options seed=7"]

@@ -7,7 +7,7 @@ On a fresh machine:
     make
     make test
 
-`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, sizes gimfo_fvf from specs/vga_buffer.toml, renders its netlist, draws its layout and checks the sizing's predictions against simulation of the schematic. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
+`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, sizes gimfo_fvf from specs/vga_buffer.toml, renders its netlist, draws its layout, measures two kit rules on it with the project's own script and checks the sizing's predictions against simulation of the schematic. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
 
 The sign-off step is
 
@@ -25,6 +25,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 | ngspice 45 | every testbench, with the kit's OSDI models |
 | the sky130A kit under $PDK_ROOT | only for `gimfo check sky130-follower` |
 | KLayout 0.30 | the kit's SG13_dev PCells, stage one of `gimfo layout` |
+| a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3) | the own rule measurement |
 | signoff | DRC, LVS, extraction and the testbenches on the extracted netlist against the locked limits |
 
 signoff is installed on the machine and is not part of this repository. It runs KLayout, Magic and Netgen for DRC, LVS and extraction. With PDK_ROOT set to a folder that holds no ihp-sg13g2 kit, `make test` stops at once with a message that names PDK_ROOT.
@@ -38,8 +39,10 @@ signoff is installed on the machine and is not part of this repository. It runs 
 | `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice from build/fvf/design.toml through gimfo/templates/fvf.spice.j2 |
 | `gimfo layout fvf [--design FILE]` | build/fvf/devices.json (the PCell request), build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
 | `gimfo check fvf [--design FILE] [--samples N]` | build/fvf/check.json and build/fvf/check.md, one folder a run under build/fvf/check/ (doc/check.rst) |
+| `gimfo check fvf --crossings` | build/fvf/crossings.md, the corner testbenches at the crossing points and mismatch samples at both passive crossings at 85 °C, run outside CI (doc/fvf.rst, section Corners and crossings) |
 | `gimfo check sky130-follower` | build/sky130_follower/, the lesson's follower on sky130A, printed beside the lesson's figures |
 | `make build` | the design point, the netlist and the layout |
+| `make rules` | build/fvf/rules.txt, the project's own LU.b and wide-metal measurement of the layout (doc/rules.rst), also run by `make` |
 | `make mc` | `gimfo check fvf` with 300 mismatch samples |
 | `signoff run signoff/fvf.toml` | build/signoff/fvf/, which holds report.json and each tool's scripts, logs and netlists |
 
@@ -60,6 +63,7 @@ The design point is written by `gimfo size fvf` from the specification and the d
 | specs/ | the buffer specification |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the block description and the design review |
+| gimfo/rules/ | the own rule measurement, a KLayout Python script run with $PYTHON_EXE |
 | benchmarks/ | timing scripts that are run by hand, outside the tests |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere, tests/faults the fault patches |
 | .ci/run | the CI entry |
