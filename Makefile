@@ -9,17 +9,19 @@ DESIGN := build/fvf/design.toml
 NETLIST := build/fvf/gimfo_fvf.spice
 LAYOUT := build/fvf/gimfo_fvf.gds
 CHECK := build/fvf/check.json
+VIEWS := build/views/fvf/gimfo_fvf.osdi
 SOURCES := $(wildcard gimfo/*.py gimfo/templates/*.j2)
 LAYOUT_SOURCES := $(wildcard gimfo/layout/*.py)
+VIEW_SOURCES := $(wildcard gimfo/views/*.py gimfo/views/*.j2)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 # the own rule measurement needs a python with the klayout module
 export PYTHON_EXE ?= /opt/eda/bin/python3
 RULES := build/fvf/rules.txt
 
-.PHONY: all build design netlist layout rules tables check mc test clean
+.PHONY: all build design netlist layout rules tables check views mc test clean
 
-all: tables build rules check
+all: tables build rules check views
 
 $(BIN)/activate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -60,6 +62,13 @@ check: $(CHECK)
 
 $(CHECK): $(DESIGN) $(NETLIST) $(SOURCES) $(wildcard benches/*.sp) $(BIN)/activate
 	$(GIMFO) check fvf --design $(DESIGN) --spec $(SPEC)
+
+views: $(VIEWS)
+
+# the compiled model is written last, so it stands for the symbol, the LEF and
+# the Verilog-A source
+$(VIEWS): $(DESIGN) $(NETLIST) $(LAYOUT) $(CHECK) $(SPEC) $(SOURCES) $(VIEW_SOURCES) $(BIN)/activate
+	$(GIMFO) views fvf --design $(DESIGN) --spec $(SPEC)
 
 # the 300-sample monte carlo, outside the default build
 mc: $(DESIGN) $(NETLIST) $(BIN)/activate

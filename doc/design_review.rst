@@ -18,7 +18,7 @@ A finding that is not covered yet names the step that builds its cover, as numbe
      - ``make`` ran ``gimfo views fvf``, which read the sign-off report for the datasheet before ``signoff run`` had written it, so CI stopped on a fresh machine before sign-off. A report left from an earlier run would have put old figures beside a new commit.
      - stops sign-off
      - The views (symbol, LEF, Verilog-A) read only the design, the layout and check.json. ``gimfo datasheet fvf`` runs after sign-off and stops on a report that is missing or older than the GDS.
-     - Not built yet, step 6 (views and datasheet). A test of the datasheet step on a missing and on a stale report comes with it.
+     - ``gimfo views fvf`` reads only the design point, the layout and check.json, and ``make`` runs it before sign-off. ``gimfo datasheet fvf`` runs after ``signoff run`` in CI, and tests/test_datasheet.py holds that it stops on a missing report and on a report older than the GDS.
    * - R2
      - A figure in dB near 0 dB has no usable relative error. A peaking prediction of 0.00 dB against 0.05 dB simulated, or a VGA step error of 0.00 dB against 0.23 dB, can never come within 15 %. The plan also let the locked pending list take rows of one other family only, so the first prediction miss would have broken the lock.
      - stops sign-off

@@ -53,6 +53,19 @@ def check(args):
         print(f"wrote {path}")
 
 
+def datasheet(args):
+    from gimfo.datasheet import datasheet_fvf
+
+    datasheet_fvf(args.spec, BUILD / "fvf", BUILD / "signoff" / "fvf")
+
+
+def views(args):
+    from gimfo.views import build_fvf
+
+    for path in build_fvf(args.design, args.spec, BUILD / "fvf", BUILD / "views" / "fvf"):
+        print(f"wrote {path}")
+
+
 def listed(kind):
     def parse(text):
         items = [item.strip() for item in text.split(",")]
@@ -70,9 +83,11 @@ def listed(kind):
 def main(argv=None):
     from gimfo import kit, lut as tables
     from gimfo.check import CheckError
+    from gimfo.datasheet import DatasheetError
     from gimfo.fvf import PredictionError
     from gimfo.size import SizingError
     from gimfo.spice import SpiceError
+    from gimfo.views import ViewsError
 
     parser = argparse.ArgumentParser(prog="gimfo")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -104,6 +119,17 @@ def main(argv=None):
                          help="run at the crossing points and sample both passive crossings at 85 degC instead")
     command.set_defaults(handler=check)
 
+    command = commands.add_parser("datasheet", help="write a block's datasheet after sign-off")
+    command.add_argument("block", choices=["fvf"])
+    command.add_argument("--spec", type=Path, default=Path("specs/vga_buffer.toml"))
+    command.set_defaults(handler=datasheet)
+
+    command = commands.add_parser("views", help="write a block's symbol, LEF abstract and Verilog-A model")
+    command.add_argument("block", choices=["fvf"])
+    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN)
+    command.add_argument("--spec", type=Path, default=Path("specs/vga_buffer.toml"))
+    command.set_defaults(handler=views)
+
     command = commands.add_parser("lut", help="build the device tables")
     command.add_argument("--device", type=listed(str), default=list(tables.DEVICES))
     command.add_argument("--L", type=listed(float), default=list(tables.DEFAULT_LENGTHS), help="lengths in um")
@@ -119,7 +145,7 @@ def main(argv=None):
     try:
         args.handler(args)
     except (DesignError, tables.TableError, SpiceError, kit.KitError, SizingError, PredictionError,
-            CheckError) as error:
+            CheckError, DatasheetError, ViewsError) as error:
         print(f"gimfo {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -129,3 +129,16 @@ def test_span_with_the_input_held_off_vcm(tmp_path):
     assert low["span_above_mv"] == pytest.approx(220, abs=3)
     assert high["span_below_mv"] == pytest.approx(220, abs=3)
     assert high["span_above_mv"] == pytest.approx(100, abs=3)
+
+
+def test_thd_of_a_known_polynomial(tmp_path):
+    # out = 0.7 + a1 x + a2 x^2 + a3 x^3: the second harmonic is a2 A^2 / 2 and the third a3 A^3 / 4,
+    # against a fundamental of a1 A + 3 a3 A^3 / 4
+    figures = measure(tmp_path, "thd", "thd_polynomial")
+    a1, a2, a3 = 0.95, 2.0, 4.0
+    for peak, name in ((0.05, "100mv"), (0.1, "200mv")):
+        fundamental = a1 * peak + 0.75 * a3 * peak ** 3
+        second, third = a2 * peak ** 2 / 2, a3 * peak ** 3 / 4
+        assert figures[f"hd2_{name}_pct"] == pytest.approx(100 * second / fundamental, rel=0.01)
+        assert figures[f"hd3_{name}_pct"] == pytest.approx(100 * third / fundamental, rel=0.01)
+        assert figures[f"thd_{name}_pct"] == pytest.approx(100 * math.hypot(second, third) / fundamental, rel=0.01)

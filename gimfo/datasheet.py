@@ -1,0 +1,286 @@
+import csv
+import json
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from gimfo import fvf
+from gimfo.check import corner_lines
+from gimfo.spec import load_spec
+from gimfo.spice import SpiceError, run_deck
+
+PORTS = [
+    ("vdd", "supply", "1.2 V"),
+    ("vss", "supply", "ground and substrate"),
+    ("in", "input", "signal from the VGA, quiescent level equal to v(vcm)"),
+    ("out", "output", "drives 2 kΩ ∥ 1 pF to ground"),
+    ("ibias", "input", "20 µA sunk into the mirror, from the chip's bias generator"),
+    ("vcm", "output", "preferred input level, the reference of the VGA's common-mode feedback"),
+]
+SWEEP_POINTS = {"typ": 27.0, "slow": 85.0, "fast": 0.0}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def commit():
+    """The checkout's commit, marked where the work tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "no git checkout"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path}: missing, written by {what}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise DatasheetError(f"{path}: not valid JSON ({error})") from None
+
+
+def number(path, where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{path}: {where}: expected a number, found {value!r}")
+    return float(value)
+
+
+def extracted_values(path):
+    """Each row's extracted figure at each corner point, from sign-off's values.csv."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path}: missing, written by `signoff run signoff/fvf.toml`")
+    values = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            if record.get("netlist") != "layout" or "temp=" not in record.get("where", ""):
+                continue
+            try:
+                value = float(record["value"])
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{path}: row {record.get('row')}: garbled value {record.get('value')!r}")
+            corner, temp = record["where"].split(" temp=")
+            values.setdefault(record["row"], {})[(corner, float(temp))] = value
+    return values
+
+
+def gather(spec_path, check_path, report_path, gds_path, values_path):
+    spec = load_spec(spec_path)
+    check = read_json(check_path, "`gimfo check fvf`")
+    report_path, gds_path = Path(report_path), Path(gds_path)
+    report = read_json(report_path, "`signoff run signoff/fvf.toml`")
+    if not gds_path.exists():
+        raise DatasheetError(f"{gds_path}: missing, drawn by `gimfo layout fvf`")
+    if report_path.stat().st_mtime < gds_path.stat().st_mtime:
+        raise DatasheetError(f"{report_path}: older than {gds_path}, run `signoff run signoff/fvf.toml` again")
+
+    items = {item.get("name"): item for item in report.get("checks", {}).get("spec", {}).get("items", [])}
+    figures = report.get("checks", {}).get("spec", {}).get("figures", {})
+    rows = []
+    for row in spec.rows.values():
+        # stretch rows stand in the figures and the notes only, binding rows in the items too
+        if f"spec.{row.name}" not in figures or (not row.stretch and row.name not in items):
+            raise DatasheetError(f"{report_path}: the spec section has no row {row.name}")
+        entry = check.get("rows", {}).get(row.name)
+        if entry is None:
+            raise DatasheetError(f"{check_path}: rows: no row {row.name}")
+        predicted = None if entry.get("prediction") is None else number(check_path, f"rows.{row.name}.prediction",
+                                                                         entry["prediction"])
+        schematic = number(check_path, f"rows.{row.name}.simulated", entry.get("simulated"))
+        extracted = number(report_path, f"spec.{row.name}", figures[f"spec.{row.name}"].get("value"))
+        rows.append({
+            "row": row, "predicted": predicted, "predicted_at": entry.get("prediction_at", ""),
+            "schematic": schematic, "schematic_at": entry.get("simulated_at", ""),
+            "extracted": extracted, "extracted_at": extracted_where(text_of(report, row, items)),
+            "verdict": verdict_of(report, row, items),
+        })
+    return spec, check, report, rows, extracted_values(values_path)
+
+
+def text_of(report, row, items):
+    if row.name in items:
+        return items[row.name].get("text", "")
+    notes = report["checks"]["spec"].get("notes", [])
+    return next((note for note in notes if note.startswith(f"stretch row {row.name},")), "")
+
+
+def verdict_of(report, row, items):
+    if row.name in items:
+        return items[row.name].get("status", "?")
+    note = text_of(report, row, items)
+    return "met (stretch)" if ", met:" in note else "missed (stretch)" if note else "?"
+
+
+def extracted_where(text):
+    """The place sign-off names after 'at' in an item's text, such as 'slow_fast_passives temp=85'."""
+    if " at " not in text:
+        return ""
+    return text.split(" at ", 1)[1].split(";")[0].strip()
+
+
+def corner_plot(row, check, extracted, folder):
+    """One row against corner and temperature: predicted, schematic and extracted, with its limit."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    spec_row = row["row"]
+    points = [(point["corner"], float(point["temp"])) for point in check["points"]]
+    labels = [f"{corner}\n{temp:g} °C" for corner, temp in points]
+    series = {
+        "predicted": [point["predicted"].get(spec_row.figure) for point in check["points"]],
+        "schematic": [point["simulated"].get(spec_row.figure) for point in check["points"]],
+        "extracted": [extracted.get(spec_row.name, {}).get(key) for key in points],
+    }
+    figure, axis = plt.subplots(figsize=(11, 4))
+    positions = np.arange(len(points))
+    plotted = {}
+    for (name, values), marker in zip(series.items(), ("o", "s", "^")):
+        keep = [k for k, value in enumerate(values) if value is not None]
+        plotted[name] = [values[k] for k in keep]
+        axis.plot(positions[keep], plotted[name], marker, label=name)
+    axis.axhline(spec_row.limit, color="red", linestyle="--", label=f"limit ({spec_row.sense} {spec_row.limit:g})")
+    axis.set_xticks(positions, labels, fontsize=7, rotation=45, ha="right")
+    axis.set_ylabel(f"{spec_row.name} ({spec_row.unit})")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    path = Path(folder) / f"{spec_row.name}.png"
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return path, plotted
+
+
+SWEEP_DECK = """* gimfo_fvf gain and input-referred noise against frequency
+.param ibias_ref = 20u
+vdd vdd 0 1.2
+iref vdd ib {{ibias_ref}}
+xdut vdd 0 in out ib vcm gimfo_fvf
+evcm vcmb 0 vcm 0 1
+rcm vcmb vcmf 1meg noisy=0
+ccm vcmf 0 1n
+ein inb 0 vcmf 0 1
+vsig in inb dc 0 ac 1
+rl out 0 2k
+cl out 0 1p
+.control
+ac dec 20 1e5 1e10
+let gain = mag(v(out))
+let points = length(gain)
+echo "points = $&points"
+wrdata {folder}/gain.txt gain
+noise v(out) vsig dec 20 1e5 1e10
+setplot noise1
+wrdata {folder}/noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+def frequency_sweeps(netlist, folder):
+    """Gain and input-referred noise of the extracted netlist at the typical and the two extreme corners."""
+    sweeps = {}
+    for corner, temp in SWEEP_POINTS.items():
+        point = {"typ": fvf.Point("typ", "tt", "typ", "typ", temp), "slow": fvf.Point("slow", "ss", "wcs", "wcs", temp),
+                 "fast": fvf.Point("fast", "ff", "bcs", "bcs", temp)}[corner]
+        run = Path(folder) / f"{corner}_{temp:g}"
+        run.mkdir(parents=True, exist_ok=True)
+        deck = SWEEP_DECK.format(folder=run.resolve())
+        title, _, body = deck.partition("\n")
+        deck = "\n".join([title, *corner_lines(point), f".include {Path(netlist).resolve()}", body])
+        run_deck(deck, run, name="sweep", kit="ihp-sg13g2", count=1)
+        try:
+            gain = np.loadtxt(run / "gain.txt")
+            noise = np.loadtxt(run / "noise.txt")
+        except (OSError, ValueError) as error:
+            raise SpiceError(f"{run}/sweep.sp: can't read its sweeps ({error}); log {run}/sweep.log") from None
+        sweeps[point.label] = {"frequency": gain[:, 0], "gain": gain[:, 1], "noise_frequency": noise[:, 0],
+                               "noise": noise[:, 1]}
+    return sweeps
+
+
+def sweep_plots(sweeps, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    paths = []
+    for name, key, frequency, label in (("gain_frequency", "gain", "frequency", "|v(out)/v(in)|"),
+                                        ("noise_frequency", "noise", "noise_frequency", "input noise (nV/√Hz)")):
+        figure, axis = plt.subplots(figsize=(8, 4.5))
+        for point, sweep in sweeps.items():
+            values = sweep[key] * (1e9 if key == "noise" else 1)
+            axis.loglog(sweep[frequency], values, label=point)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylabel(label)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend()
+        figure.tight_layout()
+        path = Path(folder) / f"{name}.png"
+        figure.savefig(path, dpi=90)
+        plt.close(figure)
+        paths.append(path)
+    return paths
+
+
+def fmt(value, where=""):
+    if value is None:
+        return "not predicted"
+    text = f"{value:.4g}"
+    return f"{text} ({where})" if where else text
+
+
+def datasheet_fvf(spec_path, build, signoff_folder, report=print):
+    build, signoff_folder = Path(build), Path(signoff_folder)
+    spec, check, _, rows, extracted = gather(spec_path, build / "check.json", signoff_folder / "report.json",
+                                             build / "gimfo_fvf.gds", signoff_folder / "spec" / "values.csv")
+    plots = build / "datasheet_fvf"
+    plots.mkdir(parents=True, exist_ok=True)
+    revision = commit()
+
+    lines = ["# gimfo_fvf", "",
+             "gimfo_fvf is a flipped voltage follower on the IHP SG13G2 1.2 V core devices. It follows a baseband "
+             "VGA output one source-gate voltage higher and drives 2 kΩ ∥ 1 pF to ground. Its input device is a PMOS "
+             "with its n-well at its source, and a replica branch exports the input level at which the input device "
+             "stays saturated.", "", "## Ports", "", "| Port | Direction | Meaning |", "|---|---|---|"]
+    lines += [f"| {name} | {direction} | {meaning} |" for name, direction, meaning in PORTS]
+    lines += ["", "## Specification", "",
+              "Each figure is the worst over the corners of the specification at 0 °C and 85 °C (the predicted and "
+              "schematic columns also at 27 °C), or over 30 mismatch samples at the typical corner.", "",
+              "| Row | Limit | Predicted | Schematic | Extracted | Sign-off |", "|---|---|---|---|---|---|"]
+    plotted = {}
+    for row in rows:
+        spec_row = row["row"]
+        limit = f"{'≥' if spec_row.sense == 'min' else '≤'} {spec_row.limit:g} {spec_row.unit}"
+        kind = " (stretch)" if spec_row.stretch else ""
+        lines.append(f"| {spec_row.name}{kind} | {limit} | {fmt(row['predicted'], row['predicted_at'])} | "
+                     f"{fmt(row['schematic'], row['schematic_at'])} | {fmt(row['extracted'], row['extracted_at'])} | "
+                     f"{row['verdict']} |")
+        if not spec_row.stretch and spec_row.samples is None:
+            path, values = corner_plot(row, check, extracted, plots)
+            plotted[spec_row.name] = {"path": path, "values": values}
+    lines += ["", "| Column | Made by | Commit |", "|---|---|---|",
+              f"| Predicted | `gimfo size fvf` on the device tables, predicted again by `gimfo check fvf` | {revision} |",
+              f"| Schematic | `gimfo check fvf`, ngspice on the schematic | {revision} |",
+              f"| Extracted | `signoff run signoff/fvf.toml`, ngspice on the extracted layout | {revision} |",
+              "", "## Figures against corner and temperature", ""]
+    lines += [f"![{name}](datasheet_fvf/{entry['path'].name})" for name, entry in plotted.items()]
+
+    sweeps = frequency_sweeps(signoff_folder / "netlists" / "gimfo_fvf.spice", build / "datasheet_runs")
+    lines += ["", "## Gain and noise against frequency", "",
+              "On the extracted netlist at the typical corner at 27 °C, the slow corner at 85 °C and the fast corner "
+              "at 0 °C.", ""]
+    lines += [f"![{path.stem}](datasheet_fvf/{path.name})" for path in sweep_plots(sweeps, plots)]
+
+    path = build / "datasheet.md"
+    path.write_text("\n".join(lines) + "\n")
+    report(f"wrote {path} and {len(plotted) + 2} plots in {plots}")
+    return path, plotted

@@ -1,0 +1,2 @@
+class ViewsError(Exception):
+    pass

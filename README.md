@@ -1,6 +1,6 @@
 # gimfo
 
-gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. Its design and measured figures are described in doc/fvf.rst, the sizing step in doc/sizing.rst and the check of its predictions in doc/check.rst.
+gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. Its datasheet is doc/datasheet_fvf.md. Its design and measured figures are described in doc/fvf.rst, the sizing step in doc/sizing.rst and the check of its predictions in doc/check.rst.
 
 On a fresh machine:
 
@@ -25,6 +25,8 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 | ngspice 45 | every testbench, with the kit's OSDI models |
 | the sky130A kit under $PDK_ROOT | only for `gimfo check sky130-follower` |
 | KLayout 0.30 | the kit's SG13_dev PCells, stage one of `gimfo layout` |
+| xschem 3.4 | the symbol's test |
+| OpenVAF | compiles the Verilog-A model |
 | a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3) | the own rule measurement |
 | signoff | DRC, LVS, extraction and the testbenches on the extracted netlist against the locked limits |
 
@@ -43,6 +45,8 @@ signoff is installed on the machine and is not part of this repository. It runs 
 | `gimfo check sky130-follower` | build/sky130_follower/, the lesson's follower on sky130A, printed beside the lesson's figures |
 | `make build` | the design point, the netlist and the layout |
 | `make rules` | build/fvf/rules.txt, the project's own LU.b and wide-metal measurement of the layout (doc/rules.rst), also run by `make` |
+| `gimfo views fvf` | build/views/fvf/: the xschem symbol, the LEF abstract, the Verilog-A model, its OSDI compiled by OpenVAF and a wrapper subcircuit, held equal to the committed views/fvf/ by sign-off (doc/views.rst) |
+| `gimfo datasheet fvf` | build/fvf/datasheet.md and its plots in build/fvf/datasheet_fvf/, after `signoff run` (a copy is doc/datasheet_fvf.md) |
 | `make mc` | `gimfo check fvf` with 300 mismatch samples |
 | `signoff run signoff/fvf.toml` | build/signoff/fvf/, which holds report.json and each tool's scripts, logs and netlists |
 
@@ -64,6 +68,8 @@ The design point is written by `gimfo size fvf` from the specification and the d
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the block description and the design review |
 | gimfo/rules/ | the own rule measurement, a KLayout Python script run with $PYTHON_EXE |
+| gimfo/views/ | the symbol, LEF and Verilog-A writers |
+| views/ | the committed views of each block |
 | benchmarks/ | timing scripts that are run by hand, outside the tests |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere, tests/faults the fault patches |
 | .ci/run | the CI entry |
