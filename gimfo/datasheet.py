@@ -246,7 +246,8 @@ def datasheet_fvf(spec_path, build, signoff_folder, report=print):
     plots.mkdir(parents=True, exist_ok=True)
     revision = commit()
 
-    lines = ["# gimfo_fvf", "",
+    lines = ["<!-- written by gimfo datasheet fvf from check.json and the sign-off report, do not edit -->", "",
+             "# gimfo_fvf", "",
              "gimfo_fvf is a flipped voltage follower on the IHP SG13G2 1.2 V core devices. It follows a baseband "
              "VGA output one source-gate voltage higher and drives 2 kΩ ∥ 1 pF to ground. Its input device is a PMOS "
              "with its n-well at its source, and a replica branch exports the input level at which the input device "
