@@ -9,6 +9,8 @@ DESIGN := build/fvf/design.toml
 NETLIST := build/fvf/gimfo_fvf.spice
 LAYOUT := build/fvf/gimfo_fvf.gds
 CHECK := build/fvf/check.json
+VGA_DESIGN := specs/vga_start.toml
+VGA_NETLIST := build/vga/gimfo_vga.spice
 VIEWS := build/views/fvf/gimfo_fvf.osdi
 SOURCES := $(wildcard gimfo/*.py gimfo/templates/*.j2)
 LAYOUT_SOURCES := $(wildcard gimfo/layout/*.py)
@@ -19,9 +21,9 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 RULES := build/fvf/rules.txt
 
-.PHONY: all build design netlist layout rules tables check views mc test clean
+.PHONY: all build design netlist layout rules tables check views mc vga test clean
 
-all: tables build rules check views
+all: tables build rules check views vga
 
 $(BIN)/activate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -57,6 +59,11 @@ $(RULES): $(LAYOUT) $(wildcard gimfo/rules/*.py)
 	$(PYTHON_EXE) -m gimfo.rules.measure $(LAYOUT) > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
+
+vga: $(VGA_NETLIST)
+
+$(VGA_NETLIST): $(VGA_DESIGN) $(SOURCES) $(BIN)/activate
+	$(GIMFO) render vga --design $(VGA_DESIGN)
 
 check: $(CHECK)
 

@@ -158,3 +158,48 @@ The bias filter, the final sizes and the project's own noise row went through on
      - The project's own row peaking_source with benches/fvf_ac_source.sp. The VGA's part is not built yet, step 7, and stands in signoff/pending.
 
 The same review found the start-up, the single operating point, the filter's settling after steps of ibias and of the supply, the MOS capacitor's inversion at every corner, its gate leakage and the noise of RF sound. Over 500 mismatch samples at the fast corner with slow passives at 85 °C the supply current reached 582 µA at most, and over 500 samples at the slow corner with fast passives at 85 °C the span fell to 201 mV at least, 3.1σ below its mean of 256 mV. RT was then lengthened from 17 µm to 18 µm to move the quiescent point away from the lower edge. The same scratch runs over 300 samples on the extracted netlist then gave a span of 228 mV at least (mean 281 mV, σ 19 mV) and a supply current of 588 µA at most (mean 569 µA, σ 6 µA). These corner Monte Carlo runs are not part of the project or of sign-off, which runs mismatch at the typical corner only.
+
+Review of the VGA revision
+--------------------------
+
+The buffer as built exports v(vcm) between about 0.16 V and 0.54 V and wants a source of 1 kΩ or less, so the VGA of the first plan, an NMOS pair with rppd loads to vdd, could not drive it. The VGA section of the plan was rewritten as a PMOS degenerated pair with split tails, a resistive load between the outputs that carries no DC current, NMOS output sinks under common-mode feedback and a constant-g_m reference. The revision was reviewed by hand calculation at the worst corners, with only the requirements and the revised plan. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Only the VGA's sizing step rendered its netlist, and the cell came one step before that command, so CI never built or simulated a VGA netlist and every VGA row stayed pending.
+     - stops the work
+     - The cell is drawn from a starting design point, specs/vga_start.toml, chosen by simulation, and ``make`` renders build/vga/gimfo_vga.spice from it. The sizing step replaces it later.
+     - tests/test_vga.py holds that ``make`` leaves the netlist, and CI runs ``signoff run signoff/vga.toml`` whole.
+   * - V2
+     - The constant-g_m reference holds g_m·R, but not the switch R_on or the pair's r_o, and R_eff differs from setting to setting. With one R_L for every setting the top 6 dB step erred by −0.66 dB at typical and −1.18 dB at ff 85 °C with fast passives (r_o,p of 4 kΩ).
+     - fails a row
+     - The gain relation is taken per setting with R_eff = R_L ∥ r_o,sink ∥ [r_o,p·(1 + g_m(R_S + R_on)/2) + (R_S + R_on)/2]. The top switch is sized for g_m·R_on/2 of about 0.05 or less, and the pair's length and input level keep r_o,p high at the fast, hot corner. Each step is a row of the project's own at every corner.
+     - The chain testbench at every corner and setting in sign-off, and the test that holds each simulated step against the relation with the g_m, r_o and R_on of an operating-point run.
+   * - V3
+     - Constant g_m makes the current follow T/R, 1.37 to 1.39 times typical at ss 85 °C with fast passives. With the top-gain row met, the VGA drew 795 µA to 939 µA there at g_m/I_D of 18.8 to 20.
+     - fails a row
+     - The supply row is budgeted and screened at that corner, the pair runs near g_m/I_D of 22 at 27 °C and the reference branches carry a small part of a tail.
+     - vga_op.idd_ua at every corner in sign-off.
+   * - V4
+     - Prediction misses were keyed gimfo:prediction:ROW, and both blocks have rows named noise and supply_current, so a mended buffer miss and a new VGA miss would share one key.
+     - wrong record
+     - The keys are gimfo:prediction:BLOCK:ROW.
+     - tests/test_check.py holds the pending rows gimfo:prediction:fvf:ROW equal to the misses of the buffer's check.
+   * - V5
+     - At ss 0 °C with v(vcm) at 0.16 V the output sinks kept 37 mV to 55 mV over V_Dsat, so each output compressed near ±45 mV while the buffer carries ±100 mV. Every VGA testbench was small-signal.
+     - blind spot
+     - A large-signal chain testbench and a row of the project's own of at least ±100 mV at each output.
+     - benches/vga_range.sp at every corner in sign-off.
+   * - V6
+     - A supply ramp can start a beta multiplier through junction capacitance, so a passing ramp proves nothing unless a copy without the start-up circuit fails.
+     - blind spot
+     - A slow ramp and a release from the zero-current state at full supply, and a planted fault that removes the start-up circuit and must fail the start-up testbench.
+     - benches/vga_startup.sp, and the fault startup_removed in signoff/vga.toml.

@@ -315,16 +315,20 @@ def markdown(rows, misses, saturation, stats, runs, seconds):
     return "\n".join(lines) + "\n"
 
 
-def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, report=print):
+def inputs(design_path, spec_path, build):
+    """The specification, the design point and the two rendered netlists of a check."""
     from gimfo.spec import load_spec
 
-    spec = load_spec(spec_path)
-    design = load_fvf(design_path)
     build = Path(build)
     netlist, probe = build / "gimfo_fvf.spice", build / "gimfo_fvf_probe.spice"
     for path in (netlist, probe):
         if not path.exists():
             raise CheckError(f"{path} is missing, rendered by `gimfo size fvf` (or `make netlist`)")
+    return load_spec(spec_path), load_fvf(design_path), build, netlist, probe
+
+
+def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, report=print):
+    spec, design, build, netlist, probe = inputs(design_path, spec_path, build)
 
     grid = fvf.points(spec, TEMPS)
     start = time.monotonic()
@@ -401,15 +405,7 @@ def crossing_points():
 def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, report=print):
     """The corner benches at the crossing points and mismatch samples at both passive crossings at 85 degC,
     each figure held against its row's limit."""
-    from gimfo.spec import load_spec
-
-    spec = load_spec(spec_path)
-    design = load_fvf(design_path)
-    build = Path(build)
-    netlist, probe = build / "gimfo_fvf.spice", build / "gimfo_fvf_probe.spice"
-    for path in (netlist, probe):
-        if not path.exists():
-            raise CheckError(f"{path} is missing, rendered by `gimfo size fvf` (or `make netlist`)")
+    spec, design, build, netlist, probe = inputs(design_path, spec_path, build)
 
     folder = build / "crossings"
     points, _, runs = simulate(design, netlist, probe, crossing_points(), (), folder, workers, report)

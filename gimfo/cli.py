@@ -6,13 +6,17 @@ from gimfo.design import DesignError, load_fvf
 
 BUILD = Path("build")
 DEFAULT_DESIGN = BUILD / "fvf" / "design.toml"
+VGA_DESIGN = Path("specs/vga_start.toml")
 
 
 def render(args):
-    from gimfo.render import render_fvf
+    from gimfo.render import render_fvf, render_vga
+    from gimfo.vga import load_vga
 
-    design = load_fvf(args.design)
-    path = render_fvf(design, BUILD / "fvf" / "gimfo_fvf.spice")
+    if args.block == "vga":
+        path = render_vga(load_vga(args.design or VGA_DESIGN), BUILD / "vga" / "gimfo_vga.spice")
+    else:
+        path = render_fvf(load_fvf(args.design or DEFAULT_DESIGN), BUILD / "fvf" / "gimfo_fvf.spice")
     print(f"wrote {path}")
 
 
@@ -91,14 +95,15 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="gimfo")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, handler, about in (
-        ("render", render, "render the netlist of a design point"),
-        ("layout", layout, "draw the layout of a design point"),
-    ):
-        command = commands.add_parser(name, help=about)
-        command.add_argument("block", choices=["fvf"])
-        command.add_argument("--design", type=Path, default=DEFAULT_DESIGN)
-        command.set_defaults(handler=handler)
+    command = commands.add_parser("render", help="render the netlist of a design point")
+    command.add_argument("block", choices=["fvf", "vga"])
+    command.add_argument("--design", type=Path, default=None)
+    command.set_defaults(handler=render)
+
+    command = commands.add_parser("layout", help="draw the layout of a design point")
+    command.add_argument("block", choices=["fvf"])
+    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN)
+    command.set_defaults(handler=layout)
 
     command = commands.add_parser("size", help="size a block from its specification")
     command.add_argument("block", choices=["fvf"])

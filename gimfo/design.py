@@ -26,9 +26,21 @@ FVF_DEVICES = {
 
 FVF_PORTS = ("vdd", "vss", "in", "out", "ibias", "vcm")
 
+
+@dataclass(frozen=True)
+class Shape:
+    """What a block's design point holds: its cell, ports, devices and top-level numbers with their bounds."""
+
+    cell: str
+    ports: tuple
+    devices: dict
+    numbers: dict
+
+
+FVF = Shape("gimfo_fvf", FVF_PORTS, FVF_DEVICES, {"ibias_ua": (1, 200)})
+
 # the project's own ceilings, far above any real size, so that a value typed
 # in nanometres or a stray digit stops the read
-IBIAS_MAX_UA = 200
 UNITS_MAX = 32
 RPPD_MAX_W_UM = 10
 RPPD_MAX_L_UM = 500
@@ -67,8 +79,12 @@ class Design:
     path: Path
     cell: str
     origin: str
-    ibias_ua: float
+    numbers: dict
     devices: dict
+
+    @property
+    def ibias_ua(self):
+        return self.numbers["ibias_ua"]
 
     def mos(self):
         return [d for d in self.devices.values() if d.model in MOS_MODELS]
@@ -159,37 +175,42 @@ def _device(path, name, family, terminals, entry, limits):
     return Device(name, model, terminals, **values)
 
 
-def load_fvf(path):
+def load_design(path, shape):
     path = Path(path)
     data = _table(path)
 
-    for key in ("cell", "origin", "ibias_ua", "device"):
+    keys = ("cell", "origin", *shape.numbers, "device")
+    for key in keys:
         if key not in data:
             raise DesignError(path, key, "missing")
     for key in data:
-        if key not in ("cell", "origin", "ibias_ua", "device"):
+        if key not in keys:
             raise DesignError(path, key, "unknown key")
-    if data["cell"] != "gimfo_fvf":
-        raise DesignError(path, "cell", f"expected gimfo_fvf, found {data['cell']!r}")
+    if data["cell"] != shape.cell:
+        raise DesignError(path, "cell", f"expected {shape.cell}, found {data['cell']!r}")
     if data["origin"] not in ORIGINS:
         raise DesignError(path, "origin", f"expected one of {', '.join(ORIGINS)}, found {data['origin']!r}")
-    ibias = float(_number(path, "ibias_ua", data["ibias_ua"], 1, IBIAS_MAX_UA))
+    numbers = {key: float(_number(path, key, data[key], low, high)) for key, (low, high) in shape.numbers.items()}
 
     table = data["device"]
     if not isinstance(table, dict):
         raise DesignError(path, "device", "expected a table of devices")
     for name in table:
-        if name not in FVF_DEVICES:
-            raise DesignError(path, f"device.{name}", "not a device of gimfo_fvf")
+        if name not in shape.devices:
+            raise DesignError(path, f"device.{name}", f"not a device of {shape.cell}")
 
     try:
         limits = bounds()
     except kit.KitError as error:
         raise DesignError(path, "-", str(error))
     devices = {}
-    for name, (family, terminals) in FVF_DEVICES.items():
+    for name, (family, terminals) in shape.devices.items():
         if name not in table:
             raise DesignError(path, f"device.{name}", "missing")
         devices[name] = _device(path, name, family, terminals, table[name], limits[family])
 
-    return Design(path, data["cell"], data["origin"], ibias, devices)
+    return Design(path, data["cell"], data["origin"], numbers, devices)
+
+
+def load_fvf(path):
+    return load_design(path, FVF)

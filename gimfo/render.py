@@ -34,3 +34,24 @@ def render_fvf(design, out_path, probe=False):
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     return out_path
+
+
+def render_vga(design, out_path):
+    from gimfo.vga import PORTS, instances
+
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    text = environment.get_template("vga.spice.j2").render(
+        source=design.path.as_posix(),
+        origin=ORIGINS[design.origin],
+        ports=PORTS,
+        instances=instances(design),
+        um=um,
+    )
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    return out_path

@@ -11,6 +11,7 @@ PROCESSES = ("tt", "ss", "ff")
 PASSIVES = ("typ", "wcs", "bcs")
 
 SPEC_KEYS = {"supply_v", "temperature_c", "objective", "load", "corner", "row"}
+OPTIONAL_KEYS = {"input_cm_v"}
 LOAD_KEYS = {"resistance_ohm", "capacitance_pf"}
 CORNER_KEYS = {"name", "process", "res", "cap"}
 ROW_KEYS = {"name", "figure", "min", "max", "unit", "margin", "stretch", "samples", "statistic"}
@@ -50,6 +51,7 @@ class Spec:
     objective: str
     corners: list
     rows: dict
+    input_cm_v: float | None = None
 
 
 def tighter(sense, value, reference):
@@ -157,7 +159,7 @@ def _rows(path, entries, locked=False):
 def load_spec(path):
     path = Path(path)
     data = _read(path)
-    _known(path, "", data, SPEC_KEYS)
+    _known(path, "", data, SPEC_KEYS | OPTIONAL_KEYS)
     for key in sorted(SPEC_KEYS):
         if key not in data:
             raise DesignError(path, key, "missing")
@@ -200,7 +202,8 @@ def load_spec(path):
         ))
 
     rows = _rows(path, _tables(path, "row", data["row"]))
-    return Spec(path, supply, (low, high), resistance, capacitance, objective, corners, rows)
+    input_cm = _number(path, "input_cm_v", data["input_cm_v"], positive=True) if "input_cm_v" in data else None
+    return Spec(path, supply, (low, high), resistance, capacitance, objective, corners, rows, input_cm)
 
 
 def compare_with_lock(spec, limits_path):

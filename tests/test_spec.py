@@ -140,3 +140,25 @@ def test_other_supply(spec):
     differences = compare_with_lock(replace(spec, supply_v=1.1), LOCK)
     assert len(differences) == 5
     assert differences[0] == "corner typ: supply 1.1 V against the locked 1.2"
+
+
+# vga specification against its lock
+
+VGA_SPEC = ROOT / "specs" / "vga.toml"
+VGA_LOCK = ROOT / "signoff" / "vga.limits.toml"
+
+
+def test_vga_spec_equals_lock():
+    assert compare_with_lock(load_spec(VGA_SPEC), VGA_LOCK) == []
+
+
+def test_vga_spec_holds_its_input_level():
+    assert load_spec(VGA_SPEC).input_cm_v == 0.5
+
+
+def test_vga_spec_row_looser_than_lock_is_caught():
+    spec = load_spec(VGA_SPEC)
+    loose = changed(spec, "step_error", limit=0.6)
+    assert compare_with_lock(loose, VGA_LOCK) == ["step_error: looser limit, max 0.6 against the locked 0.5"]
+    missing = replace(spec, rows={name: row for name, row in spec.rows.items() if name != "noise"})
+    assert compare_with_lock(missing, VGA_LOCK) == ["noise: missing from the specification"]

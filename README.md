@@ -1,6 +1,6 @@
 # gimfo
 
-gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. Its datasheet is doc/datasheet_fvf.md. Its design and measured figures are described in doc/fvf.rst, the sizing step in doc/sizing.rst and the check of its predictions in doc/check.rst.
+gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. The second is gimfo_vga, that VGA, a degenerated PMOS pair with four gain settings 6 dB apart, built and signed off at schematic level in this release (doc/vga.rst). Its datasheet is doc/datasheet_fvf.md. Its design and measured figures are described in doc/fvf.rst, the sizing step in doc/sizing.rst and the check of its predictions in doc/check.rst.
 
 On a fresh machine:
 
@@ -12,6 +12,10 @@ On a fresh machine:
 The sign-off step is
 
     signoff run signoff/fvf.toml
+
+and for the VGA
+
+    signoff run signoff/vga.toml
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds four rows of the project's own: noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source, and span_below and span_above, which hold the span with the input 30 mV off v(vcm).
 
@@ -47,6 +51,7 @@ signoff is installed on the machine and is not part of this repository. It runs 
 | `make rules` | build/fvf/rules.txt, the project's own LU.b and wide-metal measurement of the layout (doc/rules.rst), also run by `make` |
 | `gimfo views fvf` | build/views/fvf/: the xschem symbol, the LEF abstract, the Verilog-A model, its OSDI compiled by OpenVAF and a wrapper subcircuit, held equal to the committed views/fvf/ by sign-off (doc/views.rst) |
 | `gimfo datasheet fvf` | build/fvf/datasheet.md and its plots in build/fvf/datasheet_fvf/, after `signoff run` (a copy is doc/datasheet_fvf.md) |
+| `gimfo render vga [--design FILE]` | build/vga/gimfo_vga.spice from specs/vga_start.toml through gimfo/templates/vga.spice.j2 |
 | `make mc` | `gimfo check fvf` with 300 mismatch samples |
 | `signoff run signoff/fvf.toml` | build/signoff/fvf/, which holds report.json and each tool's scripts, logs and netlists |
 
@@ -64,7 +69,7 @@ The design point is written by `gimfo size fvf` from the specification and the d
 | gimfo/templates/ | the Jinja2 netlist template |
 | gimfo/layout/ | the PCell script and the gdstk assembly |
 | benches/ | ngspice testbenches shared by sign-off and the project's own runs |
-| specs/ | the buffer specification |
+| specs/ | the specifications of the buffer and the VGA, and the VGA's starting design point |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the block description and the design review |
 | gimfo/rules/ | the own rule measurement, a KLayout Python script run with $PYTHON_EXE |
