@@ -186,7 +186,7 @@ The buffer as built exports v(vcm) between about 0.16 V and 0.54 V and wants a s
    * - V3
      - Constant g_m makes the current follow T/R, 1.37 to 1.39 times typical at ss 85 °C with fast passives. With the top-gain row met, the VGA drew 795 µA to 939 µA there at g_m/I_D of 18.8 to 20.
      - fails a row
-     - The supply row is budgeted and screened at that corner, the pair runs near g_m/I_D of 22 at 27 °C and the reference branches carry a small part of a tail.
+     - The supply row is budgeted at that corner and at the fast, hot one, the pair runs at g_m/I_D of 24.6 at 27 °C and the reference branches carry 3.8 µA each against 245 µA in a tail. The VGA draws 506 µA at typical and 688 µA at most (ff, 85 °C).
      - vga_op.idd_ua at every corner in sign-off.
    * - V4
      - Prediction misses were keyed gimfo:prediction:ROW, and both blocks have rows named noise and supply_current, so a mended buffer miss and a new VGA miss would share one key.
