@@ -162,7 +162,7 @@ The same review found the start-up, the single operating point, the filter's set
 Review of the VGA revision
 --------------------------
 
-The buffer as built exports v(vcm) between about 0.16 V and 0.54 V and wants a source of 1 kΩ or less, so the VGA of the first plan, an NMOS pair with rppd loads to vdd, could not drive it. The VGA section of the plan was rewritten as a PMOS degenerated pair with split tails, a resistive load between the outputs that carries no DC current, NMOS output sinks under common-mode feedback and a constant-g_m reference. The revision was reviewed by hand calculation at the worst corners, with only the requirements and the revised plan. No limit was eased.
+The buffer as built exports v(vcm) between about 0.16 V and 0.54 V and wants a source of 1 kΩ or less, so the VGA of the first plan, an NMOS pair with rppd loads to vdd, could not drive it. The VGA section of the plan was rewritten as a PMOS degenerated pair with split tails, a resistive load between the outputs that carries no DC current, NMOS output sinks under common-mode feedback and a constant-g_m reference. A review of the revision worked it by hand calculation at the worst corners, with only the requirements and the revised plan. No limit was eased.
 
 .. list-table::
    :header-rows: 1

@@ -181,7 +181,7 @@ The kit's DRC deck was run on the passing and the failing case of every rule, on
 ::
 
     cd $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc
-    $PYTHON_EXE run_drc.py --path=tests/cases/rules/m1e_0215.gds2 --table=metal1 --run_dir=/tmp/deck/m1e_0215 --density_thr=1
+    $PYTHON_EXE run_drc.py --path=tests/cases/rules/m1e_0215.gds2 --table=metal1 --run_dir=DIR --density_thr=1
 
 .. list-table::
    :header-rows: 1
