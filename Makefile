@@ -20,6 +20,8 @@ export PDK := ihp-sg13g2
 # the own rule measurement needs a python with the klayout module
 export PYTHON_EXE ?= /opt/eda/bin/python3
 RULES := build/fvf/rules.txt
+TABLES := build/lut/plots/sg13_lv_pmos_mos_tt_27.png
+TABLE_SOURCES := gimfo/lut.py gimfo/tables.py gimfo/spice.py gimfo/kit.py
 
 .PHONY: all build design netlist layout rules tables check views mc vga test clean
 
@@ -33,8 +35,11 @@ $(BIN)/activate: pyproject.toml
 
 build: design netlist layout
 
-# gimfo lut keeps every table whose header matches the kit and the grid
-tables: $(BIN)/activate
+tables: $(TABLES)
+
+# gimfo lut keeps every table whose header matches the kit and the grid, and
+# writes the pmos plot last, so that plot stands for the tables
+$(TABLES): $(TABLE_SOURCES) $(BIN)/activate
 	$(GIMFO) lut --plot
 
 design: $(DESIGN)
@@ -43,8 +48,7 @@ netlist: $(NETLIST)
 
 layout: $(LAYOUT)
 
-# the tables are kept by header, so they are only ordered before the sizing
-$(DESIGN): $(SPEC) $(SOURCES) $(BIN)/activate | tables
+$(DESIGN): $(SPEC) $(SOURCES) $(TABLES) $(BIN)/activate
 	$(GIMFO) size fvf --spec $(SPEC) --minimise $(OBJECTIVE)
 
 $(NETLIST): $(DESIGN) $(SOURCES) $(BIN)/activate

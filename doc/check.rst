@@ -5,16 +5,18 @@ Check
 
 ::
 
-    gimfo check fvf [--design build/fvf/design.toml] [--samples 30]
+    gimfo check fvf [--design build/fvf/design.toml] [--samples 30] [--seed 1] [--jobs N]
 
-The testbenches are the decks that sign-off runs (op, ac, ac_source, rout, noise, noise_bias, span and psrr), the loop-gain testbench fvf_stb on the probe variant of the netlist, and an operating point that prints V_DS − V_Dsat of every transistor instance. They run at every corner of signoff/fvf.limits.toml at 0, 27 and 85 °C, and op, ac and span run again on 30 mismatch samples at the typical corner with seeds 1 to 30 (``.options seed``), with the kit's mismatch libraries for the MOS devices, rppd and cap_cmim. ``make mc`` runs 300 samples. Each run has its own folder under build/fvf/check with the kit's .spiceinit beside the deck and one ngspice thread, and the runs share a process pool with one worker for each core.
+The testbenches are the decks that sign-off runs (op, ac, ac_source, rout, noise, noise_bias, span and psrr), the loop-gain testbench fvf_stb on the probe variant of the netlist, and an operating point that prints V_DS − V_Dsat of every transistor instance. They run at every corner of the specification at both ends of its temperature range and at 27 °C (0, 27 and 85 °C for specs/vga_buffer.toml) and at its supply. op, ac and span run again on mismatch samples at the typical corner with the kit's mismatch libraries for the MOS devices, rppd and cap_cmim. The samples use seeds SEED to SEED + SAMPLES − 1 (``.options seed``), 1 to 30 by default, so a draw at another seed needs no change of code. ``make mc`` runs 300 samples. At least two samples are needed for a sigma. Each run has its own folder under build/fvf/check with the kit's .spiceinit beside the deck and one ngspice thread, and the runs share a process pool with one worker for each core unless ``--jobs`` sets the count. The runs done of the runs total are printed on stderr while the pool works.
+
+The specification, the design point and the device tables are read before any run starts. A row whose figure no buffer testbench prints stops the check, and so does a netlist in build/fvf that was rendered from another design point than the one given with ``--design``.
 
 The predictions are made again from the design point by the operating-point and small-signal model of the sizing step, at the same corner points. The check writes build/fvf/check.json and build/fvf/check.md and prints one table with each row's prediction at its worst corner point, the simulated worst value and where it occurs, the margin to the limit and the prediction error, followed by the misses of the 15 % rule, the negative saturation margins and the mean, sigma and worst sample of the gain, the span and the level shift under mismatch.
 
 Comparison
 ----------
 
-The error of a row is the largest relative error of its prediction over the corner points, taken against the simulated figure at the same point. A figure in dB is compared as the linear quantity behind it, the peaking as \|H\|max/\|H(1 MHz)\| and the PSRR as the supply gain, because a relative error of a figure near 0 dB has no meaning. The mismatch rows compare one prediction with the worst of the samples, and the level-shift sigma with the sigma of the samples. The area row is a miss by definition, because the sizing does not predict the drawn area, and the check shows the bounding box of the built layout. Every miss stands in signoff/pending as a row gimfo:prediction:fvf:ROW with both figures, and tests/test_check.py holds those rows equal to the misses of check.json in both directions.
+The error of a row is the largest relative error of its prediction over the corner points, taken against the simulated figure at the same point. A figure in dB is compared as the linear quantity behind it, the peaking as \|H\|max/\|H(1 MHz)\| and the PSRR as the supply gain, because a relative error of a figure near 0 dB has no meaning. The mismatch rows compare one prediction with the worst of the samples, and the level-shift sigma with the sigma of the samples. The area row is a miss by definition, because the sizing does not predict the drawn area, and the check shows the bounding box of the built layout. What is missed is the 15 % rule, not the limit, and the printed table says so beside the row. Every miss stands in signoff/pending as a row gimfo:prediction:fvf:ROW with both figures, and tests/test_check.py holds those rows equal to the misses of check.json in both directions.
 
 Loop gain
 ---------
@@ -24,7 +26,7 @@ benches/fvf_stb.sp opens the local loop at the gate of M2 with Middlebrook's dou
 Saturation
 ----------
 
-Every negative margin of V_DS − V_Dsat stands in signoff/pending as the row gimfo:check:fvf:saturation, with the device, the corner point and the figure.
+The margin is V_DS − V_Dsat of each transistor instance at each corner point. A negative margin means the device has left saturation there. Every negative margin stands in signoff/pending as the row gimfo:check:fvf:saturation, with the device, the corner point and the figure, and the printed list says so in its first line.
 
 Level-shift sigma
 -----------------
@@ -116,3 +118,5 @@ The table is the output of ``gimfo check fvf`` on the design point of doc/sizing
      - +1.4 %
 
 The error column is each row's largest error over the corner points, which need not lie where the worst value does. M5R leaves saturation by 26 mV to 34 mV at the slow corner with fast passives, where v(vcm) is lowest, M2 by up to 41 mV and M2R by 31 mV at the fast corner with slow passives at 85 °C, where the slow rppd raises the output level. No row misses there. Over 30 mismatch samples the gain has a mean of 0.932 (sigma 0.0018), the span 390 mV (sigma 19 mV) and the level shift 429 mV (sigma 1.22 mV).
+
+A draw at another seed, ``gimfo check fvf --samples 300 --seed 20261225`` on the same design point (seeds 20261225 to 20261524), met every mismatch row. The worst gain was 0.9235 (sample 20261329), the worst span 346.8 mV (sample 20261481) and the level-shift sigma 1.291 mV.

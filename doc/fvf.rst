@@ -127,7 +127,7 @@ The table gives the roles. The sizes are chosen by ``gimfo size fvf`` and writte
 Design point
 ------------
 
-A design point is a TOML file that ``gimfo render`` and ``gimfo layout`` read. Each device is a table ``[device.NAME]`` with its model and sizes. A MOS device is drawn as ``units`` repeated instances of one PCell of ``fingers`` gates, each finger ``w_um`` wide. Every bound below is checked when the file is read, and a value outside it stops the command with the file, the key and exit status 2. A bound named by a kit parameter is read from the kit's technology file under PDK_ROOT. The other ceilings are the project's own, far above any real size, so that a size typed in nanometres is caught.
+A design point is a TOML file that ``gimfo render`` and ``gimfo layout`` read. Each device is a table ``[device.NAME]`` with its model and sizes. A MOS device is drawn as ``units`` repeated instances of one PCell of ``fingers`` gates, each finger ``w_um`` wide. Every key below is required, none has a default, and every bound is checked when the file is read. A missing key or a value outside its bound stops the command with one line that names the file, the key and the reason, and exit status 2. A design point whose cell is another block's is named as such before its other keys are read. A bound named by a kit parameter is read from the kit's technology file under PDK_ROOT. The other ceilings are the project's own, far above any real size, so that a size typed in nanometres is caught.
 
 .. list-table::
    :header-rows: 1

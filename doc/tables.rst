@@ -7,12 +7,14 @@ Device tables
 
     gimfo lut --device sg13_lv_nmos,sg13_lv_pmos --L 0.13,0.26,0.5,1.0 --corners mos_tt,mos_ss,mos_ff
 
-The temperatures default to 0, 27 and 85 °C, so the default set holds 72 tables. ``make`` builds them into build/lut and writes plots of g_m/I_D against I_D/W, f_T and the intrinsic gain g_m/g_ds for each length into build/lut/plots/ (``--plot``).
+The temperatures default to 0, 27 and 85 °C, so the default set holds 72 tables. ``make`` builds them into build/lut and writes plots of g_m/I_D against I_D/W, f_T and the intrinsic gain g_m/g_ds for each length into build/lut/plots/ (``--plot``). The plot of sg13_lv_pmos is written last and stands for the tables in the Makefile, so ``make`` runs ``gimfo lut`` again only when gimfo/lut.py, gimfo/tables.py, gimfo/spice.py or gimfo/kit.py is newer than that plot.
+
+``gimfo lut`` checks the whole request before the first run. It stops with one line naming the option when a device or corner is unknown, a length is outside the models' range or off the kit's 5 nm grid, a temperature is outside −55 to 175 °C, ``--out`` is a file or lies below one, ``--jobs`` is below 1, or the kit lacks one of the model files that the tables are built from. While the runs go on, it counts the finished ngspice runs on stderr.
 
 Sweeps
 ------
 
-Each table takes four ngspice runs, one for each body bias. Every run has its own folder under build/lut/runs with the kit's .spiceinit beside the deck, PDK=ihp-sg13g2 in its environment, one ``.lib cornerMOSlv.lib CORNER`` load and one ngspice thread. A run is a single nested DC sweep of the gate and drain voltages, and it saves the PSP operating-point values of the device at every point. The runs go to a process pool with one worker for each core that the process may use.
+Each table takes four ngspice runs, one for each body bias. Every run has its own folder in build/lut/runs/DEVICE/L_CORNER_TEMP, named for its body bias, with the kit's .spiceinit beside the deck, PDK=ihp-sg13g2 in its environment, one ``.lib cornerMOSlv.lib CORNER`` load and one ngspice thread. A run is a single nested DC sweep of the gate and drain voltages, and it saves the PSP operating-point values of the device at every point. The runs go to a process pool with one worker for each core that the process may use (``--jobs``), and the four sweeps of a table are put together in the parent process.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +67,8 @@ Files
 -----
 
 A table is written to build/lut/DEVICE/L_CORNER_TEMP.npz, for example build/lut/sg13_lv_pmos/0.26_mos_ff_85.npz. It is first written under the name with .part added and renamed when whole, so an interrupted build leaves no file that reads as a table. Its header records the kit (the release name of its technology file and a hash of the MOS model files and the PSP model), the device, length, corner, temperature and the grid. ``gimfo lut`` keeps a table whose header matches and builds it again otherwise. The lookup refuses a table whose header does not match, and names the ``gimfo lut`` command that builds a missing one.
+
+A table's run folder is removed once the table is written and read back with a matching header and arrays of the expected shapes, and build/lut/runs goes when it is empty. The default set would otherwise leave about 740 MB there. A run folder found beside a table that is kept is checked and removed in the same way. When a run fails, the run folder of its table stays and the error names the deck and the log. The other tables of the build are still written, so a later ``gimfo lut`` runs only the missing ones.
 
 Lookup
 ------

@@ -425,10 +425,10 @@ Not met: large-signal range
 
 The chain keeps 90 % of its small-signal slope over ±49.7 mV at each buffer output at the worst point (ss, 0 °C, fast passives), 71 mV at typical, and 83 mV at best, against the project's row of ±100 mV. The VGA alone reaches ±53.6 mV to ±92.8 mV at outp and outn, so the VGA sets the limit. Two mechanisms add:
 
-- At code 3 the pair sources are joined through about 10 Ω, so the differential current follows the pair's own large-signal law. ±100 mV at a buffer output needs ±107 mV at the VGA output across R_eff ≈ 860 Ω, which is ±125 µA of the 245 µA in each side. The pair at g_m/I_D ≈ 25 loses 10 % of its slope near ±36 % of its current, which gives the 71 mV at typical. Degeneration or a lower g_m/I_D widens the range, but the top gain then needs proportionally more current, and the supply-current row already holds the pair near g_m/I_D = 25.
+- At code 3 the pair sources are joined through about 10 Ω, so the differential current follows the pair's own large-signal law. ±100 mV at a buffer output needs ±107 mV at the VGA output across R_eff ≈ 860 Ω, which is ±125 µA of the 245 µA in each side. The pair at g_m/I_D ≈ 25 loses 10 % of its slope near ±36 % of its current, which gives the 71 mV at typical. With R_L near 1 kΩ the pair's own linear range sets this limit.
 - Where v(vcm) is lowest (0.173 V at ss, 0 °C with fast passives), a swing of 107 mV leaves 66 mV across the sink, under 3 U_T. One sink (600 µm, L 3 µm, 242 µA) has an output resistance of 1.0 kΩ at 70 mV at that corner in a separate sweep, comparable with R_L, so the low output compresses whatever the pair does.
 
-Three attempts are recorded, also in the row's out_of_reach list in signoff/vga.toml. Each trims the reference resistor until the chain's top gain at typical, 27 °C is 13.40 dB again (the design's is 13.39 dB) and then runs vga_op, vga_chain and vga_range at every locked point:
+Three attempts were run, and each of them added current. Each trims the reference resistor until the chain's top gain at typical, 27 °C is 13.40 dB again (the design's is 13.39 dB) and then runs vga_op, vga_chain and vga_range at every locked point:
 
 .. list-table::
    :header-rows: 1
@@ -464,9 +464,9 @@ Three attempts are recorded, also in the row's out_of_reach list in signoff/vga.
      - 12.96 dB
      - 111 MHz
 
-Attempts 1 and 2 reach the range at typical but exceed the locked 800 µA by 18 % and 37 %, and none reaches it where v(vcm) is lowest, because the sinks compress there. The row stays unmet. Its best figure that keeps every locked row is the design's ±49.7 mV. Meeting it at typical needs more current than the supply-current row allows, and where v(vcm) is lowest it needs more headroom under the outputs than the buffer's v(vcm) leaves for the sinks.
+Attempts 1 and 2 reach the range at typical, and none reaches it where v(vcm) is lowest, because the sinks compress there. Current is not what limits the range. A simulation study of the same cell, recorded in the design review (section Review of the next release, row V7), doubled R_L and the degeneration at half the widths and half the current and kept the range, 49.2 mV at the worst point with 355 µA. The limits are the pair's linear range with R_L near 1 kΩ, and the sinks' headroom where v(vcm) is 0.173 V. The row stays unmet in signoff/pending with its best figure, the design's ±49.7 mV, until the buffer holds v(vcm) within the window of the architecture's section Common-mode interface and the VGA is sized again for range.
 
 Sign-off
 --------
 
-signoff/vga.toml includes the locked limits and names gimfo_vga with no layout and gimfo_fvf with its layout, so every row is held on the schematic of the VGA (the item ROW/schematic) with the extracted buffer in each testbench. The extracted items of the VGA stand in signoff/pending as vga: rows until its layout, which belongs to the next release, and ``signoff run signoff/vga.toml`` ends in SIGNOFF OPEN. The range row stands there as unmet, with the three attempts above in its out_of_reach list.
+signoff/vga.toml includes the locked limits and names gimfo_vga with no layout and gimfo_fvf with its layout, so every row is held on the schematic of the VGA (the item ROW/schematic) with the extracted buffer in each testbench. The extracted items of the VGA stand in signoff/pending as vga: rows until its layout, which belongs to the next release, and ``signoff run signoff/vga.toml`` ends in SIGNOFF OPEN. The range row stands there as unmet, with its best figure and the mechanism above.

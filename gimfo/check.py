@@ -2,33 +2,22 @@ import json
 import math
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from gimfo import fvf
 from gimfo.design import load_fvf
+from gimfo.progress import pool_map
 from gimfo.spice import SpiceError, bench_deck, run_deck
 
 BENCHES = Path("benches")
-TEMPS = (0.0, 27.0, 85.0)
 TOLERANCE = 0.15
 PHASE_MARGIN_GOAL = 60.0
 
-# bench: figures the check reads from it
-CORNER_BENCHES = {
-    "op": ("idd_ua", "vout", "vcm", "level_shift_mv", "vsd1_mv"),
-    "ac": ("gain", "bw_mhz", "peaking_db"),
-    "ac_source": ("gain", "bw_mhz", "peaking_db"),
-    "rout": ("rout_1meg",),
-    "noise": ("vn_10meg",),
-    "noise_bias": ("vn_10meg",),
-    "span": ("span_mv", "span_below_mv", "span_above_mv"),
-    "psrr": ("psrr_10meg_db",),
-    "stb": ("pm_deg", "ugf_mhz"),
-}
-SAMPLE_BENCHES = ("op", "ac", "span")
+CORNER_BENCHES = fvf.BENCH_FIGURES
+SAMPLE_BENCHES = fvf.SAMPLE_BENCHES
 
 # figures in dB are compared as the linear quantity behind them
 LINEAR = {
@@ -38,8 +27,21 @@ LINEAR = {
 }
 
 
+MIN_SAMPLES = 2
+# ngspice reads the seed option as a signed 32-bit number
+MAX_SEED = 2 ** 31 - 1
+
+
 class CheckError(Exception):
     pass
+
+
+def workers_of(workers):
+    if workers is None:
+        return len(os.sched_getaffinity(0))
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise CheckError(f"--jobs: expected a whole number of at least 1, found {workers!r}")
+    return workers
 
 
 def corner_lines(point):
@@ -134,8 +136,7 @@ def simulate(design, netlist, probe, grid, seeds, folder, workers=None, report=p
     jobs, keys = jobs_for(design, netlist, probe, grid, seeds, folder, sampled)
     workers = workers or len(os.sched_getaffinity(0))
     start = time.monotonic()
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(_run, jobs))
+    results = pool_map(_run, jobs, workers, "check: ngspice runs")
     report(f"check: {len(jobs)} ngspice runs on {workers} workers in {time.monotonic() - start:.1f} s")
 
     points, samples = {}, {}
@@ -163,13 +164,13 @@ def relative_error(figure, predicted, simulated):
     return (p - s) / abs(s)
 
 
-def worst(values, sense):
+def worst(values, sense, figure="figure"):
     """The worst (value, where) of a list in the sense of its row: the least for a min row, the greatest for a max."""
     if not values:
-        raise CheckError("no values to take the worst of")
+        raise CheckError(f"{figure}: no values to take the worst of")
     for value, where in values:
         if not isinstance(value, (int, float)) or math.isnan(value):
-            raise CheckError(f"figure at {where} is not a number ({value!r})")
+            raise CheckError(f"{figure} at {where} is not a number ({value!r})")
     pick = min if sense == "min" else max
     return pick(values, key=lambda item: item[0])
 
@@ -185,26 +186,28 @@ def compare(spec, points, samples, predicted, spread, layout_area=None):
             rows[row.name] = {"limit": row.limit, "sense": row.sense, "stretch": row.stretch, "prediction": None,
                               "prediction_at": "not predicted", "simulated": value,
                               "simulated_at": "bounding box of the drawn layout", "margin": margin,
-                              "error": math.nan, "error_at": "", "miss": True}
+                              "error": math.nan, "error_at": "", "miss": True,
+                              "missed": "not predicted, so no prediction is held within 15 %"}
             misses.append(row.name)
             continue
         if row.samples is None:
             simulated = [(figures[row.figure], point.label) for point, figures in points.items()]
-            value, where = worst(simulated, row.sense)
+            value, where = worst(simulated, row.sense, row.figure)
             errors = [(relative_error(row.figure, predicted[point][row.figure], figures[row.figure]), point.label)
                       for point, figures in points.items()]
             error, error_at = max(errors, key=lambda item: abs(item[0]))
             prediction, prediction_at = worst([(predicted[point][row.figure], point.label) for point in points],
-                                              row.sense)
+                                              row.sense, f"predicted {row.figure}")
         else:
             series = [figures[row.figure] for figures in samples.values()]
             if row.statistic == "sigma":
                 value, where = float(np.std(series, ddof=1)), f"sigma of {len(series)} samples"
             else:
                 value, where = worst([(figures[row.figure], f"sample {seed}") for seed, figures in samples.items()],
-                                     row.sense)
+                                     row.sense, row.figure)
             prediction = spread[f"mismatch.{row.figure}"]
-            prediction_at = f"{len(series)} samples"
+            prediction_at = "predicted sigma" if row.statistic == "sigma" else \
+                f"expected worst of {fvf.PREDICTED_SAMPLES} samples"
             error, error_at = relative_error(row.figure, prediction, value), where
         margin = value - row.limit if row.sense == "min" else row.limit - value
         entry = {"limit": row.limit, "sense": row.sense, "stretch": row.stretch, "prediction": prediction,
@@ -216,11 +219,12 @@ def compare(spec, points, samples, predicted, spread, layout_area=None):
 
     # phase margin from the probe, held to its goal
     simulated = [(figures["stb.pm_deg"], point.label) for point, figures in points.items()]
-    value, where = worst(simulated, "min")
+    value, where = worst(simulated, "min", "stb.pm_deg")
     errors = [(relative_error("stb.pm_deg", predicted[point]["stb.pm_deg"], figures["stb.pm_deg"]), point.label)
               for point, figures in points.items()]
     error, error_at = max(errors, key=lambda item: abs(item[0]))
-    prediction, prediction_at = worst([(predicted[point]["stb.pm_deg"], point.label) for point in points], "min")
+    prediction, prediction_at = worst([(predicted[point]["stb.pm_deg"], point.label) for point in points], "min",
+                                      "predicted stb.pm_deg")
     rows["phase_margin"] = {"limit": PHASE_MARGIN_GOAL, "sense": "min", "stretch": False, "goal": True,
                             "prediction": prediction, "prediction_at": prediction_at, "simulated": value,
                             "simulated_at": where, "margin": value - PHASE_MARGIN_GOAL, "error": error,
@@ -284,7 +288,7 @@ def table(rows):
     lines = [header]
     for name, row in rows.items():
         limit = f"{'>=' if row['sense'] == 'min' else '<='} {row['limit']:g}"
-        flag = "  MISS" if row["miss"] else ""
+        flag = f"  MISS: {row.get('missed', 'prediction off by more than 15 %')}" if row["miss"] else ""
         kind = "  (goal)" if row.get("goal") else "  (stretch)" if row["stretch"] else ""
         error = "-" if math.isnan(row["error"]) else f"{row['error'] * 100:+.1f}%"
         lines.append(f"{name:<19} {limit:>10} {fmt(row['prediction']):>10} {fmt(row['simulated']):>10}  "
@@ -292,7 +296,7 @@ def table(rows):
     return "\n".join(lines)
 
 
-def markdown(rows, misses, saturation, stats, runs, seconds):
+def markdown(rows, misses, saturation, stats, runs, seconds, seeds):
     lines = ["# gimfo_fvf: predicted against simulated", "",
              f"{runs} ngspice runs of the schematic in {seconds:.0f} s. The error is the prediction's, relative to "
              "the simulated figure at the point where it is largest; a figure in dB is compared as the linear "
@@ -304,11 +308,15 @@ def markdown(rows, misses, saturation, stats, runs, seconds):
         lines.append(f"| {name} | {limit} | {fmt(row['prediction'])} | {fmt(row['simulated'])} | "
                      f"{row['simulated_at']} | {fmt(row['margin'])} | {error}{' (miss)' if row['miss'] else ''} |")
     lines += ["", "## Misses of the 15 % rule", ""]
-    lines += [f"- {name}" for name in misses] or ["None."]
-    lines += ["", "## Saturation margins below zero", ""]
+    lines += [f"- {name}" + (f", {rows[name]['missed']}" if "missed" in rows[name] else "") for name in misses] \
+        or ["None."]
+    lines += ["", "## Saturation margins below zero", "",
+              "The margin is V_DS - V_Dsat of each transistor instance. Below zero the device has left saturation "
+              "there. The list stands in signoff/pending as gimfo:check:fvf:saturation.", ""]
     lines += [f"- {entry['device']} at {entry['at']}: {entry['margin_mv']:.0f} mV" for entry in saturation] or ["None."]
-    lines += ["", "## Mismatch samples at the typical corner", "", "| Figure | Mean | Sigma | Worst | Sample |",
-              "|---|---|---|---|---|"]
+    lines += ["", "## Mismatch samples at the typical corner", "",
+              f"{len(seeds)} samples, seeds {seeds[0]} to {seeds[-1]}.", "",
+              "| Figure | Mean | Sigma | Worst | Sample |", "|---|---|---|---|---|"]
     for figure, entry in stats.items():
         lines.append(f"| {figure} | {entry['mean']:.4g} | {entry['sigma']:.3g} | {entry['worst']:.4g} | "
                      f"{entry['worst_sample']} |")
@@ -321,22 +329,54 @@ def inputs(design_path, spec_path, build):
 
     build = Path(build)
     netlist, probe = build / "gimfo_fvf.spice", build / "gimfo_fvf_probe.spice"
-    for path in (netlist, probe):
+    spec = fvf.check_spec(load_spec(spec_path))
+    design = load_fvf(design_path)
+    for path, probed in ((netlist, False), (probe, True)):
         if not path.exists():
             raise CheckError(f"{path} is missing, rendered by `gimfo size fvf` (or `make netlist`)")
-    return load_spec(spec_path), load_fvf(design_path), build, netlist, probe
+        if body(path.read_text()) != body(rendered(design, probed)):
+            raise CheckError(f"{path}: not rendered from {design_path}, so its devices differ from the design "
+                             f"point's; render it with `gimfo size fvf` or `gimfo render fvf --design {design_path}`")
+    return spec, design, build, netlist, probe
 
 
-def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, report=print):
+def body(text):
+    return [line for line in text.splitlines() if not line.startswith("*")]
+
+
+def rendered(design, probe):
+    import tempfile
+
+    from gimfo.render import render_fvf
+
+    with tempfile.TemporaryDirectory() as folder:
+        return render_fvf(design, Path(folder) / "netlist.spice", probe=probe).read_text()
+
+
+def seeds_of(samples, seed):
+    """The mismatch seeds seed to seed + samples - 1, refused before any run where they can't give a sigma."""
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < MIN_SAMPLES:
+        raise CheckError(f"--samples: expected a whole number of at least {MIN_SAMPLES}, found {samples!r}, "
+                         "as a sigma needs two samples")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1 or seed + samples - 1 > MAX_SEED:
+        raise CheckError(f"--seed: expected a whole number from 1 to {MAX_SEED - samples + 1} for {samples} "
+                         f"samples, found {seed!r}")
+    return list(range(seed, seed + samples))
+
+
+def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, report=print, seed=1):
+    seeds = seeds_of(samples, seed)
+    workers = workers_of(workers)
     spec, design, build, netlist, probe = inputs(design_path, spec_path, build)
+    library = fvf.Library(tables, temps=spec.temperatures)
+    library.require({corner.process for corner in spec.corners})
 
-    grid = fvf.points(spec, TEMPS)
+    grid = fvf.points(spec, spec.temperatures)
     start = time.monotonic()
-    points, sampled, runs = simulate(design, netlist, probe, grid, range(1, samples + 1), build / "check",
-                                     workers, report)
+    points, sampled, runs = simulate(design, netlist, probe, grid, seeds, build / "check", workers, report,
+                                     replace(TYPICAL, vdd=spec.supply_v))
     seconds = time.monotonic() - start
 
-    library = fvf.Library(tables)
     passives = fvf.Passives(grid, build / "check" / "passives")
     predicted, spread = fvf.predict(design, spec, grid, library, passives)
     rows, misses = compare(spec, points, sampled, predicted, spread, drawn_area(build / "gimfo_fvf.gds"))
@@ -348,6 +388,7 @@ def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, r
         "runs": runs,
         "seconds": round(seconds, 1),
         "samples": samples,
+        "seeds": [seeds[0], seeds[-1]],
         "rows": rows,
         "misses": misses,
         "saturation": saturation,
@@ -356,13 +397,16 @@ def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, r
                     "predicted": predicted[point]} for point in grid],
     }
     (build / "check.json").write_text(json.dumps(plain(record), indent=1) + "\n")
-    (build / "check.md").write_text(markdown(rows, misses, saturation, stats, runs, seconds))
+    (build / "check.md").write_text(markdown(rows, misses, saturation, stats, runs, seconds, seeds))
 
     report(table(rows))
     report("")
     report(f"misses of the {TOLERANCE:.0%} rule: " + (", ".join(misses) if misses else "none"))
+    if saturation:
+        report("saturation: V_DS - V_Dsat below zero, so the device leaves saturation there; the list stands in "
+               "signoff/pending as gimfo:check:fvf:saturation")
     for entry in saturation:
-        report(f"saturation: {entry['device']} at {entry['at']} is {entry['margin_mv']:.0f} mV out of saturation")
+        report(f"saturation: {entry['device']} at {entry['at']}: {entry['margin_mv']:.0f} mV")
     if rows["phase_margin"]["simulated"] < PHASE_MARGIN_GOAL:
         report(f"phase margin: {rows['phase_margin']['simulated']:.1f} deg at {rows['phase_margin']['simulated_at']},"
                f" under the {PHASE_MARGIN_GOAL:g} deg goal")
@@ -402,9 +446,11 @@ def crossing_points():
     return grid
 
 
-def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, report=print):
+def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, report=print, seed=1):
     """The corner benches at the crossing points and mismatch samples at both passive crossings at 85 degC,
     each figure held against its row's limit."""
+    seeds = seeds_of(samples, seed)
+    workers = workers_of(workers)
     spec, design, build, netlist, probe = inputs(design_path, spec_path, build)
 
     folder = build / "crossings"
@@ -412,7 +458,7 @@ def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, repor
     spread = {}
     for corner in (fvf.Point("slow_fast_passives", "ss", "bcs", "bcs", 85.0),
                    fvf.Point("fast_slow_passives", "ff", "wcs", "wcs", 85.0)):
-        _, sampled, count = simulate(design, netlist, probe, (), range(1, samples + 1),
+        _, sampled, count = simulate(design, netlist, probe, (), seeds,
                                      folder / f"samples_{corner.corner}", workers, report, corner)
         spread[corner.label] = statistics(sampled)
         spread[corner.label]["op.idd_ua"] = {
@@ -450,5 +496,5 @@ def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, repor
     lines += ["", "Binding rows missed: " + ("; ".join(misses) if misses else "none")]
     text = "\n".join(lines) + "\n"
     (build / "crossings.md").write_text(text)
-    report(text)
+    report("binding rows missed at the crossing points: " + ("; ".join(misses) if misses else "none"))
     return [build / "crossings.md"]

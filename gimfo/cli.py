@@ -15,9 +15,11 @@ def render(args):
 
     if args.block == "vga":
         path = render_vga(load_vga(args.design or VGA_DESIGN), BUILD / "vga" / "gimfo_vga.spice")
-    else:
-        path = render_fvf(load_fvf(args.design or DEFAULT_DESIGN), BUILD / "fvf" / "gimfo_fvf.spice")
-    print(f"wrote {path}")
+        print(f"wrote {path}")
+        return
+    design = load_fvf(args.design or DEFAULT_DESIGN)
+    for path, probe in ((BUILD / "fvf" / "gimfo_fvf.spice", False), (BUILD / "fvf" / "gimfo_fvf_probe.spice", True)):
+        print(f"wrote {render_fvf(design, path, probe=probe)}")
 
 
 def layout(args):
@@ -51,9 +53,11 @@ def check(args):
         check_sky130_follower(BUILD / "sky130_follower")
         return
     if args.crossings:
-        crossings_fvf(args.design, args.spec, BUILD / "fvf", args.samples, args.jobs)
+        for path in crossings_fvf(args.design, args.spec, BUILD / "fvf", args.samples, args.jobs, seed=args.seed):
+            print(f"wrote {path}")
         return
-    for path in check_fvf(args.design, args.spec, BUILD / "fvf", args.tables, args.samples, args.jobs):
+    for path in check_fvf(args.design, args.spec, BUILD / "fvf", args.tables, args.samples, args.jobs,
+                          seed=args.seed):
         print(f"wrote {path}")
 
 
@@ -84,8 +88,37 @@ def listed(kind):
     return parse
 
 
-def main(argv=None):
+class Parser(argparse.ArgumentParser):
+    """Stops a bad command line with one line on stderr and exit status 2, as every other bad input does."""
+
+    def error(self, message):
+        print(f"{self.prog}: {message} (see {self.prog} --help)", file=sys.stderr)
+        sys.exit(2)
+
+
+def whole(low):
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"expected a whole number, found {text!r}") from None
+        if value < low:
+            raise argparse.ArgumentTypeError(f"expected a whole number of at least {low}, found {value}")
+        return value
+    return parse
+
+
+def kit_corners():
     from gimfo import kit, lut as tables
+
+    try:
+        return ", ".join(tables.corners())
+    except (OSError, kit.KitError):
+        return f"those of the kit's cornerMOSlv.lib, which can't be read under PDK_ROOT={kit.pdk_root()}"
+
+
+def main(argv=None):
+    from gimfo import __version__, kit, lut as tables
     from gimfo.check import CheckError
     from gimfo.datasheet import DatasheetError
     from gimfo.fvf import PredictionError
@@ -93,57 +126,77 @@ def main(argv=None):
     from gimfo.spice import SpiceError
     from gimfo.views import ViewsError
 
-    parser = argparse.ArgumentParser(prog="gimfo")
-    commands = parser.add_subparsers(dest="command", required=True)
+    spec = Path("specs/vga_buffer.toml")
+    parser = Parser(prog="gimfo")
+    parser.add_argument("--version", action="version", version=f"gimfo {__version__}")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
     command = commands.add_parser("render", help="render the netlist of a design point")
     command.add_argument("block", choices=["fvf", "vga"])
-    command.add_argument("--design", type=Path, default=None)
+    command.add_argument("--design", type=Path, default=None,
+                         help=f"design point (default: {DEFAULT_DESIGN} for fvf, {VGA_DESIGN} for vga)")
     command.set_defaults(handler=render)
 
     command = commands.add_parser("layout", help="draw the layout of a design point")
     command.add_argument("block", choices=["fvf"])
-    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN)
+    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, help="design point (default: %(default)s)")
     command.set_defaults(handler=layout)
 
     command = commands.add_parser("size", help="size a block from its specification")
     command.add_argument("block", choices=["fvf"])
-    command.add_argument("--spec", type=Path, default=Path("specs/vga_buffer.toml"))
+    command.add_argument("--spec", type=Path, default=spec, help="specification (default: %(default)s)")
     command.add_argument("--minimise", choices=["noise", "current", "area"],
-                         help="the objective (default: the specification's)")
-    command.add_argument("--tables", type=Path, default=BUILD / "lut")
+                         help="the objective (default: the specification's objective)")
+    command.add_argument("--tables", type=Path, default=BUILD / "lut",
+                         help="folder of the device tables, built by gimfo lut --out (default: %(default)s)")
     command.set_defaults(handler=size)
 
     command = commands.add_parser("check", help="simulate a block's schematic against its predictions")
     command.add_argument("block", choices=["fvf", "sky130-follower"])
-    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN)
-    command.add_argument("--spec", type=Path, default=Path("specs/vga_buffer.toml"))
-    command.add_argument("--tables", type=Path, default=BUILD / "lut")
-    command.add_argument("--samples", type=int, default=30, help="mismatch samples, seeds 1 to SAMPLES")
-    command.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: cores)")
+    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, help="design point (default: %(default)s)")
+    command.add_argument("--spec", type=Path, default=spec, help="specification (default: %(default)s)")
+    command.add_argument("--tables", type=Path, default=BUILD / "lut",
+                         help="folder of the device tables (default: %(default)s)")
+    command.add_argument("--samples", type=whole(2), default=30,
+                         help="mismatch samples, at least 2 (default: %(default)s)")
+    command.add_argument("--seed", type=whole(1), default=1,
+                         help="first mismatch seed, so the samples use seeds SEED to SEED+SAMPLES-1 "
+                              "(default: %(default)s)")
+    command.add_argument("--jobs", type=whole(1), default=None,
+                         help="workers, one ngspice thread each (default: the cores this process may use)")
     command.add_argument("--crossings", action="store_true",
-                         help="run at the crossing points and sample both passive crossings at 85 degC instead")
+                         help="run at the crossing points and sample both passive crossings at 85 degC instead "
+                              "(default: off)")
     command.set_defaults(handler=check)
 
     command = commands.add_parser("datasheet", help="write a block's datasheet after sign-off")
     command.add_argument("block", choices=["fvf"])
-    command.add_argument("--spec", type=Path, default=Path("specs/vga_buffer.toml"))
+    command.add_argument("--spec", type=Path, default=spec, help="specification (default: %(default)s)")
     command.set_defaults(handler=datasheet)
 
     command = commands.add_parser("views", help="write a block's symbol, LEF abstract and Verilog-A model")
     command.add_argument("block", choices=["fvf"])
-    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN)
-    command.add_argument("--spec", type=Path, default=Path("specs/vga_buffer.toml"))
+    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, help="design point (default: %(default)s)")
+    command.add_argument("--spec", type=Path, default=spec, help="specification (default: %(default)s)")
     command.set_defaults(handler=views)
 
     command = commands.add_parser("lut", help="build the device tables")
-    command.add_argument("--device", type=listed(str), default=list(tables.DEVICES))
-    command.add_argument("--L", type=listed(float), default=list(tables.DEFAULT_LENGTHS), help="lengths in um")
-    command.add_argument("--corners", type=listed(str), default=list(tables.DEFAULT_CORNERS))
-    command.add_argument("--temps", type=listed(float), default=list(tables.DEFAULT_TEMPS), help="in degC")
-    command.add_argument("--kit", default=kit.KIT)
-    command.add_argument("--out", type=Path, default=BUILD / "lut")
-    command.add_argument("--jobs", type=int, default=None, help="workers, one ngspice thread each (default: cores)")
-    command.add_argument("--plot", action="store_true", help="also write plots to OUT/plots")
+    command.add_argument("--device", type=listed(str), default=list(tables.DEVICES),
+                         help=f"devices separated by commas, from {', '.join(tables.DEVICES)} (default: all)")
+    command.add_argument("--L", type=listed(float), default=list(tables.DEFAULT_LENGTHS),
+                         help="lengths in um on the kit's 5 nm grid, separated by commas (default: "
+                              f"{','.join(f'{length:g}' for length in tables.DEFAULT_LENGTHS)})")
+    command.add_argument("--corners", type=listed(str), default=list(tables.DEFAULT_CORNERS),
+                         help=f"corners separated by commas, from {kit_corners()} "
+                              f"(default: {','.join(tables.DEFAULT_CORNERS)})")
+    command.add_argument("--temps", type=listed(float), default=list(tables.DEFAULT_TEMPS),
+                         help="temperatures in degC from -55 to 175, separated by commas (default: "
+                              f"{','.join(f'{temp:g}' for temp in tables.DEFAULT_TEMPS)})")
+    command.add_argument("--kit", default=kit.KIT, help="kit under PDK_ROOT (default: %(default)s)")
+    command.add_argument("--out", type=Path, default=BUILD / "lut", help="folder of the tables (default: %(default)s)")
+    command.add_argument("--jobs", type=whole(1), default=None,
+                         help="workers, one ngspice thread each (default: the cores this process may use)")
+    command.add_argument("--plot", action="store_true", help="also write plots to OUT/plots (default: off)")
     command.set_defaults(handler=lut)
 
     args = parser.parse_args(argv)

@@ -163,10 +163,10 @@ def _device(path, name, family, terminals, entry, limits):
             raise DesignError(path, f"{key}.{field}", "unknown key")
     values = {}
     for field, (low, high, step) in limits.items():
-        if field in ("w_um", "l_um") and field not in entry:
+        if field not in entry:
             raise DesignError(path, f"{key}.{field}", "missing")
-        value = entry.get(field, 0 if field == "bends" else 1)
-        values[field] = _number(path, f"{key}.{field}", value, low, high, step, integer=field not in ("w_um", "l_um"))
+        values[field] = _number(path, f"{key}.{field}", entry[field], low, high, step,
+                                integer=field not in ("w_um", "l_um"))
 
     if family == "cap_cmim":
         area = values["w_um"] * values["l_um"]
@@ -179,6 +179,10 @@ def load_design(path, shape):
     path = Path(path)
     data = _table(path)
 
+    # the cell goes first, so a design point of another block is named as such
+    if "cell" in data and data["cell"] != shape.cell:
+        raise DesignError(path, "cell",
+                          f"expected {shape.cell}, found {data['cell']!r}, a design point of another block")
     keys = ("cell", "origin", *shape.numbers, "device")
     for key in keys:
         if key not in data:
@@ -186,8 +190,6 @@ def load_design(path, shape):
     for key in data:
         if key not in keys:
             raise DesignError(path, key, "unknown key")
-    if data["cell"] != shape.cell:
-        raise DesignError(path, "cell", f"expected {shape.cell}, found {data['cell']!r}")
     if data["origin"] not in ORIGINS:
         raise DesignError(path, "origin", f"expected one of {', '.join(ORIGINS)}, found {data['origin']!r}")
     numbers = {key: float(_number(path, key, data[key], low, high)) for key, (low, high) in shape.numbers.items()}

@@ -43,7 +43,41 @@ class Point:
 
 
 def points(spec, temps):
-    return [Point(c.name, c.process, c.res, c.cap, float(t)) for c in spec.corners for t in temps]
+    return [Point(c.name, c.process, c.res, c.cap, float(t), spec.supply_v) for c in spec.corners for t in temps]
+
+
+# bench: figures that it prints
+BENCH_FIGURES = {
+    "op": ("idd_ua", "vout", "vcm", "level_shift_mv", "vsd1_mv"),
+    "ac": ("gain", "bw_mhz", "peaking_db"),
+    "ac_source": ("gain", "bw_mhz", "peaking_db"),
+    "rout": ("rout_1meg",),
+    "noise": ("vn_10meg",),
+    "noise_bias": ("vn_10meg",),
+    "span": ("span_mv", "span_below_mv", "span_above_mv"),
+    "psrr": ("psrr_10meg_db",),
+    "stb": ("pm_deg", "ugf_mhz"),
+}
+SAMPLE_BENCHES = ("op", "ac", "span")
+# the figures whose spread over mismatch samples the sizing predicts
+SAMPLED_FIGURES = ("ac.gain", "span.span_mv", "op.level_shift_mv")
+LAYOUT_FIGURES = ("gimfo_fvf.area_um2",)
+
+
+def check_spec(spec):
+    """Stops on a row whose figure no bench of gimfo_fvf gives, before anything is run."""
+    from gimfo.design import DesignError
+
+    printed = {f"{bench}.{name}" for bench, names in BENCH_FIGURES.items() for name in names}
+    for row in spec.rows.values():
+        key = f"row.{row.name}.figure"
+        if row.samples is not None and row.figure not in SAMPLED_FIGURES:
+            raise DesignError(spec.path, key, f"{row.figure} is not sampled over mismatch, expected one of "
+                                              f"{', '.join(SAMPLED_FIGURES)}")
+        if row.figure not in printed and row.figure not in LAYOUT_FIGURES:
+            raise DesignError(spec.path, key, f"{row.figure} is printed by no bench of gimfo_fvf "
+                                              "(benches/fvf_*.sp), so nothing would hold the row")
+    return spec
 
 
 # passives
@@ -126,6 +160,13 @@ class Library:
         if key not in self.tables:
             self.tables[key] = DeviceTables(self.folder, model, f"mos_{process}", self.lengths, self.temps)
         return self.tables[key]
+
+    def require(self, processes):
+        """Reads every table of both devices at these processes, so a missing one stops before any run."""
+        for process in sorted(processes):
+            for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                self.device(model, process)
+        return self
 
     def plane(self, model, process, length, temp, quantity):
         key = (model, process, length, temp, quantity)
@@ -345,6 +386,7 @@ class Block:
 # Pelgrom coefficients of the kit's threshold mismatch (its delvto_mm), in V um
 THRESHOLD_MISMATCH = {"sg13_lv_nmos": 0.0039, "sg13_lv_pmos": 0.0022}
 # the expected greatest of 30 samples of a unit normal
+PREDICTED_SAMPLES = 30
 WORST_OF_SAMPLES = 2.04
 
 

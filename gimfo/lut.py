@@ -2,13 +2,14 @@ import hashlib
 import json
 import os
 import re
+import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from gimfo import kit
+from gimfo.progress import pool_map
 from gimfo.spice import SpiceError, run_deck
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -34,6 +35,10 @@ QUANTITIES = {
 # quantities scaled to one um of width; voltages are not
 PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "sid", "sfl")
 MODEL_FILES = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib")
+MODELS = Path("libs.tech/ngspice/models")
+PSP_MODEL = Path("libs.tech/ngspice/osdi/psp103.osdi")
+# enough for the rounding of a decimal length, far below any real offset
+GRID_TOLERANCE_UM = 1e-9
 
 DEFAULT_LENGTHS = (0.13, 0.26, 0.5, 1.0)
 DEFAULT_CORNERS = ("mos_tt", "mos_ss", "mos_ff")
@@ -49,24 +54,30 @@ def grid():
             "quantities": list(QUANTITIES)}
 
 
+def kit_files():
+    return [MODELS / name for name in MODEL_FILES] + [PSP_MODEL]
+
+
 def kit_version(kit_name=kit.KIT):
     folder = kit.kit_folder(kit_name)
-    models = folder / "libs.tech" / "ngspice" / "models"
     digest = hashlib.sha256()
-    for name in MODEL_FILES:
-        digest.update((models / name).read_bytes())
-    digest.update((folder / "libs.tech" / "ngspice" / "osdi" / "psp103.osdi").read_bytes())
+    for name in kit_files():
+        digest.update((folder / name).read_bytes())
     return f"{kit.tech_params()['relName']} models {digest.hexdigest()[:16]}"
 
 
 def corners(kit_name=kit.KIT):
-    text = (kit.kit_folder(kit_name) / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").read_text()
+    text = (kit.kit_folder(kit_name) / MODELS / "cornerMOSlv.lib").read_text()
     return [name for name in re.findall(r"^\.LIB\s+(\S+)", text, flags=re.M | re.I)
             if not name.endswith(("_mismatch", "_stat"))]
 
 
 def table_path(folder, device, length, corner, temp):
     return Path(folder) / device / f"{length:g}_{corner}_{temp:g}.npz"
+
+
+def run_path(folder, device, length, corner, temp):
+    return Path(folder) / "runs" / device / f"{length:g}_{corner}_{temp:g}"
 
 
 def build_command(device, length, corner, temp):
@@ -118,10 +129,7 @@ def run_sweep(device, length, corner, temp, vsb, folder, kit_name=kit.KIT):
     return table
 
 
-def build_table(device, length, corner, temp, out_folder, run_folder, header, kit_name=kit.KIT):
-    path = table_path(out_folder, device, length, corner, temp)
-    sweeps = [run_sweep(device, length, corner, temp, vsb, Path(run_folder) / f"vsb{vsb:g}", kit_name)
-              for vsb in VSB]
+def write_table(path, header, sweeps):
     arrays = {quantity: np.stack([sweep[quantity] for sweep in sweeps]) for quantity in QUANTITIES}
 
     # written under a temporary name and renamed when whole, so an interrupted
@@ -132,6 +140,22 @@ def build_table(device, length, corner, temp, out_folder, run_folder, header, ki
         np.savez(handle, header=json.dumps(header, sort_keys=True), vgs=VGS, vds=VDS, vsb=np.array(VSB), **arrays)
     os.replace(part, path)
     return path
+
+
+def table_fault(path, header):
+    """Why the table at path does not read back as the one for header, or None."""
+    if read_header(path) != header:
+        return "its header differs"
+    shapes = {"vgs": VGS.shape, "vds": VDS.shape, "vsb": (len(VSB),)}
+    shapes.update((quantity, (len(VSB), VGS.size, VDS.size)) for quantity in QUANTITIES)
+    try:
+        with np.load(path) as data:
+            for name, shape in shapes.items():
+                if data[name].shape != shape:
+                    return f"{name} has the shape {data[name].shape}, expected {shape}"
+    except (OSError, ValueError, KeyError) as error:
+        return f"it can't be read ({error})"
+    return None
 
 
 def read_header(path):
@@ -146,18 +170,40 @@ def header_for(device, length, corner, temp, version):
     return {"kit": version, "device": device, "l_um": length, "corner": corner, "temp": temp, "grid": grid()}
 
 
-def check_request(devices, lengths, corner_names, temps, kit_name):
+def check_out(out_folder):
+    out_folder = Path(out_folder)
+    for folder in (out_folder, *out_folder.parents):
+        if folder.is_dir():
+            return
+        if folder.exists():
+            where = "is a file" if folder == out_folder else f"is below the file {folder}"
+            raise TableError(f"--out: {out_folder} {where}, expected a folder for the tables")
+
+
+def on_grid(length):
+    step = kit.rule("grid")
+    return round(round(length / step) * step, 6)
+
+
+def check_request(devices, lengths, corner_names, temps, kit_name, out_folder=None, workers=None):
     try:
         folder = kit.kit_folder(kit_name)
     except kit.KitError as error:
         raise TableError(str(error))
+    for name in kit_files():
+        if not (folder / name).is_file():
+            raise TableError(f"--kit: {kit_name} has no {name}; the tables are built from {kit.KIT}'s PSP models")
     for device in devices:
         if device not in DEVICES:
             raise TableError(f"--device: unknown device {device}, expected {', '.join(DEVICES)}")
     low, high = kit.size_um("nmos_minL"), kit.size_um("nmos_maxL")
+    step = kit.rule("grid")
     for length in lengths:
         if not low <= length <= high:
             raise TableError(f"--L: {length:g} um is outside the models' range {low:g} to {high:g} um")
+        if abs(length - on_grid(length)) > GRID_TOLERANCE_UM:
+            raise TableError(f"--L: {length:.10g} um is off the kit's {step:g} um grid, "
+                             f"the nearest length on it is {on_grid(length):g} um")
     known = corners(kit_name)
     for corner in corner_names:
         if corner not in known:
@@ -166,36 +212,81 @@ def check_request(devices, lengths, corner_names, temps, kit_name):
     for temp in temps:
         if not -55 <= temp <= 175:
             raise TableError(f"--temps: {temp:g} degC is outside -55 to 175 degC")
+    if out_folder is not None:
+        check_out(out_folder)
+    if workers is not None and workers < 1:
+        raise TableError(f"--jobs: {workers} workers, expected at least 1")
 
 
-def _job(arguments):
-    return build_table(*arguments)
+def _sweep(arguments):
+    # a failed run comes back as its error, so the other tables are still written
+    try:
+        return run_sweep(*arguments)
+    except SpiceError as error:
+        return error
+
+
+def remove_runs(run_folder):
+    shutil.rmtree(run_folder)
+    for folder in (run_folder.parent, run_folder.parent.parent):
+        try:
+            folder.rmdir()
+        except OSError:
+            break
 
 
 def build(devices, lengths, corner_names, temps, out_folder, kit_name=kit.KIT, workers=None, report=print):
-    check_request(devices, lengths, corner_names, temps, kit_name)
+    check_request(devices, lengths, corner_names, temps, kit_name, out_folder, workers)
+    # a length such as 0.1 + 0.2 is written as 0.3, so its header matches the lookup's
+    lengths = [on_grid(length) for length in lengths]
     version = kit_version(kit_name)
     out_folder = Path(out_folder)
-    jobs, kept = [], []
+    tables, kept = [], []
     for device in devices:
         for length in lengths:
             for corner in corner_names:
                 for temp in temps:
                     header = header_for(device, length, corner, temp, version)
                     path = table_path(out_folder, device, length, corner, temp)
+                    run_folder = run_path(out_folder, device, length, corner, temp)
                     if path.exists() and read_header(path) == header:
                         kept.append(path)
+                        # runs left by the build that wrote the table
+                        if run_folder.exists() and table_fault(path, header) is None:
+                            remove_runs(run_folder)
                         continue
-                    run_folder = out_folder / "runs" / device / f"{length:g}_{corner}_{temp:g}"
-                    jobs.append((device, length, corner, temp, out_folder, run_folder, header, kit_name))
+
+                    # a stale sweep.txt from an earlier run must never be read as this run's
+                    shutil.rmtree(run_folder, ignore_errors=True)
+                    tables.append((device, length, corner, temp, path, run_folder, header))
 
     workers = workers or len(os.sched_getaffinity(0))
+    sweeps = [(device, length, corner, temp, vsb, run_folder / f"vsb{vsb:g}", kit_name)
+              for device, length, corner, temp, path, run_folder, header in tables for vsb in VSB]
     start = time.monotonic()
-    built = []
-    if jobs:
-        with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-            for path in pool.map(_job, jobs):
-                built.append(path)
+    results = pool_map(_sweep, sweeps, workers, "lut: ngspice runs")
+
+    # assemble and check the tables
+    built, failures = [], []
+    for index, (device, length, corner, temp, path, run_folder, header) in enumerate(tables):
+        parts = results[index * len(VSB):(index + 1) * len(VSB)]
+        errors = [part for part in parts if isinstance(part, SpiceError)]
+        if errors:
+            failures += errors
+            continue
+        write_table(path, header, parts)
+        fault = table_fault(path, header)
+        if fault is not None:
+            path.unlink()
+            failures.append(TableError(f"{path}: written but removed, as {fault}; runs kept in {run_folder}"))
+            continue
+        remove_runs(run_folder)
+        built.append(path)
+
+    if failures:
+        first = failures[0]
+        raise type(first)(f"{first} ({len(failures)} failures in all with their run folders kept, "
+                          f"{len(built)} tables built and {len(kept)} kept in {out_folder})")
     report(f"tables: {len(built)} built and {len(kept)} kept in {out_folder}, "
            f"{len(built) * len(VSB)} ngspice runs on {workers} workers in {time.monotonic() - start:.1f} s")
     return built + kept

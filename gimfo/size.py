@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from gimfo import fvf, lut
-from gimfo.design import FINGER_GRID_UM, load_fvf
+from gimfo.design import FINGER_GRID_UM, DesignError, load_fvf
 from gimfo.fvf import Block, Library, Passives, Point, PredictionError, Sizes
+from gimfo.progress import Progress
 
-TEMPS = (0.0, 27.0, 85.0)
 SCREEN = Point("typ", "tt", "typ", "typ", 27.0)
 
 # search grid
@@ -98,10 +98,11 @@ class Sizer:
         self.rload = spec.load_ohm
         self.cload = spec.load_pf * 1e-12
         self.rows = {row.figure: row for row in spec.rows.values() if not row.stretch and row.samples is None}
-        self.grid = fvf.points(spec, TEMPS)
+        self.temps = spec.temperatures
+        self.grid = fvf.points(spec, self.temps)
         self.closest = None
         self.extremes = [point for point in self.grid if (point.process, point.res, point.temp) in
-                         (("ff", "wcs", max(TEMPS)), ("ss", "bcs", min(TEMPS)))]
+                         (("ff", "wcs", max(self.temps)), ("ss", "bcs", min(self.temps)))]
 
     def plane(self, model, length, quantity, point=SCREEN):
         return self.library.plane(model, point.process, length, point.temp, quantity)
@@ -197,7 +198,9 @@ class Sizer:
     def screen(self):
         """Every candidate at the typical corner and 27 degC, with no compensation yet."""
         kept, count = [], 0
+        progress = Progress("size: length groups screened", len(LENGTHS_M1) * len(LENGTHS_M2) * len(LENGTHS_M3))
         for group in self.groups():
+            progress.step()
             count += len(group)
             valid, widths = self.sizes(group)
             group, widths = group.take(valid), {k: v[valid] for k, v in widths.items()}
@@ -377,8 +380,8 @@ class Sizer:
 
         span_row = self.spec.rows["span"]
         best_span = None
-        hot = [point for point in self.grid if point.temp == max(TEMPS)]
-        rest = [point for point in self.grid if point.temp != max(TEMPS)]
+        hot = [point for point in self.grid if point.temp == max(self.temps)]
+        rest = [point for point in self.grid if point.temp != max(self.temps)]
         for first in range(0, len(rows), SPAN_BATCH):
             batch = rows[first:first + SPAN_BATCH]
 
@@ -546,7 +549,7 @@ def worst_of(results, spread, spec):
         if row.samples is not None:
             key = f"mismatch.{row.figure}"
             if key in spread:
-                rows[row.name] = (spread[key], "30 samples, typ 27 degC")
+                rows[row.name] = (spread[key], f"{fvf.PREDICTED_SAMPLES} samples, typ 27 degC")
             continue
         values = [(figures[row.figure], point) for point, figures in results.items() if row.figure in figures]
         if not values:
@@ -580,17 +583,36 @@ def table(spec, rows):
     return "\n".join(lines)
 
 
+# row: figure, whose design margin the search itself holds beyond the row
+SEARCH_ROWS = {"span": "span.span_mv", "peaking": "ac.peaking_db"}
+
+
+def sizable(spec):
+    """The specification, once every row the search reads by name is there with its design margin."""
+    fvf.check_spec(spec)
+    for name, figure in SEARCH_ROWS.items():
+        row = spec.rows.get(name)
+        if row is None:
+            raise DesignError(spec.path, f"row.{name}",
+                              f"missing, the sizing of gimfo_fvf holds {figure} to its margin")
+        if row.figure != figure:
+            raise DesignError(spec.path, f"row.{name}.figure", f"expected {figure}, found {row.figure}")
+        if row.margin is None:
+            raise DesignError(spec.path, f"row.{name}.margin", "missing, the sizing holds this row to its margin")
+    return spec
+
+
 def size_fvf(spec_path, objective, out_folder, tables_folder, report=print):
     """Sizes gimfo_fvf for a specification file and writes the design point, its predictions and netlists."""
     from gimfo.render import render_fvf
     from gimfo.spec import load_spec
 
-    spec = load_spec(spec_path)
+    spec = sizable(load_spec(spec_path))
     objective = objective or spec.objective
+    grid = fvf.points(spec, spec.temperatures)
+    library = Library(tables_folder, temps=spec.temperatures).require({point.process for point in grid})
     out_folder = Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
-    grid = fvf.points(spec, TEMPS)
-    library = Library(tables_folder)
     passives = Passives(grid, out_folder / "passives")
     sizer = Sizer(spec, library, passives, report=report)
 

@@ -16,6 +16,10 @@ LOAD_KEYS = {"resistance_ohm", "capacitance_pf"}
 CORNER_KEYS = {"name", "process", "res", "cap"}
 ROW_KEYS = {"name", "figure", "min", "max", "unit", "margin", "stretch", "samples", "statistic"}
 
+SUPPLY_V = (1.08, 1.32)
+# the same range that gimfo lut builds tables for
+TEMPERATURE_C = (-55.0, 175.0)
+
 # the locked file also carries notes and temperatures that the comparison ignores
 LOCK_ROW_KEYS = ROW_KEYS - {"margin"} | {"about", "at"}
 
@@ -53,6 +57,11 @@ class Spec:
     rows: dict
     input_cm_v: float | None = None
 
+    @property
+    def temperatures(self):
+        """The temperatures that sizing and check run at: both ends of the range and 27 degC."""
+        return tuple(sorted({*self.temperature_c, 27.0}))
+
 
 def tighter(sense, value, reference):
     return value > reference if sense == "min" else value < reference
@@ -60,9 +69,11 @@ def tighter(sense, value, reference):
 
 def _read(path):
     try:
-        text = path.read_text()
+        text = path.read_bytes().decode("utf-8")
     except OSError as error:
         raise DesignError(path, "-", f"can't read the file ({error.strerror})")
+    except UnicodeDecodeError as error:
+        raise DesignError(path, "-", f"not UTF-8 text (byte {error.start})")
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -165,6 +176,9 @@ def load_spec(path):
             raise DesignError(path, key, "missing")
 
     supply = _number(path, "supply_v", data["supply_v"], positive=True)
+    if not SUPPLY_V[0] <= supply <= SUPPLY_V[1]:
+        raise DesignError(path, "supply_v", f"{supply:g} V is outside {SUPPLY_V[0]:g} to {SUPPLY_V[1]:g} V, "
+                                            "the 1.2 V core devices' supply within 10 %")
 
     temperature = data["temperature_c"]
     if not isinstance(temperature, list) or len(temperature) != 2:
@@ -172,6 +186,13 @@ def load_spec(path):
     low, high = (_number(path, "temperature_c", value) for value in temperature)
     if low > high:
         raise DesignError(path, "temperature_c", f"low {low:g} is above high {high:g}")
+    for value in (low, high):
+        if not TEMPERATURE_C[0] <= value <= TEMPERATURE_C[1]:
+            raise DesignError(path, "temperature_c", f"{value:g} degC is outside {TEMPERATURE_C[0]:g} to "
+                                                     f"{TEMPERATURE_C[1]:g} degC, the range of the device tables")
+    if not low <= 27.0 <= high:
+        raise DesignError(path, "temperature_c", f"[{low:g}, {high:g}] does not hold 27 degC, where the typical "
+                                                 "point and the mismatch samples are run")
 
     objective = _choice(path, "objective", data["objective"], OBJECTIVES)
 

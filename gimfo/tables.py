@@ -21,7 +21,7 @@ class DeviceTables:
         for t, temp in enumerate(self.temps):
             for k, length in enumerate(self.lengths):
                 path = lut.table_path(folder, device, length, corner, temp)
-                command = lut.build_command(device, length, corner, temp)
+                command = f"{lut.build_command(device, length, corner, temp)} --out {folder}"
                 if not path.exists():
                     raise TableError(f"{path}: missing table, built by `{command}`")
                 header = lut.read_header(path)

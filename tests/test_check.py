@@ -111,9 +111,9 @@ def test_ngspice_failure_names_deck_and_log(tmp_path):
     render_fvf(design, tmp_path / "build" / "fvf" / "gimfo_fvf_probe.spice", probe=True)
     (tmp_path / "benches").symlink_to(ROOT / "benches")
     environment = dict(os.environ, PATH=f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}")
+    # the tables are read before any run, so the built ones are named
     run = gimfo("check", "fvf", "--design", str(CASES / "design_point.toml"), "--spec", str(SPEC), "--jobs", "1",
-                cwd=tmp_path,
-                environment=environment)
+                "--tables", str(ROOT / "build" / "lut"), cwd=tmp_path, environment=environment)
     assert run.returncode == 2
     assert "ngspice failed" in run.stderr and ".sp:" in run.stderr and ".log" in run.stderr
     assert "Traceback" not in run.stderr

@@ -145,3 +145,37 @@ def test_command_stops_with_file_and_key(tmp_path, command, section, key, value)
     assert f"{path}: {section}.{key}:" in run.stderr
     assert "Traceback" not in run.stderr
     assert not (tmp_path / "build").exists()
+
+
+def without(tmp_path, section, key):
+    """The committed design point with one key of one section removed."""
+    lines = POINT.read_text().splitlines()
+    start = lines.index(f"[{section}]") + 1
+    end = next((k for k in range(start, len(lines)) if lines[k].startswith("[")), len(lines))
+    found = [k for k in range(start, end) if re.match(rf"{key}\s*=", lines[k])]
+    assert found, (section, key)
+    del lines[found[0]]
+    path = tmp_path / "point.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("section, key", [
+    ("device.m2", "fingers"),
+    ("device.m3", "units"),
+    ("device.rt", "bends"),
+    ("device.m1", "w_um"),
+    ("device.cc", "l_um"),
+])
+def test_missing_device_key(tmp_path, section, key):
+    assert refused(without(tmp_path, section, key), f"{section}.{key}") == "missing"
+
+
+@pytest.mark.parametrize("command", ["render", "layout"])
+def test_command_stops_on_a_missing_finger_count(tmp_path, command):
+    path = without(tmp_path, "device.m2", "fingers")
+    run = subprocess.run([sys.executable, "-m", "gimfo.cli", command, "fvf", "--design", str(path)],
+                         cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert run.stderr.strip().splitlines() == [f"gimfo {command}: {path}: device.m2.fingers: missing"]
+    assert not (tmp_path / "build").exists()

@@ -94,6 +94,13 @@ def test_worst_of_two_in_either_order(python_exe, pair, rule, figure):
     assert places(runs[0]) == places(runs[1])
 
 
+def test_worst_names_the_good_side_of_its_limit(python_exe):
+    run = measure(python_exe, CASES / "m1f_0600.gds2")
+    assert worst(run)["M1.f"] == "0.600 um on Metal1 (at least 0.6 um)"
+    run = measure(python_exe, CASES / "lu_order_ab.gds2")
+    assert worst(run)["LU.b"].endswith("(at most 20 um)")
+
+
 def test_top_cell_by_name(python_exe):
     run = measure(python_exe, CASES / "two_tops.gds2", "--top", "first")
     assert run.returncode == 0

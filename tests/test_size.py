@@ -38,7 +38,7 @@ def gimfo(*arguments, cwd):
 
 def test_default_specification_leaves_survivors(tables, tmp_path):
     spec = load_spec(SPEC)
-    grid = fvf.points(spec, size.TEMPS)
+    grid = fvf.points(spec, spec.temperatures)
     sizer = size.Sizer(spec, fvf.Library(tables), fvf.Passives(grid, tmp_path), report=lambda line: None)
     kept, count = sizer.screen()
     assert count > 10 ** 5
@@ -67,7 +67,7 @@ def test_sized_design_keeps_its_margins(sized):
         value = record["rows"][name]["value"]
         assert (value >= row.margin) if row.sense == "min" else (value <= row.margin), name
     assert record["rows"]["phase_margin"]["value"] >= size.PHASE_MARGIN_GOAL
-    assert len(record["points"]) == len(spec.corners) * len(size.TEMPS)
+    assert len(record["points"]) == len(spec.corners) * len(spec.temperatures)
     assert record["search"]["candidates"] > 10 ** 5
     assert any(line.startswith("row ") for line in lines)
 

@@ -82,3 +82,15 @@ def test_bad_design_point_stops_render(tmp_path, make, key):
     assert f"{path}: {key}:" in run.stderr
     assert "Traceback" not in run.stderr
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("block, point, cell", [
+    ("vga", ROOT / "tests" / "cases" / "design_point.toml", "gimfo_fvf"),
+    ("fvf", START, "gimfo_vga"),
+])
+def test_design_point_of_the_other_block(tmp_path, block, point, cell):
+    run = subprocess.run([sys.executable, "-m", "gimfo.cli", "render", block, "--design", str(point)],
+                         cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 2
+    assert run.stderr.strip().splitlines() == [
+        f"gimfo render: {point}: cell: expected gimfo_{block}, found '{cell}', a design point of another block"]

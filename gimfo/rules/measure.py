@@ -136,7 +136,7 @@ def latchup(layout, cell, layers, limit):
             far = middle
         else:
             near = middle
-    return violations, f"{far * dbu:.3f} um from N+ to the nearest substrate tie (limit {limit:g} um)"
+    return violations, f"{far * dbu:.3f} um from N+ to the nearest substrate tie (at most {limit:g} um)"
 
 
 def spacing(layout, cell, layers, metals, exempt, value, width, run):
@@ -165,7 +165,7 @@ def spacing(layout, cell, layers, metals, exempt, value, width, run):
                 violations.append((metal, pair.bbox()))
     if least is None:
         return violations, f"none found within {2 * space * dbu:.3f} um"
-    return violations, f"{least[0] * dbu:.3f} um on {least[1]} (limit {value:g} um)"
+    return violations, f"{least[0] * dbu:.3f} um on {least[1]} (at least {value:g} um)"
 
 
 def measure(path, top):

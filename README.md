@@ -19,6 +19,20 @@ and for the VGA
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds four rows of the project's own: noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source, and span_below and span_above, which hold the span with the input 30 mV off v(vcm).
 
+## Time and disk
+
+Measured on a machine with 8 cores, one run each, at the commit that added this table. On 2 cores the ngspice steps take about four times as long.
+
+| Step | Time | Disk afterwards |
+|---|---|---|
+| `make` from an empty build/ | 76 s | build/ 150 MB, of which the device tables are 145 MB |
+| `make test` (run beside `signoff run signoff/fvf.toml`) | 202 s | files in pytest's temporary folder only |
+| `signoff run signoff/fvf.toml` | 174 s | build/signoff/fvf 12 MB |
+| `signoff run signoff/vga.toml` | 208 s | build/signoff/vga 6.1 MB |
+| `gimfo check fvf --samples 300 --jobs 4` (as `make mc`, on 4 workers) | 100 s | build/fvf/check 19 MB, with the folders of the default 30 samples beside its own |
+
+Before the run folders of the tables were removed once their tables were read back, `make` left 886 MB in build/.
+
 ## What the machine needs
 
 | Item | Used for |
@@ -40,11 +54,11 @@ signoff is installed on the machine and is not part of this repository. It runs 
 
 | Command | Writes |
 |---|---|
-| `gimfo lut [--device ...] [--L ...] [--corners ...] [--temps ...] [--plot]` | build/lut/DEVICE/L_CORNER_TEMP.npz, one folder a run under build/lut/runs/, and with --plot build/lut/plots/*.png (doc/tables.rst) |
+| `gimfo lut [--device ...] [--L ...] [--corners ...] [--temps ...] [--out DIR] [--jobs N] [--plot]` | build/lut/DEVICE/L_CORNER_TEMP.npz, and with --plot build/lut/plots/*.png (doc/tables.rst). Each run has a folder under build/lut/runs/, removed once its table is read back whole and kept, with its deck and log, where a run fails |
 | `gimfo size fvf [--spec FILE] [--minimise noise\|current\|area]` | build/fvf/design.toml, build/fvf/prediction.json, build/fvf/gimfo_fvf.spice, build/fvf/gimfo_fvf_probe.spice and the passives' runs in build/fvf/passives/ (doc/sizing.rst) |
-| `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice from build/fvf/design.toml through gimfo/templates/fvf.spice.j2 |
+| `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice and its probe variant build/fvf/gimfo_fvf_probe.spice from build/fvf/design.toml through gimfo/templates/fvf.spice.j2 |
 | `gimfo layout fvf [--design FILE]` | build/fvf/devices.json (the PCell request), build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
-| `gimfo check fvf [--design FILE] [--samples N]` | build/fvf/check.json and build/fvf/check.md, one folder a run under build/fvf/check/ (doc/check.rst) |
+| `gimfo check fvf [--design FILE] [--samples N] [--seed S] [--jobs N]` | build/fvf/check.json and build/fvf/check.md, one folder a run under build/fvf/check/, with the mismatch samples at seeds S to S + N − 1 (doc/check.rst) |
 | `gimfo check fvf --crossings` | build/fvf/crossings.md, the corner testbenches at the crossing points and mismatch samples at both passive crossings at 85 °C, run outside CI (doc/fvf.rst, section Corners and crossings) |
 | `gimfo check sky130-follower` | build/sky130_follower/, the lesson's follower on sky130A, printed beside the lesson's figures |
 | `make build` | the design point, the netlist and the layout |
@@ -57,7 +71,9 @@ signoff is installed on the machine and is not part of this repository. It runs 
 
 `make clean` removes build/ and everything in it. The virtual environment .venv stays.
 
-A design point that can't be read, lacks a key or holds a value that can't be drawn stops both commands with the file, the key and the reason, and exit status 2. The keys of a design point and their bounds are listed in doc/fvf.rst, section Design point.
+A design point that can't be read, lacks a key or holds a value that can't be drawn stops every command that reads it with one line that names the file, the key and the reason, and exit status 2. A specification, a sign-off report or a command-line option that can't be used stops the same way, before any simulation starts. The keys of a design point and their bounds are listed in doc/fvf.rst, section Design point. `gimfo --help` and the help of each command list every option with its default, and `gimfo --version` prints the version.
+
+The long steps (`gimfo lut`, the screening of `gimfo size fvf` and `gimfo check fvf`) print the runs done of the runs total on stderr while they work. Nothing of it goes into the files they write.
 
 The design point is written by `gimfo size fvf` from the specification and the device tables, and every later step reads it. Items that are not built or not met yet stand in signoff/pending.
 
