@@ -583,7 +583,7 @@ def table(spec, rows):
     return "\n".join(lines)
 
 
-# row: figure, whose design margin the search itself holds beyond the row
+# rows that the search reads by name, with their figures
 SEARCH_ROWS = {"span": "span.span_mv", "peaking": "ac.peaking_db"}
 
 

@@ -2,6 +2,8 @@
 
 # gimfo_fvf
 
+The sign-off run, `signoff run signoff/fvf.toml`, gave the verdict SIGNOFF PASS, so gimfo_fvf is signed off.
+
 gimfo_fvf is a flipped voltage follower on the IHP SG13G2 1.2 V core devices. It follows a baseband VGA output one source-gate voltage higher and drives 2 kΩ ∥ 1 pF to ground. Its input device is a PMOS with its n-well at its source, and a replica branch exports the input level at which the input device stays saturated.
 
 ## Ports
@@ -17,7 +19,7 @@ gimfo_fvf is a flipped voltage follower on the IHP SG13G2 1.2 V core devices. It
 
 ## Specification
 
-Each figure is the worst over the corners of the specification at 0 °C and 85 °C (the predicted and schematic columns also at 27 °C), or over 30 mismatch samples at the typical corner.
+Each figure is the worst over the corners of the specification at 0 °C and 85 °C (the predicted and schematic columns also at 27 °C). The mismatch rows are taken at the typical corner, and each of their cells gives the number of samples it stands on. Their predictions are made for the count in the specification's row, whatever count the schematic run used.
 
 | Row | Limit | Predicted | Schematic | Extracted | Sign-off |
 |---|---|---|---|---|---|
@@ -28,17 +30,17 @@ Each figure is the worst over the corners of the specification at 0 °C and 85 �
 | noise | ≤ 10 nV/rtHz | 5.826 (slow_fast_passives 85 degC) | 5.846 (slow_fast_passives 85 degC) | 5.847 (slow_fast_passives temp=85) | pass |
 | supply_current | ≤ 600 uA | 537.7 (fast_slow_passives 85 degC) | 544.5 (fast_slow_passives 85 degC) | 544.4 (fast_slow_passives temp=85) | pass |
 | span | ≥ 200 mV | 289.4 (slow_fast_passives 85 degC) | 306.3 (fast_slow_passives 85 degC) | 298.8 (fast_slow_passives temp=85) | pass |
-| gain_mismatch | ≥ 0.9 V/V | 0.9322 (30 samples) | 0.9265 (sample 25) | 0.9299 (typ sample 1) | pass |
-| span_mismatch | ≥ 200 mV | 328.8 (30 samples) | 356.5 (sample 9) | 347.8 (typ sample 19) | pass |
-| level_shift_sigma (stretch) | ≤ 5 mV | 1.376 (30 samples) | 1.22 (sigma of 30 samples) | 1.303 (typ, sigma of 30 samples) | met (stretch) |
+| gain_mismatch | ≥ 0.9 V/V | 0.9322 (30 samples) | 0.9265 (sample 25, the worst of 30) | 0.9299 (typ sample 1, the worst of 30) | pass |
+| span_mismatch | ≥ 200 mV | 328.8 (30 samples) | 356.5 (sample 9, the worst of 30) | 347.8 (typ sample 19, the worst of 30) | pass |
+| level_shift_sigma (stretch) | ≤ 5 mV | 1.376 (30 samples) | 1.22 (sigma of 30 samples) | 1.303 (sigma of 30 samples) | met (stretch) |
 | psrr (stretch) | ≥ 20 dB | 21.15 (fast_slow_passives 85 degC) | 21.03 (fast_slow_passives 85 degC) | 20.91 (fast_slow_passives temp=85) | met (stretch) |
 | area (stretch) | ≤ 2500 um2 | not predicted | 1523 (bounding box of the drawn layout) | 1523 (the bounding box of gimfo_fvf) | met (stretch) |
 
-| Column | Made by | Commit |
-|---|---|---|
-| Predicted | `gimfo size fvf` on the device tables, predicted again by `gimfo check fvf` | 4aa792f |
-| Schematic | `gimfo check fvf`, ngspice on the schematic | 4aa792f |
-| Extracted | `signoff run signoff/fvf.toml`, ngspice on the extracted layout | 4aa792f |
+| Column | Made by | Mismatch samples | Commit |
+|---|---|---|---|
+| Predicted | `gimfo size fvf` on the device tables, predicted again by `gimfo check fvf` | 30 | 05b7b9a |
+| Schematic | `gimfo check fvf`, ngspice on the schematic | 30 | 05b7b9a |
+| Extracted | `signoff run signoff/fvf.toml`, ngspice on the extracted layout | 30 | 05b7b9a |
 
 ## Figures against corner and temperature
 
