@@ -10,14 +10,12 @@ import numpy as np
 from gimfo import fvf
 from gimfo.design import load_fvf
 from gimfo.progress import pool_map
+from gimfo.render import fvf_text
 from gimfo.spice import SpiceError, bench_deck, run_deck
 
 BENCHES = Path("benches")
 TOLERANCE = 0.15
 PHASE_MARGIN_GOAL = 60.0
-
-CORNER_BENCHES = fvf.BENCH_FIGURES
-SAMPLE_BENCHES = fvf.SAMPLE_BENCHES
 
 # figures in dB are compared as the linear quantity behind them
 LINEAR = {
@@ -109,7 +107,7 @@ def jobs_for(design, netlist, probe, grid, seeds, folder, sampled=TYPICAL):
     for point in grid:
         lines = corner_lines(point)
         tag = f"{point.corner}_{point.temp:g}" + ("" if point.vdd == 1.2 else f"_{point.vdd:g}v")
-        for bench, expected in CORNER_BENCHES.items():
+        for bench, expected in fvf.BENCH_FIGURES.items():
             include = probe if bench == "stb" else netlist
             text = bench_deck(BENCHES / f"fvf_{bench}.sp", [include], vdd=point.vdd, lines=lines)
             jobs.append((bench, text, folder / bench / tag, expected))
@@ -118,9 +116,10 @@ def jobs_for(design, netlist, probe, grid, seeds, folder, sampled=TYPICAL):
         jobs.append(("saturation", text, folder / "saturation" / tag, ()))
         keys.append(("point", point, "saturation"))
     for seed in seeds:
-        for bench in SAMPLE_BENCHES:
+        for bench in fvf.SAMPLE_BENCHES:
             text = bench_deck(BENCHES / f"fvf_{bench}.sp", [netlist], vdd=sampled.vdd, lines=sample_lines(seed, sampled))
-            jobs.append((bench, text, folder / "samples" / bench / str(seed), CORNER_BENCHES[bench]))
+            jobs.append((bench, text, folder / "samples" / bench / str(seed),
+                         fvf.BENCH_FIGURES[bench]))
             keys.append(("sample", seed, bench))
     return jobs, keys
 
@@ -134,7 +133,7 @@ def bench_deck_text(text, netlist, lines, vdd=1.2):
 def simulate(design, netlist, probe, grid, seeds, folder, workers=None, report=print, sampled=TYPICAL):
     folder = Path(folder)
     jobs, keys = jobs_for(design, netlist, probe, grid, seeds, folder, sampled)
-    workers = workers or len(os.sched_getaffinity(0))
+    workers = workers_of(workers)
     start = time.monotonic()
     results = pool_map(_run, jobs, workers, "check: ngspice runs")
     report(f"check: {len(jobs)} ngspice runs on {workers} workers in {time.monotonic() - start:.1f} s")
@@ -334,7 +333,7 @@ def inputs(design_path, spec_path, build):
     for path, probed in ((netlist, False), (probe, True)):
         if not path.exists():
             raise CheckError(f"{path} is missing, rendered by `gimfo size fvf` (or `make netlist`)")
-        if body(path.read_text()) != body(rendered(design, probed)):
+        if body(path.read_text()) != body(fvf_text(design, probed)):
             raise CheckError(f"{path}: not rendered from {design_path}, so its devices differ from the design "
                              f"point's; render it with `gimfo size fvf` or `gimfo render fvf --design {design_path}`")
     return spec, design, build, netlist, probe
@@ -343,14 +342,6 @@ def inputs(design_path, spec_path, build):
 def body(text):
     return [line for line in text.splitlines() if not line.startswith("*")]
 
-
-def rendered(design, probe):
-    import tempfile
-
-    from gimfo.render import render_fvf
-
-    with tempfile.TemporaryDirectory() as folder:
-        return render_fvf(design, Path(folder) / "netlist.spice", probe=probe).read_text()
 
 
 def seeds_of(samples, seed):

@@ -127,6 +127,7 @@ def main(argv=None):
     from gimfo.views import ViewsError
 
     spec = Path("specs/vga_buffer.toml")
+    coldest, hottest = tables.TEMPERATURE_RANGE_C
     parser = Parser(prog="gimfo")
     parser.add_argument("--version", action="version", version=f"gimfo {__version__}")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -190,8 +191,8 @@ def main(argv=None):
                          help=f"corners separated by commas, from {kit_corners()} "
                               f"(default: {','.join(tables.DEFAULT_CORNERS)})")
     command.add_argument("--temps", type=listed(float), default=list(tables.DEFAULT_TEMPS),
-                         help="temperatures in degC from -55 to 175, separated by commas (default: "
-                              f"{','.join(f'{temp:g}' for temp in tables.DEFAULT_TEMPS)})")
+                         help=f"temperatures in degC from {coldest:g} to {hottest:g}, separated by commas "
+                              f"(default: {','.join(f'{temp:g}' for temp in tables.DEFAULT_TEMPS)})")
     command.add_argument("--kit", default=kit.KIT, help="kit under PDK_ROOT (default: %(default)s)")
     command.add_argument("--out", type=Path, default=BUILD / "lut", help="folder of the tables (default: %(default)s)")
     command.add_argument("--jobs", type=whole(1), default=None,

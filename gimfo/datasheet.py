@@ -223,8 +223,8 @@ def gather(spec_path, check_path, report_path, gds_path, values_path):
         extracted_at = extracted_where(text)
         samples = {}
         if row.samples is not None:
-            # the prediction is made for the specification's count, whatever count check.json was run with
-            samples = {"predicted": row.samples, "schematic": schematic_samples,
+            # the prediction is made for the sizing's count, whatever count check.json was run with
+            samples = {"predicted": fvf.PREDICTED_SAMPLES, "schematic": schematic_samples,
                        "extracted": sample_count(text) or row.samples}
             predicted_at = f"{samples['predicted']} samples"
             schematic_at = sampled(schematic_at, samples["schematic"], row.statistic)
@@ -413,8 +413,8 @@ def datasheet_fvf(spec_path, build, signoff_folder, report=print):
     lines += ["", "## Specification", "",
               "Each figure is the worst over the corners of the specification at 0 °C and 85 °C (the predicted and "
               "schematic columns also at 27 °C). The mismatch rows are taken at the typical corner, and each of "
-              "their cells gives the number of samples it stands on. Their predictions are made for the count in "
-              "the specification's row, whatever count the schematic run used.", "",
+              "their cells gives the number of samples it stands on. Their predictions are made for "
+              f"{fvf.PREDICTED_SAMPLES} samples, whatever count the schematic run used.", "",
               "| Row | Limit | Predicted | Schematic | Extracted | Sign-off |", "|---|---|---|---|---|---|"]
     plotted = {}
     for row in rows:

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from gimfo import equations, lut
-from gimfo.design import um
+from gimfo.design import DesignError, um
 from gimfo.spice import run_deck
 from gimfo.tables import DeviceTables
 
@@ -66,8 +66,6 @@ LAYOUT_FIGURES = ("gimfo_fvf.area_um2",)
 
 def check_spec(spec):
     """Stops on a row whose figure no bench of gimfo_fvf gives, before anything is run."""
-    from gimfo.design import DesignError
-
     printed = {f"{bench}.{name}" for bench, names in BENCH_FIGURES.items() for name in names}
     for row in spec.rows.values():
         key = f"row.{row.name}.figure"
@@ -164,7 +162,7 @@ class Library:
     def require(self, processes):
         """Reads every table of both devices at these processes, so a missing one stops before any run."""
         for process in sorted(processes):
-            for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            for model in lut.DEVICES:
                 self.device(model, process)
         return self
 
@@ -385,7 +383,8 @@ class Block:
 
 # Pelgrom coefficients of the kit's threshold mismatch (its delvto_mm), in V um
 THRESHOLD_MISMATCH = {"sg13_lv_nmos": 0.0039, "sg13_lv_pmos": 0.0022}
-# the expected greatest of 30 samples of a unit normal
+# the mismatch rows are predicted for this many samples, and the expected
+# greatest of that many samples of a unit normal
 PREDICTED_SAMPLES = 30
 WORST_OF_SAMPLES = 2.04
 

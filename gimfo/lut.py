@@ -43,6 +43,7 @@ GRID_TOLERANCE_UM = 1e-9
 DEFAULT_LENGTHS = (0.13, 0.26, 0.5, 1.0)
 DEFAULT_CORNERS = ("mos_tt", "mos_ss", "mos_ff")
 DEFAULT_TEMPS = (0.0, 27.0, 85.0)
+TEMPERATURE_RANGE_C = (-55.0, 175.0)
 
 
 class TableError(Exception):
@@ -210,8 +211,9 @@ def check_request(devices, lengths, corner_names, temps, kit_name, out_folder=No
             raise TableError(f"--corners: {corner} is not a corner of {folder.name}'s cornerMOSlv.lib "
                              f"({', '.join(known)})")
     for temp in temps:
-        if not -55 <= temp <= 175:
-            raise TableError(f"--temps: {temp:g} degC is outside -55 to 175 degC")
+        low, high = TEMPERATURE_RANGE_C
+        if not low <= temp <= high:
+            raise TableError(f"--temps: {temp:g} degC is outside {low:g} to {high:g} degC")
     if out_folder is not None:
         check_out(out_folder)
     if workers is not None and workers < 1:

@@ -7,7 +7,7 @@ from gimfo.design import ORIGINS, um
 TEMPLATES = Path(__file__).parent / "templates"
 
 
-def render_fvf(design, out_path, probe=False):
+def fvf_text(design, probe=False):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
@@ -30,9 +30,13 @@ def render_fvf(design, out_path, probe=False):
         cc=design.devices["cc"],
         um=um,
     )
+    return text
+
+
+def render_fvf(design, out_path, probe=False):
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text)
+    out_path.write_text(fvf_text(design, probe))
     return out_path
 
 

@@ -3,6 +3,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from gimfo import lut
 from gimfo.design import DesignError
 
 UNITS = ("V/V", "ohm", "MHz", "dB", "nV/rtHz", "uA", "mV", "um2")
@@ -17,8 +18,6 @@ CORNER_KEYS = {"name", "process", "res", "cap"}
 ROW_KEYS = {"name", "figure", "min", "max", "unit", "margin", "stretch", "samples", "statistic"}
 
 SUPPLY_V = (1.08, 1.32)
-# the same range that gimfo lut builds tables for
-TEMPERATURE_C = (-55.0, 175.0)
 
 # the locked file also carries notes and temperatures that the comparison ignores
 LOCK_ROW_KEYS = ROW_KEYS - {"margin"} | {"about", "at"}
@@ -186,10 +185,11 @@ def load_spec(path):
     low, high = (_number(path, "temperature_c", value) for value in temperature)
     if low > high:
         raise DesignError(path, "temperature_c", f"low {low:g} is above high {high:g}")
+    least, most = lut.TEMPERATURE_RANGE_C
     for value in (low, high):
-        if not TEMPERATURE_C[0] <= value <= TEMPERATURE_C[1]:
-            raise DesignError(path, "temperature_c", f"{value:g} degC is outside {TEMPERATURE_C[0]:g} to "
-                                                     f"{TEMPERATURE_C[1]:g} degC, the range of the device tables")
+        if not least <= value <= most:
+            raise DesignError(path, "temperature_c", f"{value:g} degC is outside {least:g} to {most:g} degC, "
+                                                     "the range of the device tables")
     if not low <= 27.0 <= high:
         raise DesignError(path, "temperature_c", f"[{low:g}, {high:g}] does not hold 27 degC, where the typical "
                                                  "point and the mismatch samples are run")

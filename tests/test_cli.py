@@ -189,7 +189,8 @@ def test_check_of_a_netlist_from_another_design_point(tmp_path):
     render_fvf(design, tmp_path / "build" / "fvf" / "gimfo_fvf_probe.spice", probe=True)
     other = tmp_path / "other.toml"
     other.write_text(POINT.read_text().replace("fingers = 8", "fingers = 9", 1))
-    stopped(gimfo("check", "fvf", "--design", str(other), "--spec", str(SPEC), cwd=tmp_path), "gimfo_fvf.spice: not rendered from")
+    stopped(gimfo("check", "fvf", "--design", str(other), "--spec", str(SPEC), cwd=tmp_path),
+            "gimfo_fvf.spice: not rendered from")
     no_runs(tmp_path)
 
 
