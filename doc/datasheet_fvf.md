@@ -19,7 +19,7 @@ gimfo_fvf is a flipped voltage follower on the IHP SG13G2 1.2 V core devices. It
 
 ## Specification
 
-Each figure is the worst over the corners of the specification at 0 째C and 85 째C (the predicted and schematic columns also at 27 째C). The mismatch rows are taken at the typical corner, and each of their cells gives the number of samples it stands on. Their predictions are made for the count in the specification's row, whatever count the schematic run used.
+Each figure is the worst over the corners of the specification at 0 째C and 85 째C (the predicted and schematic columns also at 27 째C). The mismatch rows are taken at the typical corner, and each of their cells gives the number of samples it stands on. Their predictions are made for 30 samples, whatever count the schematic run used.
 
 | Row | Limit | Predicted | Schematic | Extracted | Sign-off |
 |---|---|---|---|---|---|
@@ -38,9 +38,9 @@ Each figure is the worst over the corners of the specification at 0 째C and 85 �
 
 | Column | Made by | Mismatch samples | Commit |
 |---|---|---|---|
-| Predicted | `gimfo size fvf` on the device tables, predicted again by `gimfo check fvf` | 30 | 05b7b9a |
-| Schematic | `gimfo check fvf`, ngspice on the schematic | 30 | 05b7b9a |
-| Extracted | `signoff run signoff/fvf.toml`, ngspice on the extracted layout | 30 | 05b7b9a |
+| Predicted | `gimfo size fvf` on the device tables, predicted again by `gimfo check fvf` | 30 | 38dacf4 |
+| Schematic | `gimfo check fvf`, ngspice on the schematic | 30 | 38dacf4 |
+| Extracted | `signoff run signoff/fvf.toml`, ngspice on the extracted layout | 30 | 38dacf4 |
 
 ## Figures against corner and temperature
 
