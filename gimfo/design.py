@@ -19,8 +19,8 @@ FVF_DEVICES = {
     "m3r": ("mos", ("xr", "ibf", "vss", "vss")),
     "m5r": ("mos", ("vcm", "ibf", "vss", "vss")),
     "cf": ("mos", ("vss", "ibf", "vss", "vss")),
+    "m6r": ("mos", ("xr", "xr", "sr", "sr")),
     "rf": ("rppd", ("ibias", "ibf", "vss")),
-    "rt": ("rppd", ("sr", "xr", "vss")),
     "cc": ("cap_cmim", ("x", "out")),
 }
 

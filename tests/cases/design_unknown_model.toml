@@ -77,11 +77,12 @@ w_um = 0.5
 l_um = 12.0
 bends = 3
 
-[device.rt]
-model = "rppd"
-w_um = 0.5
-l_um = 17.0
-bends = 3
+[device.m6r]
+model = "sg13_lv_pmos"
+w_um = 10.0
+l_um = 0.5
+fingers = 4
+units = 1
 
 [device.cc]
 model = "cap_cmim"
