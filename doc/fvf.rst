@@ -107,13 +107,13 @@ Devices
      - vss
      - vss
      - one mirror unit each
-   * - RT
-     - rppd
-     - sr
+   * - M6R
+     - sg13_lv_pmos
      - xr
-     -
-     - vss
-     - 0.5 µm wide with 3 bends, long enough to hold the V_SD1 target at 10 µA
+     - xr
+     - sr
+     - sr
+     - diode that holds the V_SD1 target at 10 µA at the typical corner, in M1R's n-well, fingers no wider than M1R
    * - CC
      - cap_cmim
      - x (top plate)
@@ -177,11 +177,21 @@ The netlist carries every size exactly as the PCell draws it, so a finger of 8.0
 Input level
 -----------
 
-M2 holds node x at vdd − V_SG2, so M1 stays saturated only while v(out) − v(x) exceeds its saturation voltage. Both source-gate voltages fall by well over 100 mV from the slow, cold corner to the fast, hot one, and a fixed input level would push M1 into triode at the fast corner. The block therefore exports the input level at which M1 keeps its V_SD target (0.35 V in the sized design) across it.
+M2 holds node x at vdd − V_SG2, so M1 stays saturated only while v(out) − v(x) exceeds its saturation voltage. Both source-gate voltages fall from the slow, cold corner to the fast, hot one, by about 300 mV in sum in the replica of the sized design, and a fixed input level would push M1 into triode at the fast corner. The block therefore exports the input level at which M1 keeps its V_SD target across it.
 
-The replica carries one finger of M1 and a copy of M2 at close to their main-path current densities. M2R, with its gate at xr, is drawn so that its 20 µA match M2's current density, which includes the load current at the nominal output level. xr then stands for x. The rppd resistor RT carries the 10 µA of M3R from sr to xr, so sr lies I·R_T above xr and stands for the output. M1R hangs from sr as a diode into M5R, so v(vcm) = v(sr) − V_SG1. The VGA's common-mode feedback holds its outputs at vcm, and M1 then sees about I·R_T across it over every corner. The supply current follows the output level at 0.5 µA per millivolt through the load.
+The replica carries one finger of M1 (M1R) and a copy of M2 (M2R) at close to their main-path current densities. M2R, with its gate at xr, is drawn so that its 20 µA match M2's current density, which includes the load current at the nominal output level, and xr then stands for x. The diode M6R carries the 10 µA of M3R from sr down to xr, so sr lies one V_SG6R above xr and stands for the output. M1R hangs from sr as a diode into M5R. Around the loop
 
-On the schematic of the sized design the level held across M1 ranges from 0.32 V to 0.41 V over the locked corners at 0 °C and 85 °C, while the output level moves from 0.70 V to 0.85 V and v(vcm) from 0.17 V to 0.54 V (``signoff sim signoff/fvf.toml op --schematic``, figures vsd1_mv, vout and vcm). The rppd corner and the transistor corner add at the two crossings, which set both ends of these ranges. The sizing keeps v(vcm) at 0.16 V or more at every corner point, the low end of the range that the VGA is planned for. Where v(vcm) is lowest, at the slow corner with fast passives, the replica's sink M5R leaves saturation by about 30 mV, which moves the held level by a few millivolts only.
+    v(vcm) = vdd − V_SG2R − V_SG1R + V_SG6R
+
+and the VGA's common-mode feedback holds its outputs at vcm, so M1 sees about V_SG6R across it. V_SG6R is a PMOS source-gate voltage in weak to moderate inversion, so it falls from the slow, cold corner to the fast, hot one with the other two and takes back part of their drift. The spread of v(vcm) over the corners is the drift of V_SG1R + V_SG2R less that of V_SG6R, and the rppd corner no longer enters. The earlier replica held I·R_T across M1 with an rppd resistor instead, whose drop rises where the transistors are fast because rppd is slow there, and its v(vcm) spread from 0.173 V to 0.538 V.
+
+The interface to the VGA is a window for v(vcm), at least 0.28 V and at most 0.54 V at every corner point. The floor keeps the VGA's output sinks in saturation at its range, and the ceiling keeps its input pair in saturation at the fast, hot corner. Both are rows of the project's own (vcm_floor and vcm_ceiling in signoff/fvf.toml) and rows of the specification file with design margins of 0.30 V and 0.50 V, which the sizing holds at every corner point.
+
+The table gives the replica of the sized design at every corner point, first by hand from the device tables (V_SG of M1R and M6R on their diode lines at 10 µA, V_SG of M2R at 20 µA with its V_SD one V_SG6R below its V_SG) and then by ngspice on the schematic (``python studies/replica.py``). The slow and fast corners equal their passive crossings here, because no resistor sets the level. The tables put V_SG2R about 35 mV high, as the 0.73 µm finger of M2R is narrower than the devices of the tables, and the sizing's own solution of the replica lands within 15 mV of ngspice.
+
+{replica_table}
+
+From ss with fast passives at 0 °C to ff with slow passives at 85 °C, V_SG1R + V_SG2R fall by {sum_drift} mV in ngspice, V_SG6R falls by {diode_drift} mV, and v(vcm) rises by {vcm_drift} mV, from {vcm_low} V to {vcm_high} V. The V_SD target of M1 falls with V_SG6R, from {vsd_high} V to {vsd_low} V, which leaves M2 more of the supply where it carries the most current and keeps M1's saturation voltage covered where it is largest.
 
 Bias filter
 -----------

@@ -16,7 +16,7 @@ SPAN_STEP = 0.003
 SPAN_REACH = 0.5
 SOURCE_OHM = 1000.0
 SPAN_OFFSET = 0.03
-MAIN = ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r")
+MAIN = ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r", "m6r")
 
 # reference geometries of the passives' characterisation
 RPPD_LENGTHS = (10.0, 20.0)
@@ -134,10 +134,6 @@ class Passives:
         fit = self.fit(point)
         return fit["rppd_ohm"] + fit["rppd_ohm_per_um"] * np.asarray(length)
 
-    def rppd_length(self, point, resistance):
-        fit = self.fit(point)
-        return (np.asarray(resistance) - fit["rppd_ohm"]) / fit["rppd_ohm_per_um"]
-
     def cmim(self, point, width, length):
         fit = self.fit(point)
         width, length = np.asarray(width), np.asarray(length)
@@ -197,22 +193,39 @@ def newton(residual, start, bounds, count=80, tolerance=1e-6):
     return u, v
 
 
+class Mixed:
+    """One device's planes where its length differs between candidates, the candidates on the last axis."""
+
+    def __init__(self, planes, lengths):
+        self.planes, self.lengths = planes, np.asarray(lengths)
+
+    def __call__(self, vgs, vds):
+        shape = np.broadcast_shapes(np.shape(vgs), np.shape(vds), self.lengths.shape)
+        vgs, vds = np.broadcast_to(vgs, shape), np.broadcast_to(vds, shape)
+        value = np.empty(shape)
+        for length, plane in self.planes.items():
+            pick = self.lengths == length
+            value[..., pick] = plane(vgs[..., pick], vds[..., pick])
+        return value
+
+
 @dataclass
 class Sizes:
-    """A batch of candidates that share every device length: widths (W times units) in um as arrays."""
+    """A batch of candidates that share every device length but m6r's, which may be an array like
+    the widths (W times units, in um)."""
 
     models: dict
     lengths: dict
     widths: dict
     ibias_a: np.ndarray
-    rt_um: np.ndarray
     rf_um: float
     cc_um: np.ndarray
     cf_area_um2: float
 
     def take(self, keep):
-        return Sizes(self.models, self.lengths, {name: value[keep] for name, value in self.widths.items()},
-                     self.ibias_a[keep], self.rt_um[keep], self.rf_um, self.cc_um[keep], self.cf_area_um2)
+        lengths = {name: value[keep] if np.ndim(value) else value for name, value in self.lengths.items()}
+        return Sizes(self.models, lengths, {name: value[keep] for name, value in self.widths.items()},
+                     self.ibias_a[keep], self.rf_um, self.cc_um[keep], self.cf_area_um2)
 
     @classmethod
     def of(cls, design):
@@ -222,7 +235,6 @@ class Sizes:
             lengths={name: devices[name].l_um for name in MAIN},
             widths={name: np.array([devices[name].total_w_um * devices[name].units]) for name in MAIN},
             ibias_a=np.array([design.ibias_ua * 1e-6]),
-            rt_um=np.array([devices["rt"].l_um]),
             rf_um=devices["rf"].l_um,
             cc_um=np.array([devices["cc"].w_um]),
             cf_area_um2=devices["cf"].total_w_um * devices["cf"].units * devices["cf"].l_um,
@@ -235,18 +247,36 @@ class Block:
     def __init__(self, sizes, point, library, passives, vdd=1.2, rload=2000.0, cload=1e-12):
         self.sizes, self.point, self.library = sizes, point, library
         self.vdd, self.rload, self.cload = vdd, rload, cload
-        self.rt = passives.rppd(point, sizes.rt_um)
         self.rf = passives.rppd(point, sizes.rf_um)
         self.cc = passives.cmim(point, sizes.cc_um, sizes.cc_um)
         self.passives = passives
-        self.shifts = {}
+        self.shifts, self.curves = {}, {}
 
-    def plane(self, name, quantity):
-        return self.library.plane(self.sizes.models[name], self.point.process, self.sizes.lengths[name],
-                                  self.point.temp, quantity)
+    def plane(self, name, quantity, length=None):
+        length = self.sizes.lengths[name] if length is None else length
+        if np.ndim(length):
+            return Mixed({value: self.plane(name, quantity, value) for value in np.unique(length)}, length)
+        return self.library.plane(self.sizes.models[name], self.point.process, float(length), self.point.temp,
+                                  quantity)
 
     def current(self, name, vgs, vds):
         return self.sizes.widths[name] * self.plane(name, "id")(vgs - self.shifts.get(name, 0.0), vds)
+
+    def diode(self, name, current):
+        """V_GS of a diode-connected device at a drain current, from its table on the line V_DS = V_GS."""
+        gates = lut.VGS[lut.VGS >= 0.05]
+        lengths = np.broadcast_to(self.sizes.lengths[name], np.shape(current))
+        if name not in self.curves:
+            self.curves[name] = {}
+            for length in np.unique(lengths):
+                density = self.plane(name, "id", length)(gates, gates)
+                self.curves[name][length] = np.maximum.accumulate(np.log(np.maximum(density, 1e-30)))
+        log_current = np.log(np.maximum(current / self.sizes.widths[name], 1e-30))
+        gate = np.empty(np.shape(current))
+        for length, log_density in self.curves[name].items():
+            pick = lengths == length
+            gate[pick] = np.interp(log_current[pick], log_density, gates)
+        return gate + self.shifts.get(name, 0.0)
 
     def small(self, name, quantity, vgs, vds):
         value = self.plane(name, quantity)(vgs, vds)
@@ -265,11 +295,11 @@ class Block:
         self.gate = (low + high) / 2
         gate = self.gate
 
-        # replica: xr and vcm
+        # replica: xr and vcm, with the diode m6r from sr down to xr
         def replica(xr, vcm):
             i3r = self.current("m3r", gate, xr)
             i5r = self.current("m5r", gate, vcm)
-            sr = xr + i3r * self.rt
+            sr = xr + self.diode("m6r", i3r)
             r1 = self.current("m2r", vdd - xr, vdd - sr) - (i3r + i5r)
             r2 = self.current("m1r", sr - vcm, sr - vcm) - i5r
             return r1 / 1e-5, r2 / 1e-5
@@ -278,7 +308,7 @@ class Block:
         xr, vcm = newton(replica, (np.full(shape, 0.4), np.full(shape, 0.3)), ((0.0, vdd), (-0.5, vdd)))
         i3r = self.current("m3r", gate, xr)
         i5r = self.current("m5r", gate, vcm)
-        self.replica = {"xr": xr, "sr": xr + i3r * self.rt, "vcm": vcm}
+        self.replica = {"xr": xr, "sr": xr + self.diode("m6r", i3r), "vcm": vcm}
         x, out = self.main(vcm)
         self.quiescent = {"in": vcm, "x": x, "out": out}
         self.idd = ibias + i3r + i5r + self.current("m3", gate, x) + out / self.rload
@@ -308,6 +338,7 @@ class Block:
             "m2r": (vdd - r["xr"], vdd - r["sr"]),
             "m3r": (gate, r["xr"]),
             "m5r": (gate, r["vcm"]),
+            "m6r": (r["sr"] - r["xr"], r["sr"] - r["xr"]),
         }
 
     def model(self, rsource=0.0, cc=None):

@@ -18,6 +18,7 @@ SCREEN = Point("typ", "tt", "typ", "typ", 27.0)
 LENGTHS_M1 = (0.13, 0.26, 0.5, 1.0)
 LENGTHS_M2 = (0.13, 0.26, 0.5)
 LENGTHS_M3 = (0.5, 1.0)
+LENGTHS_M6R = (0.13, 0.26, 0.5, 1.0)
 FINGERS_M1 = tuple(range(4, 13))
 GM_ID_M1 = (10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 22.0)
 GM_ID_M3 = (6.0, 8.0, 10.0, 12.0)
@@ -29,14 +30,13 @@ CC_SIDES = tuple(float(side) for side in range(6, 31, 2))
 UNITS_M4 = 2
 M2_FINGER_UM = 1.0
 M2_FINGERS = (6, 40)
-RT_BOUNDS_UM = (8.0, 40.0)
+M6R_FINGERS = 16
 RF = {"w_um": 0.5, "l_um": 12.0, "bends": 3}
 CF = {"w_um": 10.0, "l_um": 10.0, "units": 2}
 
-# the vga's output sinks need headroom below v(vcm): this much at the typical
-# corner, and the floor of the vga's design at every corner
-VCM_MIN = 0.2
-VCM_FLOOR = 0.16
+# the diode m6r holds the V_SD1 target at the typical corner whatever its
+# length, so that corner is screened with this one
+SCREEN_LENGTH_M6R = 0.5
 # the signal path must stay saturated at every corner; the shunt, the mirror and
 # the replica only rank a candidate higher when they do too
 SATURATION_MIN = 0.0
@@ -70,6 +70,9 @@ def snap_width(value):
     return np.round(np.asarray(value) / FINGER_GRID_UM) * FINGER_GRID_UM
 
 
+FIELDS = ("fingers", "gm_id1", "gm_id3", "vout", "vsd1")
+
+
 @dataclass
 class Candidates:
     """Candidates of one length group as arrays of equal size."""
@@ -85,8 +88,15 @@ class Candidates:
         return self.fingers.size
 
     def take(self, keep):
-        return Candidates(self.lengths, *(getattr(self, name)[keep] for name in
-                                          ("fingers", "gm_id1", "gm_id3", "vout", "vsd1")))
+        lengths = {name: value[keep] if np.ndim(value) else value for name, value in self.lengths.items()}
+        return Candidates(lengths, *(getattr(self, name)[keep] for name in FIELDS))
+
+    def length(self, name, k):
+        return float(self.lengths[name][k] if np.ndim(self.lengths[name]) else self.lengths[name])
+
+    def with_length(self, device, length):
+        return Candidates({**self.lengths, device: length}, self.fingers, self.gm_id1, self.gm_id3, self.vout,
+                          self.vsd1)
 
 
 class Sizer:
@@ -97,7 +107,7 @@ class Sizer:
         self.vdd = spec.supply_v
         self.rload = spec.load_ohm
         self.cload = spec.load_pf * 1e-12
-        self.rows = {row.figure: row for row in spec.rows.values() if not row.stretch and row.samples is None}
+        self.rows = [row for row in spec.rows.values() if not row.stretch and row.samples is None]
         self.temps = spec.temperatures
         self.grid = fvf.points(spec, self.temps)
         self.closest = None
@@ -152,51 +162,59 @@ class Sizer:
         w2r = snap_width(w2 * fingers2 * 2 * unit / current2)
         valid &= w2r >= 0.3
 
-        # rt holds the replica's V_SD1 target at the typical corner
-        rt = np.round(self.passives.rppd_length(SCREEN, group.vsd1 / unit) / 0.005) * 0.005
-        valid &= (rt >= RT_BOUNDS_UM[0]) & (rt <= RT_BOUNDS_UM[1])
+        # the diode m6r holds the replica's V_SD1 target at one unit's current, in
+        # fingers no wider than m1r's so that it fits beside m1r in the same well
+        density6 = self.plane("sg13_lv_pmos", lengths["m6r"], "id")(group.vsd1, group.vsd1)
+        width6 = unit / density6
+        fingers6 = np.ceil(np.where(np.isfinite(width6) & np.isfinite(w1), width6 / np.maximum(w1, 0.3), 1.0))
+        w6 = snap_width(width6 / fingers6)
+        valid &= np.isfinite(w6) & (w6 >= 0.3) & (fingers6 <= M6R_FINGERS)
 
         finite = lambda array: np.where(valid, array, 1.0)
         return valid, {
             "w1": finite(w1), "w2": finite(w2), "fingers2": finite(fingers2).astype(int), "w2r": finite(w2r),
-            "w3": finite(w3), "rt": finite(rt),
+            "w3": finite(w3), "w6": finite(w6), "fingers6": finite(fingers6).astype(int),
         }
 
     def to_sizes(self, group, widths, cc_um):
         lengths = group.lengths
         fingers = group.fingers
         models = {"m1": "sg13_lv_pmos", "m2": "sg13_lv_pmos", "m1r": "sg13_lv_pmos", "m2r": "sg13_lv_pmos",
-                  "m3": "sg13_lv_nmos", "m4": "sg13_lv_nmos", "m3r": "sg13_lv_nmos", "m5r": "sg13_lv_nmos"}
+                  "m3": "sg13_lv_nmos", "m4": "sg13_lv_nmos", "m3r": "sg13_lv_nmos", "m5r": "sg13_lv_nmos",
+                  "m6r": "sg13_lv_pmos"}
         device_lengths = {"m1": lengths["m1"], "m1r": lengths["m1"], "m2": lengths["m2"], "m2r": lengths["m2"],
-                          "m3": lengths["m3"], "m4": lengths["m3"], "m3r": lengths["m3"], "m5r": lengths["m3"]}
+                          "m3": lengths["m3"], "m4": lengths["m3"], "m3r": lengths["m3"], "m5r": lengths["m3"],
+                          "m6r": lengths["m6r"]}
         w = widths
         return Sizes(
             models=models, lengths=device_lengths,
             widths={"m1": w["w1"] * fingers, "m1r": w["w1"], "m2": w["w2"] * w["fingers2"], "m2r": w["w2r"],
-                    "m3": w["w3"] * fingers, "m4": w["w3"] * UNITS_M4, "m3r": w["w3"], "m5r": w["w3"]},
-            ibias_a=np.full(len(group), self.ibias), rt_um=w["rt"], rf_um=RF["l_um"],
+                    "m3": w["w3"] * fingers, "m4": w["w3"] * UNITS_M4, "m3r": w["w3"], "m5r": w["w3"],
+                    "m6r": w["w6"] * w["fingers6"]},
+            ibias_a=np.full(len(group), self.ibias), rf_um=RF["l_um"],
             cc_um=np.broadcast_to(np.asarray(cc_um, dtype=float), (len(group),)).copy(),
             cf_area_um2=CF["w_um"] * CF["units"] * CF["l_um"],
         )
 
-    def margin_ok(self, figures):
+    def margin_ok(self, figures, skip=()):
         """Whether each candidate keeps every binding row's design margin."""
         ok = np.ones(np.shape(next(iter(figures.values()))), dtype=bool)
-        for figure, row in self.rows.items():
-            if figure not in figures:
+        for row in self.rows:
+            if row.figure not in figures or row.figure in skip:
                 continue
-            value = figures[figure]
+            value = figures[row.figure]
             ok &= (value >= row.margin) if row.sense == "min" else (value <= row.margin)
         return ok
 
     def groups(self):
         for l1, l2, l3 in itertools.product(LENGTHS_M1, LENGTHS_M2, LENGTHS_M3):
             grid = np.array(list(itertools.product(FINGERS_M1, GM_ID_M1, GM_ID_M3, OUTPUT_LEVELS, VSD1_TARGETS)))
-            yield Candidates({"m1": l1, "m2": l2, "m3": l3}, grid[:, 0].astype(int), grid[:, 1], grid[:, 2],
-                             grid[:, 3], grid[:, 4])
+            yield Candidates({"m1": l1, "m2": l2, "m3": l3, "m6r": SCREEN_LENGTH_M6R}, grid[:, 0].astype(int),
+                             grid[:, 1], grid[:, 2], grid[:, 3], grid[:, 4])
 
     def screen(self):
-        """Every candidate at the typical corner and 27 degC, with no compensation yet."""
+        """Every candidate at the typical corner and 27 degC with no compensation yet, and the survivors
+        again at the crossings for each length of the diode m6r."""
         kept, count = [], 0
         progress = Progress("size: length groups screened", len(LENGTHS_M1) * len(LENGTHS_M2) * len(LENGTHS_M3))
         for group in self.groups():
@@ -213,34 +231,52 @@ class Sizer:
             except PredictionError:
                 continue
             figures = {**fvf.static(block), **fvf.dynamic(block, frequencies=None)}
-            ok = self.margin_ok(figures) & self.saturated(figures) & (figures["op.vcm"] >= VCM_MIN)
-            saturated = self.saturated(figures, fvf.MAIN)
+            typical_ok = self.margin_ok(figures) & self.saturated(figures)
+            typical_saturated = self.saturated(figures, fvf.MAIN)
             self.note_closest(figures)
-
-            # the output level and v(vcm) drift most at the crossings, so the static rows are screened there too
-            for point in self.extremes:
-                if not ok.any():
-                    break
-                subset = Block(self.to_sizes(group.take(ok), {k: v[ok] for k, v in widths.items()}, CC_SIDES[0]),
-                               point, self.library, self.passives, self.vdd, self.rload, self.cload)
-                try:
-                    subset.solve()
-                except PredictionError:
-                    ok[:] = False
-                    break
-                extreme = {**fvf.static(subset), **fvf.dynamic(subset, frequencies=None)}
-                saturated[ok] &= self.saturated(extreme, fvf.MAIN)
-                ok[ok] = self.margin_ok(extreme) & self.saturated(extreme) & (extreme["op.vcm"] >= VCM_FLOOR)
-            if ok.any():
-                # candidates whose every device stays saturated go first, then the lower noise
-                rank = figures["noise.vn_10meg"] + np.where(saturated, 0.0, 1e3)
-                kept.append((group.take(ok), {k: v[ok] for k, v in widths.items()}, rank[ok]))
+            if not typical_ok.any():
+                continue
+            group, widths = group.take(typical_ok), {k: v[typical_ok] for k, v in widths.items()}
+            rank = figures["noise.vn_10meg"][typical_ok]
+            parts = []
+            for length in LENGTHS_M6R:
+                found = self.crossings(group, widths, typical_saturated[typical_ok], length)
+                if found is not None:
+                    index, subwidths, saturated = found
+                    # candidates whose every device stays saturated go first, then the lower noise
+                    parts.append((group.take(index).with_length("m6r", np.full(index.size, length)), subwidths,
+                                  rank[index] + np.where(saturated, 0.0, 1e3)))
+            if parts:
+                kept.append(joined(parts))
         return kept, count
+
+    def crossings(self, group, widths, saturated, length):
+        """The candidates that keep the static rows, the v(vcm) window among them, at both passive
+        crossings with a diode of this length: their indices, widths and whether every device stays saturated."""
+        group = group.with_length("m6r", length)
+        valid, widths = self.sizes(group)
+        index = np.flatnonzero(valid)
+        widths = {k: v[valid] for k, v in widths.items()}
+        group, saturated = group.take(valid), saturated[valid]
+        for point in self.extremes:
+            if not index.size:
+                return None
+            block = Block(self.to_sizes(group, widths, CC_SIDES[0]), point, self.library, self.passives,
+                          self.vdd, self.rload, self.cload)
+            try:
+                block.solve()
+            except PredictionError:
+                return None
+            figures = {**fvf.static(block), **fvf.dynamic(block, frequencies=None)}
+            ok = self.margin_ok(figures) & self.saturated(figures)
+            saturated = saturated & self.saturated(figures, fvf.MAIN)
+            index, group, saturated = index[ok], group.take(ok), saturated[ok]
+            widths = {k: v[ok] for k, v in widths.items()}
+        return (index, widths, saturated) if index.size else None
 
     def note_closest(self, figures):
         """Keeps the candidate nearest to meeting every screened row, and its binding row."""
-        screened = {name: value for name, value in figures.items() if name not in ("ac.bw_mhz", "ac.peaking_db")}
-        margins = self.margins(screened)
+        margins = self.margins({SCREEN: figures}, skip=("ac.bw_mhz", "ac.peaking_db"))
         stack = np.stack(list(margins.values()))
         worst = stack.min(axis=0)
         k = int(np.argmax(worst))
@@ -355,12 +391,12 @@ class Sizer:
         closest = None
         for number, (group, widths, cc, results, sizes) in enumerate(survivors):
             worst = worst_figures(results, self.spec)
-            without_span = {name: value for name, value in worst.items() if name != "span.span_mv"}
-            ok = self.margin_ok(without_span) & self.peaking_ok(worst) & self.saturated(worst)
-            ok &= worst["op.vcm"] >= VCM_FLOOR
+            ok = self.peaking_ok(worst) & self.saturated(worst)
+            for figures in results.values():
+                ok &= self.margin_ok(figures, skip=SPAN_OFFSETS)
             for name in fvf.MAIN:
                 ok &= worst[f"saturation.{name}"] >= SATURATION_FLOOR
-            margins = self.margins(without_span)
+            margins = self.margins(results, skip=SPAN_OFFSETS)
             for k in range(len(group)):
                 binding = min(margins, key=lambda name: margins[name][k])
                 if closest is None or margins[binding][k] > closest[1]:
@@ -422,7 +458,7 @@ class Sizer:
     def spread(self, sizes, k, results):
         """The mismatch rows' predictions for candidate k: the typical gain, the span with the input
         held off v(vcm) by the V_SD1 error of the worst of the samples, either way, and the level-shift sigma."""
-        keep = np.zeros(sizes.rt_um.size, dtype=bool)
+        keep = np.zeros(sizes.ibias_a.size, dtype=bool)
         keep[k] = True
         block = Block(sizes.take(keep), SCREEN, self.library, self.passives, self.vdd, self.rload,
                       self.cload).solve()
@@ -444,19 +480,35 @@ class Sizer:
                 return False
         return True
 
-    def margins(self, worst):
-        """Each binding row's distance to its design margin, relative to the margin (positive keeps it)."""
+    def margins(self, results, skip=()):
+        """Each binding row's distance to its design margin at its worst corner point, relative to the
+        margin (positive keeps it), over a dict of corner points' figures."""
         margins = {}
-        for figure, row in self.rows.items():
-            if figure not in worst:
+        for row in self.rows:
+            if row.figure in skip:
                 continue
-            value = worst[figure]
-            margins[row.name] = (value - row.margin) / abs(row.margin) if row.sense == "min" \
-                else (row.margin - value) / abs(row.margin)
-        if "stb.pm_deg" in worst:
-            margins["phase_margin"] = (worst["stb.pm_deg"] - PHASE_MARGIN_GOAL) / PHASE_MARGIN_GOAL
+            values = [figures[row.figure] for figures in results.values() if row.figure in figures]
+            if not values:
+                continue
+            stack = np.stack(values)
+            if row.sense == "min":
+                margins[row.name] = (stack.min(axis=0) - row.margin) / abs(row.margin)
+            else:
+                margins[row.name] = (row.margin - stack.max(axis=0)) / abs(row.margin)
+        pm = [figures["stb.pm_deg"] for figures in results.values() if "stb.pm_deg" in figures]
+        if pm:
+            margins["phase_margin"] = (np.min(np.where(np.isnan(pm), -np.inf, pm), axis=0)
+                                       - PHASE_MARGIN_GOAL) / PHASE_MARGIN_GOAL
         return margins
 
+
+def joined(parts):
+    """One batch of the parts of a length group that differ only in m6r's length."""
+    groups = [group for group, _, _ in parts]
+    lengths = {**groups[0].lengths, "m6r": np.concatenate([group.lengths["m6r"] for group in groups])}
+    group = Candidates(lengths, *(np.concatenate([getattr(g, name) for g in groups]) for name in FIELDS))
+    widths = {name: np.concatenate([w[name] for _, w, _ in parts]) for name in parts[0][1]}
+    return group, widths, np.concatenate([rank for _, _, rank in parts])
 
 
 def survivors_of(rank, vsd1, count=SURVIVORS):
@@ -493,7 +545,8 @@ def estimate_area(group, widths, cc, k):
     fingers = group.fingers[k]
     gates = (widths["w1"][k] * (fingers + 1) * group.lengths["m1"]
              + widths["w2"][k] * widths["fingers2"][k] * group.lengths["m2"]
-             + widths["w3"][k] * (fingers + UNITS_M4 + 2) * group.lengths["m3"])
+             + widths["w3"][k] * (fingers + UNITS_M4 + 2) * group.lengths["m3"]
+             + widths["w6"][k] * widths["fingers6"][k] * group.length("m6r", k))
     return float(gates + cc[k] ** 2)
 
 
@@ -501,7 +554,7 @@ def ranking(worst, objective, group, widths, cc, k):
     """A total order: the objective, then the other two, then the sizes themselves."""
     names = [objective] + [name for name in OBJECTIVES if name != objective]
     figures = tuple(round(worst[OBJECTIVES[name]], 6) for name in names)
-    sizes = (group.lengths["m1"], group.lengths["m2"], group.lengths["m3"], int(group.fingers[k]),
+    sizes = (group.lengths["m1"], group.lengths["m2"], group.lengths["m3"], group.length("m6r", k), int(group.fingers[k]),
              float(group.gm_id1[k]), float(group.gm_id3[k]), float(group.vout[k]), float(group.vsd1[k]),
              float(cc[k]))
     return figures + sizes
@@ -521,6 +574,7 @@ def design_text(spec_path, sizer, choice):
         ("m2r", "sg13_lv_pmos", widths["w2r"][k], lengths["m2"], 1, 1),
         ("m3r", "sg13_lv_nmos", widths["w3"][k], lengths["m3"], 1, 1),
         ("m5r", "sg13_lv_nmos", widths["w3"][k], lengths["m3"], 1, 1),
+        ("m6r", "sg13_lv_pmos", widths["w6"][k], group.length("m6r", k), int(widths["fingers6"][k]), 1),
         ("cf", "sg13_lv_nmos", CF["w_um"], CF["l_um"], 1, CF["units"]),
     ]
     lines = [
@@ -535,8 +589,6 @@ def design_text(spec_path, sizer, choice):
                   f"l_um = {l:g}", f"fingers = {count}", f"units = {units}"]
     lines += ["", "[device.rf]", 'model = "rppd"', f"w_um = {RF['w_um']:g}", f"l_um = {RF['l_um']:g}",
               f"bends = {RF['bends']}"]
-    lines += ["", "[device.rt]", 'model = "rppd"', "w_um = 0.5", f"l_um = {round(float(widths['rt'][k]), 4):g}",
-              "bends = 3"]
     side = round(float(cc[k]), 4)
     lines += ["", "[device.cc]", 'model = "cap_cmim"', f"w_um = {side:g}", f"l_um = {side:g}", ""]
     return "\n".join(lines)
@@ -583,20 +635,27 @@ def table(spec, rows):
     return "\n".join(lines)
 
 
-# rows that the search reads by name, with their figures
-SEARCH_ROWS = {"span": "span.span_mv", "peaking": "ac.peaking_db"}
+# rows that the search reads by name, with their figures and senses
+SEARCH_ROWS = {
+    "span": ("span.span_mv", "min"),
+    "peaking": ("ac.peaking_db", "max"),
+    "vcm_floor": ("op.vcm", "min"),
+    "vcm_ceiling": ("op.vcm", "max"),
+}
 
 
 def sizable(spec):
     """The specification, once every row the search reads by name is there with its design margin."""
     fvf.check_spec(spec)
-    for name, figure in SEARCH_ROWS.items():
+    for name, (figure, sense) in SEARCH_ROWS.items():
         row = spec.rows.get(name)
         if row is None:
             raise DesignError(spec.path, f"row.{name}",
                               f"missing, the sizing of gimfo_fvf holds {figure} to its margin")
         if row.figure != figure:
             raise DesignError(spec.path, f"row.{name}.figure", f"expected {figure}, found {row.figure}")
+        if row.sense != sense:
+            raise DesignError(spec.path, f"row.{name}", f"expected a {sense} limit, found a {row.sense} limit")
         if row.margin is None:
             raise DesignError(spec.path, f"row.{name}.margin", "missing, the sizing holds this row to its margin")
     return spec

@@ -6,7 +6,7 @@ from pathlib import Path
 from gimfo import lut
 from gimfo.design import DesignError
 
-UNITS = ("V/V", "ohm", "MHz", "dB", "nV/rtHz", "uA", "mV", "um2")
+UNITS = ("V", "V/V", "ohm", "MHz", "dB", "nV/rtHz", "uA", "mV", "um2")
 OBJECTIVES = ("noise", "current", "area")
 PROCESSES = ("tt", "ss", "ff")
 PASSIVES = ("typ", "wcs", "bcs")
@@ -227,15 +227,25 @@ def load_spec(path):
     return Spec(path, supply, (low, high), resistance, capacitance, objective, corners, rows, input_cm)
 
 
-def compare_with_lock(spec, limits_path):
+def compare_with_lock(spec, limits_path, own_path=None):
+    """The differences of a specification from its locked limits. A row that is not locked may be one of
+    the project's own rows of the sign-off configuration at own_path, and is then held to that row."""
     limits_path = Path(limits_path)
     data = _read(limits_path)
     if "spec" not in data:
         raise DesignError(limits_path, "spec", "missing")
     locked = _rows(limits_path, _tables(limits_path, "spec", data["spec"]), locked=True)
 
+    own = {}
+    if own_path is not None:
+        own_path = Path(own_path)
+        entries = _read(own_path).get("spec", [])
+        for index, entry in enumerate(_tables(own_path, "spec", entries)):
+            if entry.get("name") in spec.rows and entry.get("name") not in locked:
+                own[entry["name"]] = _row(own_path, index, entry, locked=True)
+
     differences = []
-    for name, lock in locked.items():
+    for name, lock in {**locked, **own}.items():
         row = spec.rows.get(name)
         if row is None:
             differences.append(f"{name}: missing from the specification")
@@ -254,8 +264,10 @@ def compare_with_lock(spec, limits_path):
                 differences.append(f"{name}: {field} {getattr(row, field)} against the locked {getattr(lock, field)}")
 
     for name in spec.rows:
-        if name not in locked:
-            differences.append(f"{name}: extra row, not in the locked limits")
+        if name in locked or name in own:
+            continue
+        where = "the locked limits" if own_path is None else f"the locked limits or the own rows of {own_path}"
+        differences.append(f"{name}: extra row, not in {where}")
 
     # corners
     mine = {corner.name: corner for corner in spec.corners}

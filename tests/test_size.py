@@ -87,7 +87,7 @@ def ranked(candidates, objective):
 
 
 def test_ranking_of_an_unequal_pair_in_both_orders():
-    group = size.Candidates({"m1": 0.13, "m2": 0.26, "m3": 0.5}, np.array([6, 8]), np.array([16.0, 18.0]),
+    group = size.Candidates({"m1": 0.13, "m2": 0.26, "m3": 0.5, "m6r": 0.5}, np.array([6, 8]), np.array([16.0, 18.0]),
                             np.array([8.0, 8.0]), np.array([0.7, 0.7]), np.array([0.3, 0.3]))
     widths = {}
     cc = np.array([20.0, 20.0])
@@ -99,7 +99,7 @@ def test_ranking_of_an_unequal_pair_in_both_orders():
 
 
 def test_ranking_of_a_tie_falls_to_the_sizes():
-    group = size.Candidates({"m1": 0.13, "m2": 0.26, "m3": 0.5}, np.array([6, 8]), np.array([16.0, 16.0]),
+    group = size.Candidates({"m1": 0.13, "m2": 0.26, "m3": 0.5, "m6r": 0.5}, np.array([6, 8]), np.array([16.0, 16.0]),
                             np.array([8.0, 8.0]), np.array([0.7, 0.7]), np.array([0.3, 0.3]))
     figures = {"noise.vn_10meg": 6.0, "op.idd_ua": 530.0, "area_um2": 600.0}
     first, second = (figures, group, {}, np.array([20.0, 20.0]), 0), (figures, group, {}, np.array([20.0, 20.0]), 1)
@@ -146,3 +146,80 @@ def test_unmeetable_specification_names_its_binding_row(tables, tmp_path):
     assert "binding row is supply_current" in run.stderr
     assert "best margin" in run.stderr
     assert not (tmp_path / "build" / "fvf" / "design.toml").exists()
+
+
+# the v(vcm) window: two rows on one figure, held in their own senses
+
+def window_sizer():
+    spec = load_spec(SPEC)
+    sizer = size.Sizer.__new__(size.Sizer)
+    sizer.spec = spec
+    sizer.rows = [row for row in spec.rows.values() if row.name in ("vcm_floor", "vcm_ceiling")]
+    return sizer
+
+
+def test_window_margins_just_past_each_end():
+    sizer = window_sizer()
+    vcm = np.array([0.299, 0.301, 0.499, 0.501])
+    assert sizer.margin_ok({"op.vcm": vcm}).tolist() == [False, True, True, False]
+
+
+def test_window_takes_each_end_at_its_own_worst_point_in_both_orders():
+    sizer = window_sizer()
+    low, high = fvf.Point("a", "ss", "bcs", "bcs", 0.0), fvf.Point("b", "ff", "wcs", "wcs", 85.0)
+    for results in ({low: {"op.vcm": np.array([0.31])}, high: {"op.vcm": np.array([0.49])}},
+                    {high: {"op.vcm": np.array([0.49])}, low: {"op.vcm": np.array([0.31])}}):
+        margins = sizer.margins(results)
+        assert margins["vcm_floor"][0] == pytest.approx((0.31 - 0.30) / 0.30)
+        assert margins["vcm_ceiling"][0] == pytest.approx((0.50 - 0.49) / 0.50)
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("vcm_floor", None, "row.vcm_floor: missing"),
+    ("vcm_ceiling", {"sense": "min", "limit": 0.2, "margin": 0.25}, "row.vcm_ceiling: expected a max limit"),
+    ("vcm_floor", {"figure": "op.vout"}, "row.vcm_floor.figure: expected op.vcm"),
+])
+def test_specification_without_the_window_is_refused(name, change, message):
+    from dataclasses import replace
+    from gimfo.design import DesignError
+    spec = load_spec(SPEC)
+    rows = dict(spec.rows)
+    if change is None:
+        del rows[name]
+    else:
+        rows[name] = replace(rows[name], **change)
+    with pytest.raises(DesignError, match=message):
+        size.sizable(replace(spec, rows=rows))
+
+
+# the replica's reference diode
+
+def test_diode_voltage_gives_back_its_current(tables, tmp_path):
+    design = load_fvf(CASES / "design_point.toml")
+    sizes = fvf.Sizes.of(design)
+    spec = load_spec(SPEC)
+    point = fvf.Point("typ", "tt", "typ", "typ", 27.0)
+    block = fvf.Block(sizes, point, fvf.Library(tables), fvf.Passives([point], tmp_path))
+    for current in (2e-6, 10e-6, 40e-6):
+        gate = block.diode("m6r", np.array([current]))
+        assert block.current("m6r", gate, gate)[0] == pytest.approx(current, rel=0.02)
+
+
+def test_diode_of_mixed_lengths_matches_each_length_alone(tables, tmp_path):
+    design = load_fvf(CASES / "design_point.toml")
+    point = fvf.Point("typ", "tt", "typ", "typ", 27.0)
+    passives = fvf.Passives([point], tmp_path)
+    library = fvf.Library(tables)
+    alone = []
+    for length in (0.13, 1.0):
+        sizes = fvf.Sizes.of(design)
+        sizes.lengths["m6r"] = length
+        alone.append(fvf.Block(sizes, point, library, passives).diode("m6r", np.array([10e-6]))[0])
+    assert alone[0] != pytest.approx(alone[1], abs=0.01)
+    for order in ((0.13, 1.0), (1.0, 0.13)):
+        sizes = fvf.Sizes.of(design)
+        sizes.lengths["m6r"] = np.array(order)
+        sizes.widths = {name: np.repeat(value, 2) for name, value in sizes.widths.items()}
+        mixed = fvf.Block(sizes, point, library, passives).diode("m6r", np.array([10e-6, 10e-6]))
+        expected = alone if order == (0.13, 1.0) else alone[::-1]
+        assert mixed.tolist() == pytest.approx(expected, abs=1e-9)

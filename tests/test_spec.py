@@ -9,6 +9,7 @@ from gimfo.spec import Row, compare_with_lock, load_spec
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "vga_buffer.toml"
 LOCK = ROOT / "signoff" / "fvf.limits.toml"
+CONFIG = ROOT / "signoff" / "fvf.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -26,7 +27,7 @@ def changed(spec, name, **fields):
 # buffer specification against the lock
 
 def test_spec_equals_lock(spec):
-    assert compare_with_lock(spec, LOCK) == []
+    assert compare_with_lock(spec, LOCK, CONFIG) == []
 
 
 def test_spec_conditions(spec):
@@ -39,7 +40,7 @@ def test_spec_conditions(spec):
 
 def test_binding_rows_have_margins(spec):
     binding = [row for row in spec.rows.values() if not row.stretch]
-    assert len(binding) == 9
+    assert len(binding) == 11
     for row in binding:
         assert row.margin is not None
         assert (row.margin > row.limit) if row.sense == "min" else (row.margin < row.limit)
@@ -51,13 +52,13 @@ def test_binding_rows_have_margins(spec):
 def test_missing_row(spec):
     rows = dict(spec.rows)
     del rows["span"]
-    assert compare_with_lock(replace(spec, rows=rows), LOCK) == ["span: missing from the specification"]
+    assert compare_with_lock(replace(spec, rows=rows), LOCK, CONFIG) == ["span: missing from the specification"]
 
 
 def test_extra_row(spec):
     rows = dict(spec.rows)
     rows["offset"] = Row("offset", "op.offset_mv", "max", 5, "mV", margin=4)
-    assert compare_with_lock(replace(spec, rows=rows), LOCK) == ["offset: extra row, not in the locked limits"]
+    assert compare_with_lock(replace(spec, rows=rows), LOCK, CONFIG) == [f"offset: extra row, not in the locked limits or the own rows of {CONFIG}"]
 
 
 @pytest.mark.parametrize("name, limit, difference", [
@@ -67,7 +68,7 @@ def test_extra_row(spec):
     ("rout", 59.9, "rout: tighter limit, max 59.9 against the locked 60"),
 ])
 def test_limit_just_past_lock(spec, name, limit, difference):
-    assert compare_with_lock(changed(spec, name, limit=limit), LOCK) == [difference]
+    assert compare_with_lock(changed(spec, name, limit=limit), LOCK, CONFIG) == [difference]
 
 
 @pytest.mark.parametrize("fields, difference", [
@@ -78,7 +79,7 @@ def test_limit_just_past_lock(spec, name, limit, difference):
     ({"samples": 30}, "gain: samples 30 against the locked None"),
 ])
 def test_row_differs_from_lock(spec, fields, difference):
-    assert compare_with_lock(changed(spec, "gain", **fields), LOCK) == [difference]
+    assert compare_with_lock(changed(spec, "gain", **fields), LOCK, CONFIG) == [difference]
 
 
 def test_lock_unreadable(spec):
@@ -125,19 +126,19 @@ def test_bad_row(case, key, reason):
 
 def test_corner_with_other_passives(spec):
     corners = [replace(corner, cap="typ") if corner.name == "fast" else corner for corner in spec.corners]
-    assert compare_with_lock(replace(spec, corners=corners), LOCK) == ["corner fast: cap typ against the locked bcs"]
+    assert compare_with_lock(replace(spec, corners=corners), LOCK, CONFIG) == ["corner fast: cap typ against the locked bcs"]
 
 
 def test_corner_missing_and_extra(spec):
     corners = [replace(corner, name="fast_hot") if corner.name == "fast" else corner for corner in spec.corners]
-    assert compare_with_lock(replace(spec, corners=corners), LOCK) == [
+    assert compare_with_lock(replace(spec, corners=corners), LOCK, CONFIG) == [
         "corner fast: missing from the specification",
         "corner fast_hot: extra corner, not in the locked limits",
     ]
 
 
 def test_other_supply(spec):
-    differences = compare_with_lock(replace(spec, supply_v=1.1), LOCK)
+    differences = compare_with_lock(replace(spec, supply_v=1.1), LOCK, CONFIG)
     assert len(differences) == 5
     assert differences[0] == "corner typ: supply 1.1 V against the locked 1.2"
 

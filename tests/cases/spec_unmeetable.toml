@@ -86,6 +86,22 @@ min = 200
 margin = 240
 unit = "mV"
 
+# the project's own window for v(vcm), held by signoff/fvf.toml: the vga's output
+# sinks need the floor and its input pair the ceiling
+[[row]]
+name = "vcm_floor"
+figure = "op.vcm"
+min = 0.28
+margin = 0.30
+unit = "V"
+
+[[row]]
+name = "vcm_ceiling"
+figure = "op.vcm"
+max = 0.54
+margin = 0.50
+unit = "V"
+
 [[row]]
 name = "gain_mismatch"
 figure = "ac.gain"
