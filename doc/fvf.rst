@@ -198,7 +198,29 @@ The buffer's input is a follower's, with a negative real part at high frequency,
 Layout
 ------
 
-``gimfo layout fvf`` places one instance of each distinct device from the kit's SG13_dev PCells with KLayout and assembles the cell with gdstk. The mirror units M3 and M4 and the replica sinks M3R and M5R share one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid. CF lies below the row, and RF and RT lie above and beside the PMOS devices, under the capacitor. M2R and M2 share the n-well at vdd, and M1 and M1R sit in n-wells of their own, tied to out and sr by n-taps. Each replica device sits directly above the mirror unit that feeds it. Node x stays on Metal1 and Metal2 between the drains of M1 and M3 and the gate of M2. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell. The sized design's cell measures 35.0 µm × 43.5 µm.
+``gimfo layout fvf`` places one instance of each distinct device from the kit's SG13_dev PCells with KLayout and assembles the cell with gdstk. A device of several units is drawn as repeated instances. The mirror units M3 and M4 and the replica sinks M3R and M5R share one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid. CF lies below the row. The PMOS devices stand above the row in three n-wells, each tied by n-taps on Metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N-well
+     - Devices
+     - Tied to
+   * - vdd well
+     - M2R, M2
+     - vdd
+   * - M1 well
+     - M1
+     - out
+   * - replica well
+     - M1R, M6R
+     - sr
+
+Each replica device sits directly above the mirror unit that feeds it, M2R above M3R and M1R above M5R. M6R stands beside M1R on the side away from M1, so that M1R stays next to the device it copies. The gate bus of M6R is contacted under its drains, which ties its gate and drains to xr, and xr runs on Metal3 from the gate strip of M2R to M6R. The sources of M1R and M6R and the n-taps of their well join on one Metal1 bar at sr, which Metal2 carries over to the drain of M2R. Node x stays on Metal1 and Metal2 between the drains of M1 and M3 and the gate of M2.
+
+RF lies above the vdd well, under the capacitor, and reaches ibf and ibias on Metal4. Where RF does not fit left of the M1 well, it is placed above all three wells and the sr line instead. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell.
+
+The cell's width grows with the finger count and length of M6R. For the design point in build/fvf/design.toml (M1 of eight 9.33 µm fingers at L 0.13 µm, M6R of four 10 µm fingers at L 0.5 µm), the cell measures 37.1 µm × 43.5 µm, its height set by CC.
 
 Testbenches
 -----------

@@ -37,7 +37,7 @@ def refused(path, key):
 
 # a value just past each bound, on both sides
 PAST = []
-for device, family in (("m2", "mos"), ("rt", "rppd"), ("cc", "cap_cmim")):
+for device, family in (("m2", "mos"), ("rf", "rppd"), ("cc", "cap_cmim")):
     for field, (low, high, step) in bounds()[family].items():
         for value in (low - step, high + step):
             PAST.append((device, field, round(value, 4)))
@@ -50,7 +50,7 @@ def test_value_past_a_bound(tmp_path, device, field, value):
 
 @pytest.mark.parametrize("device, field", [(d, f) for d, f, _ in PAST[::2]])
 def test_value_on_each_bound(tmp_path, device, field):
-    family = {"m2": "mos", "rt": "rppd", "cc": "cap_cmim"}[device]
+    family = {"m2": "mos", "rf": "rppd", "cc": "cap_cmim"}[device]
     low, high, _ = bounds()[family][field]
     # the cap's longest side is only legal on the narrowest one, which test_cap_over_the_kit_area covers
     for value in (low,) if device == "cc" else (low, high):
@@ -163,7 +163,8 @@ def without(tmp_path, section, key):
 @pytest.mark.parametrize("section, key", [
     ("device.m2", "fingers"),
     ("device.m3", "units"),
-    ("device.rt", "bends"),
+    ("device.rf", "bends"),
+    ("device.m6r", "l_um"),
     ("device.m1", "w_um"),
     ("device.cc", "l_um"),
 ])

@@ -58,7 +58,7 @@ def test_devices_without_context_cell(built, design):
     names = [cell.name for cell in devices.cells]
     assert "$$$CONTEXT_INFO$$$" not in names
     wanted = {mos_cell(device) for device in design.mos()}
-    wanted |= {resistor_cell(design.devices[name]) for name in ("rt", "rf")}
+    wanted.add(resistor_cell(design.devices["rf"]))
     assert wanted | {"ptap", "ntap", "cmim"} <= set(names)
 
 
@@ -73,11 +73,35 @@ def test_every_device_placed(built, design):
     wanted = {mos_cell(design.devices["m3"]): 2}
     for device in design.mos():
         wanted[mos_cell(device)] = wanted.get(mos_cell(device), 0) + device.units
-    for name in ("rt", "rf"):
-        key = resistor_cell(design.devices[name])
-        wanted[key] = wanted.get(key, 0) + 1
+    wanted[resistor_cell(design.devices["rf"])] = 1
     wanted["cmim"] = 1
     assert {name: placed.get(name, 0) for name in wanted} == wanted
+
+
+def test_rf_is_the_only_resistor(built, design):
+    devices, _ = built
+    assert [cell.name for cell in devices.cells if cell.name.startswith("rppd")] == [
+        resistor_cell(design.devices["rf"])]
+
+
+def test_m6r_in_the_m1r_well(built, design):
+    _, cell = built
+    top = cell.top_level()[0]
+    wells = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == (31, 0)]
+
+    def well_of(name):
+        found = set()
+        for reference in top.references:
+            if reference.cell.name != mos_cell(design.devices[name]):
+                continue
+            for activ in reference.get_polygons(layer=1, datatype=0):
+                (x0, y0), (x1, y1) = activ.bounding_box()
+                found |= {k for k, ((u0, v0), (u1, v1)) in enumerate(wells)
+                          if u0 <= x0 and v0 <= y0 and x1 <= u1 and y1 <= v1}
+        return found
+
+    assert len(well_of("m1r")) == 1
+    assert well_of("m6r") == well_of("m1r")
 
 
 def test_single_top_cell(built):

@@ -19,12 +19,11 @@ def requests(design):
             "pcell": device.model.split("_")[-1],
             "params": {"w": length(device.total_w_um), "l": length(device.l_um), "ng": str(device.fingers)},
         }
-    for name in ("rt", "rf"):
-        resistor = design.devices[name]
-        devices[resistor_cell(resistor)] = {
-            "pcell": "rppd",
-            "params": {"w": length(resistor.w_um), "l": length(resistor.l_um), "b": str(resistor.bends)},
-        }
+    rf = design.devices["rf"]
+    devices[resistor_cell(rf)] = {
+        "pcell": "rppd",
+        "params": {"w": length(rf.w_um), "l": length(rf.l_um), "b": str(rf.bends)},
+    }
     cc = design.devices["cc"]
     devices["cmim"] = {"pcell": "cmim", "params": {"w": length(cc.w_um), "l": length(cc.l_um)}}
     devices["ptap"] = {"pcell": "ptap1", "params": {"w": length(RING_TILE), "l": length(RING)}}

@@ -40,7 +40,6 @@ WELL_SPACE = kit.rule("NW_b1")
 WELL_ENCLOSURE = kit.rule("NW_c")
 TAP_ENCLOSURE = kit.rule("NW_e")
 PSD_ENCLOSURE = kit.rule("pSD_c1")
-BLOCK_SPACE = kit.rule("Sal_b")
 
 # ring and taps
 RING = kit.size_um("ptap1_minLW")
@@ -264,9 +263,10 @@ class Floorplan:
         m1_x1 = snap(max(self.m1[-1].activ.x1 + WELL_ENCLOSURE, m1_x0 + 2 * TAP_INSET + TAP))
         self.m1_top = max(m.activ.y1 for m in self.m1)
 
-        # m1r well, its first drain over m5r's
+        # m1r well, its first drain over m5r's, and m6r beside m1r
         m1r = self.copies("m1r", devices["m1r"].units, 0.0)
-        width = m1r[-1].activ.x1 - m1r[0].activ.x0
+        m6r = self.copies("m6r", devices["m6r"].units, snap(m1r[-1].activ.x1 + REPLICA_GAP))
+        width = m6r[-1].activ.x1 - m1r[0].activ.x0
         low = snap(m1_x1 + WELL_SPACE + max(WELL_ENCLOSURE, (TAP + 2 * TAP_INSET - width) / 2))
         start = snap(left[-1].activ.x1 + ROW_GAP)
         right = self.line(self.right_roles, start)
@@ -276,13 +276,14 @@ class Floorplan:
             target = low
         self.row = left + right
         self.m1r = self.copies("m1r", devices["m1r"].units, target)
-        self.m1r_top = max(m.activ.y1 for m in self.m1r)
+        self.m6r = self.copies("m6r", devices["m6r"].units, snap(self.m1r[-1].activ.x1 + REPLICA_GAP))
+        self.m1r_top = max(m.activ.y1 for m in self.m1r + self.m6r)
 
         # taps above m1 and m1r
         self.tap_y = snap(max(self.m1_top, self.m1r_top) + 0.8)
         self.m1_taps = self.tap_row(m1_x0 + TAP_INSET, m1_x1 - TAP_INSET)
         self.m1_well = Box(m1_x0, snap(self.band_y - WELL_ENCLOSURE), m1_x1, snap(self.tap_y + TAP + TAP_ENCLOSURE))
-        span = Box(self.m1r[0].activ.x0, 0, self.m1r[-1].activ.x1, 0)
+        span = Box(self.m1r[0].activ.x0, 0, self.m6r[-1].activ.x1, 0)
         self.m1r_taps = self.tap_row(min(span.x0, span.cx - TAP / 2), max(span.x1, span.cx + TAP / 2))
         self.m1r_well = Box(snap(min(span.x0 - WELL_ENCLOSURE, self.m1r_taps[0].x0 - TAP_INSET)), self.m1_well.y0,
                             snap(max(span.x1 + WELL_ENCLOSURE, self.m1r_taps[-1].x1 + TAP_INSET)), self.m1_well.y1)
@@ -303,19 +304,19 @@ class Floorplan:
         return placed
 
     def pmos_groups(self):
-        return [self.m2r, self.m2, self.m1, self.m1r]
+        return [self.m2r, self.m2, self.m1, self.m1r + self.m6r]
 
 
 def assemble(design, devices_path, output):
     source = gdstk.read_gds(str(devices_path))
     cells = {cell.name: cell for cell in source.cells}
     footprints = {name: Footprint(cells[mos_cell(design.devices[name])]) for name in
-                  ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r", "cf")}
+                  ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r", "m6r", "cf")}
     plan = Floorplan(design, footprints)
 
     top = gdstk.Cell("gimfo_fvf")
     draw = Canvas(top)
-    mos = plan.cf + plan.row + plan.m2r + plan.m2 + plan.m1 + plan.m1r
+    mos = plan.cf + plan.row + plan.m2r + plan.m2 + plan.m1 + plan.m1r + plan.m6r
     for device in mos:
         top.add(device.reference())
 
@@ -332,13 +333,12 @@ def assemble(design, devices_path, output):
     plan.island_x = snap(max(middle, RING + 0.3 + half))
     x_node(draw, plan)
     wells(draw, plan, ntap, top)
-    rt = place_resistor(draw, plan, Footprint(cells[resistor_cell(design.devices["rt"])]), top)
-    rf = place_filter(draw, plan, Footprint(cells[resistor_cell(design.devices["rf"])]), top, rt)
+    rf = place_filter(draw, plan, Footprint(cells[resistor_cell(design.devices["rf"])]), top)
     capacitor = place_capacitor(draw, plan, cmim, top, design.path)
 
     width = snap(max(plan.row[-1].activ.x1 + 0.8, plan.cf[-1].activ.x1 + 0.8, plan.m1r_well.x1 + MARGIN,
-                     rt.x1 + MARGIN, rf.x1 + MARGIN, capacitor.x1 + 0.3) + RING)
-    height = snap(max(plan.m1_well.y1 + MARGIN, rt.y1 + MARGIN, rf.y1 + MARGIN, capacitor.y1 + 0.3) + RING)
+                     rf.x1 + MARGIN, capacitor.x1 + 0.3) + RING)
+    height = snap(max(plan.m1_well.y1 + MARGIN, rf.y1 + MARGIN, capacitor.y1 + 0.3) + RING)
     ring(draw, Footprint(cells["ptap"]), top, width, height)
     draw.box("metal1", RING - 0.1, plan.vss_bar[0], width - RING + 0.1, plan.vss_bar[1])
     pins(draw, plan, width)
@@ -529,7 +529,6 @@ def band_wiring(draw, plan, ntap):
     for column in drains:
         draw.box("metal1", column.x0, column.y1, column.x1, plan.drain_bar[1])
     sr_x = drains[-1].cx
-    plan.m2r_sr_x = sr_x
     draw.box("metal1", drains[0].cx - PAD[1] / 2, plan.drain_bar[0], sr_x + PAD[1] / 2, plan.drain_bar[1])
     draw.via(sr_x, (plan.drain_bar[0] + plan.drain_bar[1]) / 2)
     draw.box("metal2", sr_x - PAD[2] / 2, (plan.drain_bar[0] + plan.drain_bar[1]) / 2, sr_x + PAD[2] / 2, plan.sr_y)
@@ -553,24 +552,37 @@ def band_wiring(draw, plan, ntap):
     draw.box("metal1", gap_x - 0.2, plan.drain_bar[0], gap_x + 0.2, out_bar.y0 + 0.4)
     plan.out_bar = out_bar
 
-    # m1r to vcm and sr
+    # m1r to vcm
     for device in plan.m1r:
         gate_bus(draw, device, device.drains)
         for column in device.drains:
             draw.box("metal1", column.x0, plan.x_y, column.x1, column.y0)
-        for column in device.sources:
-            draw.box("metal1", column.x0, column.y1, column.x1, snap(device.activ.y1 + 0.35))
     drains = [c for d in plan.m1r for c in d.drains] + [c for m in plan.row if m.role == "m5r" for c in m.drains]
     plan.vcm_bar = Box(snap(min(c.cx for c in drains) - PAD[1] / 2), snap(plan.x_y - PAD[1] / 2),
                        snap(max(c.cx for c in drains) + PAD[1] / 2), snap(plan.x_y + PAD[1] / 2))
     draw.rect("metal1", plan.vcm_bar)
-    sources = [c for d in plan.m1r for c in d.sources]
+
+    # m6r diode on xr
+    for device in plan.m6r:
+        gate_bus(draw, device, device.drains)
+        for column in device.drains:
+            draw.box("metal1", column.x0, strip[0], column.x1, column.y0)
+    drains = [c for d in plan.m6r for c in d.drains]
+    draw.box("metal1", drains[0].cx - PAD[1] / 2, strip[0], drains[-1].cx + PAD[1] / 2, strip[1])
+    draw.via(drains[0].cx, pad_y, 1, 3)
+    draw.box("metal3", plan.xr_x, pad_y - 0.15, drains[0].cx, pad_y + 0.15)
+
+    # m1r and m6r sources and the well taps to sr
+    for device in plan.m1r + plan.m6r:
+        for column in device.sources:
+            draw.box("metal1", column.x0, column.y1, column.x1, snap(plan.m1r_top + 0.35))
+    sources = [c for d in plan.m1r + plan.m6r for c in d.sources]
     first, last = tap_metal(ntap, plan.m1r_taps[0]), tap_metal(ntap, plan.m1r_taps[-1])
     sr_bar = Box(snap(min(sources[0].x0, first.x0)), snap(plan.m1r_top + 0.3), snap(max(sources[-1].x1, last.x1)),
                  snap(plan.sr_y + PAD[1] / 2))
     draw.rect("metal1", sr_bar)
     draw.via(sr_bar.cx, plan.sr_y)
-    plan.m1r_sr_x = sr_bar.cx
+    draw.box("metal2", sr_x - PAD[2] / 2, plan.sr_y - PAD[2] / 2, sr_bar.cx + PAD[2] / 2, plan.sr_y + PAD[2] / 2)
 
 
 def x_node(draw, plan):
@@ -617,37 +629,15 @@ def wells(draw, plan, ntap, top):
         draw.via(tap.cx, plan.vdd_bar.cy)
 
 
-def place_resistor(draw, plan, rppd, top):
-    # an odd bend count puts both ends on the left, an even one an end on each side
-    ends = sorted((box.turned() for box in rppd.boxes("metal1")), key=lambda b: b.cx)
-    xr, sr = ends[0], ends[-1]
-    if sr.cx - xr.cx < 1.0:
-        xr, sr = sorted(ends, key=lambda b: -b.cy)
-    extent = union(box.turned() for key in rppd.shapes for box in rppd.shapes[key])
-    bottom = snap(max(plan.m1_well.y1, plan.vdd_well.y1, plan.sr_y + 0.5) + 1.0)
-    dx, dy = snap(plan.xr_x - xr.cx), snap(bottom - extent.y0)
-    top.add(gdstk.Reference(rppd.cell, (dx, dy), rotation=-math.pi / 2))
-    xr, sr = xr.moved(dx, dy), sr.moved(dx, dy)
-
-    # xr and sr ends
-    draw.via(xr.cx, xr.cy, 1, 3)
-    draw.box("metal3", plan.xr_x - 0.15, plan.band_y - 0.35, plan.xr_x + 0.15, xr.cy)
-    draw.box("metal1", sr.cx - 0.15, plan.sr_y, sr.cx + 0.15, sr.cy)
-    draw.via(sr.cx, plan.sr_y)
-    spots = [sr.cx, plan.m2r_sr_x, plan.m1r_sr_x]
-    draw.box("metal2", min(spots) - PAD[2] / 2, plan.sr_y - PAD[2] / 2, max(spots) + PAD[2] / 2, plan.sr_y + PAD[2] / 2)
-    return extent.moved(dx, dy)
-
-
-def place_filter(draw, plan, rppd, top, above):
-    # rf above the vdd well, or above rt where it can't fit there left of the
-    # m1 well and below rt
+def place_filter(draw, plan, rppd, top):
+    # rf above the vdd well, or above all wells and the sr line where it can't
+    # fit left of the m1 well
     ends = sorted((box.turned() for box in rppd.boxes("metal1")), key=lambda b: (b.cx, b.cy))
     extent = union(box.turned() for key in rppd.shapes for box in rppd.shapes[key])
     dx = snap(RING + MARGIN - extent.x0)
     dy = snap(max(plan.vdd_well.y1, plan.drain_bar[1]) + 0.8 - extent.y0)
-    if extent.x1 + dx >= plan.m1_well.x0 - 1.0 or extent.y1 + dy + BLOCK_SPACE > above.y0:
-        dy = snap(above.y1 + 1.0 - extent.y0)
+    if extent.x1 + dx >= plan.m1_well.x0 - 1.0:
+        dy = snap(max(plan.m1_well.y1, plan.sr_y + 0.5) + 1.0 - extent.y0)
     top.add(gdstk.Reference(rppd.cell, (dx, dy), rotation=-math.pi / 2))
     ends = [end.moved(dx, dy) for end in ends]
     if abs(ends[-1].cx - ends[0].cx) < 1.0:
