@@ -7,16 +7,37 @@ Check
 
     gimfo check fvf [--design build/fvf/design.toml] [--samples 30] [--seed 1] [--jobs N]
 
-The testbenches are the decks that sign-off runs (op, ac, ac_source, rout, noise, noise_bias, span and psrr), the loop-gain testbench fvf_stb on the probe variant of the netlist, and an operating point that prints V_DS − V_Dsat of every transistor instance. They run at every corner of the specification at both ends of its temperature range and at 27 °C (0, 27 and 85 °C for specs/vga_buffer.toml) and at its supply. op, ac and span run again on mismatch samples at the typical corner with the kit's mismatch libraries for the MOS devices, rppd and cap_cmim. The samples use seeds SEED to SEED + SAMPLES − 1 (``.options seed``), 1 to 30 by default, so a draw at another seed needs no change of code. ``make mc`` runs 300 samples. At least two samples are needed for a sigma. Each run has its own folder under build/fvf/check with the kit's .spiceinit beside the deck and one ngspice thread, and the runs share a process pool with one worker for each core unless ``--jobs`` sets the count. The runs done of the runs total are printed on stderr while the pool works.
+The testbenches are the decks that sign-off runs (op, ac, ac_source, rout, noise, noise_bias, span and psrr), the loop-gain testbench fvf_stb on the probe variant of the netlist, and an operating point that prints V_DS − V_Dsat and V_DS of every transistor instance. They run at every corner of the specification at both ends of its temperature range and at 27 °C (0, 27 and 85 °C for specs/vga_buffer.toml) and at its supply. op, ac and span run again on mismatch samples at the typical corner with the kit's mismatch libraries for the MOS devices, rppd and cap_cmim. The samples use seeds SEED to SEED + SAMPLES − 1 (``.options seed``), 1 to 30 by default, so a draw at another seed needs no change of code. ``make mc`` runs 300 samples. At least two samples are needed for a sigma. Each run has its own folder under build/fvf/check with the kit's .spiceinit beside the deck and one ngspice thread, and the runs share a process pool with one worker for each core unless ``--jobs`` sets the count. The runs done of the runs total are printed on stderr while the pool works.
 
-The specification, the design point and the device tables are read before any run starts. A row whose figure no buffer testbench prints stops the check, and so does a netlist in build/fvf that was rendered from another design point than the one given with ``--design``.
+The predictions are those of build/fvf/prediction.json, which ``gimfo size fvf`` writes beside the design point. The specification, the design point and the prediction are read before any run starts. A row whose figure no buffer testbench prints stops the check, and so does a netlist in build/fvf that was rendered from another design point than the one given with ``--design``. A prediction file that is missing or not valid JSON stops it too, as does one without a corner point of the specification, without a figure that a row needs at every corner point, or with a figure that is not a finite number.
 
-The predictions are made again from the design point by the operating-point and small-signal model of the sizing step, at the same corner points. The check writes build/fvf/check.json and build/fvf/check.md and prints one table with each row's prediction at its worst corner point, the simulated worst value and where it occurs, the margin to the limit and the prediction error, followed by the misses of the 15 % rule, the negative saturation margins and the mean, sigma and worst sample of the gain, the span and the level shift under mismatch.
+The check writes build/fvf/check.json and build/fvf/check.md and prints two tables. The first holds each row's prediction at its worst corner point, the simulated worst value and where it occurs, the margin to the limit and the prediction error. The second gives v(vcm) and the saturation margin of every transistor at each corner point (section Operating point at each corner point). The misses of the 15 % rule follow, then the negative saturation margins and the mean, sigma and worst sample of the gain, the span and the level shift under mismatch.
 
 Comparison
 ----------
 
-The error of a row is the largest relative error of its prediction over the corner points, taken against the simulated figure at the same point. A figure in dB is compared as the linear quantity behind it, the peaking as \|H\|max/\|H(1 MHz)\| and the PSRR as the supply gain, because a relative error of a figure near 0 dB has no meaning. The mismatch rows compare one prediction with the worst of the samples, and the level-shift sigma with the sigma of the samples. The area row is a miss by definition, because the sizing does not predict the drawn area, and the check shows the bounding box of the built layout. What is missed is the 15 % rule, not the limit, and the printed table says so beside the row. Every miss stands in signoff/pending as a row gimfo:prediction:fvf:ROW with both figures, and tests/test_check.py holds those rows equal to the misses of check.json in both directions.
+The error of a row is the largest relative error of its prediction over the corner points, taken against the simulated figure at the same point. A figure in dB is compared as the linear quantity behind it, the peaking as \|H\|max/\|H(1 MHz)\| and the PSRR as the supply gain, because a relative error of a figure near 0 dB has no meaning. Each row takes its own worst, the least simulated and the least predicted value for a min row and the greatest for a max row, so two rows on one figure with opposite limits, such as a floor and a ceiling of v(vcm) on op.vcm, are each held at their own end. The mismatch rows compare one prediction with the worst of the samples, and the level-shift sigma with the sigma of the samples. The area row is a miss by definition, because the sizing does not predict the drawn area, and the check shows the bounding box of the built layout. What is missed is the 15 % rule, not the limit, and the printed table says so beside the row. Every miss stands in signoff/pending as a row gimfo:prediction:fvf:NAME with both figures, where NAME is the row, or the figure for a miss of the corner-point table, and tests/test_check.py holds those rows equal to the misses of check.json in both directions.
+
+Operating point at each corner point
+------------------------------------
+
+The sizing predicts v(vcm) and the margin V_DS − V_Dsat of each transistor at every corner point, and the check prints both beside the simulated figures, one table for each corner point. v(vcm) is the op testbench's figure vcm. The margin is the saturation deck's, taken at the device's worst instance, the one of least margin, where a device has several units. The table covers every MOS device of the design point except the capacitor CF, so a device that the prediction does not name stands in it with no prediction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - predicted
+     - v(vcm) or the margin from prediction.json, in mV
+   * - simulated
+     - the same figure from ngspice, in mV
+   * - \|V_DS\|
+     - the simulated \|V_DS\| of the worst instance, in mV
+   * - error
+     - the prediction's error, in percent
+
+The error of v(vcm) is taken relative to the simulated v(vcm). The error of a margin is taken relative to the simulated \|V_DS\| of the same instance, because a margin near zero makes a relative error of the margin itself meaningless. A figure that misses the rule at any corner point, or has no prediction there, is a miss. It is listed once among the misses by its figure name, op.vcm or saturation.DEVICE, with the count of corner points and the largest error. A simulated figure that is missing or not a finite number stops the check, as does a saturation deck that prints no margin or no V_DS for an instance.
 
 Loop gain
 ---------
@@ -26,7 +47,7 @@ benches/fvf_stb.sp opens the local loop at the gate of M2 with Middlebrook's dou
 Saturation
 ----------
 
-The margin is V_DS − V_Dsat of each transistor instance at each corner point. A negative margin means the device has left saturation there. Every negative margin stands in signoff/pending as the row gimfo:check:fvf:saturation, with the device, the corner point and the figure, and the printed list says so in its first line.
+The margin is V_DS − V_Dsat of each transistor instance at each corner point, and each device is listed at its worst instance. A negative margin means the device has left saturation there. Every negative margin stands in signoff/pending as the row gimfo:check:fvf:saturation, with the device, the corner point and the figure, and the printed list says so in its first line.
 
 Level-shift sigma
 -----------------

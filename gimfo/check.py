@@ -64,8 +64,17 @@ def sample_lines(seed, point=TYPICAL):
     ]
 
 
+def transistors(design):
+    """The transistor devices of the design, without the MOS capacitor cf."""
+    return [device for device in design.mos() if device.name != "cf"]
+
+
+def instance_names(device):
+    return [f"{device.name}_{unit + 1}" for unit in range(device.units)]
+
+
 def saturation_deck(design, netlist):
-    """An operating point that prints V_DS - V_Dsat of every transistor instance of the design."""
+    """An operating point that prints V_DS - V_Dsat and V_DS of every transistor instance of the design."""
     lines = [
         "* gimfo_fvf saturation margins",
         ".param ibias_ref = 20u",
@@ -81,16 +90,42 @@ def saturation_deck(design, netlist):
         ".control",
         "op",
     ]
-    for device in design.mos():
-        if device.name == "cf":
-            continue
-        for unit in range(device.units):
+    for device in transistors(design):
+        for unit, name in enumerate(instance_names(device)):
             instance = f"x{device.name}" + (f"_{unit + 1}" if device.units > 1 else "")
             node = f"@n.xdut.{instance}.n{device.model}"
-            name = f"{device.name}_{unit + 1}"
-            lines += [f"let {name} = {node}[vds] - {node}[vdss]", f'echo "{name} = $&{name}"']
+            lines += [f"let {name} = {node}[vds] - {node}[vdss]", f'echo "{name} = $&{name}"',
+                      f"let {name}_vds = {node}[vds]", f'echo "{name}_vds = $&{name}_vds"']
     lines += [".endc", ".end"]
     return "\n".join(lines)
+
+
+def saturation_printed(design):
+    return [name + suffix for device in transistors(design) for name in instance_names(device)
+            for suffix in ("", "_vds")]
+
+
+def saturation_of(design, printed, where="saturation deck"):
+    """Each transistor's margin V_DS - V_Dsat at its worst instance, the least margin, with that instance's V_DS."""
+    figures = {}
+    for device in transistors(design):
+        instances = []
+        for name in instance_names(device):
+            margin = finite(printed.get(name), f"{where}: {name}")
+            vds = finite(printed.get(f"{name}_vds"), f"{where}: {name}_vds")
+            instances.append((margin, vds))
+        margin, vds = min(instances, key=lambda item: item[0])
+        figures[f"saturation.{device.name}"] = margin
+        figures[f"vds.{device.name}"] = vds
+    return figures
+
+
+def finite(value, where):
+    if value is None:
+        raise CheckError(f"{where}: missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"{where}: expected a finite number, found {value!r}")
+    return float(value)
 
 
 def _run(job):
@@ -113,7 +148,7 @@ def jobs_for(design, netlist, probe, grid, seeds, folder, sampled=TYPICAL):
             jobs.append((bench, text, folder / bench / tag, expected))
             keys.append(("point", point, bench))
         text = bench_deck_text(saturation_deck(design, netlist), netlist, lines, point.vdd)
-        jobs.append(("saturation", text, folder / "saturation" / tag, ()))
+        jobs.append(("saturation", text, folder / "saturation" / tag, saturation_printed(design)))
         keys.append(("point", point, "saturation"))
     for seed in seeds:
         for bench in fvf.SAMPLE_BENCHES:
@@ -145,10 +180,7 @@ def simulate(design, netlist, probe, grid, seeds, folder, workers=None, report=p
         else:
             target = samples.setdefault(where, {})
         if bench == "saturation":
-            for name, value in figures.items():
-                device = name.rsplit("_", 1)[0]
-                key = f"saturation.{device}"
-                target[key] = min(value, target.get(key, math.inf))
+            target.update(saturation_of(design, figures, f"saturation deck at {where.label}"))
         else:
             target.update({f"{bench}.{name}": value for name, value in figures.items()})
     return points, samples, len(jobs)
@@ -211,7 +243,7 @@ def compare(spec, points, samples, predicted, spread, layout_area=None):
         margin = value - row.limit if row.sense == "min" else row.limit - value
         entry = {"limit": row.limit, "sense": row.sense, "stretch": row.stretch, "prediction": prediction,
                  "prediction_at": prediction_at, "simulated": value, "simulated_at": where, "margin": margin,
-                 "error": error, "error_at": error_at, "miss": abs(error) > TOLERANCE}
+                 "error": error, "error_at": error_at, "miss": not abs(error) <= TOLERANCE}
         rows[row.name] = entry
         if entry["miss"]:
             misses.append(row.name)
@@ -227,19 +259,112 @@ def compare(spec, points, samples, predicted, spread, layout_area=None):
     rows["phase_margin"] = {"limit": PHASE_MARGIN_GOAL, "sense": "min", "stretch": False, "goal": True,
                             "prediction": prediction, "prediction_at": prediction_at, "simulated": value,
                             "simulated_at": where, "margin": value - PHASE_MARGIN_GOAL, "error": error,
-                            "error_at": error_at, "miss": abs(error) > TOLERANCE}
+                            "error_at": error_at, "miss": not abs(error) <= TOLERANCE}
     if rows["phase_margin"]["miss"]:
         misses.append("phase_margin")
     return rows, misses
 
 
+def load_prediction(path, spec, grid):
+    """The sizing's figures at each corner point of the grid and its mismatch figures, from prediction.json."""
+    path = Path(path)
+    if not path.exists():
+        raise CheckError(f"{path} is missing, written by `gimfo size fvf`")
+    try:
+        record = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CheckError(f"{path}: not valid JSON ({error})")
+    entries = record.get("points") if isinstance(record, dict) else None
+    if not isinstance(entries, list):
+        raise CheckError(f"{path}: points: expected a list of corner points")
+
+    found = {}
+    for index, entry in enumerate(entries):
+        where = f"{path}: points[{index}]"
+        if not isinstance(entry, dict) or not isinstance(entry.get("figures"), dict):
+            raise CheckError(f"{where}: expected a table with corner, process, res, cap, temp and figures")
+        names = [entry.get(key) for key in ("corner", "process", "res", "cap")]
+        if not all(isinstance(name, str) for name in names):
+            raise CheckError(f"{where}: expected corner, process, res and cap as names")
+        point = fvf.Point(*names, finite(entry.get("temp"), f"{where}.temp"), spec.supply_v)
+        if point in found:
+            raise CheckError(f"{where}: {point.label} given twice")
+        found[point] = {name: finite(value, f"{where}.figures.{name}") for name, value in entry["figures"].items()}
+
+    needed = [(row.figure, f"row {row.name}") for row in spec.rows.values()
+              if row.samples is None and row.figure not in fvf.LAYOUT_FIGURES]
+    needed.append(("stb.pm_deg", "the phase margin goal"))
+    predicted = {}
+    for point in grid:
+        if point not in found:
+            raise CheckError(f"{path}: no prediction at {point.label} (mos_{point.process}, res_{point.res}, "
+                             f"cap_{point.cap}), predicted for another specification; run `gimfo size fvf`")
+        for figure, user in needed:
+            if figure not in found[point]:
+                raise CheckError(f"{path}: no predicted {figure} at {point.label}, which {user} needs")
+        predicted[point] = found[point]
+
+    mismatch = record.get("mismatch")
+    if not isinstance(mismatch, dict):
+        raise CheckError(f"{path}: mismatch: expected a table of the predicted spread")
+    spread = {name: finite(value, f"{path}: mismatch.{name}") for name, value in mismatch.items()}
+    for row in spec.rows.values():
+        if row.samples is not None and f"mismatch.{row.figure}" not in spread:
+            raise CheckError(f"{path}: no predicted mismatch.{row.figure}, which row {row.name} needs")
+    return predicted, spread
+
+
+def point_figures(design, points, predicted):
+    """v(vcm) and each transistor's saturation margin at each corner point, predicted beside simulated."""
+    figures = ["op.vcm"] + [f"saturation.{device.name}" for device in transistors(design)]
+    by_point, found = [], {figure: [] for figure in figures}
+    for point, simulated in points.items():
+        entries = []
+        for figure in figures:
+            # a margin near zero has no meaningful error of its own, so it is taken relative to |V_DS|
+            scale = "op.vcm" if figure == "op.vcm" else "vds." + figure.split(".", 1)[1]
+            value = finite(simulated.get(figure), f"simulated {figure} at {point.label}")
+            reference = abs(finite(simulated.get(scale), f"simulated {scale} at {point.label}"))
+            prediction = predicted.get(point, {}).get(figure)
+            if prediction is None:
+                error = math.nan
+            else:
+                prediction = finite(prediction, f"predicted {figure} at {point.label}")
+                error = (prediction - value) / reference if reference else \
+                    (0.0 if prediction == value else math.inf)
+            miss = prediction is None or abs(error) > TOLERANCE
+            entries.append({"figure": figure, "predicted": prediction, "simulated": value,
+                            "reference": reference, "error": error, "miss": miss,
+                            "missed": "no prediction" if prediction is None else
+                            f"prediction off by more than {TOLERANCE * 100:.0f} %" if miss else ""})
+            if miss:
+                found[figure].append((point.label, prediction, error))
+        by_point.append({"point": point.label, "corner": point.corner, "temp": point.temp, "figures": entries})
+
+    misses = {}
+    for figure, missed in found.items():
+        if not missed:
+            continue
+        reasons = []
+        unpredicted = [label for label, prediction, _ in missed if prediction is None]
+        if unpredicted:
+            reasons.append(f"no prediction at {len(unpredicted)} of {len(points)} corner points")
+        off = [(label, error) for label, prediction, error in missed if prediction is not None]
+        if off:
+            label, error = max(off, key=lambda item: abs(item[1]))
+            reasons.append(f"off by more than {TOLERANCE * 100:.0f} % at {len(off)} corner points, "
+                           f"at most {error * 100:+.1f} % at {label}")
+        misses[figure] = " and ".join(reasons)
+    return by_point, misses
+
+
 def plain(value):
-    """The record with every nan written as null, so that check.json is strict JSON."""
+    """The record with every nan or infinity written as null, so that check.json is strict JSON."""
     if isinstance(value, dict):
         return {key: plain(item) for key, item in value.items()}
     if isinstance(value, list):
         return [plain(item) for item in value]
-    if isinstance(value, float) and math.isnan(value):
+    if isinstance(value, float) and not math.isfinite(value):
         return None
     return value
 
@@ -295,7 +420,32 @@ def table(rows):
     return "\n".join(lines)
 
 
-def markdown(rows, misses, saturation, stats, runs, seconds, seeds):
+def label_of(figure):
+    return "v(vcm)" if figure == "op.vcm" else f"{figure.split('.', 1)[1]} margin"
+
+
+def millivolts(value):
+    return "-" if value is None else f"{value * 1e3:.1f}"
+
+
+def percent(error, space=""):
+    return "-" if math.isnan(error) else f"{error * 100:+.1f}{space}%"
+
+
+def point_table(by_point):
+    lines = ["v(vcm) and V_DS - V_Dsat of each transistor at its worst instance, in mV. A margin's error is "
+             "relative to |V_DS|."]
+    for point in by_point:
+        lines += ["", f"{point['point']:<28} {'predicted':>10} {'simulated':>10} {'|V_DS|':>8} {'error':>8}"]
+        for entry in point["figures"]:
+            reference = "-" if entry["figure"] == "op.vcm" else millivolts(entry["reference"])
+            flag = f"  MISS: {entry['missed']}" if entry["miss"] else ""
+            lines.append(f"  {label_of(entry['figure']):<26} {millivolts(entry['predicted']):>10} "
+                         f"{millivolts(entry['simulated']):>10} {reference:>8} {percent(entry['error']):>8}{flag}")
+    return "\n".join(lines)
+
+
+def markdown(rows, by_point, misses, reasons, saturation, stats, runs, seconds, seeds):
     lines = ["# gimfo_fvf: predicted against simulated", "",
              f"{runs} ngspice runs of the schematic in {seconds:.0f} s. The error is the prediction's, relative to "
              "the simulated figure at the point where it is largest; a figure in dB is compared as the linear "
@@ -306,9 +456,19 @@ def markdown(rows, misses, saturation, stats, runs, seconds, seeds):
         error = "-" if math.isnan(row["error"]) else f"{row['error'] * 100:+.1f} %"
         lines.append(f"| {name} | {limit} | {fmt(row['prediction'])} | {fmt(row['simulated'])} | "
                      f"{row['simulated_at']} | {fmt(row['margin'])} | {error}{' (miss)' if row['miss'] else ''} |")
+    lines += ["", "## v(vcm) and saturation margins at each corner point", "",
+              "Figures are in mV. The margin is V_DS - V_Dsat of the device's worst instance, and its error is "
+              "taken relative to the simulated |V_DS| of that instance. The error of v(vcm) is taken relative to "
+              "v(vcm).", "",
+              "| Point | Figure | Predicted | Simulated | \\|V_DS\\| | Error |", "|---|---|---|---|---|---|"]
+    for point in by_point:
+        for entry in point["figures"]:
+            reference = "-" if entry["figure"] == "op.vcm" else millivolts(entry["reference"])
+            flag = " (miss, no prediction)" if entry["predicted"] is None else " (miss)" if entry["miss"] else ""
+            lines.append(f"| {point['point']} | {label_of(entry['figure'])} | {millivolts(entry['predicted'])} | "
+                         f"{millivolts(entry['simulated'])} | {reference} | {percent(entry['error'], ' ')}{flag} |")
     lines += ["", "## Misses of the 15 % rule", ""]
-    lines += [f"- {name}" + (f", {rows[name]['missed']}" if "missed" in rows[name] else "") for name in misses] \
-        or ["None."]
+    lines += [f"- {name}" + (f", {reasons[name]}" if name in reasons else "") for name in misses] or ["None."]
     lines += ["", "## Saturation margins below zero", "",
               "The margin is V_DS - V_Dsat of each transistor instance. Below zero the device has left saturation "
               "there. The list stands in signoff/pending as gimfo:check:fvf:saturation.", ""]
@@ -355,44 +515,51 @@ def seeds_of(samples, seed):
     return list(range(seed, seed + samples))
 
 
-def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, report=print, seed=1):
+def check_fvf(design_path, spec_path, build, samples=30, workers=None, report=print, seed=1):
     seeds = seeds_of(samples, seed)
     workers = workers_of(workers)
     spec, design, build, netlist, probe = inputs(design_path, spec_path, build)
-    library = fvf.Library(tables, temps=spec.temperatures)
-    library.require({corner.process for corner in spec.corners})
-
     grid = fvf.points(spec, spec.temperatures)
+    predicted, spread = load_prediction(build / "prediction.json", spec, grid)
+
     start = time.monotonic()
     points, sampled, runs = simulate(design, netlist, probe, grid, seeds, build / "check", workers, report,
                                      replace(TYPICAL, vdd=spec.supply_v))
     seconds = time.monotonic() - start
 
-    passives = fvf.Passives(grid, build / "check" / "passives")
-    predicted, spread = fvf.predict(design, spec, grid, library, passives)
     rows, misses = compare(spec, points, sampled, predicted, spread, drawn_area(build / "gimfo_fvf.gds"))
+    by_point, missed = point_figures(design, points, predicted)
+    misses += list(missed)
+    reasons = {name: row["missed"] for name, row in rows.items() if "missed" in row} | missed
     saturation = saturation_misses(points)
     stats = statistics(sampled)
 
     record = {
         "design": str(design_path),
+        "prediction": str(build / "prediction.json"),
         "runs": runs,
         "seconds": round(seconds, 1),
         "samples": samples,
         "seeds": [seeds[0], seeds[-1]],
         "rows": rows,
+        "corner_points": by_point,
         "misses": misses,
+        "missed": reasons,
         "saturation": saturation,
         "statistics": stats,
         "points": [{"corner": point.corner, "temp": point.temp, "simulated": points[point],
                     "predicted": predicted[point]} for point in grid],
     }
     (build / "check.json").write_text(json.dumps(plain(record), indent=1) + "\n")
-    (build / "check.md").write_text(markdown(rows, misses, saturation, stats, runs, seconds, seeds))
+    (build / "check.md").write_text(markdown(rows, by_point, misses, reasons, saturation, stats, runs, seconds, seeds))
 
     report(table(rows))
     report("")
+    report(point_table(by_point))
+    report("")
     report(f"misses of the {TOLERANCE:.0%} rule: " + (", ".join(misses) if misses else "none"))
+    for figure, reason in missed.items():
+        report(f"miss: {figure}, {reason}")
     if saturation:
         report("saturation: V_DS - V_Dsat below zero, so the device leaves saturation there; the list stands in "
                "signoff/pending as gimfo:check:fvf:saturation")

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -83,6 +84,179 @@ def test_worst_of_nothing_or_garbage_fails(values):
         check.worst(values, "min")
 
 
+# two rows on one figure
+
+VCM_SPEC = CASES / "spec_vcm_window.toml"
+
+
+@pytest.mark.parametrize("low, high", [(A, B), (B, A)])
+def test_vcm_floor_and_ceiling_take_opposite_worsts(low, high):
+    spec = load_spec(VCM_SPEC)
+    points = {low: dict(FIGURES, **{"op.vcm": 0.31}), high: dict(FIGURES, **{"op.vcm": 0.50})}
+    predicted = {low: dict(FIGURES, **{"op.vcm": 0.30}), high: dict(FIGURES, **{"op.vcm": 0.52})}
+    samples = {seed: dict(FIGURES) for seed in range(1, 4)}
+    spread = {"mismatch.ac.gain": 0.95, "mismatch.span.span_mv": 300.0, "mismatch.op.level_shift_mv": 0.0}
+    rows, _ = check.compare(spec, points, samples, predicted, spread)
+    floor, ceiling = rows["vcm_floor"], rows["vcm_ceiling"]
+    assert (floor["simulated"], floor["prediction"], floor["simulated_at"]) == (0.31, 0.30, low.label)
+    assert (ceiling["simulated"], ceiling["prediction"], ceiling["simulated_at"]) == (0.50, 0.52, high.label)
+    assert floor["margin"] == pytest.approx(0.03) and ceiling["margin"] == pytest.approx(0.04)
+
+
+# v(vcm) and saturation margins at each corner point
+
+DESIGN = CASES / "design_point.toml"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return load_fvf(DESIGN)
+
+
+def simulated_at(design, vcm=0.40, margin=0.10, vds=0.40):
+    figures = {"op.vcm": vcm}
+    for device in check.transistors(design):
+        figures[f"saturation.{device.name}"] = margin
+        figures[f"vds.{device.name}"] = vds
+    return figures
+
+
+def predicted_at(design, vcm=0.40, margin=0.10):
+    return {"op.vcm": vcm, **{f"saturation.{device.name}": margin for device in check.transistors(design)}}
+
+
+def entry_of(table, figure, label=A.label):
+    point = next(point for point in table if point["point"] == label)
+    return next(entry for entry in point["figures"] if entry["figure"] == figure)
+
+
+@pytest.mark.parametrize("factor, miss", [(1.151, True), (0.849, True), (1.149, False), (0.851, False)])
+def test_vcm_just_past_fifteen_percent(design, factor, miss):
+    predicted = {A: predicted_at(design, vcm=0.40 * factor)}
+    table, misses = check.point_figures(design, {A: simulated_at(design)}, predicted)
+    assert entry_of(table, "op.vcm")["miss"] is miss
+    assert ("op.vcm" in misses) is miss
+
+
+@pytest.mark.parametrize("share, miss", [(0.151, True), (-0.151, True), (0.149, False), (-0.149, False)])
+def test_margin_error_relative_to_vds(design, share, miss):
+    # 0.149 of a 0.4 V V_DS on a 0.1 V margin is 60 % of the margin itself, and still within the rule
+    predicted = {A: dict(predicted_at(design), **{"saturation.m2": 0.10 + share * 0.40})}
+    table, misses = check.point_figures(design, {A: simulated_at(design)}, predicted)
+    entry = entry_of(table, "saturation.m2")
+    assert entry["error"] == pytest.approx(share)
+    assert entry["miss"] is miss
+    assert ("saturation.m2" in misses) is miss
+    assert not entry_of(table, "saturation.m1")["miss"]
+
+
+def test_table_covers_every_transistor_at_every_point(design):
+    points = {A: simulated_at(design), B: simulated_at(design)}
+    table, misses = check.point_figures(design, points, {A: predicted_at(design), B: predicted_at(design)})
+    assert [point["point"] for point in table] == [A.label, B.label]
+    figures = [entry["figure"] for entry in table[0]["figures"]]
+    assert figures == ["op.vcm"] + [f"saturation.{name}" for name in
+                                    ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r", "m6r")]
+    assert misses == {}
+
+
+def test_device_without_prediction_is_a_listed_miss(design):
+    old = {A: predicted_at(design), B: predicted_at(design)}
+    for figures in old.values():
+        del figures["saturation.m6r"]
+    table, misses = check.point_figures(design, {A: simulated_at(design), B: simulated_at(design)}, old)
+    entry = entry_of(table, "saturation.m6r", B.label)
+    assert entry["miss"] and entry["predicted"] is None and entry["missed"] == "no prediction"
+    assert misses == {"saturation.m6r": "no prediction at 2 of 2 corner points"}
+
+
+def test_point_without_prediction_is_a_listed_miss(design):
+    table, misses = check.point_figures(design, {A: simulated_at(design), B: simulated_at(design)},
+                                        {A: predicted_at(design)})
+    assert all(entry["miss"] for entry in table[1]["figures"])
+    assert set(misses) == {"op.vcm"} | {f"saturation.{device.name}" for device in check.transistors(design)}
+
+
+@pytest.mark.parametrize("figure", ["op.vcm", "saturation.m6r", "vds.m3"])
+def test_missing_simulated_figure_fails(design, figure):
+    simulated = simulated_at(design)
+    del simulated[figure]
+    with pytest.raises(check.CheckError, match=f"simulated {figure} at a 0 degC"):
+        check.point_figures(design, {A: simulated}, {A: predicted_at(design)})
+
+
+@pytest.mark.parametrize("side, value", [("simulated", math.nan), ("simulated", "0.4"), ("predicted", "0.4"),
+                                         ("predicted", math.inf), ("predicted", True)])
+def test_garbled_figure_fails(design, side, value):
+    simulated, predicted = simulated_at(design), predicted_at(design)
+    (simulated if side == "simulated" else predicted)["saturation.m1"] = value
+    with pytest.raises(check.CheckError, match=f"{side} saturation.m1 at a 0 degC"):
+        check.point_figures(design, {A: simulated}, {A: predicted})
+
+
+def printed(design, margin=0.2, vds=0.5):
+    return {name + suffix: value for device in check.transistors(design) for name in check.instance_names(device)
+            for suffix, value in (("", margin), ("_vds", vds))}
+
+
+@pytest.mark.parametrize("low, high", [("m3_2", "m3_7"), ("m3_7", "m3_2")])
+def test_worst_instance_in_both_orders(design, low, high):
+    figures = printed(design)
+    figures.update({low: 0.05, f"{low}_vds": 0.30, high: 0.15, f"{high}_vds": 0.45})
+    result = check.saturation_of(design, figures)
+    assert (result["saturation.m3"], result["vds.m3"]) == (0.05, 0.30)
+    assert (result["saturation.m1"], result["vds.m1"]) == (0.2, 0.5)
+
+
+def test_saturation_deck_prints_margin_and_vds_of_every_instance(design):
+    deck = check.saturation_deck(design, "netlist")
+    assert 'echo "m3_8 = $&m3_8"' in deck and 'echo "m3_8_vds = $&m3_8_vds"' in deck
+    assert "let m6r_1_vds = @n.xdut.xm6r.nsg13_lv_pmos[vds]" in deck
+    assert "xcf" not in deck
+    assert len(check.saturation_printed(design)) == 2 * (1 + 1 + 8 + 2 + 1 + 1 + 1 + 1 + 1)
+
+
+@pytest.mark.parametrize("name", ["m3_8", "m6r_1_vds"])
+def test_saturation_deck_missing_a_print_fails(design, name):
+    figures = printed(design)
+    del figures[name]
+    with pytest.raises(check.CheckError, match=f"{name}: missing"):
+        check.saturation_of(design, figures)
+
+
+# prediction.json
+
+def test_prediction_read_at_every_point(tmp_path):
+    spec = load_spec(SPEC)
+    path = tmp_path / "prediction.json"
+    path.write_text(json.dumps(prediction_record([A, B])))
+    predicted, spread = check.load_prediction(path, spec, [B, A])
+    assert predicted[B] == FIGURES and spread["mismatch.ac.gain"] == 0.95
+
+
+def test_garbled_prediction_file_fails():
+    with pytest.raises(check.CheckError, match="prediction_garbled.json: not valid JSON"):
+        check.load_prediction(CASES / "prediction_garbled.json", load_spec(SPEC), [A])
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda record: record["points"].pop(), "no prediction at b 85 degC"),
+    (lambda record: record["points"][1].update(res="typ"), "no prediction at b 85 degC"),
+    (lambda record: record["points"].append(record["points"][0]), "a 0 degC given twice"),
+    (lambda record: record["points"][0]["figures"].pop("noise.vn_10meg"), "no predicted noise.vn_10meg at a 0 degC"),
+    (lambda record: record["points"][0]["figures"].update({"op.vcm": "0.3"}), "figures.op.vcm: expected a finite"),
+    (lambda record: record["mismatch"].pop("mismatch.span.span_mv"), "which row span_mismatch needs"),
+    (lambda record: record.pop("points"), "points: expected a list"),
+])
+def test_prediction_file_short_of_a_figure_fails(tmp_path, change, reason):
+    record = prediction_record([A, B])
+    change(record)
+    path = tmp_path / "prediction.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(check.CheckError, match=re.escape(reason)):
+        check.load_prediction(path, load_spec(SPEC), [A, B])
+
+
 # bench output
 
 def test_bench_without_a_figure_names_deck_and_log(tmp_path):
@@ -105,18 +279,39 @@ def test_missing_netlist_names_its_command(tmp_path):
     assert "gimfo_fvf.spice is missing, rendered by `gimfo size fvf`" in run.stderr
 
 
-def test_ngspice_failure_names_deck_and_log(tmp_path):
+def rendered(folder):
     design = load_fvf(CASES / "design_point.toml")
-    render_fvf(design, tmp_path / "build" / "fvf" / "gimfo_fvf.spice")
-    render_fvf(design, tmp_path / "build" / "fvf" / "gimfo_fvf_probe.spice", probe=True)
+    render_fvf(design, folder / "build" / "fvf" / "gimfo_fvf.spice")
+    render_fvf(design, folder / "build" / "fvf" / "gimfo_fvf_probe.spice", probe=True)
+    return folder / "build" / "fvf"
+
+
+def prediction_record(grid, figures=FIGURES):
+    return {"points": [{"corner": point.corner, "process": point.process, "res": point.res, "cap": point.cap,
+                        "temp": point.temp, "figures": dict(figures)} for point in grid],
+            "mismatch": {"mismatch.ac.gain": 0.95, "mismatch.span.span_mv": 300.0,
+                         "mismatch.op.level_shift_mv": 1.0}}
+
+
+def test_ngspice_failure_names_deck_and_log(tmp_path):
+    spec = load_spec(SPEC)
+    build = rendered(tmp_path)
+    (build / "prediction.json").write_text(json.dumps(prediction_record(fvf.points(spec, spec.temperatures))))
     (tmp_path / "benches").symlink_to(ROOT / "benches")
     environment = dict(os.environ, PATH=f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}")
-    # the tables are read before any run, so the built ones are named
     run = gimfo("check", "fvf", "--design", str(CASES / "design_point.toml"), "--spec", str(SPEC), "--jobs", "1",
-                "--tables", str(ROOT / "build" / "lut"), cwd=tmp_path, environment=environment)
+                cwd=tmp_path, environment=environment)
     assert run.returncode == 2
     assert "ngspice failed" in run.stderr and ".sp:" in run.stderr and ".log" in run.stderr
     assert "Traceback" not in run.stderr
+
+
+def test_missing_prediction_file_stops_before_any_run(tmp_path):
+    build = rendered(tmp_path)
+    run = gimfo("check", "fvf", "--design", str(CASES / "design_point.toml"), "--spec", str(SPEC), cwd=tmp_path)
+    assert run.returncode == 2
+    assert "prediction.json is missing, written by `gimfo size fvf`" in run.stderr
+    assert not (build / "check").exists()
 
 
 # the probe bench on a loop of known phase margin
