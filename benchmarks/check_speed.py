@@ -14,12 +14,13 @@ def main():
 
     lines = []
     start = time.monotonic()
-    check_fvf(Path("build/fvf/design.toml"), Path("specs/vga_buffer.toml"), Path("build/fvf"), args.samples,
-              args.jobs, report=lines.append)
+    check_fvf(Path("build/fvf/design.toml"), Path("specs/vga_buffer.toml"), Path("build/fvf"), Path("build/lut"),
+              args.samples, args.jobs, report=lines.append)
     wall = time.monotonic() - start
     runs = next(line for line in lines if line.startswith("check: "))
     print(runs)
-    print(f"gimfo check fvf with {args.samples} samples on {args.jobs} workers: {wall:.1f} s in all")
+    print(f"gimfo check fvf with {args.samples} samples on {args.jobs} workers: {wall:.1f} s in all, "
+          "predictions included")
 
 
 if __name__ == "__main__":

@@ -203,3 +203,48 @@ The buffer as built exports v(vcm) between about 0.16 V and 0.54 V and wants a s
      - blind spot
      - A slow ramp and a release from the zero-current state at full supply, and a planted fault that removes the start-up circuit and must fail the start-up testbench.
      - benches/vga_startup.sp, and the fault startup_removed in signoff/vga.toml.
+
+Review of the next release and of the common-mode interface
+-----------------------------------------------------------
+
+The plan gained the step attenuator, the channel and the PA driver, and the VGA section its common-mode interface with the buffer. A simulation study of the built VGA and buffer at every corner showed where the VGA's range is lost, and a first review of the new blocks worked them through with runs of the built cells. A second review worked the interface through with operating-point and span runs of the sized buffer at the passive crossings, re-sizings with a raised floor and a sweep of one VGA sink. The rows below are those of the buffer's v(vcm) window. The rows of the attenuator, the channel and the PA driver come with those blocks. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V7
+     - The VGA's range row stood at ±49.7 mV at ss with fast passives at 0 °C against ±100 mV, and three attempts that all added current did not move it. At typical the pair limits it with R_L near 1 kΩ, and where v(vcm) is 0.173 V the output sinks leave saturation after about 20 mV of input.
+     - misses a row
+     - The buffer and the VGA are sized together across a window for v(vcm), and R_L is raised as far as the bandwidth, noise and peaking rows allow. The range is held under mismatch too.
+     - The buffer's part is built: the rows vcm_floor and vcm_ceiling from benches/fvf_op.sp at every locked corner at 0 °C and 85 °C in ``signoff run signoff/fvf.toml``. The VGA's part (vga_range at every corner and with 30 samples at the raised floor) is not built yet and comes with the VGA issue that follows, so vga:spec:range stays in signoff/pending.
+   * - C1
+     - Raising the floor alone moves the whole v(vcm) window up. RT 1.33 times longer gave 0.254 V to 0.626 V and, at ff with slow passives at 85 °C, a span of 143 mV and 584 µA. ``gimfo size fvf`` with a floor of 0.25 V still spread v(vcm) by 375 mV.
+     - misses a row
+     - The spread is what is sized. The replica's reference is a PMOS diode M6R in place of RT, and ``gimfo size fvf`` screens both ends of the window together.
+     - ``gimfo size fvf`` screens vcm_floor and vcm_ceiling at both passive crossings and holds them at every corner point, and tests/test_size.py holds both ends just past their margins and each end at its own worst point. The sized design spreads v(vcm) by 162 mV on the schematic (``gimfo check fvf``).
+   * - C2
+     - There was no ceiling. With v(vcm) at 0.63 V the VGA's pair keeps 3 mV to 11 mV over its saturation voltage at ff with slow passives at 85 °C, and the +107 mV swing of the range row drives it into triode. The tails leave no room to move the input level at the other end.
+     - misses a row
+     - v(vcm) at most 0.54 V at every corner point, a row of the buffer's own and a constraint of both sizings.
+     - vcm_ceiling in signoff/fvf.toml and in specs/vga_buffer.toml (design margin 0.50 V). The VGA's range at ff with slow passives at 85 °C comes with the VGA issue that follows.
+   * - C3
+     - The plan put the drift of V_SG1 + V_SG2 at 150 mV to 180 mV and proposed a reference that flattens R_T·I. In simulation the replica's source-gate voltages fall by 272 mV from ss with fast passives at 0 °C to ff with slow passives at 85 °C, and R_T·I rises by 93 mV, so flattening it lowers the ceiling and leaves the floor at 0.173 V.
+     - wrong figure
+     - The reference across M1 falls from the slow, cold end to the fast, hot end with V_SG1 + V_SG2. It is V_SG of the diode M6R, and v(vcm) = vdd − V_SG1R − V_SG2R + V_SG6R (doc/fvf.rst, section Input level).
+     - ``gimfo check fvf`` prints v(vcm) and every device's saturation margin at every corner point beside the prediction, under the 15 % rule, and ``python studies/replica.py`` gives V_SG1R, V_SG2R and V_SG6R by the tables and by ngspice at every corner point.
+   * - C4
+     - The floor of 0.25 V was worked out with R_L near 1 kΩ. At 1.8 kΩ, with 30 mV of common-mode error and a −107 mV swing, a sink at 113 mV of V_DS costs 9 % of the slope, and no testbench applied the common-mode error at a corner.
+     - misses a row
+     - The floor is 0.28 V, and the range is held with the VGA's vcm input 30 mV low at both passive crossings.
+     - vcm_floor in signoff/fvf.toml and in specs/vga_buffer.toml (design margin 0.30 V). The VGA's range row with the vcm offset comes with the VGA issue that follows.
+   * - C5
+     - The VGA variant of the simulation study gives 12.91 dB of top gain and 113.6 MHz, below the VGA's design margins of 13 dB and 120 MHz, before the input-capacitance target and extraction take their share.
+     - misses a margin
+     - ``gimfo size vga`` sizes to the file's margins with the input-capacitance cap and the v(vcm) window applied together, screened at ff with slow passives at 85 °C.
+     - Not built yet, step 8 (``gimfo size vga`` against ``gimfo check vga``).

@@ -187,11 +187,125 @@ and the VGA's common-mode feedback holds its outputs at vcm, so M1 sees about V_
 
 The interface to the VGA is a window for v(vcm), at least 0.28 V and at most 0.54 V at every corner point. The floor keeps the VGA's output sinks in saturation at its range, and the ceiling keeps its input pair in saturation at the fast, hot corner. Both are rows of the project's own (vcm_floor and vcm_ceiling in signoff/fvf.toml) and rows of the specification file with design margins of 0.30 V and 0.50 V, which the sizing holds at every corner point.
 
-The table gives the replica of the sized design at every corner point, first by hand from the device tables (V_SG of M1R and M6R on their diode lines at 10 µA, V_SG of M2R at 20 µA with its V_SD one V_SG6R below its V_SG) and then by ngspice on the schematic (``python studies/replica.py``). The slow and fast corners equal their passive crossings here, because no resistor sets the level. The tables put V_SG2R about 35 mV high, as the 0.73 µm finger of M2R is narrower than the devices of the tables, and the sizing's own solution of the replica lands within 15 mV of ngspice.
+The table gives the replica of the sized design at every corner point, first by hand from the device tables (V_SG of M1R and M6R on their diode lines at 10 µA, V_SG of M2R at 20 µA with its V_SD one V_SG6R below its V_SG) and then by ngspice on the schematic (``python studies/replica.py``). The slow and fast corners equal their passive crossings here, because no resistor sets the level. The tables put V_SG2R 10 mV to 20 mV high, as the 0.82 µm finger of M2R is narrower than the devices of the tables, and the sizing's own solution of the replica lands within 20 mV of ngspice (``gimfo check fvf``).
 
-{replica_table}
+All figures are in V.
 
-From ss with fast passives at 0 °C to ff with slow passives at 85 °C, V_SG1R + V_SG2R fall by {sum_drift} mV in ngspice, V_SG6R falls by {diode_drift} mV, and v(vcm) rises by {vcm_drift} mV, from {vcm_low} V to {vcm_high} V. The V_SD target of M1 falls with V_SG6R, from {vsd_high} V to {vsd_low} V, which leaves M2 more of the supply where it carries the most current and keeps M1's saturation voltage covered where it is largest.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner point
+     - tables: V_SG1R
+     - V_SG2R
+     - V_SG6R
+     - v(vcm)
+     - ngspice: V_SG1R
+     - V_SG2R
+     - V_SG6R
+     - v(vcm)
+     - V_SD1 of M1
+   * - typ 0 °C
+     - 0.448
+     - 0.799
+     - 0.414
+     - 0.367
+     - 0.446
+     - 0.785
+     - 0.417
+     - 0.386
+     - 0.433
+   * - typ 85 °C
+     - 0.383
+     - 0.793
+     - 0.364
+     - 0.388
+     - 0.382
+     - 0.778
+     - 0.368
+     - 0.407
+     - 0.374
+   * - slow 0 °C
+     - 0.518
+     - 0.851
+     - 0.461
+     - 0.292
+     - 0.514
+     - 0.831
+     - 0.462
+     - 0.318
+     - 0.485
+   * - slow 85 °C
+     - 0.457
+     - 0.849
+     - 0.412
+     - 0.307
+     - 0.454
+     - 0.828
+     - 0.414
+     - 0.332
+     - 0.427
+   * - fast 0 °C
+     - 0.383
+     - 0.742
+     - 0.364
+     - 0.439
+     - 0.384
+     - 0.733
+     - 0.370
+     - 0.453
+     - 0.381
+   * - fast 85 °C
+     - 0.315
+     - 0.732
+     - 0.313
+     - 0.466
+     - 0.318
+     - 0.722
+     - 0.321
+     - 0.480
+     - 0.322
+   * - slow_fast_passives 0 °C
+     - 0.518
+     - 0.851
+     - 0.461
+     - 0.292
+     - 0.514
+     - 0.831
+     - 0.462
+     - 0.318
+     - 0.485
+   * - slow_fast_passives 85 °C
+     - 0.457
+     - 0.849
+     - 0.412
+     - 0.307
+     - 0.454
+     - 0.828
+     - 0.414
+     - 0.332
+     - 0.427
+   * - fast_slow_passives 0 °C
+     - 0.383
+     - 0.742
+     - 0.364
+     - 0.439
+     - 0.384
+     - 0.733
+     - 0.370
+     - 0.453
+     - 0.381
+   * - fast_slow_passives 85 °C
+     - 0.315
+     - 0.732
+     - 0.313
+     - 0.466
+     - 0.318
+     - 0.722
+     - 0.321
+     - 0.480
+     - 0.322
+
+From ss with fast passives at 0 °C to ff with slow passives at 85 °C, V_SG1R + V_SG2R fall by 305 mV in ngspice, V_SG6R falls by 141 mV, and v(vcm) rises by 162 mV, from 0.318 V to 0.480 V. The V_SD target of M1 falls with V_SG6R, from 0.485 V to 0.322 V, which leaves M2 more of the supply where it carries the most current and keeps M1's saturation voltage covered where it is largest.
 
 Bias filter
 -----------
@@ -276,7 +390,7 @@ Span is measured about the quiescent point, not about the point of greatest slop
 Figures
 -------
 
-The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row of the sized design over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``gimfo check fvf`` (doc/check.rst). The extracted figures come from ``signoff run signoff/fvf.toml`` after ``make build``, which ended in SIGNOFF PASS with the four faults included. The predictions of the sizing step for the same rows are in doc/sizing.rst and doc/check.rst.
+The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row of the sized design over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``gimfo check fvf`` (doc/check.rst). The extracted figures come from ``signoff run signoff/fvf.toml`` after ``make build``, which ended in SIGNOFF PASS with the five faults included. The predictions of the sizing step for the same rows are in doc/sizing.rst and doc/check.rst.
 
 .. list-table::
    :header-rows: 1
@@ -287,87 +401,97 @@ The limits of every row are those of the specification, locked in signoff/fvf.li
      - Extracted
      - Where
    * - gain
-     - 0.927
+     - 0.928
      - fast_slow_passives, 85 °C
-     - 0.926
+     - 0.928
      - fast_slow_passives, 85 °C
    * - rout
-     - 36.2 Ω
-     - slow_fast_passives, 85 °C
-     - 36.4 Ω
-     - slow_fast_passives, 85 °C
+     - 32.8 Ω
+     - slow, 85 °C
+     - 33.1 Ω
+     - slow, 85 °C
    * - bandwidth
-     - 199 MHz
-     - fast_slow_passives, 85 °C
-     - 189 MHz
-     - fast_slow_passives, 85 °C
+     - 253 MHz
+     - slow, 85 °C
+     - 241 MHz
+     - slow, 85 °C
    * - peaking
-     - 0.06 dB
+     - 0.08 dB
      - slow_fast_passives, 0 °C
-     - 0.01 dB
+     - 0.02 dB
      - slow_fast_passives, 0 °C
    * - noise
-     - 5.85 nV/√Hz
-     - slow_fast_passives, 85 °C
-     - 5.85 nV/√Hz
-     - slow_fast_passives, 85 °C
+     - 5.87 nV/√Hz
+     - fast, 85 °C
+     - 5.87 nV/√Hz
+     - fast, 85 °C
    * - supply current
-     - 545 µA
-     - fast_slow_passives, 85 °C
-     - 544 µA
-     - fast_slow_passives, 85 °C
+     - 539 µA
+     - fast, 0 °C
+     - 539 µA
+     - fast, 0 °C
    * - span
-     - 306 mV
-     - fast_slow_passives, 85 °C
-     - 299 mV
-     - fast_slow_passives, 85 °C
+     - 308 mV
+     - fast, 85 °C
+     - 308 mV
+     - fast, 85 °C
    * - gain under mismatch
      - 0.927
      - sample 25
      - 0.930
      - sample 1
    * - span under mismatch
-     - 357 mV
-     - sample 9
+     - 366 mV
+     - sample 11
      - 348 mV
-     - sample 19
+     - sample 1
    * - noise_real_bias (own row)
+     - 5.95 nV/√Hz
+     - fast, 85 °C
      - 5.94 nV/√Hz
-     - slow_fast_passives, 85 °C
-     - 5.94 nV/√Hz
-     - slow_fast_passives, 85 °C
+     - fast, 85 °C
    * - peaking_source (own row)
-     - 0.26 dB
+     - 0.32 dB
      - slow_fast_passives, 0 °C
-     - 0.09 dB
+     - 0.13 dB
      - slow_fast_passives, 0 °C
    * - span_below (own row)
-     - 251 mV
-     - slow_fast_passives, 85 °C
-     - 251 mV
-     - slow_fast_passives, 85 °C
+     - 253 mV
+     - fast, 85 °C
+     - 253 mV
+     - fast, 85 °C
    * - span_above (own row)
-     - 251 mV
+     - 303 mV
+     - slow, 0 °C
+     - 296 mV
+     - slow, 0 °C
+   * - vcm_floor (own row)
+     - 0.318 V
+     - slow_fast_passives, 0 °C
+     - 0.317 V
+     - slow_fast_passives, 0 °C
+   * - vcm_ceiling (own row)
+     - 0.480 V
      - fast_slow_passives, 85 °C
-     - 243 mV
+     - 0.480 V
      - fast_slow_passives, 85 °C
    * - level-shift sigma (stretch)
-     - 1.22 mV
+     - 1.48 mV
      - 30 samples
-     - 1.30 mV
+     - 1.68 mV
      - 30 samples
    * - PSRR (stretch)
-     - 21.0 dB
+     - 21.8 dB
      - fast_slow_passives, 85 °C
-     - 20.9 dB
+     - 21.7 dB
      - fast_slow_passives, 85 °C
    * - area (stretch)
      -
      -
-     - 1523 µm²
+     - 1737 µm²
      - bounding box
 
-The gain and the supply current are the rows with the least margin. The sizing minimises the noise and so spends the margins of the other rows down to their design margins. Extraction lowers the bandwidth by about 5 % and the peaking from the 1 kΩ source by 0.2 dB, and moves the other corner rows by 3 % or less.
+The gain and the supply current are the rows with the least margin. The sizing minimises the noise and so spends the margins of the other rows down to their design margins. Extraction lowers the bandwidth by about 5 % and the peaking from the 1 kΩ source by 0.2 dB, and moves the other corner rows by 3 % or less. On the schematic every transistor keeps at least 30 mV of V_DS over V_Dsat at every corner point, M2 least (30 mV at the slow corner, 0 °C).
 
 Corners and crossings
 ---------------------

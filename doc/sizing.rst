@@ -21,14 +21,14 @@ tests/test_equations.py reads the lesson "The source follower" from its line of 
 Operating point
 ---------------
 
-A design is evaluated at a corner point by solving its DC operating point over the tables, with every device at V_SB = 0 because each body is tied to its source. The mirror diode M4 sets the gate of the sinks. The replica branch is solved for v(xr) and v(vcm), with RT taken from the passives' fit at that corner point, and the main path for v(x) and v(out) with the input held at v(vcm). The passives are measured in ngspice at every corner point, rppd as a straight line in its length and cap_cmim as area and perimeter terms. The small-signal values then come from the tables at that operating point. The bias noise of M4 and RF reaches M3 through the RF-CF low-pass, and CF, a gate longer than any table, takes the capacitance per area of the 1 µm gate.
+A design is evaluated at a corner point by solving its DC operating point over the tables, with every device at V_SB = 0 because each body is tied to its source. The mirror diode M4 sets the gate of the sinks. The replica branch is solved for v(xr) and v(vcm), with the drop across the diode M6R read from its table on the line V_DS = V_GS at M3R's current, and the main path for v(x) and v(out) with the input held at v(vcm). The passives of the filter and the compensation are measured in ngspice at every corner point, rppd as a straight line in its length and cap_cmim as area and perimeter terms. The small-signal values then come from the tables at that operating point. The bias noise of M4 and RF reaches M3 through the RF-CF low-pass, and CF, a gate longer than any table, takes the capacitance per area of the 1 µm gate.
 
 The span is predicted by the same rule as the span testbench, on a DC sweep of the input ±0.5 V about v(vcm) in 3 mV steps. One sweep gives the span at v(vcm) and with the quiescent input held 30 mV below and above it, as in the testbench. The mismatch rows come from the kit's threshold mismatch (delvto_mm over the root of each instance's gate area), with the block's sensitivity to each device found by solving it again with that threshold moved by 1 mV. The level-shift sigma is predicted directly. The span under mismatch is the lower of the spans with the input held 2.04 σ of V_SD1 above and below v(vcm), 2.04 being the expected greatest of 30 normal samples. The gain under mismatch is the typical gain.
 
 Search
 ------
 
-The candidates are every combination of the values below, about 10^6 in all.
+The candidates are every combination of the values below, about 10^6 in all before the length of M6R, which is taken up only after the first screen.
 
 .. list-table::
    :header-rows: 1
@@ -41,6 +41,8 @@ The candidates are every combination of the values below, about 10^6 in all.
      - 0.13, 0.26, 0.5 µm
    * - L of the mirror units
      - 0.5, 1.0 µm
+   * - L of M6R
+     - 0.13, 0.26, 0.5, 1.0 µm
    * - fingers of M1, units of M3
      - 4 to 12, one finger and one 10 µA unit each
    * - g_m/I_D of M1
@@ -52,11 +54,11 @@ The candidates are every combination of the values below, about 10^6 in all.
    * - V_SD1 target
      - 0.250 V to 0.500 V in 25 mV steps
 
-The widths follow at the typical corner and 27 °C. M1's finger carries 10 µA at its g_m/I_D and V_SD target, M1R is one finger of M1, and M2 carries M1's current and the load's at the gate and drain voltages that the output level and V_SD1 give. M2 is split into fingers near 1 µm, M2R carries 20 µA at M2's density, and RT holds the V_SD1 target at 10 µA at the typical corner. Finger widths are rounded to 10 nm and kept at 0.3 µm or more.
+The widths follow at the typical corner and 27 °C. M1's finger carries 10 µA at its g_m/I_D and V_SD target, M1R is one finger of M1, and M2 carries M1's current and the load's at the gate and drain voltages that the output level and V_SD1 give. M2 is split into fingers near 1 µm, and M2R carries 20 µA at M2's density. M6R holds the V_SD1 target as its V_SG at 10 µA at the typical corner, in as few fingers as keep each finger no wider than M1R's, and 16 at most. Finger widths are rounded to 10 nm and kept at 0.3 µm or more.
 
-Every candidate is screened at the typical corner and 27 °C against the design margins of the specification file (bandwidth and peaking wait for the compensation), with v(vcm) at 0.2 V or more so that the VGA's output sinks keep headroom, and M1 and M3 saturated. The static and low-frequency rows are screened again at the two points where the output level and v(vcm) drift furthest, the fast corner with slow passives at 85 °C and the slow corner with fast passives at 0 °C, where v(vcm) must stay at 0.16 V or more. Of the screened candidates, 1000 are predicted at all 15 corner points: the best by the screened noise for each V_SD1 target in turn, with candidates whose every device stays saturated first, so that the targets that buy span with noise are not all cut away. CC is chosen for each by bisection over square sides of 6 µm to 30 µm, as the smallest that keeps the peaking, the peaking from a 1 kΩ source and a phase margin of 60 ° at the points with fast capacitors.
+Every candidate is screened at the typical corner and 27 °C against the design margins of the specification file (bandwidth and peaking wait for the compensation), with M1 and M3 keeping 30 mV of V_DS over V_Dsat for mismatch and extraction. M6R holds the same V_SG there whatever its length, so this screen takes it at 0.5 µm. Each candidate that passes is then taken with each length of M6R and screened again at the two passive crossings, the slow corner with fast passives at 0 °C and the fast corner with slow passives at 85 °C, where v(vcm) is least and greatest. There the static and low-frequency rows must keep their design margins too, among them both ends of the v(vcm) window (vcm_floor at 0.30 V or more and vcm_ceiling at 0.50 V or less). Of the screened candidates, 1000 are predicted at all 15 corner points: the best by the screened noise for each V_SD1 target in turn, with candidates whose every device stays saturated first, so that the targets that buy span with noise are not all cut away. CC is chosen for each by bisection over square sides of 6 µm to 30 µm, as the smallest that keeps the peaking, the peaking from a 1 kΩ source and a phase margin of 60 ° at the points with fast capacitors.
 
-A candidate is kept where every binding row keeps its design margin at every corner point, M1 and M3 stay saturated, M2, M4 and the replica devices leave saturation by 50 mV at most, and v(vcm) stays at 0.16 V or more. The kept candidates are ranked by whether every device stays saturated everywhere, then by the objective at its worst corner point, then by the other two objectives and last by the sizes themselves, so the order is total. The spans and the mismatch rows are predicted in that order, 20 candidates at a time, the spans at 85 °C first because they are least there. The VGA holds the input at v(vcm) only within its offset, so the spans with the input held 30 mV below and above v(vcm), the project's own rows span_below and span_above, must keep 220 mV beside the span row's 240 mV. The first candidate that keeps all of them is the design. When none is left, the command names the binding row and the best margin found, and exits with status 2.
+A candidate is kept where every binding row, the two ends of the v(vcm) window included, keeps its design margin at every corner point, M1 and M3 keep their 30 mV, and M2, M4 and the replica devices leave saturation by 50 mV at most. The kept candidates are ranked by whether every device keeps 30 mV everywhere, then by the objective at its worst corner point, then by the other two objectives and last by the sizes themselves, so the order is total. The spans and the mismatch rows are predicted in that order, 20 candidates at a time, the spans at 85 °C first because they are least there. The VGA holds the input at v(vcm) only within its offset, so the spans with the input held 30 mV below and above v(vcm), the project's own rows span_below and span_above, must keep 220 mV beside the span row's 240 mV. The first candidate that keeps all of them is the design. When none is left, the command names the binding row and the best margin found, and exits with status 2.
 
 The span sweep solves all its points at once by Newton's method from the line through the quiescent point, and steps from point to point only where that does not converge. On this machine the search of the default specification screened 997920 candidates, kept 5646 and predicted 1000 at every corner point in 25.7 s on one core, of which about 11 s is the screening (``gimfo size fvf`` prints the counts and the time). That is within the 30 s of the budget.
 

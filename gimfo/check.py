@@ -265,55 +265,6 @@ def compare(spec, points, samples, predicted, spread, layout_area=None):
     return rows, misses
 
 
-def load_prediction(path, spec, grid):
-    """The sizing's figures at each corner point of the grid and its mismatch figures, from prediction.json."""
-    path = Path(path)
-    if not path.exists():
-        raise CheckError(f"{path} is missing, written by `gimfo size fvf`")
-    try:
-        record = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CheckError(f"{path}: not valid JSON ({error})")
-    entries = record.get("points") if isinstance(record, dict) else None
-    if not isinstance(entries, list):
-        raise CheckError(f"{path}: points: expected a list of corner points")
-
-    found = {}
-    for index, entry in enumerate(entries):
-        where = f"{path}: points[{index}]"
-        if not isinstance(entry, dict) or not isinstance(entry.get("figures"), dict):
-            raise CheckError(f"{where}: expected a table with corner, process, res, cap, temp and figures")
-        names = [entry.get(key) for key in ("corner", "process", "res", "cap")]
-        if not all(isinstance(name, str) for name in names):
-            raise CheckError(f"{where}: expected corner, process, res and cap as names")
-        point = fvf.Point(*names, finite(entry.get("temp"), f"{where}.temp"), spec.supply_v)
-        if point in found:
-            raise CheckError(f"{where}: {point.label} given twice")
-        found[point] = {name: finite(value, f"{where}.figures.{name}") for name, value in entry["figures"].items()}
-
-    needed = [(row.figure, f"row {row.name}") for row in spec.rows.values()
-              if row.samples is None and row.figure not in fvf.LAYOUT_FIGURES]
-    needed.append(("stb.pm_deg", "the phase margin goal"))
-    predicted = {}
-    for point in grid:
-        if point not in found:
-            raise CheckError(f"{path}: no prediction at {point.label} (mos_{point.process}, res_{point.res}, "
-                             f"cap_{point.cap}), predicted for another specification; run `gimfo size fvf`")
-        for figure, user in needed:
-            if figure not in found[point]:
-                raise CheckError(f"{path}: no predicted {figure} at {point.label}, which {user} needs")
-        predicted[point] = found[point]
-
-    mismatch = record.get("mismatch")
-    if not isinstance(mismatch, dict):
-        raise CheckError(f"{path}: mismatch: expected a table of the predicted spread")
-    spread = {name: finite(value, f"{path}: mismatch.{name}") for name, value in mismatch.items()}
-    for row in spec.rows.values():
-        if row.samples is not None and f"mismatch.{row.figure}" not in spread:
-            raise CheckError(f"{path}: no predicted mismatch.{row.figure}, which row {row.name} needs")
-    return predicted, spread
-
-
 def point_figures(design, points, predicted):
     """v(vcm) and each transistor's saturation margin at each corner point, predicted beside simulated."""
     figures = ["op.vcm"] + [f"saturation.{device.name}" for device in transistors(design)]
@@ -515,17 +466,21 @@ def seeds_of(samples, seed):
     return list(range(seed, seed + samples))
 
 
-def check_fvf(design_path, spec_path, build, samples=30, workers=None, report=print, seed=1):
+def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, report=print, seed=1):
     seeds = seeds_of(samples, seed)
     workers = workers_of(workers)
     spec, design, build, netlist, probe = inputs(design_path, spec_path, build)
-    grid = fvf.points(spec, spec.temperatures)
-    predicted, spread = load_prediction(build / "prediction.json", spec, grid)
+    library = fvf.Library(tables, temps=spec.temperatures)
+    library.require({corner.process for corner in spec.corners})
 
+    grid = fvf.points(spec, spec.temperatures)
     start = time.monotonic()
     points, sampled, runs = simulate(design, netlist, probe, grid, seeds, build / "check", workers, report,
                                      replace(TYPICAL, vdd=spec.supply_v))
     seconds = time.monotonic() - start
+
+    passives = fvf.Passives(grid, build / "check" / "passives")
+    predicted, spread = fvf.predict(design, spec, grid, library, passives)
 
     rows, misses = compare(spec, points, sampled, predicted, spread, drawn_area(build / "gimfo_fvf.gds"))
     by_point, missed = point_figures(design, points, predicted)
@@ -536,7 +491,6 @@ def check_fvf(design_path, spec_path, build, samples=30, workers=None, report=pr
 
     record = {
         "design": str(design_path),
-        "prediction": str(build / "prediction.json"),
         "runs": runs,
         "seconds": round(seconds, 1),
         "samples": samples,

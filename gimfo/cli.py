@@ -56,7 +56,8 @@ def check(args):
         for path in crossings_fvf(args.design, args.spec, BUILD / "fvf", args.samples, args.jobs, seed=args.seed):
             print(f"wrote {path}")
         return
-    for path in check_fvf(args.design, args.spec, BUILD / "fvf", args.samples, args.jobs, seed=args.seed):
+    for path in check_fvf(args.design, args.spec, BUILD / "fvf", args.tables, args.samples, args.jobs,
+                          seed=args.seed):
         print(f"wrote {path}")
 
 
@@ -155,6 +156,8 @@ def main(argv=None):
     command.add_argument("block", choices=["fvf", "sky130-follower"])
     command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, help="design point (default: %(default)s)")
     command.add_argument("--spec", type=Path, default=spec, help="specification (default: %(default)s)")
+    command.add_argument("--tables", type=Path, default=BUILD / "lut",
+                         help="folder of the device tables (default: %(default)s)")
     command.add_argument("--samples", type=whole(2), default=30,
                          help="mismatch samples, at least 2 (default: %(default)s)")
     command.add_argument("--seed", type=whole(1), default=1,

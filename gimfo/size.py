@@ -37,9 +37,10 @@ CF = {"w_um": 10.0, "l_um": 10.0, "units": 2}
 # the diode m6r holds the V_SD1 target at the typical corner whatever its
 # length, so that corner is screened with this one
 SCREEN_LENGTH_M6R = 0.5
-# the signal path must stay saturated at every corner; the shunt, the mirror and
-# the replica only rank a candidate higher when they do too
-SATURATION_MIN = 0.0
+# the signal path keeps this much V_DS over V_Dsat at every corner point, for
+# mismatch and extraction; the shunt, the mirror and the replica only rank a
+# candidate higher when they keep it too
+SATURATION_MIN = 0.03
 SIGNAL_PATH = ("m1", "m3")
 # the shunt, mirror and replica may leave saturation by this much where nothing better is found
 SATURATION_FLOOR = -0.05

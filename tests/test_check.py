@@ -37,7 +37,7 @@ def built():
 A, B = fvf.Point("a", "tt", "typ", "typ", 0.0), fvf.Point("b", "ss", "wcs", "wcs", 85.0)
 FIGURES = {"ac.gain": 0.95, "rout.rout_1meg": 40.0, "ac.bw_mhz": 250.0, "ac.peaking_db": 0.05,
            "noise.vn_10meg": 6.0, "op.idd_ua": 500.0, "span.span_mv": 300.0, "psrr.psrr_10meg_db": 22.0,
-           "stb.pm_deg": 65.0, "op.level_shift_mv": 400.0}
+           "stb.pm_deg": 65.0, "op.level_shift_mv": 400.0, "op.vcm": 0.4}
 
 
 def rows_for(changes):
@@ -86,12 +86,9 @@ def test_worst_of_nothing_or_garbage_fails(values):
 
 # two rows on one figure
 
-VCM_SPEC = CASES / "spec_vcm_window.toml"
-
-
 @pytest.mark.parametrize("low, high", [(A, B), (B, A)])
 def test_vcm_floor_and_ceiling_take_opposite_worsts(low, high):
-    spec = load_spec(VCM_SPEC)
+    spec = load_spec(SPEC)
     points = {low: dict(FIGURES, **{"op.vcm": 0.31}), high: dict(FIGURES, **{"op.vcm": 0.50})}
     predicted = {low: dict(FIGURES, **{"op.vcm": 0.30}), high: dict(FIGURES, **{"op.vcm": 0.52})}
     samples = {seed: dict(FIGURES) for seed in range(1, 4)}
@@ -224,39 +221,6 @@ def test_saturation_deck_missing_a_print_fails(design, name):
         check.saturation_of(design, figures)
 
 
-# prediction.json
-
-def test_prediction_read_at_every_point(tmp_path):
-    spec = load_spec(SPEC)
-    path = tmp_path / "prediction.json"
-    path.write_text(json.dumps(prediction_record([A, B])))
-    predicted, spread = check.load_prediction(path, spec, [B, A])
-    assert predicted[B] == FIGURES and spread["mismatch.ac.gain"] == 0.95
-
-
-def test_garbled_prediction_file_fails():
-    with pytest.raises(check.CheckError, match="prediction_garbled.json: not valid JSON"):
-        check.load_prediction(CASES / "prediction_garbled.json", load_spec(SPEC), [A])
-
-
-@pytest.mark.parametrize("change, reason", [
-    (lambda record: record["points"].pop(), "no prediction at b 85 degC"),
-    (lambda record: record["points"][1].update(res="typ"), "no prediction at b 85 degC"),
-    (lambda record: record["points"].append(record["points"][0]), "a 0 degC given twice"),
-    (lambda record: record["points"][0]["figures"].pop("noise.vn_10meg"), "no predicted noise.vn_10meg at a 0 degC"),
-    (lambda record: record["points"][0]["figures"].update({"op.vcm": "0.3"}), "figures.op.vcm: expected a finite"),
-    (lambda record: record["mismatch"].pop("mismatch.span.span_mv"), "which row span_mismatch needs"),
-    (lambda record: record.pop("points"), "points: expected a list"),
-])
-def test_prediction_file_short_of_a_figure_fails(tmp_path, change, reason):
-    record = prediction_record([A, B])
-    change(record)
-    path = tmp_path / "prediction.json"
-    path.write_text(json.dumps(record))
-    with pytest.raises(check.CheckError, match=re.escape(reason)):
-        check.load_prediction(path, load_spec(SPEC), [A, B])
-
-
 # bench output
 
 def test_bench_without_a_figure_names_deck_and_log(tmp_path):
@@ -286,32 +250,16 @@ def rendered(folder):
     return folder / "build" / "fvf"
 
 
-def prediction_record(grid, figures=FIGURES):
-    return {"points": [{"corner": point.corner, "process": point.process, "res": point.res, "cap": point.cap,
-                        "temp": point.temp, "figures": dict(figures)} for point in grid],
-            "mismatch": {"mismatch.ac.gain": 0.95, "mismatch.span.span_mv": 300.0,
-                         "mismatch.op.level_shift_mv": 1.0}}
-
-
 def test_ngspice_failure_names_deck_and_log(tmp_path):
-    spec = load_spec(SPEC)
-    build = rendered(tmp_path)
-    (build / "prediction.json").write_text(json.dumps(prediction_record(fvf.points(spec, spec.temperatures))))
+    rendered(tmp_path)
     (tmp_path / "benches").symlink_to(ROOT / "benches")
     environment = dict(os.environ, PATH=f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}")
+    # the tables are read before any run, so the built ones are named
     run = gimfo("check", "fvf", "--design", str(CASES / "design_point.toml"), "--spec", str(SPEC), "--jobs", "1",
-                cwd=tmp_path, environment=environment)
+                "--tables", str(ROOT / "build" / "lut"), cwd=tmp_path, environment=environment)
     assert run.returncode == 2
     assert "ngspice failed" in run.stderr and ".sp:" in run.stderr and ".log" in run.stderr
     assert "Traceback" not in run.stderr
-
-
-def test_missing_prediction_file_stops_before_any_run(tmp_path):
-    build = rendered(tmp_path)
-    run = gimfo("check", "fvf", "--design", str(CASES / "design_point.toml"), "--spec", str(SPEC), cwd=tmp_path)
-    assert run.returncode == 2
-    assert "prediction.json is missing, written by `gimfo size fvf`" in run.stderr
-    assert not (build / "check").exists()
 
 
 # the probe bench on a loop of known phase margin

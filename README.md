@@ -58,7 +58,7 @@ signoff is installed on the machine and is not part of this repository. It runs 
 | `gimfo size fvf [--spec FILE] [--minimise noise\|current\|area]` | build/fvf/design.toml, build/fvf/prediction.json, build/fvf/gimfo_fvf.spice, build/fvf/gimfo_fvf_probe.spice and the passives' runs in build/fvf/passives/ (doc/sizing.rst) |
 | `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice and its probe variant build/fvf/gimfo_fvf_probe.spice from build/fvf/design.toml through gimfo/templates/fvf.spice.j2 |
 | `gimfo layout fvf [--design FILE]` | build/fvf/devices.json (the PCell request), build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
-| `gimfo check fvf [--design FILE] [--samples N] [--seed S] [--jobs N]` | build/fvf/check.json and build/fvf/check.md against the predictions of build/fvf/prediction.json, one folder a run under build/fvf/check/, with the mismatch samples at seeds S to S + N − 1 (doc/check.rst) |
+| `gimfo check fvf [--design FILE] [--samples N] [--seed S] [--jobs N]` | build/fvf/check.json and build/fvf/check.md, one folder a run under build/fvf/check/, with the mismatch samples at seeds S to S + N − 1 (doc/check.rst) |
 | `gimfo check fvf --crossings` | build/fvf/crossings.md, the corner testbenches at the crossing points and mismatch samples at both passive crossings at 85 °C, run outside CI (doc/fvf.rst, section Corners and crossings) |
 | `gimfo check sky130-follower` | build/sky130_follower/, the lesson's follower on sky130A, printed beside the lesson's figures |
 | `make build` | the design point, the netlist and the layout |
