@@ -74,70 +74,80 @@ The table is the output of ``gimfo check fvf`` on the design point of doc/sizing
      - Error
    * - gain
      - 0.928
-     - 0.927
+     - 0.928
      - fast_slow_passives, 85 °C
      - +0.1 %
    * - rout
-     - 36.9 Ω
-     - 36.2 Ω
-     - slow_fast_passives, 85 °C
-     - +2.1 %
+     - 33.5 Ω
+     - 32.8 Ω
+     - slow, 85 °C
+     - +2.7 %
    * - bandwidth
-     - 191 MHz
-     - 199 MHz
-     - fast_slow_passives, 85 °C
-     - −5.7 %
+     - 241 MHz
+     - 253 MHz
+     - slow, 85 °C
+     - −5.6 %
    * - peaking
-     - 0.04 dB
      - 0.06 dB
+     - 0.08 dB
      - slow_fast_passives, 0 °C
-     - −0.2 %
+     - −0.3 %
    * - noise
-     - 5.83 nV/√Hz
-     - 5.85 nV/√Hz
-     - slow_fast_passives, 85 °C
-     - +0.5 %
+     - 5.86 nV/√Hz
+     - 5.87 nV/√Hz
+     - fast, 85 °C
+     - +0.6 %
    * - supply current
-     - 538 µA
-     - 545 µA
-     - fast_slow_passives, 85 °C
-     - −1.3 %
+     - 532 µA
+     - 539 µA
+     - fast, 0 °C
+     - −1.7 %
    * - span
-     - 289 mV
-     - 306 mV
+     - 283 mV
+     - 308 mV
+     - fast, 85 °C
+     - −8.3 %
+   * - vcm_floor
+     - 0.306 V
+     - 0.318 V
+     - slow_fast_passives, 0 °C
+     - −3.8 %
+   * - vcm_ceiling
+     - 0.464 V
+     - 0.480 V
      - fast_slow_passives, 85 °C
-     - −9.6 %
+     - −3.8 %
    * - gain under mismatch
-     - 0.932
+     - 0.933
      - 0.927
      - sample 25
      - +0.6 %
    * - span under mismatch
-     - 329 mV
-     - 357 mV
-     - sample 9
-     - −7.8 %
+     - 356 mV
+     - 366 mV
+     - sample 11
+     - −2.8 %
    * - level-shift sigma
-     - 1.38 mV
-     - 1.22 mV
+     - 1.56 mV
+     - 1.48 mV
      - 30 samples
-     - +12.8 %
+     - +5.8 %
    * - PSRR
-     - 21.2 dB
-     - 21.0 dB
+     - 21.9 dB
+     - 21.8 dB
      - fast_slow_passives, 85 °C
-     - −1.6 %
+     - −1.7 %
    * - area
      - not predicted
-     - 1523 µm²
+     - 1737 µm²
      - bounding box
      - miss
    * - phase margin
-     - 66.4 °
-     - 65.5 °
+     - 66.2 °
+     - 65.4 °
      - slow_fast_passives, 0 °C
-     - +1.4 %
+     - +1.3 %
 
-The error column is each row's largest error over the corner points, which need not lie where the worst value does. M5R leaves saturation by 26 mV to 34 mV at the slow corner with fast passives, where v(vcm) is lowest, M2 by up to 41 mV and M2R by 31 mV at the fast corner with slow passives at 85 °C, where the slow rppd raises the output level. No row misses there. Over 30 mismatch samples the gain has a mean of 0.932 (sigma 0.0018), the span 390 mV (sigma 19 mV) and the level shift 429 mV (sigma 1.22 mV).
+The error column is each row's largest error over the corner points, which need not lie where the worst value does, and the two rows on v(vcm) share the largest error of that figure. Every transistor keeps at least 30 mV of V_DS over V_Dsat at every corner point (M2 least, 30 mV at the slow corner at 0 °C), and no margin or v(vcm) misses the 15 % rule at any corner point. Over 30 mismatch samples the gain has a mean of 0.932 (sigma 0.0017), the span 391 mV (sigma 14 mV) and the level shift 428 mV (sigma 1.48 mV).
 
-A draw at another seed, ``gimfo check fvf --samples 300 --seed 20261225`` on the same design point (seeds 20261225 to 20261524), met every mismatch row. The worst gain was 0.9235 (sample 20261329), the worst span 346.8 mV (sample 20261481) and the level-shift sigma 1.291 mV.
+A draw at another seed, ``gimfo check fvf --samples 300 --seed 20261225`` on the same design point (seeds 20261225 to 20261524), met every mismatch row. The worst gain was 0.9243 (sample 20261329), the worst span 353.2 mV (sample 20261445) and the level-shift sigma 1.49 mV.

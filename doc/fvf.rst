@@ -146,7 +146,7 @@ A design point is a TOML file that ``gimfo render`` and ``gimfo layout`` read. E
      - 1 µA to 200 µA
    * - model
      - kit device
-     - sg13_lv_nmos or sg13_lv_pmos for M1 to M5R and CF, rppd for RF and RT, cap_cmim for CC
+     - sg13_lv_nmos or sg13_lv_pmos for M1 to M6R and CF, rppd for RF, cap_cmim for CC
    * - w_um (MOS)
      - width of one finger
      - 0.3 µm to nmos_maxW (10 µm), on a 10 nm grid, because the PCells draw fingers without contacts below 0.3 µm off that grid
@@ -344,7 +344,7 @@ Each replica device sits directly above the mirror unit that feeds it, M2R above
 
 RF lies above the vdd well, under the capacitor, and reaches ibf and ibias on Metal4. Where RF does not fit left of the M1 well, it is placed above all three wells and the sr line instead. CC lies over the devices, with its bottom plate stacked down to out. A p-tap ring at vss surrounds the cell, and every port is labelled on metal in the top cell.
 
-The cell's width grows with the finger count and length of M6R. For the design point in build/fvf/design.toml (M1 of eight 9.33 µm fingers at L 0.13 µm, M6R of four 10 µm fingers at L 0.5 µm), the cell measures 37.1 µm × 43.5 µm, its height set by CC.
+The cell's width grows with the finger count and length of M6R. For the sized design (doc/sizing.rst, section The design, with M6R of five 7.59 µm fingers at L 1 µm) the cell measures 41.8 µm × 41.5 µm, its height set by CC.
 
 Testbenches
 -----------
@@ -496,9 +496,9 @@ The gain and the supply current are the rows with the least margin. The sizing m
 Corners and crossings
 ---------------------
 
-Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. The operating-point testbench on the schematic shows the sized block working at all ten points, with M1 holding 0.32 V to 0.41 V and the output between 0.70 V and 0.85 V.
+Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. Because no resistor sets the replica's level any more, the slow and fast corners and their passive crossings give the same operating point, and the operating-point testbench on the schematic shows M1 holding 0.32 V to 0.49 V, with v(vcm) between 0.318 V and 0.480 V.
 
-The crossings were also run once outside CI with ``gimfo check fvf --crossings``, which runs the corner testbenches of the check on the schematic at the points below, and 30 mismatch samples (seeds 1 to 30) at both passive crossings at 85 °C, where the review of the starting design found the span and the supply current closest to their limits. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and run with typical passives. The specification fixes the supply at 1.2 V, so no low-supply point is a corner, and the runs at 1.14 V and 1.26 V at the fast, hot point are informative only. The run wrote build/fvf/crossings.md and made 300 ngspice runs.
+The crossings were also run once outside CI on the sized design point. ``gimfo check fvf --crossings`` runs the corner testbenches of the check on the schematic at the points below and 30 mismatch samples at both passive crossings at 85 °C. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and run with typical passives. The specification fixes the supply at 1.2 V, so no low-supply point is a corner, and the runs at 1.14 V and 1.26 V at the fast, hot point are informative only. On this design the command stopped at sf 0 °C, where ngspice, started from zero, settles every testbench into a non-physical operating point and the loop-gain testbench then finds no unity-gain crossing. The table therefore comes from the same testbenches run point by point through the check's own simulation code in a scratch script that is not part of the project.
 
 .. list-table::
    :header-rows: 1
@@ -510,105 +510,120 @@ The crossings were also run once outside CI with ``gimfo check fvf --crossings``
      - Noise (nV/√Hz)
      - Supply (µA)
      - Span (mV)
+     - v(vcm) (V)
      - Out of saturation
-   * - slow, 0 °C
+   * - slow 0 °C
      - 0.933
-     - 29.5
-     - 275
-     - 4.69
-     - 488
-     - 449
-     - none
-   * - fast, 85 °C
-     - 0.928
-     - 32.4
-     - 258
-     - 5.82
-     - 517
-     - 323
-     - none
-   * - slow_fast_passives, 0 °C
-     - 0.930
-     - 31.1
-     - 325
-     - 4.79
-     - 462
-     - 344
-     - M5R by 34 mV
-   * - slow_fast_passives, 85 °C
-     - 0.928
-     - 36.2
-     - 265
-     - 5.85
-     - 463
-     - 306
-     - M5R by 26 mV
-   * - fast_slow_passives, 0 °C
-     - 0.932
      - 27.4
-     - 258
-     - 4.70
-     - 543
+     - 310
+     - 4.66
+     - 531
      - 359
+     - 0.318
      - none
-   * - fast_slow_passives, 85 °C
-     - 0.927
-     - 32.1
-     - 199
-     - 5.73
-     - 545
-     - 306
-     - M2 by 41 mV, M2R by 31 mV
-   * - sf, 0 °C
+   * - fast 85 °C
+     - 0.928
+     - 31.2
+     - 303
+     - 5.87
+     - 520
+     - 308
+     - 0.480
+     - none
+   * - slow_fast_passives 0 °C
      - 0.933
-     - 28.2
-     - 289
-     - 4.77
-     - 512
-     - 406
-     - none
-   * - sf, 85 °C
-     - 0.929
-     - 32.7
-     - 230
-     - 5.81
-     - 515
-     - 370
-     - none
-   * - fs, 0 °C
-     - 0.932
-     - 29.6
-     - 300
-     - 4.73
-     - 489
-     - 400
-     - none
-   * - fs, 85 °C
-     - 0.930
-     - 34.4
-     - 241
-     - 5.78
-     - 490
+     - 27.4
      - 364
+     - 4.70
+     - 531
+     - 359
+     - 0.318
      - none
-   * - fast, 85 °C, 1.14 V
-     - 0.927
-     - 34.1
+   * - slow_fast_passives 85 °C
+     - 0.931
+     - 32.8
+     - 300
+     - 5.80
+     - 509
+     - 373
+     - 0.332
+     - none
+   * - fast_slow_passives 0 °C
+     - 0.932
+     - 26.4
+     - 309
+     - 4.75
+     - 539
+     - 389
+     - 0.453
+     - none
+   * - fast_slow_passives 85 °C
+     - 0.928
+     - 31.2
      - 255
-     - 5.85
-     - 486
-     - 299
+     - 5.83
+     - 520
+     - 308
+     - 0.480
      - none
-   * - fast, 85 °C, 1.26 V
+   * - sf 0 °C
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - no operating point (see below)
+   * - sf 85 °C
      - 0.929
-     - 30.9
-     - 260
+     - 31.5
+     - 273
+     - 5.85
+     - 516
+     - 349
+     - 0.446
+     - none
+   * - fs 0 °C
+     - 0.933
+     - 27.2
+     - 338
+     - 4.70
+     - 533
+     - 375
+     - 0.349
+     - none
+   * - fs 85 °C
+     - 0.930
+     - 32.3
+     - 278
      - 5.79
-     - 549
-     - 348
+     - 512
+     - 395
+     - 0.367
+     - none
+   * - fast 85 °C, 1.14 V
+     - 0.927
+     - 32.8
+     - 299
+     - 5.90
+     - 490
+     - 290
+     - 0.423
+     - none
+   * - fast 85 °C, 1.26 V
+     - 0.929
+     - 29.8
+     - 306
+     - 5.84
+     - 550
+     - 325
+     - 0.537
      - none
 
-No binding row is missed at any of these points, and the peaking stays below 0.06 dB. Over the 30 samples at the slow corner with fast passives at 85 °C the span fell to 268 mV at least (mean 305 mV, sigma 15 mV) and the supply current rose to 470 µA at most. At the fast corner with slow passives at 85 °C the span fell to 275 mV (mean 306 mV, sigma 17 mV) and the supply current rose to 553 µA (mean 545 µA, sigma 4.8 µA). The block keeps working at both supplies off 1.2 V, and at 1.26 V its supply current of 549 µA would still meet the 600 µA limit.
+No binding row is missed at any point that ran, and the peaking stays below 0.08 dB. v(vcm) follows the supply one to one, so at 1.26 V it reaches 0.537 V. Over the 30 samples at the slow corner with fast passives at 85 °C the span fell to 352 mV at least (mean 377 mV, sigma 14 mV), the supply current rose to 515 µA at most, and v(vcm) lay between 0.315 V and 0.345 V (sigma 7.7 mV). At the fast corner with slow passives at 85 °C the span fell to 278 mV (mean 306 mV, sigma 16 mV), the supply current rose to 527 µA and v(vcm) lay between 0.465 V and 0.494 V (sigma 7.9 mV).
+
+At sf 0 °C the non-physical operating point has the bias-filter node ibf near −9.7·10^15 V and ibias at −6.8 V. M4 and every sink are off, v(vcm) and x are at 0 V, and 2 mA flow through M2 into the load. The same deck settles to the working point (v(vcm) 0.422 V, 536 µA) when RF is replaced by an ideal resistor, and so does the noise_bias testbench, whose ibias comes from a PMOS mirror device instead of the ideal 20 µA source. The state therefore comes from ngspice's first Newton steps driving the bias node through the rppd model (r3_cmc, which warns that V(i2,c) exceeds its vmax) and the relative tolerance accepting the result, not from a second state of the circuit. It stands in signoff/pending as gimfo:review:fvf_replica_op.
 
 Faults
 ------
@@ -623,7 +638,7 @@ Five planted faults are part of the sign-off configuration. Each is a patch that
      - Caught by
    * - shunt_shrunk
      - the sizing writes M2 with half the fingers it chose
-     - spec:rout, 142 Ω at the slow corner at 85 °C
+     - spec:rout, 137 Ω at the slow corner at 85 °C
    * - x_wire_open
      - the Metal1 link from the drains of M1 to the gate of M2 stopped 0.3 µm short
      - lvs, M2's gate on a net of its own

@@ -65,7 +65,7 @@ The span sweep solves all its points at once by Newton's method from the line th
 The design
 ----------
 
-The sizing of the default specification chose the design point below (``make``, which runs ``gimfo size fvf --spec specs/vga_buffer.toml --minimise noise``). No candidate kept every device saturated together with the span rows, so the sizing chose one where M2 and M2R leave saturation by about 30 mV at the fast corner with slow passives at 85 °C, and M5R by up to 40 mV at the slow corner with fast passives (doc/check.rst gives the simulated margins).
+The sizing of the default specification chose the design point below (``make``, which runs ``gimfo size fvf --spec specs/vga_buffer.toml --minimise noise``). Every device keeps at least 30 mV of V_DS over V_Dsat at every corner point in the prediction and in simulation (doc/check.rst gives the simulated margins).
 
 .. list-table::
    :header-rows: 1
@@ -73,21 +73,21 @@ The sizing of the default specification chose the design point below (``make``, 
    * - Device
      - Size
    * - M1
-     - 8 fingers of 9.33 µm, L 0.13 µm
+     - 8 fingers of 9.02 µm, L 0.13 µm
    * - M2
-     - 18 fingers of 1.01 µm, L 0.26 µm
+     - 20 fingers of 0.98 µm, L 0.26 µm
    * - M3, M4
      - 8 and 2 units of 1.11 µm, L 1 µm
    * - M1R
      - one finger of M1
    * - M2R
-     - one finger of 0.8 µm, L 0.26 µm
+     - one finger of 0.82 µm, L 0.26 µm
    * - M3R, M5R
      - one unit each
-   * - RT
-     - rppd 0.5 µm wide, 16.615 µm long with 3 bends, for a V_SD1 target of 0.35 V
+   * - M6R
+     - 5 fingers of 7.59 µm, L 1 µm, for a V_SD1 target of 0.40 V
    * - CC
-     - cap_cmim 24 µm × 24 µm
+     - cap_cmim 22 µm × 22 µm
 
 Predictions against sign-off
 ----------------------------
@@ -103,59 +103,67 @@ The table sets the prediction of ``gimfo size fvf`` at the worst corner point be
      - Where
    * - gain
      - 0.928
-     - 0.926
+     - 0.928
      - fast_slow_passives, 85 °C
    * - rout
-     - 36.9 Ω
-     - 36.4 Ω
-     - slow_fast_passives, 85 °C
+     - 33.5 Ω
+     - 33.1 Ω
+     - slow, 85 °C
    * - bandwidth
-     - 191 MHz
-     - 189 MHz
-     - fast_slow_passives, 85 °C
+     - 241 MHz
+     - 241 MHz
+     - slow, 85 °C
    * - peaking
-     - 0.04 dB
-     - 0.01 dB
+     - 0.06 dB
+     - 0.02 dB
      - slow_fast_passives, 0 °C
    * - noise
-     - 5.83 nV/√Hz
-     - 5.85 nV/√Hz
-     - slow_fast_passives, 85 °C
+     - 5.86 nV/√Hz
+     - 5.87 nV/√Hz
+     - fast, 85 °C
    * - supply current
-     - 538 µA
-     - 544 µA
-     - fast_slow_passives, 85 °C
+     - 532 µA
+     - 539 µA
+     - fast, 0 °C
    * - span
-     - 289 mV
-     - 299 mV
-     - slow_fast_passives (predicted), fast_slow_passives (extracted), 85 °C
+     - 283 mV
+     - 308 mV
+     - fast, 85 °C
    * - gain under mismatch
-     - 0.932
+     - 0.933
      - 0.930
      - 30 samples at typ
    * - span under mismatch
-     - 329 mV
+     - 356 mV
      - 348 mV
      - 30 samples at typ
    * - peaking_source (own row)
-     - 0.23 dB
-     - 0.09 dB
+     - 0.29 dB
+     - 0.13 dB
      - slow_fast_passives, 0 °C
    * - span_below (own row)
-     - 234 mV
-     - 251 mV
-     - slow_fast_passives, 85 °C
+     - 227 mV
+     - 253 mV
+     - fast, 85 °C
    * - span_above (own row)
-     - 264 mV
-     - 243 mV
-     - fast_slow_passives, 85 °C
+     - 301 mV
+     - 296 mV
+     - slow, 0 °C
+   * - vcm_floor (own row)
+     - 0.306 V
+     - 0.317 V
+     - slow and slow_fast_passives, 0 °C
+   * - vcm_ceiling (own row)
+     - 0.464 V
+     - 0.480 V
+     - fast and fast_slow_passives, 85 °C
    * - level-shift sigma (stretch)
-     - 1.38 mV
-     - 1.30 mV
+     - 1.56 mV
+     - 1.68 mV
      - 30 samples at typ
    * - PSRR (stretch)
-     - 21.2 dB
-     - 20.9 dB
+     - 21.9 dB
+     - 21.7 dB
      - fast_slow_passives, 85 °C
 
 The peaking figures differ most in dB, but as the ratio \|H\|max/\|H(1 MHz)\| behind them they agree within 2 %. ``gimfo check fvf`` compares every prediction with simulation of the schematic at every corner point (doc/check.rst).

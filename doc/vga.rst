@@ -310,6 +310,8 @@ Each deck also runs as it stands in this folder at typical, 27 °C, with the kit
 Results
 -------
 
+The figures of this section and of the next were taken with the buffer of the earlier release, whose replica set its level with the resistor RT and exported v(vcm) from 0.173 V to 0.538 V. With the buffer's diode reference (doc/fvf.rst, section Input level), v(vcm) lies between 0.317 V and 0.480 V, and ``signoff run signoff/vga.toml`` on the schematic of the VGA with the extracted buffer gave a top gain of 13.06 dB at least, a step error of 0.218 dB at most, 139 MHz, 4.21 nV/√Hz, 688 µA, a chain peaking of 0.21 dB, common-mode settling in 291 ns, start-up in 1.47 µs and a range of ±61.1 mV at the slow corner at 0 °C (±83.2 mV at the best corner). The VGA's range sizing, which comes next, takes up the rest of the range and sets these figures again.
+
 The table gives the worst figure of ngspice runs of the schematic of the VGA with the schematic of the buffer, at the locked corners at 0 °C and 85 °C and at typical, 27 °C. The sign-off run with the extracted buffer moves the bandwidth to 120.5 MHz and the chain peaking to 0.14 dB, and every other row by less than 1 %.
 
 .. list-table::

@@ -333,4 +333,4 @@ def test_garbled_corner_in_the_values(tree):
     _, _, report = tree
     path = report / "spec" / "values.csv"
     path.write_text(path.read_text().replace(" temp=85", " temp=hot", 1))
-    assert "values.csv: row gain: garbled value '0.929143' at 'typ temp=hot'" in gather_stop(tree)
+    assert "values.csv: row gain: garbled value '0.929605' at 'typ temp=hot'" in gather_stop(tree)
