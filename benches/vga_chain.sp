@@ -1,10 +1,6 @@
 * gimfo_vga through two gimfo_fvf: gain at each setting, steps, bandwidth, peaking, noise
 .param vicm = 0.5
 
-* ngspice returned a non-physical operating point of the buffers' replica at ff, 85 degC
-* when started from zero, so the solution starts near the working state
-.nodeset v(vcm)=0.35 v(outp)=0.35 v(outn)=0.35
-
 vdd vdd 0 {vdd}
 vg0 g0 0 {vdd}
 vg1 g1 0 {vdd}

@@ -1,10 +1,6 @@
 * gimfo_vga operating point: supply current of the vga alone, output common-mode error
 .param vicm = 0.5
 
-* ngspice returned a non-physical operating point of the buffers' replica at ff, 85 degC
-* when started from zero, so the solution starts near the working state
-.nodeset v(vcm)=0.35 v(outp)=0.35 v(outn)=0.35
-
 * the vga has a supply of its own, so that idd is its current alone
 vddv vddv 0 {vdd}
 vdd vdd 0 {vdd}

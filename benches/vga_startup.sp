@@ -28,7 +28,9 @@ rlpb bufpb 0 2k
 rlnb bufnb 0 2k
 .ic v(xb.pb)={vdd} v(xb.nb)=0
 
-.nodeset v(xa.pb)=0.8 v(vcma)=0.35 v(outpa)=0.35 v(outna)=0.35
+* the beta multiplier has a zero-current state too, so the operating point of copy a
+* starts near the working one
+.nodeset v(xa.pb)=0.8
 
 .control
 op

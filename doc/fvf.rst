@@ -623,7 +623,7 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
 
 No binding row is missed at any point that ran, and the peaking stays below 0.08 dB. v(vcm) follows the supply one to one, so at 1.26 V it reaches 0.537 V. Over the 30 samples at the slow corner with fast passives at 85 °C the span fell to 352 mV at least (mean 377 mV, sigma 14 mV), the supply current rose to 515 µA at most, and v(vcm) lay between 0.315 V and 0.345 V (sigma 7.7 mV). At the fast corner with slow passives at 85 °C the span fell to 278 mV (mean 306 mV, sigma 16 mV), the supply current rose to 527 µA and v(vcm) lay between 0.465 V and 0.494 V (sigma 7.9 mV).
 
-At sf 0 °C the non-physical operating point has the bias-filter node ibf near −9.7·10^15 V and ibias at −6.8 V. M4 and every sink are off, v(vcm) and x are at 0 V, and 2 mA flow through M2 into the load. The same deck settles to the working point (v(vcm) 0.422 V, 536 µA) when RF is replaced by an ideal resistor, and so does the noise_bias testbench, whose ibias comes from a PMOS mirror device instead of the ideal 20 µA source. The state therefore comes from ngspice's first Newton steps driving the bias node through the rppd model (r3_cmc, which warns that V(i2,c) exceeds its vmax) and the relative tolerance accepting the result, not from a second state of the circuit. It stands in signoff/pending as gimfo:review:fvf_replica_op.
+At sf 0 °C the non-physical operating point has the bias-filter node ibf near −9.7·10^15 V and ibias at −6.8 V. M4 and every sink are off, v(vcm) and x are at 0 V, and 2 mA flow through M2 into the load. The same deck settles to the working point (v(vcm) 0.422 V, 536 µA) when RF is replaced by an ideal resistor, and so does the noise_bias testbench, whose ibias comes from a PMOS mirror device instead of the ideal 20 µA source. The state therefore comes from ngspice's first Newton steps driving the bias node through the rppd model (r3_cmc, which warns that V(i2,c) exceeds its vmax) and the relative tolerance accepting the result, not from a second state of the circuit. It stands in signoff/pending as gimfo:review:fvf_bias_op, and tests/test_check.py holds it as an expected failure beside the same check at typical, which passes.
 
 Faults
 ------

@@ -281,7 +281,7 @@ Over the corners the first step moves with g_m·R (the pair's 1/g_m is 97 % of t
 Testbenches
 -----------
 
-Every deck has a title line and ``.param vicm``, takes its supply from the parameter vdd, and prints each figure as ``name = number``. Sign-off supplies the models, the temperature and the cells, with the buffer extracted from its layout. The buffers take 20 µA into ibias from ideal sources and drive 2 kΩ ∥ 1 pF (2 kΩ in vga_op and vga_startup). The first buffer's vcm port feeds the VGA's vcm input. The gain code comes from ideal sources on g0 and g1, and the decks step it with ``alter``. The decks that solve an operating point with the buffers set ``.nodeset`` on vcm and the outputs, because ngspice returned a non-physical solution of the buffers' replica (a node at −10^16 V) at ff, 85 °C without it.
+Every deck has a title line and ``.param vicm``, takes its supply from the parameter vdd, and prints each figure as ``name = number``. Sign-off supplies the models, the temperature and the cells, with the buffer extracted from its layout. The buffers take 20 µA into ibias from ideal sources and drive 2 kΩ ∥ 1 pF (2 kΩ in vga_op and vga_startup). The first buffer's vcm port feeds the VGA's vcm input. The gain code comes from ideal sources on g0 and g1, and the decks step it with ``alter``. The decks solve their operating point from zero, without ``.nodeset`` on the buffers' nodes. With the buffer's diode reference the operating point of each deck without a nodeset equals the one with the earlier nodeset within 0.3 mV on v(vcm) and the outputs at every locked corner at 0, 27 and 85 °C, and a supply ramp of the start-up deck ends at the same point (a scratch study of all five decks, 150 runs). Only vga_startup keeps a nodeset on the reference node pb of its first copy, because the beta multiplier also has a zero-current state.
 
 .. list-table::
    :header-rows: 1

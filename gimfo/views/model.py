@@ -22,6 +22,11 @@ FIGURES = ("op.vout", "op.vcm", "op.level_shift_mv", "op.idd_ua", "ac.gain", "ac
 SAME_RUN = 1e-3
 
 
+# levels in V are written to the millivolt, as three digits of 1.014 V would
+# move a span edge by 4 mV
+LEVELS = ("level_shift", "vcm_level", "vout_min", "vout_max", "bias_level")
+
+
 def three(value):
     """A value to three significant digits, in plain decimals near 1 and with an exponent of three otherwise."""
     rounded = float(f"{value:.2e}")
@@ -129,7 +134,7 @@ def model_text(cell_name, ports, values, rload, ibias_ua, check):
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template(TEMPLATE.name).render(
         cell=cell_name, ports=ports, check=Path(check).as_posix(), rload=f"{rload:g}", bias_current=f"{ibias_ua:g}e-6",
-        **{name: three(value) for name, value in values.items()},
+        **{name: f"{value:.3f}" if name in LEVELS else three(value) for name, value in values.items()},
     )
 
 

@@ -17,7 +17,7 @@ and for the VGA
 
     signoff run signoff/vga.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds four rows of the project's own: noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source, and span_below and span_above, which hold the span with the input 30 mV off v(vcm).
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds rows of the project's own: noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source, span_below and span_above, which hold the span with the input 30 mV off v(vcm), vcm_floor and vcm_ceiling, which hold v(vcm) between 0.28 V and 0.54 V, and the stretch row thd.
 
 ## Time and disk
 
@@ -92,5 +92,6 @@ The design point is written by `gimfo size fvf` from the specification and the d
 | gimfo/views/ | the symbol, LEF and Verilog-A writers |
 | views/ | the committed views of each block |
 | benchmarks/ | timing scripts that are run by hand, outside the tests |
+| studies/ | scripts of the design's own studies, run by hand: replica.py gives the replica's source-gate voltages by the tables and by ngspice at every corner point (doc/fvf.rst, section Input level) |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere, tests/faults the fault patches |
 | .ci/run | the CI entry |
