@@ -60,7 +60,7 @@ Every candidate is screened at the typical corner and 27 °C against the design 
 
 A candidate is kept where every binding row, the two ends of the v(vcm) window included, keeps its design margin at every corner point, M1 and M3 keep their 30 mV, and M2, M4 and the replica devices leave saturation by 50 mV at most. The kept candidates are ranked by whether every device keeps 30 mV everywhere, then by the objective at its worst corner point, then by the other two objectives and last by the sizes themselves, so the order is total. The spans and the mismatch rows are predicted in that order, 20 candidates at a time, the spans at 85 °C first because they are least there. The VGA holds the input at v(vcm) only within its offset, so the spans with the input held 30 mV below and above v(vcm), the project's own rows span_below and span_above, must keep 220 mV beside the span row's 240 mV. The first candidate that keeps all of them is the design. When none is left, the command names the binding row and the best margin found, and exits with status 2.
 
-The span sweep solves all its points at once by Newton's method from the line through the quiescent point, and steps from point to point only where that does not converge. On this machine the search of the default specification screened 997920 candidates, kept 5646 and predicted 1000 at every corner point in 25.7 s on one core, of which about 11 s is the screening (``gimfo size fvf`` prints the counts and the time). That is within the 30 s of the budget.
+The span sweep solves all its points at once by Newton's method from the line through the quiescent point, and steps from point to point only where that does not converge. On this machine the search of the default specification screened 997920 candidates at the typical corner and those that passed again with each of the four lengths of M6R at the crossings, kept 25498 and predicted 1000 at every corner point in 26.6 s on one core, of which about 11 s is the screening (``gimfo size fvf`` prints the counts and the time). That is within the 30 s of the budget.
 
 The design
 ----------

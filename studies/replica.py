@@ -3,9 +3,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from gimfo import fvf, lut
+from gimfo import fvf
 from gimfo.check import corner_lines
 from gimfo.design import load_fvf
 from gimfo.spec import load_spec
@@ -36,29 +34,20 @@ echo "vcm = $&v(vcm)"
 """
 
 
-def diode(block, name, current):
-    """V_SG of a device at a drain current on its diode line, by bisection over its table."""
+def source_gate(block, name, current, drop=0.0):
+    """V_SG of a device at a drain current with its V_SD drop below its V_SG, by bisection over its table."""
     low, high = 0.0, 1.2
     for _ in range(50):
         middle = (low + high) / 2
-        low, high = (low, middle) if block.current(name, middle, middle)[0] > current else (middle, high)
-    return (low + high) / 2
-
-
-def shunt(block, current, drop):
-    """V_SG of m2r at a drain current with its V_SD one reference drop below its V_SG."""
-    low, high = 0.0, 1.2
-    for _ in range(50):
-        middle = (low + high) / 2
-        low, high = (low, middle) if block.current("m2r", middle, middle - drop)[0] > current else (middle, high)
+        low, high = (low, middle) if block.current(name, middle, middle - drop)[0] > current else (middle, high)
     return (low + high) / 2
 
 
 def by_tables(design, point, library, unit):
     block = Tables(fvf.Sizes.of(design), point, library)
-    vsg6 = diode(block, "m6r", unit)
-    vsg1 = diode(block, "m1r", unit)
-    vsg2 = shunt(block, 2 * unit, vsg6)
+    vsg6 = source_gate(block, "m6r", unit)
+    vsg1 = source_gate(block, "m1r", unit)
+    vsg2 = source_gate(block, "m2r", 2 * unit, vsg6)
     return vsg1, vsg2, vsg6
 
 
