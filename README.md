@@ -21,7 +21,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Time and disk
 
-Measured on a machine with 8 cores, one run each, at the commit that added this table. On 2 cores the ngspice steps take about four times as long, and the whole of .ci/run from a clean clone took 1213 s there (tables 59 s, sizing search 33 s, check 34 s, `make test` 237 s, and both sign-off runs most of the rest).
+Measured on a machine with 8 cores, one run each, at the commit that added this table. On 2 cores the ngspice steps take about four times as long, and the whole of .ci/run from a clean clone took 1152 s there at the commit that added the buffer's diode reference (tables 47 s, sizing search 24 s, check 29 s, `make test` 196 s, and both sign-off runs most of the rest).
 
 | Step | Time | Disk afterwards |
 |---|---|---|

@@ -23,24 +23,26 @@ Each figure is the worst over the corners of the specification at 0 °C and 85 �
 
 | Row | Limit | Predicted | Schematic | Extracted | Sign-off |
 |---|---|---|---|---|---|
-| gain | ≥ 0.9 V/V | 0.9277 (fast_slow_passives 85 degC) | 0.9265 (fast_slow_passives 85 degC) | 0.926 (fast_slow_passives temp=85) | pass |
-| rout | ≤ 60 ohm | 36.88 (slow_fast_passives 85 degC) | 36.21 (slow_fast_passives 85 degC) | 36.44 (slow_fast_passives temp=85) | pass |
-| bandwidth | ≥ 150 MHz | 191.4 (fast_slow_passives 85 degC) | 199.1 (fast_slow_passives 85 degC) | 188.8 (fast_slow_passives temp=85) | pass |
-| peaking | ≤ 1 dB | 0.03668 (slow_fast_passives 0 degC) | 0.05552 (slow_fast_passives 0 degC) | 0.00637 (slow_fast_passives temp=0) | pass |
-| noise | ≤ 10 nV/rtHz | 5.826 (slow_fast_passives 85 degC) | 5.846 (slow_fast_passives 85 degC) | 5.847 (slow_fast_passives temp=85) | pass |
-| supply_current | ≤ 600 uA | 537.7 (fast_slow_passives 85 degC) | 544.5 (fast_slow_passives 85 degC) | 544.4 (fast_slow_passives temp=85) | pass |
-| span | ≥ 200 mV | 289.4 (slow_fast_passives 85 degC) | 306.3 (fast_slow_passives 85 degC) | 298.8 (fast_slow_passives temp=85) | pass |
-| gain_mismatch | ≥ 0.9 V/V | 0.9322 (30 samples) | 0.9265 (sample 25, the worst of 30) | 0.9299 (typ sample 1, the worst of 30) | pass |
-| span_mismatch | ≥ 200 mV | 328.8 (30 samples) | 356.5 (sample 9, the worst of 30) | 347.8 (typ sample 19, the worst of 30) | pass |
-| level_shift_sigma (stretch) | ≤ 5 mV | 1.376 (30 samples) | 1.22 (sigma of 30 samples) | 1.303 (sigma of 30 samples) | met (stretch) |
-| psrr (stretch) | ≥ 20 dB | 21.15 (fast_slow_passives 85 degC) | 21.03 (fast_slow_passives 85 degC) | 20.91 (fast_slow_passives temp=85) | met (stretch) |
-| area (stretch) | ≤ 2500 um2 | not predicted | 1523 (bounding box of the drawn layout) | 1523 (the bounding box of gimfo_fvf) | met (stretch) |
+| gain | ≥ 0.9 V/V | 0.9284 (fast_slow_passives 85 degC) | 0.9282 (fast_slow_passives 85 degC) | 0.928 (fast_slow_passives temp=85) | pass |
+| rout | ≤ 60 ohm | 33.52 (slow 85 degC) | 32.83 (slow 85 degC) | 33.14 (slow temp=85) | pass |
+| bandwidth | ≥ 150 MHz | 241 (slow 85 degC) | 253.2 (slow 85 degC) | 241.4 (slow temp=85) | pass |
+| peaking | ≤ 1 dB | 0.05772 (slow_fast_passives 0 degC) | 0.0797 (slow_fast_passives 0 degC) | 0.01804 (slow_fast_passives temp=0) | pass |
+| noise | ≤ 10 nV/rtHz | 5.861 (fast 85 degC) | 5.87 (fast 85 degC) | 5.87 (fast temp=85) | pass |
+| supply_current | ≤ 600 uA | 531.6 (fast 0 degC) | 539.4 (fast 0 degC) | 539.2 (fast temp=0) | pass |
+| span | ≥ 200 mV | 282.9 (fast 85 degC) | 308.4 (fast 85 degC) | 308.3 (fast temp=85) | pass |
+| vcm_floor | ≥ 0.28 V | 0.3059 (slow 0 degC) | 0.3176 (slow_fast_passives 0 degC) | 0.3172 (slow_fast_passives temp=0) | pass |
+| vcm_ceiling | ≤ 0.54 V | 0.4641 (fast 85 degC) | 0.48 (fast_slow_passives 85 degC) | 0.4796 (fast_slow_passives temp=85) | pass |
+| gain_mismatch | ≥ 0.9 V/V | 0.9328 (30 samples) | 0.9274 (sample 25, the worst of 30) | 0.9301 (typ sample 1, the worst of 30) | pass |
+| span_mismatch | ≥ 200 mV | 355.7 (30 samples) | 366.1 (sample 11, the worst of 30) | 348.1 (typ sample 1, the worst of 30) | pass |
+| level_shift_sigma (stretch) | ≤ 5 mV | 1.563 (30 samples) | 1.478 (sigma of 30 samples) | 1.677 (sigma of 30 samples) | met (stretch) |
+| psrr (stretch) | ≥ 20 dB | 21.85 (fast_slow_passives 85 degC) | 21.78 (fast_slow_passives 85 degC) | 21.69 (fast_slow_passives temp=85) | met (stretch) |
+| area (stretch) | ≤ 2500 um2 | not predicted | 1737 (bounding box of the drawn layout) | 1737 (the bounding box of gimfo_fvf) | met (stretch) |
 
 | Column | Made by | Mismatch samples | Commit |
 |---|---|---|---|
-| Predicted | `gimfo size fvf` on the device tables, predicted again by `gimfo check fvf` | 30 | 38dacf4 |
-| Schematic | `gimfo check fvf`, ngspice on the schematic | 30 | 38dacf4 |
-| Extracted | `signoff run signoff/fvf.toml`, ngspice on the extracted layout | 30 | 38dacf4 |
+| Predicted | `gimfo size fvf` on the device tables, predicted again by `gimfo check fvf` | 30 | 5a15e4c |
+| Schematic | `gimfo check fvf`, ngspice on the schematic | 30 | 5a15e4c |
+| Extracted | `signoff run signoff/fvf.toml`, ngspice on the extracted layout | 30 | 5a15e4c |
 
 ## Figures against corner and temperature
 
@@ -51,6 +53,8 @@ Each figure is the worst over the corners of the specification at 0 °C and 85 �
 ![noise](datasheet_fvf/noise.png)
 ![supply_current](datasheet_fvf/supply_current.png)
 ![span](datasheet_fvf/span.png)
+![vcm_floor](datasheet_fvf/vcm_floor.png)
+![vcm_ceiling](datasheet_fvf/vcm_ceiling.png)
 
 ## Gain and noise against frequency
 
