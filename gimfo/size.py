@@ -96,8 +96,7 @@ class Candidates:
         return float(self.lengths[name][k] if np.ndim(self.lengths[name]) else self.lengths[name])
 
     def with_length(self, device, length):
-        return Candidates({**self.lengths, device: length}, self.fingers, self.gm_id1, self.gm_id3, self.vout,
-                          self.vsd1)
+        return Candidates({**self.lengths, device: length}, *(getattr(self, name) for name in FIELDS))
 
 
 class Sizer:
@@ -555,8 +554,8 @@ def ranking(worst, objective, group, widths, cc, k):
     """A total order: the objective, then the other two, then the sizes themselves."""
     names = [objective] + [name for name in OBJECTIVES if name != objective]
     figures = tuple(round(worst[OBJECTIVES[name]], 6) for name in names)
-    sizes = (group.lengths["m1"], group.lengths["m2"], group.lengths["m3"], group.length("m6r", k), int(group.fingers[k]),
-             float(group.gm_id1[k]), float(group.gm_id3[k]), float(group.vout[k]), float(group.vsd1[k]),
+    sizes = (group.lengths["m1"], group.lengths["m2"], group.lengths["m3"], group.length("m6r", k),
+             int(group.fingers[k]), float(group.gm_id1[k]), float(group.gm_id3[k]), float(group.vout[k]), float(group.vsd1[k]),
              float(cc[k]))
     return figures + sizes
 

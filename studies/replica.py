@@ -34,29 +34,23 @@ echo "vcm = $&v(vcm)"
 """
 
 
-def source_gate(block, name, current, drop=0.0):
+def source_gate(sizes, point, library, name, current, drop=0.0):
     """V_SG of a device at a drain current with its V_SD drop below its V_SG, by bisection over its table."""
+    plane = library.plane(sizes.models[name], point.process, sizes.lengths[name], point.temp, "id")
     low, high = 0.0, 1.2
     for _ in range(50):
         middle = (low + high) / 2
-        low, high = (low, middle) if block.current(name, middle, middle - drop)[0] > current else (middle, high)
+        above = sizes.widths[name][0] * plane(middle, middle - drop) > current
+        low, high = (low, middle) if above else (middle, high)
     return (low + high) / 2
 
 
 def by_tables(design, point, library, unit):
-    block = Tables(fvf.Sizes.of(design), point, library)
-    vsg6 = source_gate(block, "m6r", unit)
-    vsg1 = source_gate(block, "m1r", unit)
-    vsg2 = source_gate(block, "m2r", 2 * unit, vsg6)
+    sizes = fvf.Sizes.of(design)
+    vsg6 = source_gate(sizes, point, library, "m6r", unit)
+    vsg1 = source_gate(sizes, point, library, "m1r", unit)
+    vsg2 = source_gate(sizes, point, library, "m2r", 2 * unit, vsg6)
     return vsg1, vsg2, vsg6
-
-
-class Tables(fvf.Block):
-    """A block that reads device currents only, without the passives."""
-
-    def __init__(self, sizes, point, library):
-        self.sizes, self.point, self.library = sizes, point, library
-        self.shifts, self.curves = {}, {}
 
 
 def main():

@@ -13,7 +13,7 @@ from gimfo import check, fvf
 from gimfo.design import load_fvf
 from gimfo.render import render_fvf
 from gimfo.spec import load_spec
-from gimfo.spice import SpiceError, run_deck
+from gimfo.spice import SpiceError, bench_deck, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -265,8 +265,6 @@ def test_ngspice_failure_names_deck_and_log(tmp_path):
 # the probe bench on a loop of known phase margin
 
 def test_probe_on_a_known_loop(tmp_path):
-    from gimfo.spice import bench_deck
-
     deck = bench_deck(ROOT / "benches" / "fvf_stb.sp", [CASES / "cells" / "stb_two_pole.sp"], vdd=1.2)
     figures = run_deck(deck, tmp_path)
     frequency = np.logspace(5, 11, 200001)
@@ -379,8 +377,6 @@ SIZED = ROOT / "build" / "fvf" / "gimfo_fvf.spice"
 
 
 def operating_point(tmp_path, point):
-    from gimfo.spice import bench_deck
-
     assert SIZED.exists(), f"{SIZED} is missing, written by `make`"
     deck = bench_deck(ROOT / "benches" / "fvf_op.sp", [SIZED], vdd=1.2, lines=check.corner_lines(point))
     deck = deck.replace(".endc", 'let ibf = v(xdut.ibf)\necho "ibf = $&ibf"\n.endc', 1)
