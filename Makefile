@@ -48,7 +48,8 @@ netlist: $(NETLIST)
 
 layout: $(LAYOUT)
 
-$(DESIGN): $(SPEC) $(SOURCES) $(TABLES) $(BIN)/activate
+# the sizing runs at the bias current of the benches' .param ibias_ref
+$(DESIGN): $(SPEC) $(SOURCES) $(TABLES) $(wildcard benches/fvf_*.sp) $(BIN)/activate
 	$(GIMFO) size fvf --spec $(SPEC) --minimise $(OBJECTIVE)
 
 $(NETLIST): $(DESIGN) $(SOURCES) $(BIN)/activate

@@ -11,6 +11,8 @@ The testbenches are the decks that sign-off runs (op, ac, ac_source, rout, noise
 
 The predictions are made again from the design point with the sizing's model (gimfo/fvf.py), so a design point written by hand is held to the same model as a sized one. The specification, the design point and the device tables are read before any run starts. A row whose figure no buffer testbench prints stops the check, and so does a netlist in build/fvf that was rendered from another design point than the one given with ``--design``.
 
+The testbenches and the saturation deck run at the bias current of the testbenches' ``.param ibias_ref`` line, which every benches/fvf_*.sp must hold with one value. The predictions are made at the design point's ibias_ua, so a design point at another current would show the difference as misses of the prediction. Such a point is refused instead, with one line that names the file, the key ibias_ua and both currents, and exit status 2, before any run, and so are testbenches that do not agree on the current (doc/fvf.rst, section Design point).
+
 The check writes build/fvf/check.json and build/fvf/check.md and prints two tables. The first holds each row's prediction at its worst corner point, the simulated worst value and where it occurs, the margin to the limit and the prediction error. The second gives v(vcm) and the saturation margin of every transistor at each corner point (section Operating point at each corner point). The misses of the 15 % rule follow, then the negative saturation margins and the mean, sigma and worst sample of the gain, the span and the level shift under mismatch.
 
 Comparison

@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from gimfo import fvf
+from gimfo.benches import BENCHES, bias_ua, text_ua
 from gimfo.design import load_fvf
 from gimfo.progress import pool_map
 from gimfo.render import fvf_text
 from gimfo.spice import SpiceError, bench_deck, run_deck
 
-BENCHES = Path("benches")
 TOLERANCE = 0.15
 PHASE_MARGIN_GOAL = 60.0
 
@@ -74,10 +74,11 @@ def instance_names(device):
 
 
 def saturation_deck(design, netlist):
-    """An operating point that prints V_DS - V_Dsat and V_DS of every transistor instance of the design."""
+    """An operating point at the benches' bias current that prints V_DS - V_Dsat and V_DS of every transistor
+    instance of the design."""
     lines = [
         "* gimfo_fvf saturation margins",
-        ".param ibias_ref = 20u",
+        f".param ibias_ref = {text_ua(bias_ua())}u",
         "vdd vdd 0 {vdd}",
         "iref vdd ib {ibias_ref}",
         "xdut vdd 0 in out ib vcm gimfo_fvf",

@@ -8,19 +8,24 @@ from pathlib import Path
 import numpy as np
 
 from gimfo import fvf
+from gimfo.benches import bias_ua, text_ua
 from gimfo.check import corner_lines
 from gimfo.spec import load_spec
 from gimfo.spice import SpiceError, run_deck
 
-PORTS = [
-    ("vdd", "supply", "1.2 V"),
-    ("vss", "supply", "ground and substrate"),
-    ("in", "input", "signal from the VGA, quiescent level equal to v(vcm)"),
-    ("out", "output", "drives 2 kΩ ∥ 1 pF to ground"),
-    ("ibias", "input", "20 µA sunk into the mirror, from the chip's bias generator"),
-    ("vcm", "output", "preferred input level, the reference of the VGA's common-mode feedback"),
-]
 SWEEP_POINTS = {"typ": 27.0, "slow": 85.0, "fast": 0.0}
+
+
+def ports(ibias_ua):
+    """The port table, with the bias current that the benches run."""
+    return [
+        ("vdd", "supply", "1.2 V"),
+        ("vss", "supply", "ground and substrate"),
+        ("in", "input", "signal from the VGA, quiescent level equal to v(vcm)"),
+        ("out", "output", "drives 2 kΩ ∥ 1 pF to ground"),
+        ("ibias", "input", f"{text_ua(ibias_ua)} µA sunk into the mirror, from the chip's bias generator"),
+        ("vcm", "output", "preferred input level, the reference of the VGA's common-mode feedback"),
+    ]
 
 
 class DatasheetError(Exception):
@@ -294,7 +299,7 @@ def corner_plot(row, check, extracted, folder):
 
 
 SWEEP_DECK = """* gimfo_fvf gain and input-referred noise against frequency
-.param ibias_ref = 20u
+.param ibias_ref = {ibias}u
 vdd vdd 0 1.2
 iref vdd ib {{ibias_ref}}
 xdut vdd 0 in out ib vcm gimfo_fvf
@@ -319,6 +324,11 @@ wrdata {folder}/noise.txt inoise_spectrum
 """
 
 
+def sweep_deck(folder):
+    """The sweep deck at the benches' bias current, writing its sweeps into folder."""
+    return SWEEP_DECK.format(folder=Path(folder).resolve(), ibias=text_ua(bias_ua()))
+
+
 def frequency_sweeps(netlist, folder):
     """Gain and input-referred noise of the extracted netlist at the typical and the two extreme corners."""
     sweeps = {}
@@ -327,7 +337,7 @@ def frequency_sweeps(netlist, folder):
                  "fast": fvf.Point("fast", "ff", "bcs", "bcs", temp)}[corner]
         run = Path(folder) / f"{corner}_{temp:g}"
         run.mkdir(parents=True, exist_ok=True)
-        deck = SWEEP_DECK.format(folder=run.resolve())
+        deck = sweep_deck(run)
         title, _, body = deck.partition("\n")
         deck = "\n".join([title, *corner_lines(point), f".include {Path(netlist).resolve()}", body])
         run_deck(deck, run, name="sweep", kit="ihp-sg13g2", count=1)
@@ -396,6 +406,8 @@ def column_samples(rows, column):
 
 def datasheet_fvf(spec_path, build, signoff_folder, report=print):
     build, signoff_folder = Path(build), Path(signoff_folder)
+    # the benches are read first, so a bench without one bias current stops the datasheet before anything is written
+    ibias_ua = bias_ua()
     spec, check, _, rows, extracted, sign_off = gather(spec_path, build / "check.json",
                                                        signoff_folder / "report.json", build / "gimfo_fvf.gds",
                                                        signoff_folder / "spec" / "values.csv")
@@ -409,7 +421,7 @@ def datasheet_fvf(spec_path, build, signoff_folder, report=print):
              "VGA output one source-gate voltage higher and drives 2 kΩ ∥ 1 pF to ground. Its input device is a PMOS "
              "with its n-well at its source, and a replica branch exports the input level at which the input device "
              "stays saturated.", "", "## Ports", "", "| Port | Direction | Meaning |", "|---|---|---|"]
-    lines += [f"| {name} | {direction} | {meaning} |" for name, direction, meaning in PORTS]
+    lines += [f"| {name} | {direction} | {meaning} |" for name, direction, meaning in ports(ibias_ua)]
     lines += ["", "## Specification", "",
               "Each figure is the worst over the corners of the specification at 0 °C and 85 °C (the predicted and "
               "schematic columns also at 27 °C). The mismatch rows are taken at the typical corner, and each of "

@@ -215,4 +215,7 @@ def load_design(path, shape):
 
 
 def load_fvf(path):
-    return load_design(path, FVF)
+    """A design point of gimfo_fvf, refused where its ibias_ua is not the current that the benches run."""
+    from gimfo.benches import require_bias
+
+    return require_bias(load_design(path, FVF))

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from gimfo import fvf, lut
+from gimfo.benches import bias_ua, text_ua
 from gimfo.design import FINGER_GRID_UM, DesignError, load_fvf
 from gimfo.fvf import Block, Library, Passives, Point, PredictionError, Sizes
 from gimfo.progress import Progress
@@ -100,8 +101,11 @@ class Candidates:
 
 
 class Sizer:
-    def __init__(self, spec, library, passives, ibias_a=20e-6, report=print):
+    def __init__(self, spec, library, passives, ibias_a=None, report=print):
+        """Sizes at ibias_a, by default the bias current that the benches run."""
         self.spec, self.library, self.passives, self.report = spec, library, passives, report
+        if ibias_a is None:
+            ibias_a = bias_ua() / 1e6
         self.ibias = ibias_a
         self.unit = ibias_a / UNITS_M4
         self.vdd = spec.supply_v
@@ -582,7 +586,7 @@ def design_text(spec_path, sizer, choice):
         "",
         'cell = "gimfo_fvf"',
         'origin = "sizing"',
-        f"ibias_ua = {sizer.ibias * 1e6:g}",
+        f"ibias_ua = {text_ua(sizer.ibias * 1e6)}",
     ]
     for name, model, w, l, count, units in devices:
         lines += ["", f"[device.{name}]", f'model = "{model}"', f"w_um = {round(float(w), 4):g}",
@@ -667,13 +671,15 @@ def size_fvf(spec_path, objective, out_folder, tables_folder, report=print):
     from gimfo.spec import load_spec
 
     spec = sizable(load_spec(spec_path))
+    # the benches are read before the search, so a bench without one bias current stops it at once
+    ibias_ua = bias_ua()
     objective = objective or spec.objective
     grid = fvf.points(spec, spec.temperatures)
     library = Library(tables_folder, temps=spec.temperatures).require({point.process for point in grid})
     out_folder = Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
     passives = Passives(grid, out_folder / "passives")
-    sizer = Sizer(spec, library, passives, report=report)
+    sizer = Sizer(spec, library, passives, ibias_a=ibias_ua / 1e6, report=report)
 
     start = time.monotonic()
     choice, predicted = sizer.run(objective)

@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gimfo import fvf
+from gimfo.benches import text_ua
 from gimfo.check import corner_lines
 from gimfo.design import load_fvf
 from gimfo.spec import load_spec
@@ -14,7 +15,7 @@ DECK = """* gimfo_fvf replica reference
 {lines}
 .include {netlist}
 vdd vdd 0 {{vdd}}
-iref vdd ib 20u
+iref vdd ib {ibias}u
 xdut vdd 0 in out ib vcm gimfo_fvf
 ein in 0 vcm 0 1
 rl out 0 2k
@@ -70,7 +71,8 @@ def main():
     netlist = Path(args.netlist).resolve()
 
     def simulate(point):
-        text = DECK.format(vdd=spec.supply_v, lines="\n".join(corner_lines(point)), netlist=netlist)
+        text = DECK.format(vdd=spec.supply_v, ibias=text_ua(design.ibias_ua), lines="\n".join(corner_lines(point)),
+                           netlist=netlist)
         folder = Path(args.out) / f"{point.corner}_{point.temp:g}"
         return run_deck(text, folder, kit="ihp-sg13g2", count=5)
 

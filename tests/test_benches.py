@@ -1,10 +1,8 @@
 import math
-import re
 from pathlib import Path
 
 import pytest
 
-from gimfo.design import load_fvf
 from gimfo.spice import SpiceError, bench_deck, parse_figures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -81,14 +79,6 @@ def test_operating_point(tmp_path):
     assert figures["vcm"] == pytest.approx(0.2, abs=1e-4)
     assert figures["level_shift_mv"] == pytest.approx(500, abs=0.1)
     assert figures["vsd1_mv"] == pytest.approx(300, abs=0.1)
-
-
-def test_benches_use_the_design_point_bias():
-    design = load_fvf(ROOT / "tests" / "cases" / "design_point.toml")
-    for bench in sorted(BENCHES.glob("fvf_*.sp")):
-        match = re.search(r"^\.param ibias_ref = (\S+)u$", bench.read_text(), flags=re.M)
-        assert match, bench.name
-        assert float(match.group(1)) == design.ibias_ua, bench.name
 
 
 def test_benches_start_with_a_title_and_take_the_supply_parameter():
