@@ -48,7 +48,8 @@ netlist: $(NETLIST)
 
 layout: $(LAYOUT)
 
-$(DESIGN): $(SPEC) $(SOURCES) $(TABLES) $(BIN)/activate
+# the sizing predicts the drawn box with the layout's floorplan (gimfo/layout/predict.py)
+$(DESIGN): $(SPEC) $(SOURCES) $(LAYOUT_SOURCES) $(TABLES) $(BIN)/activate
 	$(GIMFO) size fvf --spec $(SPEC) --minimise $(OBJECTIVE)
 
 $(NETLIST): $(DESIGN) $(SOURCES) $(BIN)/activate
@@ -71,7 +72,8 @@ $(VGA_NETLIST): $(VGA_DESIGN) $(SOURCES) $(BIN)/activate
 
 check: $(CHECK)
 
-$(CHECK): $(DESIGN) $(NETLIST) $(SOURCES) $(wildcard benches/*.sp) $(BIN)/activate
+# the check holds the predicted area against the drawn layout's box
+$(CHECK): $(DESIGN) $(NETLIST) $(LAYOUT) $(SOURCES) $(wildcard benches/*.sp) $(BIN)/activate
 	$(GIMFO) check fvf --design $(DESIGN) --spec $(SPEC)
 
 views: $(VIEWS)

@@ -9,14 +9,14 @@ Check
 
 The testbenches are the decks that sign-off runs (op, ac, ac_source, rout, noise, noise_bias, span and psrr), the loop-gain testbench fvf_stb on the probe variant of the netlist, and an operating point that prints V_DS − V_Dsat and V_DS of every transistor instance. They run at every corner of the specification at both ends of its temperature range and at 27 °C (0, 27 and 85 °C for specs/vga_buffer.toml) and at its supply. op, ac and span run again on mismatch samples at the typical corner with the kit's mismatch libraries for the MOS devices, rppd and cap_cmim. The samples use seeds SEED to SEED + SAMPLES − 1 (``.options seed``), 1 to 30 by default, so a draw at another seed needs no change of code. ``make mc`` runs 300 samples. At least two samples are needed for a sigma. Each run has its own folder under build/fvf/check with the kit's .spiceinit beside the deck and one ngspice thread, and the runs share a process pool with one worker for each core unless ``--jobs`` sets the count. The runs done of the runs total are printed on stderr while the pool works.
 
-The predictions are made again from the design point with the sizing's model (gimfo/fvf.py), so a design point written by hand is held to the same model as a sized one. The specification, the design point and the device tables are read before any run starts. A row whose figure no buffer testbench prints stops the check, and so does a netlist in build/fvf that was rendered from another design point than the one given with ``--design``.
+The predictions are made again from the design point with the sizing's model (gimfo/fvf.py), and the area with the layout's floorplan (gimfo/layout/predict.py), so a design point written by hand is held to the same model as a sized one. The specification, the design point and the device tables are read before any run starts. A row whose figure no buffer testbench prints stops the check, and so does a netlist in build/fvf that was rendered from another design point than the one given with ``--design``.
 
 The check writes build/fvf/check.json and build/fvf/check.md and prints two tables. The first holds each row's prediction at its worst corner point, the simulated worst value and where it occurs, the margin to the limit and the prediction error. The second gives v(vcm) and the saturation margin of every transistor at each corner point (section Operating point at each corner point). The misses of the 15 % rule follow, then the negative saturation margins and the mean, sigma and worst sample of the gain, the span and the level shift under mismatch.
 
 Comparison
 ----------
 
-The error of a row is the largest relative error of its prediction over the corner points, taken against the simulated figure at the same point. A figure in dB is compared as the linear quantity behind it, the peaking as \|H\|max/\|H(1 MHz)\| and the PSRR as the supply gain, because a relative error of a figure near 0 dB has no meaning. Each row takes its own worst, the least simulated and the least predicted value for a min row and the greatest for a max row, so two rows on one figure with opposite limits, such as a floor and a ceiling of v(vcm) on op.vcm, are each held at their own end. The mismatch rows compare one prediction with the worst of the samples, and the level-shift sigma with the sigma of the samples. The area row is a miss by definition, because the sizing does not predict the drawn area, and the check shows the bounding box of the built layout. What is missed is the 15 % rule, not the limit, and the printed table says so beside the row. Every miss stands in signoff/pending as a row gimfo:prediction:fvf:NAME with both figures, where NAME is the row, or the figure for a miss of the corner-point table, and tests/test_check.py holds those rows equal to the misses of check.json in both directions.
+The error of a row is the largest relative error of its prediction over the corner points, taken against the simulated figure at the same point. A figure in dB is compared as the linear quantity behind it, the peaking as \|H\|max/\|H(1 MHz)\| and the PSRR as the supply gain, because a relative error of a figure near 0 dB has no meaning. Each row takes its own worst, the least simulated and the least predicted value for a min row and the greatest for a max row, so two rows on one figure with opposite limits, such as a floor and a ceiling of v(vcm) on op.vcm, are each held at their own end. The mismatch rows compare one prediction with the worst of the samples, and the level-shift sigma with the sigma of the samples. The area row is compared like the others: the box that the layout's floorplan predicts for the design point (doc/sizing.rst, section Drawn area) against the bounding box of the top cell of build/fvf/gimfo_fvf.gds. Where no layout is drawn yet, or build/fvf/devices.json shows that the layout was drawn from another design point, the row keeps no simulated figure and is a miss that says so and names ``gimfo layout fvf``; a layout file that can't be read stops the check before any run. What is missed is the 15 % rule, not the limit, and the printed table says so beside the row. Every miss stands in signoff/pending as a row gimfo:prediction:fvf:NAME with both figures, where NAME is the row, or the figure for a miss of the corner-point table, and tests/test_check.py holds those rows equal to the misses of check.json in both directions.
 
 Operating point at each corner point
 ------------------------------------
@@ -138,16 +138,16 @@ The table is the output of ``gimfo check fvf`` on the design point of doc/sizing
      - fast_slow_passives, 85 °C
      - −1.7 %
    * - area
-     - not predicted
      - 1737 µm²
-     - bounding box
-     - miss
+     - 1737 µm²
+     - bounding box of the drawn layout
+     - 0.0 %
    * - phase margin
      - 66.2 °
      - 65.4 °
      - slow_fast_passives, 0 °C
      - +1.3 %
 
-The error column is each row's largest error over the corner points, which need not lie where the worst value does, and the two rows on v(vcm) share the largest error of that figure. Every transistor keeps at least 30 mV of V_DS over V_Dsat at every corner point (M2 least, 30 mV at the slow corner at 0 °C), and no margin or v(vcm) misses the 15 % rule at any corner point. Over 30 mismatch samples the gain has a mean of 0.932 (sigma 0.0017), the span 391 mV (sigma 14 mV) and the level shift 428 mV (sigma 1.48 mV).
+The error column is each row's largest error over the corner points, which need not lie where the worst value does, and the two rows on v(vcm) share the largest error of that figure. The area row's simulated figure is the drawn one: ``make`` (which runs ``gimfo layout fvf`` and then ``gimfo check fvf``) drew a box of 41.81 µm × 41.54 µm, 1736.79 µm², and the prediction is the same to the database unit. Every transistor keeps at least 30 mV of V_DS over V_Dsat at every corner point (M2 least, 30 mV at the slow corner at 0 °C), and no margin or v(vcm) misses the 15 % rule at any corner point. Over 30 mismatch samples the gain has a mean of 0.932 (sigma 0.0017), the span 391 mV (sigma 14 mV) and the level shift 428 mV (sigma 1.48 mV).
 
 A draw at another seed, ``gimfo check fvf --samples 300 --seed 20261225`` on the same design point (seeds 20261225 to 20261524), met every mismatch row. The worst gain was 0.9243 (sample 20261329), the worst span 353.2 mV (sample 20261445) and the level-shift sigma 1.49 mV.

@@ -7,7 +7,7 @@ Sizing
 
     gimfo size fvf --spec specs/vga_buffer.toml --minimise noise
 
-It writes build/fvf/design.toml, build/fvf/prediction.json with every predicted figure at every corner point, the netlist build/fvf/gimfo_fvf.spice and its probe variant build/fvf/gimfo_fvf_probe.spice, whose M2 gate is brought out as port xg beside x so that a loop probe can open the local loop there. It then prints each row of the specification as predicted at its worst corner point, with the row's design margin and its margin to the limit. ``--minimise`` takes noise, current or area, and defaults to the objective of the specification file.
+It writes build/fvf/design.toml, build/fvf/prediction.json with every predicted figure at every corner point and the predicted box of the layout (section Drawn area), the netlist build/fvf/gimfo_fvf.spice and its probe variant build/fvf/gimfo_fvf_probe.spice, whose M2 gate is brought out as port xg beside x so that a loop probe can open the local loop there. It then prints each row of the specification as predicted at its worst corner point, with the row's design margin and its margin to the limit. ``--minimise`` takes noise, current or area, and defaults to the objective of the specification file.
 
 Equation layer
 --------------
@@ -24,6 +24,13 @@ Operating point
 A design is evaluated at a corner point by solving its DC operating point over the tables, with every device at V_SB = 0 because each body is tied to its source. The mirror diode M4 sets the gate of the sinks. The replica branch is solved for v(xr) and v(vcm), with the drop across the diode M6R read from its table on the line V_DS = V_GS at M3R's current, and the main path for v(x) and v(out) with the input held at v(vcm). The passives of the filter and the compensation are measured in ngspice at every corner point, rppd as a straight line in its length and cap_cmim as area and perimeter terms. The small-signal values then come from the tables at that operating point. The bias noise of M4 and RF reaches M3 through the RF-CF low-pass, and CF, a gate longer than any table, takes the capacitance per area of the 1 µm gate.
 
 The span is predicted by the same rule as the span testbench, on a DC sweep of the input ±0.5 V about v(vcm) in 3 mV steps. One sweep gives the span at v(vcm) and with the quiescent input held 30 mV below and above it, as in the testbench. The mismatch rows come from the kit's threshold mismatch (delvto_mm over the root of each instance's gate area), with the block's sensitivity to each device found by solving it again with that threshold moved by 1 mV. The level-shift sigma is predicted directly. The span under mismatch is the lower of the spans with the input held 2.04 σ of V_SD1 above and below v(vcm), 2.04 being the expected greatest of 30 normal samples. The gain under mismatch is the typical gain.
+
+Drawn area
+----------
+
+The area row is predicted from the layout generator's own placement rules, without drawing the layout and without KLayout. gimfo/layout/predict.py models each PCell that the layout asks KLayout for (gimfo.layout.requests: nmos, pmos, rppd, cmim, ptap1, ntap1) by the boxes that the kit's PCell code (libs.tech/klayout/python/sg13g2_pycell_lib/ihp/*_code.py) draws, with the kit's technology parameters read through gimfo/kit.py: the Activ extent, Metal1 columns and gates of a transistor, pSD and NWell of a pmos, Metal5, TopMetal1 and the MIM plate of the capacitor, the heads, body, pSD, SalBlock and EXTBlock of the rppd, and Activ and Metal1 of the taps. The layout's floorplan (gimfo/layout/assemble.py, ``floorplan``: the class Floorplan and its method ``outline``, which also places RF and CC and gives the cell's width and height) then runs over these models as it runs over the cells that KLayout draws in build/fvf/devices.gds, so the predicted box is the drawn one wherever the models hold. The box is the ring's pSD, which reaches pSD_c1 (0.03 µm) past the ring's metal on every side.
+
+tests/test_layout.py holds the models to KLayout's PCells, layer by layer to the 5 nm grid and in their whole extent, for 15 transistors, 8 resistors, 5 capacitors and 4 taps of several widths, lengths, finger counts and bends, so a change of the kit's PCells shows there. It holds the predicted box to the drawn one within a database unit (1 nm) at tests/cases/design_point.toml and at tests/cases/design_fingers.toml, whose finger and unit counts differ and whose longer rppd sets the width. ``gimfo size fvf`` prints the predicted area among its rows and writes width_um, height_um and area_um2 under layout in prediction.json. For the design point below it printed 1737 µm², a box of 41.81 µm × 41.54 µm (``make``), the box that ``gimfo layout fvf`` then drew. The area objective of the search (``--minimise area``) still ranks candidates by their gate and capacitor area, which needs no floorplan.
 
 Search
 ------
@@ -165,5 +172,9 @@ The table sets the prediction of ``gimfo size fvf`` at the worst corner point be
      - 21.9 dB
      - 21.7 dB
      - fast_slow_passives, 85 °C
+   * - area (stretch)
+     - 1737 µm²
+     - 1737 µm²
+     - bounding box of the layout
 
 The peaking figures differ most in dB, but as the ratio \|H\|max/\|H(1 MHz)\| behind them they agree within 2 %. ``gimfo check fvf`` compares every prediction with simulation of the schematic at every corner point (doc/check.rst).

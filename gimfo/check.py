@@ -206,20 +206,34 @@ def worst(values, sense, figure="figure"):
     return pick(values, key=lambda item: item[0])
 
 
-def compare(spec, points, samples, predicted, spread, layout_area=None):
-    """Each row's prediction, simulated worst, margin and prediction error, and the list of misses."""
+NO_LAYOUT = "no layout drawn yet, so the predicted area is held against nothing; draw it with `gimfo layout fvf`"
+
+
+def area_row(row, predicted, drawn, missing=NO_LAYOUT):
+    """The area row: the box that the floorplan predicts against the bounding box of the drawn layout, held to
+    the 15 % rule like every other row. Without a drawn area the row is a miss, for the reason missing."""
+    entry = {"limit": row.limit, "sense": row.sense, "stretch": row.stretch, "prediction": predicted,
+             "prediction_at": "floorplan of the design point", "simulated": drawn,
+             "simulated_at": "bounding box of the drawn layout", "error_at": ""}
+    if drawn is None:
+        return {**entry, "margin": math.nan, "error": math.nan, "miss": True, "missed": missing}
+    margin = drawn - row.limit if row.sense == "min" else row.limit - drawn
+    if predicted is None:
+        return {**entry, "margin": margin, "error": math.nan, "miss": True,
+                "missed": "not predicted, so no prediction is held within 15 %"}
+    error = relative_error(row.figure, predicted, drawn)
+    return {**entry, "margin": margin, "error": error, "miss": not abs(error) <= TOLERANCE}
+
+
+def compare(spec, points, samples, predicted, spread, layout_area=None, predicted_area=None, no_layout=NO_LAYOUT):
+    """Each row's prediction, simulated worst, margin and prediction error, and the list of misses. The area
+    row holds predicted_area against layout_area, the drawn one, or is a miss for the reason no_layout."""
     rows, misses = {}, []
     for row in spec.rows.values():
         if row.figure.endswith(".area_um2"):
-            # the sizing does not predict the drawn area, so this row is a miss of the rule by definition
-            value = layout_area if layout_area is not None else math.nan
-            margin = value - row.limit if row.sense == "min" else row.limit - value
-            rows[row.name] = {"limit": row.limit, "sense": row.sense, "stretch": row.stretch, "prediction": None,
-                              "prediction_at": "not predicted", "simulated": value,
-                              "simulated_at": "bounding box of the drawn layout", "margin": margin,
-                              "error": math.nan, "error_at": "", "miss": True,
-                              "missed": "not predicted, so no prediction is held within 15 %"}
-            misses.append(row.name)
+            rows[row.name] = area_row(row, predicted_area, layout_area, no_layout)
+            if rows[row.name]["miss"]:
+                misses.append(row.name)
             continue
         if row.samples is None:
             simulated = [(figures[row.figure], point.label) for point, figures in points.items()]
@@ -326,8 +340,35 @@ def drawn_area(gds):
         return None
     import gdstk
 
-    (x0, y0), (x1, y1) = gdstk.read_gds(str(gds)).top_level()[0].bounding_box()
-    return (x1 - x0) * (y1 - y0)
+    try:
+        tops = gdstk.read_gds(str(gds)).top_level()
+    except (OSError, RuntimeError) as error:
+        raise CheckError(f"{gds}: can't read the layout ({error}); draw it again with `gimfo layout fvf`")
+    if len(tops) != 1 or tops[0].bounding_box() is None:
+        raise CheckError(f"{gds}: expected one top cell with shapes, found {len(tops)} top cells"
+                         f"{'' if len(tops) != 1 else ' and no shapes'}; draw it again with `gimfo layout fvf`")
+    (x0, y0), (x1, y1) = tops[0].bounding_box()
+    return round((x1 - x0) * (y1 - y0), 6)
+
+
+def layout_of(design, build):
+    """The drawn area of the layout in build, and why it is missing where it is: not drawn yet, or drawn
+    from another design point than this one (its PCell requests differ)."""
+    from gimfo.layout import requests
+
+    gds, drawn = build / "gimfo_fvf.gds", build / "devices.json"
+    area = drawn_area(gds)
+    if area is None:
+        return None, f"no layout drawn yet ({gds} is missing), so the predicted area is held against nothing; " \
+                     "draw it with `gimfo layout fvf` (or `make layout`)"
+    try:
+        asked = json.loads(drawn.read_text())["devices"]
+    except (OSError, ValueError, KeyError, TypeError):
+        asked = None
+    if asked != requests(design):
+        return None, f"{gds} was not drawn from {design.path} ({drawn} asks for other PCells or is missing), so " \
+                     "the predicted area is held against nothing; draw it again with `gimfo layout fvf`"
+    return area, None
 
 
 def saturation_misses(points):
@@ -472,6 +513,11 @@ def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, r
     spec, design, build, netlist, probe = inputs(design_path, spec_path, build)
     library = fvf.Library(tables, temps=spec.temperatures)
     library.require({corner.process for corner in spec.corners})
+    # the drawn area as the floorplan predicts it and as drawn, before any run
+    from gimfo.layout.predict import predict_box
+
+    area = predict_box(design)["area_um2"]
+    drawn, no_layout = layout_of(design, build)
 
     grid = fvf.points(spec, spec.temperatures)
     start = time.monotonic()
@@ -482,7 +528,7 @@ def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, r
     passives = fvf.Passives(grid, build / "check" / "passives")
     predicted, spread = fvf.predict(design, spec, grid, library, passives)
 
-    rows, misses = compare(spec, points, sampled, predicted, spread, drawn_area(build / "gimfo_fvf.gds"))
+    rows, misses = compare(spec, points, sampled, predicted, spread, drawn, area, no_layout or NO_LAYOUT)
     by_point, missed = point_figures(design, points, predicted)
     misses += list(missed)
     reasons = {name: row["missed"] for name, row in rows.items() if "missed" in row} | missed

@@ -594,14 +594,18 @@ def design_text(spec_path, sizer, choice):
     return "\n".join(lines)
 
 
-def worst_of(results, spread, spec):
-    """Each row of the specification as predicted: (value, where) at its worst corner point."""
+def worst_of(results, spread, spec, layout=None):
+    """Each row of the specification as predicted: (value, where) at its worst corner point, and the area
+    row from the predicted box of the layout, where given."""
     rows = {}
     for row in spec.rows.values():
         if row.samples is not None:
             key = f"mismatch.{row.figure}"
             if key in spread:
                 rows[row.name] = (spread[key], f"{fvf.PREDICTED_SAMPLES} samples, typ 27 degC")
+            continue
+        if row.figure in fvf.LAYOUT_FIGURES and layout is not None:
+            rows[row.name] = (layout["area_um2"], f"box of {layout['width_um']:g} x {layout['height_um']:g} um")
             continue
         values = [(figures[row.figure], point) for point, figures in results.items() if row.figure in figures]
         if not values:
@@ -663,6 +667,7 @@ def sizable(spec):
 
 def size_fvf(spec_path, objective, out_folder, tables_folder, report=print):
     """Sizes gimfo_fvf for a specification file and writes the design point, its predictions and netlists."""
+    from gimfo.layout.predict import predict_box
     from gimfo.render import render_fvf
     from gimfo.spec import load_spec
 
@@ -683,7 +688,8 @@ def size_fvf(spec_path, objective, out_folder, tables_folder, report=print):
     design_path.write_text(design_text(spec_path, sizer, choice))
     design = load_fvf(design_path)
     results, spread = fvf.predict(design, spec, grid, library, passives)
-    rows = worst_of(results, spread, spec)
+    layout = predict_box(design)
+    rows = worst_of(results, spread, spec, layout)
     record = {
         "design": str(design_path),
         "spec": str(spec_path),
@@ -693,6 +699,8 @@ def size_fvf(spec_path, objective, out_folder, tables_folder, report=print):
         "points": [{"corner": point.corner, "process": point.process, "res": point.res, "cap": point.cap,
                     "temp": point.temp, "figures": figures} for point, figures in results.items()],
         "mismatch": spread,
+        # the bounding box of the drawn layout as its floorplan predicts it (gimfo/layout/predict.py)
+        "layout": layout,
         "rows": {name: {"value": None if math.isnan(value) else value, "at": where}
                  for name, (value, where) in rows.items()},
     }

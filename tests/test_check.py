@@ -84,6 +84,77 @@ def test_worst_of_nothing_or_garbage_fails(values):
         check.worst(values, "min")
 
 
+# the area row, the predicted box against the drawn one
+
+def area_row(drawn, predicted, **keywords):
+    spec = load_spec(SPEC)
+    points, predictions = {A: dict(FIGURES)}, {A: dict(FIGURES)}
+    samples = {seed: dict(FIGURES) for seed in range(1, 4)}
+    spread = {"mismatch.ac.gain": 0.95, "mismatch.span.span_mv": 300.0, "mismatch.op.level_shift_mv": 0.0}
+    rows, misses = check.compare(spec, points, samples, predictions, spread, drawn, predicted, **keywords)
+    return rows["area"], "area" in misses
+
+
+@pytest.mark.parametrize("factor, miss", [(1.151, True), (0.849, True), (1.149, False), (0.851, False)])
+def test_area_row_held_to_fifteen_percent(factor, miss):
+    row, missed = area_row(1737.0, 1737.0 * factor)
+    assert row["miss"] is miss and missed is miss
+    assert row["error"] == pytest.approx(factor - 1)
+    assert row["margin"] == pytest.approx(2500.0 - 1737.0)
+    assert "missed" not in row
+
+
+def test_area_row_without_a_layout_is_a_listed_miss():
+    row, missed = area_row(None, 1737.0)
+    assert missed and row["miss"] and row["simulated"] is None and row["prediction"] == 1737.0
+    assert "no layout drawn yet" in row["missed"] and "gimfo layout fvf" in row["missed"]
+    row, _ = area_row(None, 1737.0, no_layout="drawn from another design point")
+    assert row["missed"] == "drawn from another design point"
+
+
+def box_layout(path, width, height):
+    import gdstk
+
+    cell = gdstk.Cell("gimfo_fvf")
+    cell.add(gdstk.rectangle((0, 0), (width, height)))
+    library = gdstk.Library()
+    library.add(cell)
+    library.write_gds(str(path))
+
+
+def test_layout_of_a_missing_stale_garbled_or_drawn_layout(tmp_path):
+    from gimfo.layout import requests
+
+    design = load_fvf(CASES / "design_point.toml")
+    area, reason = check.layout_of(design, tmp_path)
+    assert area is None and "gimfo_fvf.gds is missing" in reason and "gimfo layout fvf" in reason
+
+    (tmp_path / "gimfo_fvf.gds").write_bytes(b"not a layout")
+    with pytest.raises(check.CheckError, match="gimfo_fvf.gds: can't read the layout"):
+        check.layout_of(design, tmp_path)
+
+    box_layout(tmp_path / "gimfo_fvf.gds", 10.0, 20.0)
+    area, reason = check.layout_of(design, tmp_path)
+    assert area is None and "was not drawn from" in reason
+    other = load_fvf(CASES / "design_fingers.toml")
+    (tmp_path / "devices.json").write_text(json.dumps({"devices": requests(other)}))
+    area, reason = check.layout_of(design, tmp_path)
+    assert area is None and "was not drawn from" in reason
+
+    (tmp_path / "devices.json").write_text(json.dumps({"devices": requests(design)}))
+    assert check.layout_of(design, tmp_path) == (pytest.approx(200.0), None)
+
+
+def test_garbled_layout_stops_the_check_before_any_run(tmp_path):
+    folder = rendered(tmp_path)
+    (folder / "gimfo_fvf.gds").write_bytes(b"not a layout")
+    run = gimfo("check", "fvf", "--design", str(CASES / "design_point.toml"), "--spec", str(SPEC), "--jobs", "1",
+                "--tables", str(ROOT / "build" / "lut"), cwd=tmp_path)
+    assert run.returncode == 2
+    assert "gimfo_fvf.gds: can't read the layout" in run.stderr and "Traceback" not in run.stderr
+    assert not (folder / "check").exists()
+
+
 # two rows on one figure
 
 @pytest.mark.parametrize("low, high", [(A, B), (B, A)])

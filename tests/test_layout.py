@@ -5,9 +5,11 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from gimfo.design import FVF_PORTS, load_fvf
-from gimfo.layout import build_fvf
-from gimfo.layout.assemble import centroid_order, mos_cell, resistor_cell
+from gimfo import kit
+from gimfo.design import FVF_PORTS, DesignError, load_fvf, um
+from gimfo.layout import build_fvf, draw_pcells, requests
+from gimfo.layout.assemble import Footprint, centroid_order, mos_cell, resistor_cell, union
+from gimfo.layout.predict import ModelError, model, predict_box
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -118,3 +120,128 @@ def test_port_labelled_on_metal(built, port):
     for label in labels:
         shapes = [p for p in top.polygons if (p.layer, p.datatype) == (label.layer, 0)]
         assert any(gdstk.inside([label.origin], shapes)), f"label {port} lies on no drawn metal"
+
+
+# the drawn box predicted without KLayout (gimfo/layout/predict.py)
+
+@pytest.fixture(scope="module")
+def fingers_built(tmp_path_factory):
+    design = load_fvf(CASES / "design_fingers.toml")
+    folder = tmp_path_factory.mktemp("fingers")
+    return design, gdstk.read_gds(str(build_fvf(design, folder)[-1]))
+
+
+def drawn_box(cell):
+    (x0, y0), (x1, y1) = cell.top_level()[0].bounding_box()
+    return x1 - x0, y1 - y0
+
+
+# the prediction runs the layout's own floorplan over PCell footprints modelled from the kit's PCell code,
+# which test_pcell_models_against_klayout holds to KLayout's to the 5 nm grid, so the predicted box is the
+# drawn one to the database unit (1 nm) and no looser tolerance is allowed
+@pytest.mark.parametrize("case", ["design_point", "design_fingers"])
+def test_predicted_box_is_the_drawn_box(case, built, fingers_built):
+    design, cell = (load_fvf(CASES / "design_point.toml"), built[1]) if case == "design_point" else fingers_built
+    width, height = drawn_box(cell)
+    predicted = predict_box(design)
+    assert predicted["width_um"] == pytest.approx(width, abs=0.001)
+    assert predicted["height_um"] == pytest.approx(height, abs=0.001)
+    assert predicted["area_um2"] == pytest.approx(width * height, rel=1e-6)
+
+
+def test_fingers_case_differs_from_the_design_point(fingers_built):
+    # the second case takes other finger and unit counts, and its rppd, not the m1r well, sets the width
+    design, _ = fingers_built
+    point = load_fvf(CASES / "design_point.toml")
+    counts = lambda d: {name: (d.devices[name].fingers, d.devices[name].units) for name in ("m1", "m2", "m3")}
+    assert all(counts(design)[name] != counts(point)[name] for name in ("m1", "m2", "m3"))
+    assert predict_box(design)["width_um"] != predict_box(point)["width_um"]
+
+
+MOS = [("nmos", 0.3, 0.13, 1), ("nmos", 1.11, 1.0, 1), ("nmos", 3.0, 0.5, 2), ("nmos", 10.0, 10.0, 1),
+       ("nmos", 20.0, 0.13, 4), ("nmos", 3.5, 0.26, 10), ("nmos", 7.0, 2.0, 7),
+       ("pmos", 0.3, 0.13, 1), ("pmos", 0.9, 0.13, 2), ("pmos", 0.5, 0.5, 1), ("pmos", 19.6, 0.26, 20),
+       ("pmos", 72.16, 0.13, 8), ("pmos", 37.95, 1.0, 5), ("pmos", 10.0, 0.13, 1), ("pmos", 1.98, 0.13, 3)]
+RPPD = [(0.5, 12.0, 3), (0.5, 0.5, 0), (0.5, 12.0, 1), (1.0, 5.0, 0), (0.5, 40.0, 2), (0.8, 20.0, 4),
+        (2.0, 30.0, 5), (0.5, 3.0, 6)]
+CMIM = [(22.0, 22.0), (1.14, 1.14), (16.0, 26.0), (6.5, 30.0), (75.0, 75.0)]
+TAPS = [("ntap1", 1.0, 1.0), ("ntap1", 2.5, 2.5), ("ptap1", 4.0, 0.78), ("ptap1", 2.0, 2.0)]
+
+
+def pcell_requests():
+    entries = [{"pcell": kind, "params": {"w": um(w), "l": um(l), "ng": str(ng)}} for kind, w, l, ng in MOS]
+    entries += [{"pcell": "rppd", "params": {"w": um(w), "l": um(l), "b": str(b)}} for w, l, b in RPPD]
+    entries += [{"pcell": "cmim", "params": {"w": um(w), "l": um(l)}} for w, l in CMIM]
+    entries += [{"pcell": kind, "params": {"w": um(w), "l": um(l)}} for kind, w, l in TAPS]
+    return [{"name": f"cell{k}", **entry} for k, entry in enumerate(entries)]
+
+
+def test_pcell_models_against_klayout(tmp_path):
+    # every layer a model draws holds the same boxes as the kit's PCell, and no layer it leaves out reaches
+    # past them, so a change of the kit's PCells shows here
+    entries = pcell_requests()
+    _, output = draw_pcells(entries, tmp_path)
+    drawn = {cell.name: Footprint(cell) for cell in gdstk.read_gds(str(output)).cells}
+    for entry in entries:
+        modelled, real = Footprint(model(entry)), drawn[entry["name"]]
+        where = f"{entry['pcell']} {entry['params']}"
+        for layer, boxes in modelled.shapes.items():
+            assert boxes == real.shapes.get(layer), f"{where}: layer {layer}"
+        assert union(b for boxes in modelled.shapes.values() for b in boxes) == \
+            union(b for boxes in real.shapes.values() for b in boxes), f"{where}: extent"
+
+
+def test_models_of_the_design_point_against_its_devices(built, design):
+    devices, _ = built
+    drawn = {cell.name: Footprint(cell) for cell in devices.cells}
+    for entry in requests(design):
+        modelled = Footprint(model(entry))
+        for layer, boxes in modelled.shapes.items():
+            assert boxes == drawn[entry["name"]].shapes.get(layer), f"{entry['name']}: layer {layer}"
+
+
+def test_prediction_runs_without_klayout(design, monkeypatch):
+    def refused(*arguments, **keywords):
+        raise AssertionError("the prediction called a program")
+
+    monkeypatch.setattr("gimfo.layout.shutil.which", refused)
+    monkeypatch.setattr("gimfo.layout.subprocess.run", refused)
+    monkeypatch.setenv("PATH", "")
+    assert predict_box(design)["area_um2"] > 0
+
+
+@pytest.mark.parametrize("params, reason", [
+    ({"w": "wide", "l": "0.13u", "ng": "1"}, "can't read the PCell size 'wide'"),
+    ({"w": "0.2u", "l": "0.13u", "ng": "1"}, "narrower than a contact"),
+])
+def test_model_refuses_a_garbled_request(params, reason):
+    with pytest.raises(ModelError, match=reason):
+        model({"name": "m", "pcell": "nmos", "params": params})
+    with pytest.raises(ModelError, match="no model of the PCell npn13G2"):
+        model({"name": "q", "pcell": "npn13G2", "params": {}})
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("{not json", "can't read the kit's technology parameters"),
+    ('{"techParams": {"grid": 0.005}}', "the kit has no numeric rule"),
+])
+def test_prediction_fails_on_a_garbled_kit(design, tmp_path, monkeypatch, text, reason):
+    tech = tmp_path / "ihp-sg13g2" / kit.TECH_JSON
+    tech.parent.mkdir(parents=True)
+    tech.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=reason):
+        predict_box(design)
+
+
+def test_prediction_fails_without_the_kit(design, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    with pytest.raises(kit.KitError, match="is not installed"):
+        predict_box(design)
+
+
+@pytest.mark.parametrize("case, reason", [("absent.toml", "can't read"), ("fvf_garbled.toml", "device.m2.w_um")])
+def test_prediction_of_a_bad_design_point(case, reason):
+    with pytest.raises(DesignError, match=reason):
+        predict_box(load_fvf(CASES / case))
+

@@ -72,6 +72,18 @@ def test_sized_design_keeps_its_margins(sized):
     assert any(line.startswith("row ") for line in lines)
 
 
+def test_prediction_carries_the_drawn_box(sized):
+    from gimfo.layout.predict import predict_box
+
+    folder, _, lines = sized
+    record = json.loads((folder / "prediction.json").read_text())
+    layout = record["layout"]
+    assert layout == predict_box(load_fvf(folder / "design.toml"))
+    assert layout["area_um2"] == pytest.approx(layout["width_um"] * layout["height_um"], abs=1e-3)
+    assert record["rows"]["area"]["value"] == layout["area_um2"]
+    assert any(line.startswith("area ") and f"{layout['area_um2']:.4g}" in line for line in "\n".join(lines).splitlines())
+
+
 def test_netlist_and_probe_variant_are_rendered(sized):
     folder, _, _ = sized
     netlist = (folder / "gimfo_fvf.spice").read_text()

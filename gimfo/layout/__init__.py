@@ -32,6 +32,11 @@ def requests(design):
 
 
 def place_devices(design, folder):
+    return draw_pcells(requests(design), folder)
+
+
+def draw_pcells(devices, folder):
+    """The kit's PCells of a list of requests drawn by KLayout into folder/devices.gds, one cell each."""
     klayout = shutil.which("klayout")
     if klayout is None:
         raise SystemExit("gimfo layout: klayout is not on PATH")
@@ -40,7 +45,7 @@ def place_devices(design, folder):
 
     output = folder / "devices.gds"
     request = folder / "devices.json"
-    request.write_text(json.dumps({"output": str(output.resolve()), "devices": requests(design)}, indent=1))
+    request.write_text(json.dumps({"output": str(output.resolve()), "devices": devices}, indent=1))
     output.unlink(missing_ok=True)
 
     # each run gets a temp folder of its own, as the kit's PCell library writes

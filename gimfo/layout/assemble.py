@@ -306,13 +306,66 @@ class Floorplan:
     def pmos_groups(self):
         return [self.m2r, self.m2, self.m1, self.m1r + self.m6r]
 
+    def outline(self, ntap, rppd, cmim):
+        """The band's levels, the out bar, the places of rf and cc and the cell's width and height, from the
+        footprints alone, so that the sizing predicts the drawn box with the same rules (gimfo.layout.predict)."""
+        self.ntap, self.rppd, self.cmim = ntap, rppd, cmim
+        self.vdd_y = snap(self.band_y + max(m.activ.y1 - m.activ.y0 for m in self.m2 + self.m2r) + 0.35)
+        drain_y = snap(self.vdd_y + PAD[1] / 2 + 0.30)
+        self.drain_bar = (drain_y, snap(drain_y + 0.40))
+        self.sr_y = snap(self.tap_y + TAP + 0.5)
+        self.stack_y = snap(max(self.m1_top, self.m1r_top) + 0.55)
+        self.gap_x = snap((self.vdd_well.x1 + self.m1_well.x0) / 2)
+        sources = [c for d in self.m1 for c in d.sources]
+        last = tap_metal(ntap, self.m1_taps[-1])
+        self.out_bar = Box(snap(self.gap_x - 0.2), snap(self.m1_top + 0.3), snap(max(sources[-1].x1, last.x1)),
+                           last.y1)
+
+        # cc over the row's middle
+        half = (cmim.extent("metal5").x1 - cmim.extent("metal5").x0) / 2
+        middle = (RING + self.row[-1].activ.x1) / 2
+        middle = min(max(middle, self.out_bar.x0 + 1.5 - half), self.out_bar.x1 - 1.5 + half)
+        self.island_x = snap(max(middle, RING + 0.3 + half))
+        bottom, upper = cmim.extent("metal5"), cmim.extent("topmetal1")
+        self.cc_at = (snap(self.island_x - upper.cx), snap(self.x_y + ISLAND / 2 + 0.6 - bottom.y0))
+        self.capacitor = bottom.moved(*self.cc_at)
+
+        # rf above the vdd well, or above all wells and the sr line where it can't
+        # fit left of the m1 well
+        extent = union(box.turned() for key in rppd.shapes for box in rppd.shapes[key])
+        dx = snap(RING + MARGIN - extent.x0)
+        dy = snap(max(self.vdd_well.y1, self.drain_bar[1]) + 0.8 - extent.y0)
+        if extent.x1 + dx >= self.m1_well.x0 - 1.0:
+            dy = snap(max(self.m1_well.y1, self.sr_y + 0.5) + 1.0 - extent.y0)
+        self.rf_at = (dx, dy)
+        self.rf = extent.moved(dx, dy)
+
+        rf, capacitor = self.rf, self.capacitor
+        self.width = snap(max(self.row[-1].activ.x1 + 0.8, self.cf[-1].activ.x1 + 0.8, self.m1r_well.x1 + MARGIN,
+                              rf.x1 + MARGIN, capacitor.x1 + 0.3) + RING)
+        self.height = snap(max(self.m1_well.y1 + MARGIN, rf.y1 + MARGIN, capacitor.y1 + 0.3) + RING)
+        # the ring's pSD, drawn PSD_ENCLOSURE past its metal, is the cell's outermost shape
+        self.box = Box(-PSD_ENCLOSURE, -PSD_ENCLOSURE, snap(self.width + PSD_ENCLOSURE),
+                       snap(self.height + PSD_ENCLOSURE))
+        return self
+
+
+ROLES = ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r", "m6r", "cf")
+
+
+def floorplan(design, cells):
+    """The floorplan and outline of a design point over its PCells, a dict of cells by the names that
+    gimfo.layout.requests gives them."""
+    footprints = {name: Footprint(cells[mos_cell(design.devices[name])]) for name in ROLES}
+    return Floorplan(design, footprints).outline(Footprint(cells["ntap"]),
+                                                 Footprint(cells[resistor_cell(design.devices["rf"])]),
+                                                 Footprint(cells["cmim"]))
+
 
 def assemble(design, devices_path, output):
     source = gdstk.read_gds(str(devices_path))
     cells = {cell.name: cell for cell in source.cells}
-    footprints = {name: Footprint(cells[mos_cell(design.devices[name])]) for name in
-                  ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r", "m6r", "cf")}
-    plan = Floorplan(design, footprints)
+    plan = floorplan(design, cells)
 
     top = gdstk.Cell("gimfo_fvf")
     draw = Canvas(top)
@@ -320,25 +373,16 @@ def assemble(design, devices_path, output):
     for device in mos:
         top.add(device.reference())
 
-    ntap = Footprint(cells["ntap"])
+    ntap = plan.ntap
     row_wiring(draw, plan, design.path)
     filter_wiring(draw, plan)
     band_wiring(draw, plan, ntap)
-
-    # cc over the row's middle
-    cmim = Footprint(cells["cmim"])
-    half = (cmim.extent("metal5").x1 - cmim.extent("metal5").x0) / 2
-    middle = (RING + plan.row[-1].activ.x1) / 2
-    middle = min(max(middle, plan.out_bar.x0 + 1.5 - half), plan.out_bar.x1 - 1.5 + half)
-    plan.island_x = snap(max(middle, RING + 0.3 + half))
     x_node(draw, plan)
     wells(draw, plan, ntap, top)
-    rf = place_filter(draw, plan, Footprint(cells[resistor_cell(design.devices["rf"])]), top)
-    capacitor = place_capacitor(draw, plan, cmim, top, design.path)
+    place_filter(draw, plan, plan.rppd, top)
+    place_capacitor(draw, plan, plan.cmim, top, design.path)
 
-    width = snap(max(plan.row[-1].activ.x1 + 0.8, plan.cf[-1].activ.x1 + 0.8, plan.m1r_well.x1 + MARGIN,
-                     rf.x1 + MARGIN, capacitor.x1 + 0.3) + RING)
-    height = snap(max(plan.m1_well.y1 + MARGIN, rf.y1 + MARGIN, capacitor.y1 + 0.3) + RING)
+    width, height = plan.width, plan.height
     ring(draw, Footprint(cells["ptap"]), top, width, height)
     draw.box("metal1", RING - 0.1, plan.vss_bar[0], width - RING + 0.1, plan.vss_bar[1])
     pins(draw, plan, width)
@@ -486,19 +530,13 @@ def band_wiring(draw, plan, ntap):
 
     pad_y = snap(plan.band_y - 0.35)
     strip = (snap(pad_y - PAD[1] / 2), snap(pad_y + PAD[1] / 2))
-    vdd_y = snap(plan.band_y + max(m.activ.y1 - m.activ.y0 for m in plan.m2 + plan.m2r) + 0.35)
-    drain_y = snap(vdd_y + PAD[1] / 2 + 0.30)
-    plan.drain_bar = (drain_y, snap(drain_y + 0.40))
-    plan.sr_y = snap(plan.tap_y + TAP + 0.5)
-    plan.stack_y = snap(max(plan.m1_top, plan.m1r_top) + 0.55)
-    gap_x = snap((plan.vdd_well.x1 + plan.m1_well.x0) / 2)
+    vdd_y, gap_x = plan.vdd_y, plan.gap_x
 
     # m2 gates on x
     for device in plan.m2:
         gate_bus(draw, device, device.columns)
         draw.box("metal1", device.columns[0].cx - PAD[1] / 2, strip[0], device.columns[-1].cx + PAD[1] / 2, strip[1])
     draw.box("metal1", plan.m2[0].columns[0].cx, strip[0], gap_x + 0.15, strip[1])
-    plan.gap_x = gap_x
 
     # m2r gates on xr
     for device in plan.m2r:
@@ -545,12 +583,9 @@ def band_wiring(draw, plan, ntap):
     plan.in_bar = Box(snap(min(pads) - PAD[2] / 2), snap(pad_y - PAD[2] / 2), snap(max(pads) + PAD[2] / 2),
                       snap(pad_y + PAD[2] / 2))
     draw.rect("metal2", plan.in_bar)
-    sources = [c for d in plan.m1 for c in d.sources]
-    last = tap_metal(ntap, plan.m1_taps[-1])
-    out_bar = Box(snap(gap_x - 0.2), snap(plan.m1_top + 0.3), snap(max(sources[-1].x1, last.x1)), last.y1)
+    out_bar = plan.out_bar
     draw.rect("metal1", out_bar)
     draw.box("metal1", gap_x - 0.2, plan.drain_bar[0], gap_x + 0.2, out_bar.y0 + 0.4)
-    plan.out_bar = out_bar
 
     # m1r to vcm
     for device in plan.m1r:
@@ -630,14 +665,8 @@ def wells(draw, plan, ntap, top):
 
 
 def place_filter(draw, plan, rppd, top):
-    # rf above the vdd well, or above all wells and the sr line where it can't
-    # fit left of the m1 well
     ends = sorted((box.turned() for box in rppd.boxes("metal1")), key=lambda b: (b.cx, b.cy))
-    extent = union(box.turned() for key in rppd.shapes for box in rppd.shapes[key])
-    dx = snap(RING + MARGIN - extent.x0)
-    dy = snap(max(plan.vdd_well.y1, plan.drain_bar[1]) + 0.8 - extent.y0)
-    if extent.x1 + dx >= plan.m1_well.x0 - 1.0:
-        dy = snap(max(plan.m1_well.y1, plan.sr_y + 0.5) + 1.0 - extent.y0)
+    dx, dy = plan.rf_at
     top.add(gdstk.Reference(rppd.cell, (dx, dy), rotation=-math.pi / 2))
     ends = [end.moved(dx, dy) for end in ends]
     if abs(ends[-1].cx - ends[0].cx) < 1.0:
@@ -656,14 +685,12 @@ def place_filter(draw, plan, rppd, top):
     line, track = plan.ibf_line, plan.ibias_track
     draw.box("metal2", min(line.x0, ibf - PAD[2] / 2), line.y0, line.x1, line.y1)
     draw.box("metal2", min(track.x0, ibias - PAD[2] / 2), track.y0, track.x1, track.y1)
-    return extent.moved(dx, dy)
 
 
 def place_capacitor(draw, plan, cmim, top, path):
     bottom, upper = cmim.extent("metal5"), cmim.extent("topmetal1")
     island_x, island_y = plan.island_x, plan.x_y
-    dx = snap(island_x - upper.cx)
-    dy = snap(island_y + ISLAND / 2 + 0.6 - bottom.y0)
+    dx, dy = plan.cc_at
     top.add(gdstk.Reference(cmim.cell, (dx, dy)))
     bottom, upper = bottom.moved(dx, dy), upper.moved(dx, dy)
 
