@@ -48,8 +48,9 @@ netlist: $(NETLIST)
 
 layout: $(LAYOUT)
 
-# the sizing runs at the bias current of the benches' .param ibias_ref
-$(DESIGN): $(SPEC) $(SOURCES) $(TABLES) $(wildcard benches/fvf_*.sp) $(BIN)/activate
+# the sizing runs at the bias current of the benches and predicts the drawn box
+# with the layout's own floorplan
+$(DESIGN): $(SPEC) $(SOURCES) $(LAYOUT_SOURCES) $(TABLES) $(wildcard benches/fvf_*.sp) $(BIN)/activate
 	$(GIMFO) size fvf --spec $(SPEC) --minimise $(OBJECTIVE)
 
 $(NETLIST): $(DESIGN) $(SOURCES) $(BIN)/activate
@@ -72,7 +73,8 @@ $(VGA_NETLIST): $(VGA_DESIGN) $(SOURCES) $(BIN)/activate
 
 check: $(CHECK)
 
-$(CHECK): $(DESIGN) $(NETLIST) $(SOURCES) $(wildcard benches/*.sp) $(BIN)/activate
+# the check holds the predicted area against the drawn layout's box
+$(CHECK): $(DESIGN) $(NETLIST) $(LAYOUT) $(SOURCES) $(wildcard benches/*.sp) $(BIN)/activate
 	$(GIMFO) check fvf --design $(DESIGN) --spec $(SPEC)
 
 views: $(VIEWS)
