@@ -20,6 +20,7 @@ export PDK := ihp-sg13g2
 # the own rule measurement needs a python with the klayout module
 export PYTHON_EXE ?= /opt/eda/bin/python3
 RULES := build/fvf/rules.txt
+STRUCTURE := build/fvf/structure.txt
 TABLES := build/lut/plots/sg13_lv_pmos_mos_tt_27.png
 TABLE_SOURCES := gimfo/lut.py gimfo/tables.py gimfo/spice.py gimfo/kit.py
 
@@ -57,10 +58,17 @@ $(NETLIST): $(DESIGN) $(SOURCES) $(BIN)/activate
 $(LAYOUT): $(DESIGN) $(SOURCES) $(LAYOUT_SOURCES) $(BIN)/activate
 	$(GIMFO) layout fvf --design $(DESIGN)
 
-rules: $(RULES)
+rules: $(RULES) $(STRUCTURE)
 
 $(RULES): $(LAYOUT) $(wildcard gimfo/rules/*.py)
 	$(PYTHON_EXE) -m gimfo.rules.measure $(LAYOUT) > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# the structure check runs after the rule measurement, and holds the row to the
+# netlist's unit counts
+$(STRUCTURE): $(LAYOUT) $(NETLIST) $(wildcard gimfo/rules/*.py) | $(RULES)
+	$(PYTHON_EXE) -m gimfo.rules.structure $(LAYOUT) --netlist $(NETLIST) > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 

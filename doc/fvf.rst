@@ -628,7 +628,7 @@ At sf 0 Â°C the non-physical operating point has the bias-filter node ibf near â
 Faults
 ------
 
-Five planted faults are part of the sign-off configuration. Each is a patch that sign-off applies to a copy of the project before it builds the design point, netlist and layout again, or before it runs the test that must catch it.
+Six planted faults are part of the sign-off configuration. Each is a patch that sign-off applies to a copy of the project before it builds the design point, netlist and layout again, or before it runs the test that must catch it.
 
 .. list-table::
    :header-rows: 1
@@ -648,6 +648,9 @@ Five planted faults are part of the sign-off configuration. Each is a patch that
    * - guard_ring_removed
      - the p-tap ring left out of the layout
      - the own LU.b measurement (``make rules``), which finds no substrate tie for the NMOS row
+   * - dummy_dropped
+     - the right dummy of the NMOS row left out
+     - the own structure check (``make rules``, doc/rules.rst), which finds M5R at the row's right end
    * - gmb_dropped
      - g_mb dropped from the follower gain of the equation layer
      - tests/test_equations.py, whose lesson gain of 0.8414 comes out as 0.994

@@ -5,7 +5,7 @@ The layout of gimfo_fvf is held against two of the kit's rules by a measurement 
 
     $PYTHON_EXE -m gimfo.rules.measure build/fvf/gimfo_fvf.gds [--top CELL]
 
-It reads the GDS, flattens its single top cell (or the cell named by --top) and measures both rules on it. On gimfo_fvf it takes about 2.5 s.
+It reads the GDS, flattens its single top cell (or the cell named by --top) and measures both rules on it. On gimfo_fvf it takes about 2.5 s. A second script of the project's own checks the structure that the layout promises for its NMOS row, the dummies at its ends and the common centroid of the mirror (section Structure check).
 
 Rules and values
 ----------------
@@ -246,3 +246,159 @@ The table is the output of ``$PYTHON_EXE -m gimfo.rules.measure build/fvf/gimfo_
    * - TM2.bR
      - 5 µm at least
      - none found within 10 µm
+
+Structure check
+---------------
+
+The layout of gimfo_fvf makes promises about its NMOS row that neither the kit's DRC and LVS nor any spec row measure. gimfo/layout/assemble.py draws the current mirror M3 (gate on ibf, drain on x) and M4 (gate and drain on ibias) as repeated units in one row, in the order of centroid_order, which spreads the M4 units among the M3 units about a common centroid. The row begins with a dummy (Floorplan.left_roles starts with "dummy") and ends with one (right_roles ends with "dummy"), and row_wiring ties the gate, source and drain of each dummy to vss. doc/fvf.rst, section Layout, states the same: one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid.
+
+The other device rows promise nothing of the kind, and the check does not look at them. The CF units below the row stand without dummies. The PMOS devices stand in one band above the row, in three n-wells: M2R and M2 in the vdd well, M1 in the M1 well, M1R and M6R in the replica well. A PMOS device of several units is drawn as copies side by side (Floorplan.copies), with no dummy and no centroid order. What doc/fvf.rst promises for the PMOS groups is where they stand (M2R above M3R, M1R above M5R, M6R beside M1R on the side away from M1) and which net ties each well, which LVS covers.
+
+gimfo/rules/structure.py checks the two promises of the NMOS row on the drawn GDS. It runs under the same Python as the rule measurement, from the top of the checkout::
+
+    $PYTHON_EXE -m gimfo.rules.structure build/fvf/gimfo_fvf.gds [--netlist build/fvf/gimfo_fvf.spice] [--top CELL] [--tolerance UM]
+
+``make rules`` runs it after the rule measurement, with the netlist, and writes its output to build/fvf/structure.txt (through build/fvf/structure.txt.part, renamed when the check passes, and printed when it fails). ``make`` runs it too, as its default target includes rules. On gimfo_fvf it takes about 0.2 s.
+
+Extraction
+~~~~~~~~~~
+
+The check reads the GDS and flattens its single top cell (or the cell named by --top) as the rule measurement does, and reads every layer number by name from the kit's sg13g2.lyp. It uses none of the generator's records: every device, net and role comes from the drawn shapes and the labels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Drawn as
+   * - gate
+     - GatPoly over Activ, NMOS outside NWell and PMOS inside
+   * - source and drain
+     - Activ outside GatPoly, split at the NWell edge
+   * - poly conductor
+     - GatPoly outside the poly resistor markers PolyRes and RES
+   * - poly resistor
+     - the area of PolyRes or RES, whose two terminals are the GatPoly that touches it
+   * - connections
+     - Cont to diffusion, poly and Metal1, then Via1 to Via4, TopVia1 and TopVia2 up the metal stack to TopMetal2
+   * - net names
+     - the labels of the top cell itself on MetalN.text (texttype 25) or MetalN.pin, each naming the net of the metal under its origin
+
+KLayout's db.LayoutToNetlist extracts the nets, with db.DeviceExtractorMOS3Transistor for each gate finger and db.DeviceExtractorResistor for the poly resistors. A unit is one Activ island with its gate fingers, that is one instance of a device, and its place is the box of its gates. Units of one kind whose gates overlap in y form a row, ordered along x.
+
+Labels vss, vdd, ibias and out must be present on metal in the top cell. Two nets carry no label and are found by connectivity. ibf is the net at the far terminal of a poly resistor whose other terminal is on ibias (RF). x is the gate net of the PMOS with one diffusion on vdd and the other on out (M2). Each NMOS unit then takes the role that all of its fingers fit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Gate
+     - Source and drain
+   * - dummy
+     - vss
+     - vss and vss
+   * - M4
+     - ibias
+     - ibias and vss
+   * - M3
+     - ibf
+     - x and vss
+
+Any other unit, such as M3R (drain on xr) or M5R (drain on vcm), has no role and prints as other. The row checked is the NMOS row that holds the most M3 and M4 units.
+
+Rules
+~~~~~
+
+DUMMY
+  The outermost unit at each end of the row is a dummy. A finding names the end (left end, right end), the unit's Activ box and the nets of its gate, source and drain, so a dummy whose gate is off vss shows up as not a dummy, with its gate net.
+
+CENTROID
+  The mirror units form one contiguous, mirror-symmetric group whose M4 and M3 centroids coincide. The group runs from the first to the last M3 or M4 unit of the row. The findings are a unit of another role inside the group (in the group), an M3 or M4 unit in another NMOS row (outside the row), a role with no unit (no M3, no M4), a unit count that differs from the netlist (M3 count, M4 count, with --netlist), a sequence of roles that does not read the same from either end (pattern) and centroids further apart than the tolerance (centroids). The centroid of a role is the mean of the centres of its units' gate boxes, computed exactly in database units. The tolerance is one database unit (0.001 µm) unless --tolerance gives another, in µm.
+
+With --netlist the check reads the subcircuit named as the top cell (or the only one) of a spice netlist, finds ibf and x there by the same two definitions and counts the M3 and M4 units, each device line counting its m= factor.
+
+Output and exit status
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each finding is one line of the rule, the finding's name, its place as a box in µm and what was found. After the findings comes one line for each rule in the form ``RULE  worst  ...``, then PASS or FAIL with the count of findings. The DUMMY line names the height of the row's gates and its unit count, and whether dummies stand at both ends. The CENTROID line gives the distance between the two centroids, the unit counts and the sequence of roles of the group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - both rules checked, no finding
+   * - 1
+     - at least one finding
+   * - 2
+     - no check, with the reason on stderr
+
+Status 2 covers everything that stops the rule measurement with status 2 (a missing, empty, garbled or shapeless file, more than one top cell without --top, an unresolved layer name), and also a label that does not lie on a shape of its metal, a missing label vss, vdd, ibias or out, no NMOS row that holds an M3 or M4 unit, and a netlist that can't be read or lacks the subcircuit. KLayout's reader warnings go to stderr.
+
+Drawn cases
+~~~~~~~~~~~
+
+tests/cases/structure/draw.py draws the cases with gdstk into tests/cases/structure/, with the layer numbers written out. Each case is a row of one-finger units 1.2 µm wide at a pitch of 1.6 µm from x 0, with each terminal carried up on Metal1 to a Metal2 track of its net. A poly resistor from ibias to ibf stands left of the row and a PMOS from vdd to out with its gate on x right of it, in an n-well. The tracks of vss, ibias, vcm, vdd and out are labelled on Metal2. In the table D is a dummy, R a unit with its gate on ibf and its drain on vcm (as M5R), and the second M4 of the cc_exact pattern is the seventh unit. tests/test_structure.py runs the check on each with $PYTHON_EXE and checks that draw.py still writes the committed files byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Row
+     - Result
+   * - row_ok
+     - D M3 M4 M4 M3 D
+     - pass
+   * - no_left_ab, no_left_ba
+     - R M3 M4 M4 M3 D, drawn from the left and from the right
+     - fail, DUMMY left end at (0, 0) to (1.2, 1), the same output for both
+   * - no_right_ab, no_right_ba
+     - D M3 M4 M4 M3 R, drawn from the left and from the right
+     - fail, DUMMY right end at (8, 0) to (9.2, 1), the same output for both
+   * - dummy_gate_open
+     - row_ok with the left dummy's gate open
+     - fail, DUMMY left end, gate on an unlabelled net
+   * - dummy_gate_ibf
+     - row_ok with the right dummy's gate on ibf
+     - fail, DUMMY right end, gate on ibf
+   * - cc_exact
+     - D M3 M3 M4 M3 M3 M4 M3 M3 D
+     - pass, centroids 0.0000 µm apart
+   * - cc_shifted
+     - D M3 M3 M3 M4 M3 M3 M4 M3 D, both M4 one unit to the right
+     - fail, pattern, and centroids 2.1333 µm apart
+   * - cc_at_tolerance
+     - cc_exact with the second M4 unit 2 nm to the right
+     - pass, centroids 0.0010 µm apart
+   * - cc_past_tolerance
+     - cc_exact with the second M4 unit 3 nm to the right
+     - fail, centroids 0.0015 µm apart (passes with --tolerance 0.002)
+   * - cc_split
+     - D M3 M4 R M4 M3 D
+     - fail, R in the group
+   * - cc_exact with cc_exact.spice, cc_count.spice
+     - netlists of 6 M3 and 2 M4 units, and of 7 M3 units
+     - pass, fail with M3 count
+
+The broken inputs each stop the check with status 2: no_vss_label.gds2 (row_ok without its vss label), no_mirror.gds2 (D R R D, no mirror unit), empty.gds2 (a library without cells), garbled.gds2 (row_ok cut off halfway with text after it), a file of zero bytes, a file that does not exist and a netlist that does not exist. test_built_layout_passes builds the layout and netlist of tests/cases/design_point.toml in a temporary folder and checks that they pass.
+
+Fault dummy_dropped
+~~~~~~~~~~~~~~~~~~~
+
+tests/faults/dummy_dropped.patch leaves the dummy out of Floorplan.right_roles, so M5R stands at the right end of the row. signoff/fvf.toml holds it as a fault built with ``make layout`` and caught by ``make rules``. On a copy of the checkout with the patch applied, ``make layout`` built the cell, the rule measurement passed as before, and the structure check printed the lines below and exited with status 1, so ``make rules`` failed::
+
+    DUMMY  right end  (30.180, 13.530) to (31.860, 14.640)  not a dummy: gate on ibf, source and drain on vcm and vss
+    DUMMY  worst  no dummy at the right end of the nmos row at y 13.530 um (13 units)
+    CENTROID  worst  0.0000 um between the M3 and M4 centroids (at most 0.001 um), 8 M3 and 2 M4 units, M3 M3 M4 M3 M3 M3 M3 M4 M3 M3
+    FAIL  1 violation
+
+Structure of gimfo_fvf
+~~~~~~~~~~~~~~~~~~~~~~
+
+The output of ``$PYTHON_EXE -m gimfo.rules.structure build/fvf/gimfo_fvf.gds --netlist build/fvf/gimfo_fvf.spice`` on the layout of the design point of doc/sizing.rst, section The design, with exit status 0::
+
+    DUMMY  worst  dummies at both ends of the nmos row at y 13.530 um (14 units)
+    CENTROID  worst  0.0000 um between the M3 and M4 centroids (at most 0.001 um), 8 M3 and 2 M4 units, M3 M3 M4 M3 M3 M3 M3 M4 M3 M3
+    PASS
+
+The row holds, from the left, a dummy, M3R, the ten mirror units, M5R and a dummy. The eight M3 and two M4 units match the netlist's XM3_1 to XM3_8 and XM4_1 and XM4_2.
