@@ -1,6 +1,10 @@
 * gimfo_fvf closed-loop gain, bandwidth and peaking from a 1 kohm source
 .param ibias_ref = 20u
 
+* operating point by gmin stepping from zero, because a bare newton run
+* from zero can land on a root of the device models far outside their range
+.option noopiter
+
 vdd vdd 0 {vdd}
 iref vdd ib {ibias_ref}
 xdut vdd 0 in out ib vcm gimfo_fvf

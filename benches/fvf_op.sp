@@ -1,6 +1,10 @@
 * gimfo_fvf operating point
 .param ibias_ref = 20u
 
+* operating point by gmin stepping from zero, because a bare newton run
+* from zero can land on a root of the device models far outside their range
+.option noopiter
+
 vdd vdd 0 {vdd}
 iref vdd ib {ibias_ref}
 xdut vdd 0 in out ib vcm gimfo_fvf
@@ -22,11 +26,17 @@ let vout = v(out)
 let vcm = v(vcm)
 let level_shift = (v(out) - v(in)) * 1e3
 let vsd1 = (v(out) - v(xdut.x)) * 1e3
+let bias = v(ib)
+let bias_filter = v(xdut.ibf)
+let x = v(xdut.x)
 echo "idd_ua = $&idd"
 echo "vout = $&vout"
 echo "vcm = $&vcm"
 echo "level_shift_mv = $&level_shift"
 echo "vsd1_mv = $&vsd1"
+echo "bias_v = $&bias"
+echo "bias_filter_v = $&bias_filter"
+echo "x_v = $&x"
 .endc
 
 .end

@@ -2,6 +2,10 @@
 .param ibias_ref = 20u
 .param amplitude = 0.05
 
+* operating point by gmin stepping from zero, because a bare newton run
+* from zero can land on a root of the device models far outside their range
+.option noopiter
+
 vdd vdd 0 {vdd}
 iref vdd ib {ibias_ref}
 xdut vdd 0 in out ib vcm gimfo_fvf

@@ -3,6 +3,10 @@
 .param step_in = 50m
 .param step_vcm = 20m
 
+* operating point by gmin stepping from zero, because a bare newton run
+* from zero can land on a root of the device models far outside their range
+.option noopiter
+
 vdd vdd 0 {vdd}
 vg0 g0 0 {vdd}
 vg1 g1 0 {vdd}

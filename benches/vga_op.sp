@@ -1,6 +1,10 @@
 * gimfo_vga operating point: supply current of the vga alone, output common-mode error
 .param vicm = 0.5
 
+* operating point by gmin stepping from zero, because a bare newton run
+* from zero can land on a root of the device models far outside their range
+.option noopiter
+
 * the vga has a supply of its own, so that idd is its current alone
 vddv vddv 0 {vdd}
 vdd vdd 0 {vdd}

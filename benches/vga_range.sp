@@ -1,6 +1,10 @@
 * gimfo_vga large-signal range at the top setting through both gimfo_fvf
 .param vicm = 0.5
 
+* operating point by gmin stepping from zero, because a bare newton run
+* from zero can land on a root of the device models far outside their range
+.option noopiter
+
 vdd vdd 0 {vdd}
 vg0 g0 0 {vdd}
 vg1 g1 0 {vdd}

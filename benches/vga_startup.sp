@@ -1,6 +1,10 @@
 * gimfo_vga start-up: a slow supply ramp (copy a) and a release from the zero-current state at full supply (copy b)
 .param vicm = 0.5
 
+* operating point by gmin stepping from zero, because a bare newton run
+* from zero can land on a root of the device models far outside their range
+.option noopiter
+
 * copy a: supplies ramped from 0 V over 100 us, their dc values give the operating point
 vdda vdda 0 dc {vdd} pwl(0 0 100u {vdd})
 vinpa inpa 0 {vicm}
@@ -27,10 +31,6 @@ xbnb bufb 0 outnb bufnb ibnb vcmnb gimfo_fvf
 rlpb bufpb 0 2k
 rlnb bufnb 0 2k
 .ic v(xb.pb)={vdd} v(xb.nb)=0
-
-* the beta multiplier has a zero-current state too, so the operating point of copy a
-* starts near the working one
-.nodeset v(xa.pb)=0.8
 
 .control
 op

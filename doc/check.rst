@@ -41,6 +41,53 @@ The sizing predicts v(vcm) and the margin V_DS − V_Dsat of each transistor at 
 
 The error of v(vcm) is taken relative to the simulated v(vcm). The error of a margin is taken relative to the simulated \|V_DS\| of the same instance, because a margin near zero makes a relative error of the margin itself meaningless. A figure that misses the rule at any corner point, or has no prediction there, is a miss. It is listed once among the misses by its figure name, op.vcm or saturation.DEVICE, with the count of corner points and the largest error. A simulated figure that is missing or not a finite number stops the check, as does a saturation deck that prints no margin or no V_DS for an instance.
 
+Start from zero
+---------------
+
+Every testbench of the buffer and of the VGA, the check's saturation deck, the datasheet's sweeps and the replica study solve their operating point with ``.option noopiter``. ngspice then skips its first Newton run from all nodes at zero and starts with gmin stepping, in which a conductance from every node to ground holds the nodes near zero and is released step by step, so the solution is followed from the zero state. The circuit is not changed and no node is set.
+
+The option is there because of the sf corner at 0 °C. From zero, the first Newton run of every buffer testbench landed there on a root of the device models far outside their range: the bias-filter node ibf at −9.65·10¹⁵ V, ibias at −6.77 V, M4 and every sink off, v(vcm) and x at 0 V and 2037 µA through M2. That root is no state of the circuit, because it remains when every source is taken to zero. ngspice tries gmin or source stepping only when the first run fails, and here that run converges, so neither ``gminsteps`` nor ``srcsteps`` alone, more iterations or a tighter reltol leaves the root. At that point the testbenches printed a gain of 0.828, an output resistance of 70.8 Ω and a PSRR of 9.9 dB, the loop-gain testbench found no unity-gain crossing, so ``gimfo check fvf --crossings`` stopped there, and the THD testbench ran for 15 minutes before it was stopped. The same decks with the option reach the working point (ibias 0.5143 V, x 0.4281 V, v(vcm) 0.4220 V, 536.0 µA), which the power-up testbench below reaches too.
+
+What the option changes was measured once outside CI by running the twelve testbenches of the buffer (op, ac, ac_source, rout, noise, noise_bias, span, psrr, stb and thd) on the sized schematic with and without it, at the 15 corner points of the check and the 12 points of ``gimfo check fvf --crossings``. Apart from sf 0 °C every figure agrees within 2·10⁻⁵ of its value, except the peaking of 0.0008 dB at typical, which moves by 3·10⁻⁶ dB. ``gimfo check fvf`` on the default design gives the same check.json figures with and without the option, except the level-shift sigma of the 30 samples, 1.4783 mV against 1.4785 mV. The five VGA decks give the same figures with and without it at the same 27 points (doc/vga.rst, section Testbenches).
+
+tests/test_start.py runs benches/fvf_op.sp from zero at all 27 points and fails where ibias, ibf, x or v(vcm) lies outside 0 V to vdd or is not printed. A second test runs the same deck without the option at sf 0 °C and expects ibf off the rails, so the hazard stays visible if the models change.
+
+Power-up
+~~~~~~~~
+
+benches/fvf_powerup.sp solves the operating point, then runs two transients of 20 µs from zero (``uic``) in which vdd and the 20 µA bias current rise together from zero, over 10 µs and over 100 ns. It prints the larger distance over the two ramps of ibias (bias_mv), x (x_mv) and v(vcm) (vcm_mv) at 20 µs from the operating point. The rows powerup_bias, powerup_x and powerup_vcm of signoff/fvf.toml hold each within 1 mV at every locked corner at 0 °C and 85 °C on the extracted netlist, so an operating point on another root than the one the cell powers up to fails sign-off. Without the option the testbench gives 7283 mV for ibias at sf 0 °C. The fault bias_never_rises (tests/faults/bias_never_rises.patch) holds the bias current at zero in both transients and must fail powerup_bias, and tests/test_start.py applies the same patch to a copy and finds 481 mV at typical. On the schematic the three figures stay below 1·10⁻⁴ mV at all 27 points.
+
+Guard-ring gap
+~~~~~~~~~~~~~~
+
+The root was also reported on a benign change of the layout: with the guard ring's gap RING_GAP at 0.32 µm instead of 0.4 µm, mismatch sample 15 of the op testbench on the extracted netlist was said to settle at v(vcm) −0.176 V and 2866 µA and to fail gain_mismatch at 0.814 V/V. The case was run again here at 8a2ee4a, before the option, with RING_GAP at 0.32 µm (``make``, then ``signoff run signoff/fvf.toml --only spec`` at the default seeds and with ``--seed 20261226``, and ``signoff sim signoff/fvf.toml op --samples 300``). It did not reproduce on this machine. Sample 15 reached 526.3 µA and v(vcm) 0.392 V in ten repeated runs of its deck, every one of the 300 samples stayed between 0.366 V and 0.408 V, and both spec runs passed every row. With the option and RING_GAP at 0.32 µm, the same two spec runs on this tree passed all 21 rows, the power-up rows included, and with ``--seed 20261226`` gain_mismatch reached 0.930 V/V at the least. The case therefore stands as reported, and the option and the power-up rows cover its mechanism, the root of B1, rather than a failure seen here.
+
+Window under mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+v(vcm) is least at ss with fast passives at 0 °C and greatest at ff with slow passives at 85 °C. signoff/fvf.toml holds both ends of its window over 30 mismatch samples at those two points on the extracted netlist, as the rows vcm_floor_mismatch (at least 0.28 V) and vcm_ceiling_mismatch (at most 0.54 V). ``gimfo check fvf --crossings`` draws its samples at the same two points, and with 300 samples at seeds 4242 to 4541 (``gimfo check fvf --crossings --samples 300 --seed 4242``) it gave the table below on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - ss with fast passives, 0 °C
+     - 0.3177 V
+     - 7.2 mV
+     - 0.2962 V (seed 4349)
+     - 0.3361 V (seed 4330)
+   * - ff with slow passives, 85 °C
+     - 0.4801 V
+     - 7.2 mV
+     - 0.4543 V (seed 4536)
+     - 0.4967 V (seed 4330)
+
+The floor keeps 16 mV and the ceiling 43 mV at 300 samples.
+
 Loop gain
 ---------
 

@@ -248,3 +248,45 @@ The plan gained the step attenuator, the channel and the PA driver, and the VGA 
      - misses a margin
      - ``gimfo size vga`` sizes to the file's margins with the input-capacitance cap and the v(vcm) window applied together, screened at ff with slow passives at 85 °C.
      - Not built yet, step 8 (``gimfo size vga`` against ``gimfo check vga``).
+
+Review after the buffer's window
+--------------------------------
+
+With the replica's diode reference in place (main at 8a2ee4a), the signed-off buffer was run from zero at the crossing points, drawn with new mismatch seeds at both ends of the v(vcm) window, and put through a fault draw of six changes and a probe of bad inputs. The rows below are the findings on the buffer. The bad inputs are repaired in an issue of their own. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - From zero at sf 0 °C every buffer testbench landed on a root of the device models (ibf near −9.65·10¹⁵ V, ibias −6.77 V, every sink off, 2037 µA) that remains with every source at zero. ``gimfo check fvf --crossings`` stopped at the loop-gain testbench there, and the THD testbench ran for 15 minutes before it was stopped.
+     - run stops
+     - Every testbench and every deck of the project's own starts its operating point with ``.option noopiter`` (gmin stepping from zero), and the circuit is unchanged. A run of every buffer and VGA testbench at 27 points with and without the option shows what it changes (doc/check.rst, section Start from zero). vga_startup lost its nodeset.
+     - tests/test_start.py, which runs the op testbench from zero at the 15 corner points of the check and the 12 crossing points and fails on a bias node outside 0 V to vdd. ``gimfo check fvf --crossings`` runs to its end (doc/fvf.rst, section Corners and crossings).
+   * - B2
+     - With the guard ring's gap at 0.32 µm, a change that moves nothing of the circuit, mismatch sample 15 of the extracted op testbench was reported on the same root (v(vcm) −0.176 V, 2866 µA), failing gain_mismatch at 0.814 V/V.
+     - gate fails on a benign change
+     - As B1, and a power-up row of the buffer's own: vdd and the bias current ramp from zero over 10 µs and over 100 ns, and ibias, x and v(vcm) must lie within 1 mV of the operating point at 20 µs.
+     - powerup_bias, powerup_x and powerup_vcm at every locked corner in ``signoff run signoff/fvf.toml``, with the fault bias_never_rises. The gap case did not reproduce on this machine before the fix, and passed after it (doc/check.rst, section Guard-ring gap).
+   * - B3
+     - A fault that left out the right dummy of the NMOS row passed DRC, LVS and every spec row, and only the comparison of the committed LEF failed. Nothing measured the dummies and the common-centroid mirror that the layout promises.
+     - unguarded promise
+     - A layout structure check of the project's own, run on every layout beside the rule measurement, which extracts the transistors and their nets from the GDS and holds the row's end dummies and the mirror's centroids.
+     - tests/test_structure.py on drawn cases past each rule, and the fault dummy_dropped in signoff/fvf.toml (doc/rules.rst, section Structure check).
+   * - B4
+     - The design point's ibias_ua fed the predictions and the Verilog-A model while every testbench fixed 20 µA, so a point at 40 µA was simulated at 20 µA, predicted at 40 µA, and its differences read as prediction misses with exit 0.
+     - wrong figure
+     - The testbenches' ``.param ibias_ref`` is the one bias current. ``gimfo size fvf`` sizes at it, the check's and the datasheet's own decks run at it, and every command refuses a design point at another current with exit 2.
+     - tests/test_bias.py, with a design point at 40 µA.
+   * - B5
+     - The window held only at the corner points. At 300 samples the floor reached 0.2962 V (ss with fast passives, 0 °C) and the ceiling 0.4967 V (ff with slow passives, 85 °C), σ about 7.2 mV, and no row held the margins of about 16 mV and 43 mV.
+     - margin unguarded
+     - Both ends of the window are held under mismatch where they bind.
+     - vcm_floor_mismatch and vcm_ceiling_mismatch (30 samples each) in ``signoff run signoff/fvf.toml``, and the 300-sample table of ``gimfo check fvf --crossings`` in doc/check.rst.
+
+The drawn area, which the check could not hold to the 15 % rule, is predicted by ``gimfo size fvf`` from the layout's own floorplan (doc/sizing.rst, section Drawn area).

@@ -353,6 +353,8 @@ Testbenches
 
 Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parameter vdd, loads out with 2 kΩ ∥ 1 pF to ground and sinks the bias current of its ``.param ibias_ref`` line, 20 µA, into ibias from an ideal source on vdd (section Design point). The input is driven by an ideal source that follows v(vcm) through a 160 Hz low-pass, plus the signal. The low-pass stands for the VGA's common-mode loop, which is far slower than the 10 MHz noise figure, and it keeps the replica's noise out of the input. That noise is common to both buffers of a channel and cancels in the differential signal. The ideal elements belong to the testbenches only. benches/fvf_noise_bias.sp replaces the ideal bias source by a PMOS mirror, whose two kit devices sign-off notes as lying in no layout.
 
+Every testbench starts its operating point from zero with ``.option noopiter``, so ngspice goes straight to gmin stepping instead of a first bare Newton run, and the circuit is the same. At sf 0 °C that first run lands on a root of the device models far outside their range, and benches/fvf_powerup.sp shows that the cell reaches the working point by itself when its supply and bias current rise from zero (doc/check.rst, section Start from zero).
+
 .. list-table::
    :header-rows: 1
 
@@ -360,8 +362,8 @@ Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parame
      - Figures
      - Method
    * - benches/fvf_op.sp
-     - idd_ua, vout, vcm, level_shift_mv, vsd1_mv
-     - operating point. idd_ua is the current from vdd, bias reference included
+     - idd_ua, vout, vcm, level_shift_mv, vsd1_mv, bias_v, bias_filter_v, x_v
+     - operating point. idd_ua is the current from vdd, bias reference included, and bias_v, bias_filter_v and x_v are the levels of ibias, ibf and x
    * - benches/fvf_ac.sp
      - gain, bw_mhz, peaking_db
      - magnitude of v(out)/v(in) at 1 MHz, first frequency 3 dB below it, and the greatest gain over the 1 MHz value up to 100 GHz
@@ -386,6 +388,9 @@ Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parame
    * - benches/fvf_noise_bias.sp
      - vn_10meg
      - as fvf_noise, with ibias fed from one PMOS output device (2 µm, L 1 µm) of a mirror whose gate is held by a large capacitor, so that only that device adds noise
+   * - benches/fvf_powerup.sp
+     - bias_mv, x_mv, vcm_mv
+     - the operating point, then two transients from zero (``uic``) in which vdd and the bias current ramp from zero over 10 µs and over 100 ns, with the input following v(vcm) directly. Each figure is the larger distance of ibias, x or v(vcm) at 20 µs from the operating point over the two ramps
 
 Span is measured about the quiescent point, not about the point of greatest slope, because a buffer biased near one edge of its range clips a symmetrical signal long before the width of its range is used. The measurement methods of every testbench are held to hand calculations by tests/test_benches.py, which runs each testbench on ideal cells of known span, gain, bandwidth, peaking, output resistance, noise and supply gain.
 
@@ -500,7 +505,7 @@ Corners and crossings
 
 Every row is run at the five locked corners (tt, ss with slow passives, ff with fast passives, and the two crossings of the passives against the transistors) at 0 °C and at 85 °C. The set therefore holds the slow, cold and the fast, hot points that the specification's temperature range allows, and both crossings. Because no resistor sets the replica's level any more, the slow and fast corners and their passive crossings give the same operating point, and the operating-point testbench on the schematic shows M1 holding 0.32 V to 0.49 V, with v(vcm) between 0.318 V and 0.480 V.
 
-The crossings were also run once outside CI on the sized design point. ``gimfo check fvf --crossings`` runs the corner testbenches of the check on the schematic at the points below and 30 mismatch samples at both passive crossings at 85 °C. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and run with typical passives. The specification fixes the supply at 1.2 V, so no low-supply point is a corner, and the runs at 1.14 V and 1.26 V at the fast, hot point are informative only. On this design the command stopped at sf 0 °C, where ngspice, started from zero, settles every testbench into a non-physical operating point and the loop-gain testbench then finds no unity-gain crossing. The table therefore comes from the same testbenches run point by point through the check's own simulation code in a scratch script that is not part of the project.
+The crossings were also run once outside CI on the sized design point. ``gimfo check fvf --crossings`` runs the corner testbenches of the check and the power-up testbench on the schematic at the points below, and 30 mismatch samples (seeds 1 to 30) at both ends of the v(vcm) window, ss with fast passives at 0 °C and ff with slow passives at 85 °C. The process crossings of the NMOS against the PMOS devices (sf and fs) are not corners of the specification and run with typical passives. The specification fixes the supply at 1.2 V, so no low-supply point is a corner, and the runs at 1.14 V and 1.26 V at the fast, hot point are informative only. The table is that command's output (build/fvf/crossings.md), and the whole run of 312 testbenches took 44 s on three workers.
 
 .. list-table::
    :header-rows: 1
@@ -513,6 +518,8 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
      - Supply (µA)
      - Span (mV)
      - v(vcm) (V)
+     - ibias (V)
+     - Power-up (mV)
      - Out of saturation
    * - slow 0 °C
      - 0.933
@@ -522,6 +529,8 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
      - 531
      - 359
      - 0.318
+     - 0.540
+     - 5·10⁻⁵
      - none
    * - fast 85 °C
      - 0.928
@@ -531,6 +540,8 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
      - 520
      - 308
      - 0.480
+     - 0.434
+     - 3·10⁻⁵
      - none
    * - slow_fast_passives 0 °C
      - 0.933
@@ -540,15 +551,8 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
      - 531
      - 359
      - 0.318
-     - none
-   * - slow_fast_passives 85 °C
-     - 0.931
-     - 32.8
-     - 300
-     - 5.80
-     - 509
-     - 373
-     - 0.332
+     - 0.540
+     - 5·10⁻⁵
      - none
    * - fast_slow_passives 0 °C
      - 0.932
@@ -558,33 +562,19 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
      - 539
      - 389
      - 0.453
-     - none
-   * - fast_slow_passives 85 °C
-     - 0.928
-     - 31.2
-     - 255
-     - 5.83
-     - 520
-     - 308
-     - 0.480
+     - 0.440
+     - 4·10⁻⁵
      - none
    * - sf 0 °C
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - -
-     - no operating point (see below)
-   * - sf 85 °C
-     - 0.929
-     - 31.5
-     - 273
-     - 5.85
-     - 516
-     - 349
-     - 0.446
+     - 0.933
+     - 26.6
+     - 330
+     - 4.77
+     - 536
+     - 382
+     - 0.422
+     - 0.514
+     - 4·10⁻⁵
      - none
    * - fs 0 °C
      - 0.933
@@ -594,6 +584,41 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
      - 533
      - 375
      - 0.349
+     - 0.464
+     - 3·10⁻⁵
+     - none
+   * - slow_fast_passives 85 °C
+     - 0.930
+     - 32.8
+     - 300
+     - 5.80
+     - 509
+     - 373
+     - 0.332
+     - 0.536
+     - 4·10⁻⁵
+     - none
+   * - fast_slow_passives 85 °C
+     - 0.928
+     - 31.2
+     - 255
+     - 5.83
+     - 520
+     - 308
+     - 0.480
+     - 0.434
+     - 4·10⁻⁵
+     - none
+   * - sf 85 °C
+     - 0.929
+     - 31.5
+     - 273
+     - 5.85
+     - 516
+     - 349
+     - 0.446
+     - 0.510
+     - 4·10⁻⁵
      - none
    * - fs 85 °C
      - 0.930
@@ -603,6 +628,8 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
      - 512
      - 395
      - 0.367
+     - 0.459
+     - 4·10⁻⁵
      - none
    * - fast 85 °C, 1.14 V
      - 0.927
@@ -612,6 +639,8 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
      - 490
      - 290
      - 0.423
+     - 0.434
+     - 3·10⁻⁵
      - none
    * - fast 85 °C, 1.26 V
      - 0.929
@@ -621,16 +650,16 @@ The crossings were also run once outside CI on the sized design point. ``gimfo c
      - 550
      - 325
      - 0.537
+     - 0.434
+     - 3·10⁻⁵
      - none
 
-No binding row is missed at any point that ran, and the peaking stays below 0.08 dB. v(vcm) follows the supply one to one, so at 1.26 V it reaches 0.537 V. Over the 30 samples at the slow corner with fast passives at 85 °C the span fell to 352 mV at least (mean 377 mV, sigma 14 mV), the supply current rose to 515 µA at most, and v(vcm) lay between 0.315 V and 0.345 V (sigma 7.7 mV). At the fast corner with slow passives at 85 °C the span fell to 278 mV (mean 306 mV, sigma 16 mV), the supply current rose to 527 µA and v(vcm) lay between 0.465 V and 0.494 V (sigma 7.9 mV).
-
-At sf 0 °C the non-physical operating point has the bias-filter node ibf near −9.7·10^15 V and ibias at −6.8 V. M4 and every sink are off, v(vcm) and x are at 0 V, and 2 mA flow through M2 into the load. The same deck settles to the working point (v(vcm) 0.422 V, 536 µA) when RF is replaced by an ideal resistor, and so does the noise_bias testbench, whose ibias comes from a PMOS mirror device instead of the ideal 20 µA source. The state therefore comes from ngspice's first Newton steps driving the bias node through the rppd model (r3_cmc, which warns that V(i2,c) exceeds its vmax) and the relative tolerance accepting the result, not from a second state of the circuit. It stands in signoff/pending as gimfo:review:fvf_bias_op, and tests/test_check.py holds it as an expected failure beside the same check at typical, which passes.
+No binding row is missed at any point, and the peaking stays below 0.08 dB. Every testbench reached its working point from zero, sf 0 °C included, where ibias lies at 0.514 V and the power-up testbench lands within 4·10⁻⁵ mV of the operating point. v(vcm) follows the supply one to one, so at 1.26 V it reaches 0.537 V. Over the 30 samples at ss with fast passives at 0 °C the span fell to 339 mV at least (mean 362 mV, sigma 15 mV), the supply current rose to 537 µA at most, and v(vcm) lay between 0.299 V and 0.331 V (sigma 8.2 mV). At ff with slow passives at 85 °C the span fell to 278 mV (mean 306 mV, sigma 16 mV), the supply current rose to 527 µA and v(vcm) lay between 0.465 V and 0.494 V (sigma 7.9 mV). The run with 300 samples is in doc/check.rst, section Window under mismatch.
 
 Faults
 ------
 
-Six planted faults are part of the sign-off configuration. Each is a patch that sign-off applies to a copy of the project before it builds the design point, netlist and layout again, or before it runs the test that must catch it.
+Seven planted faults are part of the sign-off configuration. Each is a patch that sign-off applies to a copy of the project before it builds the design point, netlist and layout again, or before it runs the test that must catch it.
 
 .. list-table::
    :header-rows: 1
@@ -656,3 +685,6 @@ Six planted faults are part of the sign-off configuration. Each is a patch that 
    * - gmb_dropped
      - g_mb dropped from the follower gain of the equation layer
      - tests/test_equations.py, whose lesson gain of 0.8414 comes out as 0.994
+   * - bias_never_rises
+     - the bias current of the power-up testbench held at zero in both transients
+     - spec:powerup_bias, as the cell stays far from the operating point that the testbench's dc values give

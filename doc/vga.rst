@@ -281,7 +281,7 @@ Over the corners the first step moves with g_m·R (the pair's 1/g_m is 97 % of t
 Testbenches
 -----------
 
-Every deck has a title line and ``.param vicm``, takes its supply from the parameter vdd, and prints each figure as ``name = number``. Sign-off supplies the models, the temperature and the cells, with the buffer extracted from its layout. The buffers take 20 µA into ibias from ideal sources and drive 2 kΩ ∥ 1 pF (2 kΩ in vga_op and vga_startup). The first buffer's vcm port feeds the VGA's vcm input. The gain code comes from ideal sources on g0 and g1, and the decks step it with ``alter``. The decks solve their operating point from zero, without ``.nodeset`` on the buffers' nodes. With the buffer's diode reference the operating point of each deck without a nodeset equals the one with the earlier nodeset within 0.3 mV on v(vcm) and the outputs at every locked corner at 0, 27 and 85 °C, and a supply ramp of the start-up deck ends at the same point (a scratch study of all five decks, 150 runs). Only vga_startup keeps a nodeset on the reference node pb of its first copy, because the beta multiplier also has a zero-current state.
+Every deck has a title line and ``.param vicm``, takes its supply from the parameter vdd, and prints each figure as ``name = number``. Sign-off supplies the models, the temperature and the cells, with the buffer extracted from its layout. The buffers take 20 µA into ibias from ideal sources and drive 2 kΩ ∥ 1 pF (2 kΩ in vga_op and vga_startup). The first buffer's vcm port feeds the VGA's vcm input. The gain code comes from ideal sources on g0 and g1, and the decks step it with ``alter``. The decks solve their operating point from zero with ``.option noopiter`` and no ``.nodeset``, as the buffer's testbenches do (doc/check.rst, section Start from zero). All five decks were run once outside CI at the 15 corner points of the check and the 12 crossing points of ``gimfo check fvf --crossings`` in three ways: with the option and vga_startup's earlier nodeset on the reference node pb, without the option, and with the option and without that nodeset. Every run reached its operating point, and the three agreed on every figure within 0.01 % except the nanovolt ringing figures of vga_cm_step and release_us of vga_startup, which moved by at most 0.04 µs. The start-up testbench's operating current idd_op_ua was the same with and without the nodeset at all 27 points, so vga_startup carries no nodeset. Its copy b still starts from the zero-current state through ``.ic``, because that state is what it tests.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +303,7 @@ Every deck has a title line and ``.param vicm``, takes its supply from the param
      - range_mv, the smaller excursion of either buffer output at the edges of the contiguous range around the quiescent point where d(v(bufp) − v(bufn))/dv_in stays at 90 % of its quiescent value or more; vga_range_mv applies the same rule at outp and outn
    * - vga_startup.sp
      - two copies in one transient of 200 µs: copy a with all supplies ramped from 0 V over 100 µs, copy b at full supply with ``.ic`` holding pb at vdd and nb at 0 V
-     - ramp_pct and release_pct (VGA current over 190 µs to 200 µs against the operating point found with a nodeset), ramp_us (time after the ramp ends that copy a was last more than 5 % off), release_us
+     - ramp_pct and release_pct (VGA current over 190 µs to 200 µs against the operating point), ramp_us (time after the ramp ends that copy a was last more than 5 % off), release_us
 
 Each deck also runs as it stands in this folder at typical, 27 °C, with the kit's .spiceinit beside it. ``signoff run signoff/vga.toml`` runs every deck at the five locked corners at 0 °C and 85 °C with the extracted buffer. The locked rows come from signoff/vga.limits.toml, and the project's own rows, with their limits, stand in signoff/vga.toml.
 

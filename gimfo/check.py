@@ -12,7 +12,7 @@ from gimfo.benches import BENCHES, bias_ua, text_ua
 from gimfo.design import load_fvf
 from gimfo.progress import pool_map
 from gimfo.render import fvf_text
-from gimfo.spice import SpiceError, bench_deck, run_deck
+from gimfo.spice import START, SpiceError, bench_deck, run_deck
 
 TOLERANCE = 0.15
 PHASE_MARGIN_GOAL = 60.0
@@ -78,6 +78,7 @@ def saturation_deck(design, netlist):
     instance of the design."""
     lines = [
         "* gimfo_fvf saturation margins",
+        START,
         f".param ibias_ref = {text_ua(bias_ua())}u",
         "vdd vdd 0 {vdd}",
         "iref vdd ib {ibias_ref}",
@@ -593,6 +594,11 @@ def check_sky130_follower(folder, report=print):
     return figures
 
 
+# where v(vcm) is least and greatest, the two ends of its window
+WINDOW_ENDS = (fvf.Point("slow_fast_passives", "ss", "bcs", "bcs", 0.0),
+               fvf.Point("fast_slow_passives", "ff", "wcs", "wcs", 85.0))
+
+
 def crossing_points():
     """The points that the specification's ranges allow beside its corners, for runs outside CI."""
     grid = [fvf.Point("slow", "ss", "wcs", "wcs", 0.0), fvf.Point("fast", "ff", "bcs", "bcs", 85.0)]
@@ -606,8 +612,8 @@ def crossing_points():
 
 
 def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, report=print, seed=1):
-    """The corner benches at the crossing points and mismatch samples at both passive crossings at 85 degC,
-    each figure held against its row's limit."""
+    """The corner benches at the crossing points and mismatch samples at both ends of the v(vcm) window, each
+    figure held against its row's limit."""
     seeds = seeds_of(samples, seed)
     workers = workers_of(workers)
     spec, design, build, netlist, probe = inputs(design_path, spec_path, build)
@@ -615,23 +621,24 @@ def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, repor
     folder = build / "crossings"
     points, _, runs = simulate(design, netlist, probe, crossing_points(), (), folder, workers, report)
     spread = {}
-    for corner in (fvf.Point("slow_fast_passives", "ss", "bcs", "bcs", 85.0),
-                   fvf.Point("fast_slow_passives", "ff", "wcs", "wcs", 85.0)):
+    for corner in WINDOW_ENDS:
         _, sampled, count = simulate(design, netlist, probe, (), seeds,
-                                     folder / f"samples_{corner.corner}", workers, report, corner)
+                                     folder / f"samples_{corner.corner}_{corner.temp:g}", workers, report, corner)
         spread[corner.label] = statistics(sampled)
-        spread[corner.label]["op.idd_ua"] = {
-            "mean": float(np.mean([f["op.idd_ua"] for f in sampled.values()])),
-            "sigma": float(np.std([f["op.idd_ua"] for f in sampled.values()], ddof=1)),
-            "worst": float(max(f["op.idd_ua"] for f in sampled.values())),
-            "worst_sample": max(sampled, key=lambda seed: sampled[seed]["op.idd_ua"]),
-        }
+        for figure, pick in (("op.idd_ua", max), ("op.vcm", min), ("op.vcm", max)):
+            series = {sample: figures[figure] for sample, figures in sampled.items()}
+            worst = pick(series, key=series.get)
+            name = figure if figure != "op.vcm" else f"op.vcm ({'least' if pick is min else 'greatest'})"
+            spread[corner.label][name] = {"mean": float(np.mean(list(series.values()))),
+                                          "sigma": float(np.std(list(series.values()), ddof=1)),
+                                          "worst": float(series[worst]), "worst_sample": worst}
         runs += count
 
     lines = [f"# gimfo_fvf at the crossing points", "", f"{runs} ngspice runs of the schematic of {design_path}.", "",
              "| Point | " + " | ".join(row.name for row in spec.rows.values() if row.samples is None
-                                     and not row.figure.endswith(".area_um2")) + " | Out of saturation |",
-             "|---" * (2 + sum(1 for row in spec.rows.values() if row.samples is None
+                                     and not row.figure.endswith(".area_um2")) +
+             " | ibias, ibf (V) | Power-up (mV) | Out of saturation |",
+             "|---" * (4 + sum(1 for row in spec.rows.values() if row.samples is None
                                 and not row.figure.endswith(".area_um2"))) + "|"]
     misses = []
     for point, figures in points.items():
@@ -646,7 +653,9 @@ def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, repor
                 misses.append(f"{row.name} at {point.label}: {value:.4g}")
         low = [f"{name.split('.')[1]} {value * 1e3:.0f} mV" for name, value in sorted(figures.items())
                if name.startswith("saturation.") and value < 0]
-        lines.append(f"| {point.label} | " + " | ".join(cells) + f" | {', '.join(low) or 'none'} |")
+        bias = f"{figures['op.bias_v']:.4g}, {figures['op.bias_filter_v']:.4g}"
+        powerup = max(figures[f"powerup.{name}"] for name in ("bias_mv", "x_mv", "vcm_mv"))
+        lines.append(f"| {point.label} | " + " | ".join(cells) + f" | {bias} | {powerup:.2g} | {', '.join(low) or 'none'} |")
     lines += ["", "| Samples | Figure | Mean | Sigma | Worst | Sample |", "|---|---|---|---|---|---|"]
     for label, stats in spread.items():
         for figure, entry in stats.items():

@@ -299,6 +299,7 @@ def corner_plot(row, check, extracted, folder):
 
 
 SWEEP_DECK = """* gimfo_fvf gain and input-referred noise against frequency
+.option noopiter
 .param ibias_ref = {ibias}u
 vdd vdd 0 1.2
 iref vdd ib {{ibias_ref}}

@@ -48,7 +48,7 @@ def points(spec, temps):
 
 # bench: figures that it prints
 BENCH_FIGURES = {
-    "op": ("idd_ua", "vout", "vcm", "level_shift_mv", "vsd1_mv"),
+    "op": ("idd_ua", "vout", "vcm", "level_shift_mv", "vsd1_mv", "bias_v", "bias_filter_v", "x_v"),
     "ac": ("gain", "bw_mhz", "peaking_db"),
     "ac_source": ("gain", "bw_mhz", "peaking_db"),
     "rout": ("rout_1meg",),
@@ -57,6 +57,7 @@ BENCH_FIGURES = {
     "span": ("span_mv", "span_below_mv", "span_above_mv"),
     "psrr": ("psrr_10meg_db",),
     "stb": ("pm_deg", "ugf_mhz"),
+    "powerup": ("bias_mv", "x_mv", "vcm_mv"),
 }
 SAMPLE_BENCHES = ("op", "ac", "span")
 # the figures whose spread over mismatch samples the sizing predicts

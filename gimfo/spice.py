@@ -7,6 +7,11 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 
 
+# every deck of the project solves its operating point by gmin stepping from zero, because a
+# bare newton run from zero can land on a root of the device models far outside their range
+START = ".option noopiter"
+
+
 class SpiceError(Exception):
     pass
 

@@ -11,6 +11,7 @@ from gimfo.spec import load_spec
 from gimfo.spice import run_deck
 
 DECK = """* gimfo_fvf replica reference
+.option noopiter
 .param vdd = {vdd}
 {lines}
 .include {netlist}

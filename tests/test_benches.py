@@ -79,6 +79,9 @@ def test_operating_point(tmp_path):
     assert figures["vcm"] == pytest.approx(0.2, abs=1e-4)
     assert figures["level_shift_mv"] == pytest.approx(500, abs=0.1)
     assert figures["vsd1_mv"] == pytest.approx(300, abs=0.1)
+    assert figures["bias_v"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["bias_filter_v"] == pytest.approx(0.1, abs=1e-4)
+    assert figures["x_v"] == pytest.approx(0.4, abs=1e-4)
 
 
 def test_benches_start_with_a_title_and_take_the_supply_parameter():

@@ -440,33 +440,3 @@ def test_sample_lines_of_a_crossing():
     lines = check.sample_lines(7, fvf.Point("x", "ss", "bcs", "bcs", 85.0))
     assert lines == [".lib cornerMOSlv.lib mos_ss_mismatch", ".lib cornerRES.lib res_bcs_mismatch",
                      ".lib cornerCAP.lib cap_bcs_mismatch", ".temp 85", ".options seed=7"]
-
-
-# the operating point from zero at the process crossings
-
-SIZED = ROOT / "build" / "fvf" / "gimfo_fvf.spice"
-
-
-def operating_point(tmp_path, point):
-    assert SIZED.exists(), f"{SIZED} is missing, written by `make`"
-    deck = bench_deck(ROOT / "benches" / "fvf_op.sp", [SIZED], vdd=1.2, lines=check.corner_lines(point))
-    deck = deck.replace(".endc", 'let ibf = v(xdut.ibf)\necho "ibf = $&ibf"\n.endc', 1)
-    return run_deck(deck, tmp_path, kit="ihp-sg13g2")
-
-
-def test_operating_point_from_zero_at_typical(tmp_path):
-    figures = operating_point(tmp_path, fvf.Point("typ", "tt", "typ", "typ", 27.0))
-    assert 0.3 < figures["ibf"] < 0.7
-    assert 0.28 <= figures["vcm"] <= 0.54
-
-
-@pytest.mark.xfail(strict=True, reason="ngspice settles into a non-physical bias point at sf 0 degC, listed in "
-                                       "signoff/pending as gimfo:review:fvf_bias_op")
-def test_operating_point_from_zero_at_sf_cold(tmp_path):
-    figures = operating_point(tmp_path, fvf.Point("sf", "sf", "typ", "typ", 0.0))
-    assert 0.3 < figures["ibf"] < 0.7
-    assert 0.28 <= figures["vcm"] <= 0.54
-
-
-def test_pending_row_for_the_bias_point_at_sf_cold():
-    assert "gimfo:review:fvf_bias_op" in pending_rows()

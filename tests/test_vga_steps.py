@@ -52,7 +52,7 @@ def small_signal(design, code, vicm, folder):
              "gds_sink": total("mkp", "sink", "nmos", "gds"), "gds_tail": total("mta", "tail", "pmos", "gds")}
     names.update({f"g_{switch}": f"@n.xvga.x{switch}.nsg13_lv_pmos[gds]" for switch in SWITCHES})
     body = f"""
-.nodeset v(vcm)=0.35 v(outp)=0.35 v(outn)=0.35
+.option noopiter
 vdd vdd 0 {{vdd}}
 vg0 g0 0 {1.2 if code & 1 else 0}
 vg1 g1 0 {1.2 if code & 2 else 0}

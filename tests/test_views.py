@@ -167,8 +167,10 @@ def transistor_deck(bench):
 
 def model_deck(views, bench):
     deck = bench_deck(BENCHES / f"fvf_{bench}.sp", [views / "gimfo_fvf_va.spice"], vdd=TYPICAL.vdd)
-    # the model has no node x, so the op bench's V_SD1 lines are left out
-    return "\n".join(line for line in deck.splitlines() if "vsd1" not in line) + "\n"
+    # the model has no inner nodes, so the op bench's figures of x and ibf are left out
+    inner = {match.group(1) for match in re.finditer(r"^let (\w+) = .*xdut\.", deck, flags=re.M)}
+    return "\n".join(line for line in deck.splitlines()
+                     if "xdut." not in line and not any(f"$&{name}" in line for name in inner)) + "\n"
 
 
 def with_response(deck):

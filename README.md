@@ -7,7 +7,7 @@ On a fresh machine:
     make
     make test
 
-`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, sizes gimfo_fvf from specs/vga_buffer.toml, renders its netlist, draws its layout, measures two kit rules on it with the project's own script and checks the sizing's predictions against simulation of the schematic. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
+`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, sizes gimfo_fvf from specs/vga_buffer.toml, renders its netlist, draws its layout, measures two kit rules on it with the project's own script, checks the dummies and the common-centroid mirror of its NMOS row with a second own script, and checks the sizing's predictions against simulation of the schematic and its predicted area against the drawn layout. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
 
 The sign-off step is
 
@@ -17,7 +17,7 @@ and for the VGA
 
     signoff run signoff/vga.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds rows of the project's own: noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source, span_below and span_above, which hold the span with the input 30 mV off v(vcm), vcm_floor and vcm_ceiling, which hold v(vcm) between 0.28 V and 0.54 V, and the stretch row thd.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints. signoff/fvf.toml includes the locked limits in signoff/fvf.limits.toml and adds rows of the project's own: noise_real_bias and peaking_source, which drive the buffer from a real bias mirror and from a 1 kΩ source, span_below and span_above, which hold the span with the input 30 mV off v(vcm), vcm_floor and vcm_ceiling, which hold v(vcm) between 0.28 V and 0.54 V, vcm_floor_mismatch and vcm_ceiling_mismatch, which hold the same ends over 30 mismatch samples where v(vcm) is least and greatest, powerup_bias, powerup_x and powerup_vcm, which hold that the cell reaches its operating point by itself when its supply and bias current ramp from zero, and the stretch row thd.
 
 ## Time and disk
 
@@ -45,7 +45,7 @@ Before the run folders of the tables were removed once their tables were read ba
 | KLayout 0.30 | the kit's SG13_dev PCells, stage one of `gimfo layout` |
 | xschem 3.4 | the symbol's test |
 | OpenVAF | compiles the Verilog-A model |
-| a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3) | the own rule measurement |
+| a Python with the klayout module in $PYTHON_EXE (default /opt/eda/bin/python3) | the own rule measurement and the structure check |
 | signoff | DRC, LVS, extraction and the testbenches on the extracted netlist against the locked limits |
 
 signoff is installed on the machine and is not part of this repository. It runs KLayout, Magic and Netgen for DRC, LVS and extraction. With PDK_ROOT set to a folder that holds no ihp-sg13g2 kit, `make test` stops at once with a message that names PDK_ROOT.
@@ -55,14 +55,14 @@ signoff is installed on the machine and is not part of this repository. It runs 
 | Command | Writes |
 |---|---|
 | `gimfo lut [--device ...] [--L ...] [--corners ...] [--temps ...] [--out DIR] [--jobs N] [--plot]` | build/lut/DEVICE/L_CORNER_TEMP.npz, and with --plot build/lut/plots/*.png (doc/tables.rst). Each run has a folder under build/lut/runs/, removed once its table is read back whole and kept, with its deck and log, where a run fails |
-| `gimfo size fvf [--spec FILE] [--minimise noise\|current\|area]` | build/fvf/design.toml, build/fvf/prediction.json, build/fvf/gimfo_fvf.spice, build/fvf/gimfo_fvf_probe.spice and the passives' runs in build/fvf/passives/ (doc/sizing.rst) |
+| `gimfo size fvf [--spec FILE] [--minimise noise\|current\|area]` | build/fvf/design.toml, build/fvf/prediction.json (with the predicted box of the layout), build/fvf/gimfo_fvf.spice, build/fvf/gimfo_fvf_probe.spice and the passives' runs in build/fvf/passives/ (doc/sizing.rst) |
 | `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice and its probe variant build/fvf/gimfo_fvf_probe.spice from build/fvf/design.toml through gimfo/templates/fvf.spice.j2 |
 | `gimfo layout fvf [--design FILE]` | build/fvf/devices.json (the PCell request), build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
-| `gimfo check fvf [--design FILE] [--samples N] [--seed S] [--jobs N]` | build/fvf/check.json and build/fvf/check.md, one folder a run under build/fvf/check/, with the mismatch samples at seeds S to S + N − 1 (doc/check.rst) |
-| `gimfo check fvf --crossings` | build/fvf/crossings.md, the corner testbenches at the crossing points and mismatch samples at both passive crossings at 85 °C, run outside CI (doc/fvf.rst, section Corners and crossings) |
+| `gimfo check fvf [--design FILE] [--samples N] [--seed S] [--jobs N]` | build/fvf/check.json and build/fvf/check.md, one folder a run under build/fvf/check/, with the mismatch samples at seeds S to S + N − 1; the area row reads build/fvf/gimfo_fvf.gds (doc/check.rst) |
+| `gimfo check fvf --crossings` | build/fvf/crossings.md, the corner testbenches and the power-up testbench at the crossing points, and mismatch samples at both ends of the v(vcm) window (ss with fast passives at 0 °C, ff with slow passives at 85 °C), run outside CI (doc/fvf.rst, section Corners and crossings) |
 | `gimfo check sky130-follower` | build/sky130_follower/, the lesson's follower on sky130A, printed beside the lesson's figures |
 | `make build` | the design point, the netlist and the layout |
-| `make rules` | build/fvf/rules.txt, the project's own LU.b and wide-metal measurement of the layout (doc/rules.rst), also run by `make` |
+| `make rules` | build/fvf/rules.txt, the project's own LU.b and wide-metal measurement of the layout, and build/fvf/structure.txt, its structure check (doc/rules.rst), also run by `make` |
 | `gimfo views fvf` | build/views/fvf/: the xschem symbol, the LEF abstract, the Verilog-A model, its OSDI compiled by OpenVAF and a wrapper subcircuit, held equal to the committed views/fvf/ by sign-off (doc/views.rst) |
 | `gimfo datasheet fvf` | build/fvf/datasheet.md and its plots in build/fvf/datasheet_fvf/, after `signoff run` (a copy is doc/datasheet_fvf.md) |
 | `gimfo render vga [--design FILE]` | build/vga/gimfo_vga.spice from specs/vga_start.toml through gimfo/templates/vga.spice.j2 |
@@ -71,7 +71,7 @@ signoff is installed on the machine and is not part of this repository. It runs 
 
 `make clean` removes build/ and everything in it. The virtual environment .venv stays.
 
-A design point that can't be read, lacks a key or holds a value that can't be drawn stops every command that reads it with one line that names the file, the key and the reason, and exit status 2. A specification, a sign-off report or a command-line option that can't be used stops the same way, before any simulation starts. The keys of a design point and their bounds are listed in doc/fvf.rst, section Design point. `gimfo --help` and the help of each command list every option with its default, and `gimfo --version` prints the version.
+A design point that can't be read, lacks a key or holds a value that can't be drawn stops every command that reads it with one line that names the file, the key and the reason, and exit status 2. A specification, a sign-off report or a command-line option that can't be used stops the same way, before any simulation starts. A design point whose ibias_ua is not the bias current of the testbenches (`.param ibias_ref` in benches/fvf_*.sp), or testbenches that disagree on it, stop the same way. The keys of a design point and their bounds are listed in doc/fvf.rst, section Design point. `gimfo --help` and the help of each command list every option with its default, and `gimfo --version` prints the version.
 
 The long steps (`gimfo lut`, the screening of `gimfo size fvf` and `gimfo check fvf`) print the runs done of the runs total on stderr while they work. Nothing of it goes into the files they write.
 
@@ -83,12 +83,12 @@ The design point is written by `gimfo size fvf` from the specification and the d
 |---|---|
 | gimfo/ | the Python package: device tables (lut.py, tables.py), equation layer (equations.py), the buffer's operating point and predictions (fvf.py), the sizing search (size.py) and the check (check.py) |
 | gimfo/templates/ | the Jinja2 netlist template |
-| gimfo/layout/ | the PCell script and the gdstk assembly |
-| benches/ | ngspice testbenches shared by sign-off and the project's own runs |
+| gimfo/layout/ | the PCell script, the gdstk assembly and the area prediction without KLayout (predict.py) |
+| benches/ | ngspice testbenches shared by sign-off and the project's own runs; their `.param ibias_ref` is the block's bias current |
 | specs/ | the specifications of the buffer and the VGA, and the VGA's starting design point |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the block description and the design review |
-| gimfo/rules/ | the own rule measurement, a KLayout Python script run with $PYTHON_EXE |
+| gimfo/rules/ | the own rule measurement and the structure check, KLayout Python scripts run with $PYTHON_EXE |
 | gimfo/views/ | the symbol, LEF and Verilog-A writers |
 | views/ | the committed views of each block |
 | benchmarks/ | timing scripts that are run by hand, outside the tests |
