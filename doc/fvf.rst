@@ -397,7 +397,7 @@ Span is measured about the quiescent point, not about the point of greatest slop
 Figures
 -------
 
-The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row of the sized design over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``gimfo check fvf`` (doc/check.rst). The extracted figures come from ``signoff run signoff/fvf.toml`` after ``make build``, which ended in SIGNOFF PASS with the five faults included. The predictions of the sizing step for the same rows are in doc/sizing.rst and doc/check.rst.
+The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row of the sized design over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``gimfo check fvf`` (doc/check.rst). The extracted figures come from ``signoff run signoff/fvf.toml`` after ``make build``, which ended in SIGNOFF PASS with the seven faults included. The mismatch rows of the window take 30 samples on the extracted netlist and, on the schematic, the 30 samples of ``gimfo check fvf --crossings`` at the same points (section Corners and crossings). The predictions of the sizing step for the same rows are in doc/sizing.rst and doc/check.rst.
 
 .. list-table::
    :header-rows: 1
@@ -482,6 +482,31 @@ The limits of every row are those of the specification, locked in signoff/fvf.li
      - fast_slow_passives, 85 °C
      - 0.480 V
      - fast_slow_passives, 85 °C
+   * - powerup_bias (own row)
+     - 4.9·10⁻⁵ mV
+     - slow, 0 °C
+     - 4.4·10⁻⁵ mV
+     - slow_fast_passives, 0 °C
+   * - powerup_x (own row)
+     - 5.0·10⁻⁵ mV
+     - typ, 85 °C
+     - 4.6·10⁻⁵ mV
+     - fast, 0 °C
+   * - powerup_vcm (own row)
+     - 4.6·10⁻⁵ mV
+     - typ, 85 °C
+     - 4.8·10⁻⁵ mV
+     - fast, 85 °C
+   * - vcm_floor_mismatch (own row)
+     - 0.299 V
+     - slow_fast_passives, 0 °C, seed 8
+     - 0.306 V
+     - slow_fast_passives, 0 °C, sample 21
+   * - vcm_ceiling_mismatch (own row)
+     - 0.494 V
+     - fast_slow_passives, 85 °C, seed 11
+     - 0.495 V
+     - fast_slow_passives, 85 °C, sample 4
    * - level-shift sigma (stretch)
      - 1.48 mV
      - 30 samples
@@ -493,8 +518,8 @@ The limits of every row are those of the specification, locked in signoff/fvf.li
      - 21.7 dB
      - fast_slow_passives, 85 °C
    * - area (stretch)
-     -
-     -
+     - 1737 µm² predicted
+     - floorplan of the design point
      - 1737 µm²
      - bounding box
 

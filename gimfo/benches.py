@@ -1,10 +1,4 @@
-"""The testbenches of gimfo_fvf and the one bias current that they run.
-
-Sign-off simulates the bench decks as they are committed, so their
-``.param ibias_ref`` is the project's bias current: the sizing sizes at it, the
-check's and the datasheet's own decks run at it, and a design point at another
-current is refused.
-"""
+# sign-off simulates the decks as committed, so their .param ibias_ref is the block's bias current
 import math
 import re
 from pathlib import Path

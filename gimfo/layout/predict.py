@@ -1,12 +1,5 @@
-"""The drawn box of gimfo_fvf predicted from its design point without KLayout.
-
-Each PCell that the layout asks KLayout for (gimfo.layout.requests) is modelled here by the boxes that the
-kit's PCell code (libs.tech/klayout/python/sg13g2_pycell_lib/ihp/*_code.py) draws on the layers the floorplan
-reads, with the kit's technology parameters. The layout's own floorplan and outline
-(gimfo.layout.assemble.floorplan) then run over these models as they run over the cells KLayout draws, so the
-predicted box is the drawn one wherever the models hold, which tests/test_layout.py checks against KLayout.
-"""
-
+# each pcell is modelled by the boxes that the kit's pcell code draws on the layers the floorplan
+# reads, so the floorplan runs over these models as over the cells that klayout draws
 import math
 import re
 

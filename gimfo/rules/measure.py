@@ -199,6 +199,10 @@ def main(argv=None):
         for layer, box in violations:
             print(f"{rule}  {layer}  {microns(box, dbu)}")
         count += len(violations)
+    return verdict(results, count)
+
+
+def verdict(results, count):
     for rule, _, worst in results:
         print(f"{rule}  worst  {worst}")
     print(f"FAIL  {count} violation{'s' if count > 1 else ''}" if count else "PASS")

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gimfo import kit
-from gimfo.rules.measure import MeasureError, layer_map, microns, read_top
+from gimfo.rules.measure import MeasureError, layer_map, microns, read_top, verdict
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
@@ -382,10 +382,7 @@ def main(argv=None):
         for what, box, detail in violations:
             print(f"{rule}  {what}  {microns(box, dbu)}  {detail}")
         count += len(violations)
-    for rule, _, worst in results:
-        print(f"{rule}  worst  {worst}")
-    print(f"FAIL  {count} violation{'s' if count > 1 else ''}" if count else "PASS")
-    return 1 if count else 0
+    return verdict(results, count)
 
 
 if __name__ == "__main__":
