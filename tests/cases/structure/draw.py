@@ -121,7 +121,8 @@ CASES = {
 NETLIST = """* {name}: the mirror of tests/cases/structure/cc_exact.gds2
 .subckt cc_exact vdd vss out ibias vcm
 {m3}
-XM4 ibias ibias vss vss sg13_lv_nmos w=1u l=0.2u ng=1 m=2
+XM4_1 ibias ibias vss vss sg13_lv_nmos w=1u l=0.2u ng=1
+XM4_2 ibias ibias vss vss sg13_lv_nmos w=1u l=0.2u ng=1
 XM2 out x vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1
 XRF ibias ibf vss rppd w=0.5u l=0.3u b=0
 .ends cc_exact
