@@ -89,6 +89,9 @@ def whole(path, where, value):
     return value
 
 
+CORNER_POINT = re.compile(r"(\S+) temp=(\S+?)(?: sample (\d+))?")
+
+
 def extracted_values(path):
     """Each row's extracted figure at each corner point, from sign-off's values.csv."""
     path = Path(path)
@@ -106,12 +109,14 @@ def extracted_values(path):
             continue
         try:
             value = float(record["value"])
-            corner, temp = where.split(" temp=")
+            corner, temp, sample = CORNER_POINT.fullmatch(where).groups()
             temp = float(temp)
-        except (KeyError, TypeError, ValueError):
+        except (KeyError, TypeError, ValueError, AttributeError):
             raise DatasheetError(f"{path}: row {record.get('row')}: garbled value {record.get('value')!r} "
                                  f"at {where!r}") from None
-        values.setdefault(record["row"], {})[(corner, temp)] = value
+        # a mismatch sample at a corner is judged from the report's item, not plotted per point
+        if sample is None:
+            values.setdefault(record["row"], {})[(corner, temp)] = value
     return values
 
 

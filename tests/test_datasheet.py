@@ -334,3 +334,25 @@ def test_garbled_corner_in_the_values(tree):
     path = report / "spec" / "values.csv"
     path.write_text(path.read_text().replace(" temp=85", " temp=hot", 1))
     assert "values.csv: row gain: garbled value '0.929605' at 'typ temp=hot'" in gather_stop(tree)
+
+
+def sampled_at_a_corner(path, label):
+    rows = [f"vcm_floor_mismatch,slow_fast_passives temp=0 sample {label},0.3{k}1,V,layout" for k in range(3)]
+    path.write_text(path.read_text().rstrip("\n") + "\n" + "\n".join(rows) + "\n")
+
+
+def test_samples_at_a_corner_are_no_corner_points(tree):
+    _, build, report = tree
+    path = report / "spec" / "values.csv"
+    sampled_at_a_corner(path, "1")
+    values = datasheet.extracted_values(path)
+    assert "vcm_floor_mismatch" not in values
+    assert values["gain"][("typ", 85.0)] == pytest.approx(0.929605)
+
+
+def test_garbled_sample_at_a_corner(tree):
+    _, _, report = tree
+    sampled_at_a_corner(report / "spec" / "values.csv", "one")
+    assert "values.csv: row vcm_floor_mismatch: garbled value '0.301' at 'slow_fast_passives temp=0 sample one'" \
+        in gather_stop(tree)
+
