@@ -21,7 +21,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Time and disk
 
-Measured on a machine with 8 cores, one run each, at the commit that added this table. On 2 cores the ngspice steps take about four times as long, and the whole of .ci/run from a clean clone took 1152 s there at the commit that added the buffer's diode reference (tables 47 s, sizing search 24 s, check 29 s, `make test` 196 s, and both sign-off runs most of the rest).
+Measured on a machine with 8 cores, one run each, at the commit that added this table. On 2 cores the ngspice steps take about four times as long, and the whole of .ci/run from a clean clone took 1294 s there (taskset on two cores) at the commit that added the power-up testbench and the structure check (tables 43 s, check 50 s, `make test` 197 s, `signoff run signoff/fvf.toml` 488 s of which its faults took 213 s, `signoff run signoff/vga.toml` 482 s).
 
 | Step | Time | Disk afterwards |
 |---|---|---|

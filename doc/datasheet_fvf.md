@@ -34,15 +34,15 @@ Each figure is the worst over the corners of the specification at 0 °C and 85 �
 | vcm_ceiling | ≤ 0.54 V | 0.4641 (fast 85 degC) | 0.48 (fast_slow_passives 85 degC) | 0.4796 (fast_slow_passives temp=85) | pass |
 | gain_mismatch | ≥ 0.9 V/V | 0.9328 (30 samples) | 0.9274 (sample 25, the worst of 30) | 0.9301 (typ sample 1, the worst of 30) | pass |
 | span_mismatch | ≥ 200 mV | 355.7 (30 samples) | 366.1 (sample 11, the worst of 30) | 348.1 (typ sample 1, the worst of 30) | pass |
-| level_shift_sigma (stretch) | ≤ 5 mV | 1.563 (30 samples) | 1.478 (sigma of 30 samples) | 1.677 (sigma of 30 samples) | met (stretch) |
+| level_shift_sigma (stretch) | ≤ 5 mV | 1.563 (30 samples) | 1.479 (sigma of 30 samples) | 1.677 (sigma of 30 samples) | met (stretch) |
 | psrr (stretch) | ≥ 20 dB | 21.85 (fast_slow_passives 85 degC) | 21.78 (fast_slow_passives 85 degC) | 21.69 (fast_slow_passives temp=85) | met (stretch) |
-| area (stretch) | ≤ 2500 um2 | not predicted | 1737 (bounding box of the drawn layout) | 1737 (the bounding box of gimfo_fvf) | met (stretch) |
+| area (stretch) | ≤ 2500 um2 | 1737 (floorplan of the design point) | 1737 (bounding box of the drawn layout) | 1737 (the bounding box of gimfo_fvf) | met (stretch) |
 
 | Column | Made by | Mismatch samples | Commit |
 |---|---|---|---|
-| Predicted | `gimfo size fvf` on the device tables, predicted again by `gimfo check fvf` | 30 | 5a15e4c |
-| Schematic | `gimfo check fvf`, ngspice on the schematic | 30 | 5a15e4c |
-| Extracted | `signoff run signoff/fvf.toml`, ngspice on the extracted layout | 30 | 5a15e4c |
+| Predicted | `gimfo size fvf` on the device tables, predicted again by `gimfo check fvf` | 30 | 2bd775a |
+| Schematic | `gimfo check fvf`, ngspice on the schematic | 30 | 2bd775a |
+| Extracted | `signoff run signoff/fvf.toml`, ngspice on the extracted layout | 30 | 2bd775a |
 
 ## Figures against corner and temperature
 
