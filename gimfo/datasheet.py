@@ -11,7 +11,7 @@ from gimfo import fvf
 from gimfo.benches import bias_ua, text_ua
 from gimfo.check import corner_lines
 from gimfo.spec import load_spec
-from gimfo.spice import SpiceError, run_deck
+from gimfo.spice import START, SpiceError, run_deck
 
 SWEEP_POINTS = {"typ": 27.0, "slow": 85.0, "fast": 0.0}
 
@@ -304,7 +304,7 @@ def corner_plot(row, check, extracted, folder):
 
 
 SWEEP_DECK = """* gimfo_fvf gain and input-referred noise against frequency
-.option noopiter
+{start}
 .param ibias_ref = {ibias}u
 vdd vdd 0 1.2
 iref vdd ib {{ibias_ref}}
@@ -332,7 +332,7 @@ wrdata {folder}/noise.txt inoise_spectrum
 
 def sweep_deck(folder):
     """The sweep deck at the benches' bias current, writing its sweeps into folder."""
-    return SWEEP_DECK.format(folder=Path(folder).resolve(), ibias=text_ua(bias_ua()))
+    return SWEEP_DECK.format(start=START, folder=Path(folder).resolve(), ibias=text_ua(bias_ua()))
 
 
 def frequency_sweeps(netlist, folder):

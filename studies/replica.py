@@ -8,10 +8,10 @@ from gimfo.benches import text_ua
 from gimfo.check import corner_lines
 from gimfo.design import load_fvf
 from gimfo.spec import load_spec
-from gimfo.spice import run_deck
+from gimfo.spice import START, run_deck
 
 DECK = """* gimfo_fvf replica reference
-.option noopiter
+{start}
 .param vdd = {vdd}
 {lines}
 .include {netlist}
@@ -72,7 +72,7 @@ def main():
     netlist = Path(args.netlist).resolve()
 
     def simulate(point):
-        text = DECK.format(vdd=spec.supply_v, ibias=text_ua(design.ibias_ua), lines="\n".join(corner_lines(point)),
+        text = DECK.format(start=START, vdd=spec.supply_v, ibias=text_ua(design.ibias_ua), lines="\n".join(corner_lines(point)),
                            netlist=netlist)
         folder = Path(args.out) / f"{point.corner}_{point.temp:g}"
         return run_deck(text, folder, kit="ihp-sg13g2", count=5)
