@@ -1,5 +1,6 @@
-* gimfo_fvf closed-loop gain, bandwidth and peaking from a 1 kohm source
+* gimfo_fvf closed-loop gain, bandwidth and peaking from a source resistance
 .param ibias_ref = 20u
+.param rsource = 1k
 
 * operating point by gmin stepping from zero, because a bare newton run
 * from zero can land on a root of the device models far outside their range
@@ -16,8 +17,8 @@ ccm vcmf 0 1n
 ein inb 0 vcmf 0 1
 vsig source inb dc 0 ac 1
 
-* the vga's output resistance, at the most that its design may present
-rsource source in 1k
+* source resistance, 1 kohm unless a row sets another
+rsource source in {rsource}
 
 rl out 0 2k
 cl out 0 1p

@@ -1,4 +1,4 @@
-* gimfo_vga through two gimfo_fvf: gain at each setting, steps, bandwidth, peaking, noise
+* gimfo_vga through two gimfo_fvf: gain at each setting, steps, spans, bandwidth, peaking, noise
 .param vicm = 0.5
 
 * operating point by gmin stepping from zero, because a bare newton run
@@ -66,6 +66,7 @@ while $c ge 0
   echo "peak{$c}_db = $&peak_db"
   if $c eq 3
     echo "gain_top_db = $&gain_db"
+    set top = $&gain_db
   else
     let step = $previous - gain_db
     let next = 3 - $c
@@ -75,6 +76,12 @@ while $c ge 0
       let error = abs(step - 6.0206)
       set step_error = $&error
     end
+  end
+  if $c lt 2
+    let span = $top - gain_db
+    let steps = 3 - $c
+    set k = $&steps
+    echo "span{$k}_db = $&span"
   end
   set previous = $&gain_db
   if bw_mhz lt $bw_min

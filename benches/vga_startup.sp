@@ -33,9 +33,12 @@ rlnb bufnb 0 2k
 .ic v(xb.pb)={vdd} v(xb.nb)=0
 
 .control
+* each copy against its own operating point, because under mismatch the two copies differ
 op
 let iop = -i(vdda)
 set idd_op = $&iop
+let iopb = -i(vddb)
+set idd_op_b = $&iopb
 
 tran 50n 200u
 let ia = -i(vdda)
@@ -43,11 +46,11 @@ let ib = -i(vddb)
 meas tran ia_end avg ia from=190u to=200u
 meas tran ib_end avg ib from=190u to=200u
 let ramp_pct = ia_end / $idd_op * 100
-let release_pct = ib_end / $idd_op * 100
+let release_pct = ib_end / $idd_op_b * 100
 
 * time after full supply and after the release that each copy was last more than 5 % off
 let ramp_us = max(vecmax(time * (abs(ia - $idd_op) gt 0.05 * $idd_op)) * 1e6 - 100, 0)
-let release_us = vecmax(time * (abs(ib - $idd_op) gt 0.05 * $idd_op)) * 1e6
+let release_us = vecmax(time * (abs(ib - $idd_op_b) gt 0.05 * $idd_op_b)) * 1e6
 let idd_op_ua = $idd_op * 1e6
 echo "idd_op_ua = $&idd_op_ua"
 echo "ramp_pct = $&ramp_pct"

@@ -155,7 +155,7 @@ The bias filter, the final sizes and the project's own noise row went through on
      - Every testbench drives in from an ideal source. With a source resistance in front of the buffer, as the VGA's loads will present, the peaking rose from 0.34 dB to 1.22 dB at 1 kΩ and 2.74 dB at 3 kΩ at the slow corner with fast passives at 0 °C, because the follower's input has a negative real part at high frequency.
      - fails a row (in the chain)
      - CC widened from 17.5 µm to 21 µm, sized for a 1 kΩ source. The VGA must present 1 kΩ or less at the buffer's input.
-     - The project's own row peaking_source with benches/fvf_ac_source.sp. The VGA's part is not built yet, step 7, and stands in signoff/pending.
+     - The project's own row peaking_source with benches/fvf_ac_source.sp, and peaking_vga from 1.8 kΩ, the VGA's greatest output resistance (1.76 kΩ) once its R_L was raised, which the buffer holds with the same CC (0.25 dB after extraction). The VGA's part is its chain_peaking row in signoff/vga.toml.
 
 The same review found the start-up, the single operating point, the filter's settling after steps of ibias and of the supply, the MOS capacitor's inversion at every corner, its gate leakage and the noise of RF sound. Over 500 mismatch samples at the fast corner with slow passives at 85 °C the supply current reached 582 µA at most, and over 500 samples at the slow corner with fast passives at 85 °C the span fell to 201 mV at least, 3.1σ below its mean of 256 mV. RT was then lengthened from 17 µm to 18 µm to move the quiescent point away from the lower edge. The same scratch runs over 300 samples on the extracted netlist then gave a span of 228 mV at least (mean 281 mV, σ 19 mV) and a supply current of 588 µA at most (mean 569 µA, σ 6 µA). These corner Monte Carlo runs are not part of the project or of sign-off, which runs mismatch at the typical corner only.
 
@@ -207,7 +207,7 @@ The buffer as built exports v(vcm) between about 0.16 V and 0.54 V and wants a s
 Review of the next release and of the common-mode interface
 -----------------------------------------------------------
 
-The plan gained the step attenuator, the channel and the PA driver, and the VGA section its common-mode interface with the buffer. A simulation study of the built VGA and buffer at every corner showed where the VGA's range is lost, and a first review of the new blocks worked them through with runs of the built cells. A second review worked the interface through with operating-point and span runs of the sized buffer at the passive crossings, re-sizings with a raised floor and a sweep of one VGA sink. The rows below are those of the buffer's v(vcm) window. The rows of the attenuator, the channel and the PA driver come with those blocks. No limit was eased.
+The plan gained the step attenuator, the channel and the PA driver, and the VGA section its common-mode interface with the buffer. A simulation study of the built VGA and buffer at every corner showed where the VGA's range is lost, and a first review of the new blocks worked them through with runs of the built cells. A second review worked the interface through with operating-point and span runs of the sized buffer at the passive crossings, re-sizings with a raised floor and a sweep of one VGA sink. The rows below are those of the buffer's v(vcm) window and the two that the VGA holds for the attenuator (N1, N2). The other rows of the attenuator, the channel and the PA driver come with those blocks. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ The plan gained the step attenuator, the channel and the PA driver, and the VGA 
      - The VGA's range row stood at ±49.7 mV at ss with fast passives at 0 °C against ±100 mV, and three attempts that all added current did not move it. At typical the pair limits it with R_L near 1 kΩ, and where v(vcm) is 0.173 V the output sinks leave saturation after about 20 mV of input.
      - misses a row
      - The buffer and the VGA are sized together across a window for v(vcm), and R_L is raised as far as the bandwidth, noise and peaking rows allow. The range is held under mismatch too.
-     - The buffer's part is built: the rows vcm_floor and vcm_ceiling from benches/fvf_op.sp at every locked corner at 0 °C and 85 °C in ``signoff run signoff/fvf.toml``. The VGA's part (vga_range at every corner and with 30 samples at the raised floor) is not built yet and comes with the VGA issue that follows, so vga:spec:range stays in signoff/pending.
+     - The rows vcm_floor and vcm_ceiling from benches/fvf_op.sp, and the VGA's rows range (every corner point) and range_mismatch (30 samples at typical, 0 °C and 85 °C) from benches/vga_range.sp, in ``signoff run signoff/fvf.toml`` and ``signoff run signoff/vga.toml``. The VGA is held on its schematic until its layout (doc/vga.rst, section Results).
    * - C1
      - Raising the floor alone moves the whole v(vcm) window up. RT 1.33 times longer gave 0.254 V to 0.626 V and, at ff with slow passives at 85 °C, a span of 143 mV and 584 µA. ``gimfo size fvf`` with a floor of 0.25 V still spread v(vcm) by 375 mV.
      - misses a row
@@ -232,7 +232,7 @@ The plan gained the step attenuator, the channel and the PA driver, and the VGA 
      - There was no ceiling. With v(vcm) at 0.63 V the VGA's pair keeps 3 mV to 11 mV over its saturation voltage at ff with slow passives at 85 °C, and the +107 mV swing of the range row drives it into triode. The tails leave no room to move the input level at the other end.
      - misses a row
      - v(vcm) at most 0.54 V at every corner point, a row of the buffer's own and a constraint of both sizings.
-     - vcm_ceiling in signoff/fvf.toml and in specs/vga_buffer.toml (design margin 0.50 V). The VGA's range at ff with slow passives at 85 °C comes with the VGA issue that follows.
+     - vcm_ceiling in signoff/fvf.toml and in specs/vga_buffer.toml (design margin 0.50 V), and the VGA's range row at ff with slow passives at 85 °C in signoff/vga.toml, where the pair keeps 189 mV over its saturation voltage at rest.
    * - C3
      - The plan put the drift of V_SG1 + V_SG2 at 150 mV to 180 mV and proposed a reference that flattens R_T·I. In simulation the replica's source-gate voltages fall by 272 mV from ss with fast passives at 0 °C to ff with slow passives at 85 °C, and R_T·I rises by 93 mV, so flattening it lowers the ceiling and leaves the floor at 0.173 V.
      - wrong figure
@@ -242,12 +242,22 @@ The plan gained the step attenuator, the channel and the PA driver, and the VGA 
      - The floor of 0.25 V was worked out with R_L near 1 kΩ. At 1.8 kΩ, with 30 mV of common-mode error and a −107 mV swing, a sink at 113 mV of V_DS costs 9 % of the slope, and no testbench applied the common-mode error at a corner.
      - misses a row
      - The floor is 0.28 V, and the range is held with the VGA's vcm input 30 mV low at both passive crossings.
-     - vcm_floor in signoff/fvf.toml and in specs/vga_buffer.toml (design margin 0.30 V). The VGA's range row with the vcm offset comes with the VGA issue that follows.
+     - vcm_floor in signoff/fvf.toml and in specs/vga_buffer.toml (design margin 0.30 V), and range_vcm_low in signoff/vga.toml, benches/vga_range.sp with the VGA's vcm input 30 mV low at both passive crossings at 0 °C and 85 °C.
    * - C5
      - The VGA variant of the simulation study gives 12.91 dB of top gain and 113.6 MHz, below the VGA's design margins of 13 dB and 120 MHz, before the input-capacitance target and extraction take their share.
      - misses a margin
      - ``gimfo size vga`` sizes to the file's margins with the input-capacitance cap and the v(vcm) window applied together, screened at ff with slow passives at 85 °C.
-     - Not built yet, step 8 (``gimfo size vga`` against ``gimfo check vga``).
+     - Not built yet, step 8 (``gimfo size vga`` against ``gimfo check vga``). The starting design point of specs/vga_start.toml keeps the margins on the schematic with the extracted buffer, 13.18 dB and 139 MHz at the worst corner point, with the input capacitance at 1.40 pF (doc/vga.rst, section Results).
+   * - N1
+     - At the VGA's top code its input is about 4.4 pF per side (Miller on the pair's gate-drain capacitance, little degeneration), so the attenuator's 1/2 tap has its pole near 110 MHz, and the channel reaches only 73.9 MHz at −6 dB with the top code (ff, slow passives, 85 °C) against 100 MHz.
+     - misses a row
+     - The VGA holds its top-code input capacitance to 2 pF per side with a centre degeneration segment and a shorter pair. The attenuator's testbenches load it with the VGA cell at its top code, and that case is a screening point of both sizings.
+     - The VGA's part: input_capacitance in signoff/vga.toml from benches/vga_ports.sp at every corner point, and the hand relation against an AC run at two codes in tests/test_vga_steps.py. The attenuator's part comes with the attenuator.
+   * - N2
+     - Codes of the same nominal channel gain differ by the VGA's accumulated step error. At ss with fast passives at 85 °C, attenuator −18 dB with the top code lay 0.281 dB below attenuator 0 dB with code 0, against the channel's 0.25 dB, although every single step met 0.5 dB.
+     - misses a row
+     - The VGA holds its two- and three-step spans within 0.15 dB of 12.04 dB and 18.06 dB at every corner point, with the ladder centred across the corners and trim devices that hold the lower settings against the tails' output resistance. The attenuator's total error is held to 0.05 dB.
+     - The VGA's part: span_two_steps and span_three_steps in signoff/vga.toml from benches/vga_chain.sp (doc/vga.rst, section Steps across the corners). The attenuator's and the channel's parts come with those blocks.
 
 Review after the buffer's window
 --------------------------------

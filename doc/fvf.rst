@@ -369,7 +369,7 @@ Every testbench starts its operating point from zero with ``.option noopiter``, 
      - magnitude of v(out)/v(in) at 1 MHz, first frequency 3 dB below it, and the greatest gain over the 1 MHz value up to 100 GHz
    * - benches/fvf_ac_source.sp
      - gain, bw_mhz, peaking_db
-     - as fvf_ac, with 1 kΩ between the source and in, and the gain taken from the source
+     - as fvf_ac, with the parameter rsource between the source and in (1 kΩ, and 1.8 kΩ for the row peaking_vga), and the gain taken from the source
    * - benches/fvf_rout.sp
      - rout_1meg
      - 1 A AC into out with the input held, the 2 kΩ load's conductance taken from the admittance at 1 MHz
@@ -397,7 +397,7 @@ Span is measured about the quiescent point, not about the point of greatest slop
 Figures
 -------
 
-The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row of the sized design over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``gimfo check fvf`` (doc/check.rst). The extracted figures come from ``signoff run signoff/fvf.toml`` after ``make build``, which ended in SIGNOFF PASS with the seven faults included. The mismatch rows of the window take 30 samples on the extracted netlist and, on the schematic, the 30 samples of ``gimfo check fvf --crossings`` at the same points (section Corners and crossings). The predictions of the sizing step for the same rows are in doc/sizing.rst and doc/check.rst.
+The limits of every row are those of the specification, locked in signoff/fvf.limits.toml. The table gives the worst figure of each row of the sized design over the five locked corners at 0 °C and 85 °C, or over 30 mismatch samples at the typical corner, on the schematic and after extraction. The schematic figures were printed by ``gimfo check fvf`` (doc/check.rst), except peaking_vga's, which ``signoff sim signoff/fvf.toml ac_source --schematic --at rsource=1.8k`` printed. The extracted figures come from ``signoff run signoff/fvf.toml`` after ``make build``, which ended in SIGNOFF PASS with the seven faults included. The mismatch rows of the window take 30 samples on the extracted netlist and, on the schematic, the 30 samples of ``gimfo check fvf --crossings`` at the same points (section Corners and crossings). The predictions of the sizing step for the same rows are in doc/sizing.rst and doc/check.rst.
 
 .. list-table::
    :header-rows: 1
@@ -461,6 +461,11 @@ The limits of every row are those of the specification, locked in signoff/fvf.li
      - 0.32 dB
      - slow_fast_passives, 0 °C
      - 0.13 dB
+     - slow_fast_passives, 0 °C
+   * - peaking_vga (own row, from 1.8 kΩ)
+     - 0.54 dB
+     - slow_fast_passives, 0 °C
+     - 0.25 dB
      - slow_fast_passives, 0 °C
    * - span_below (own row)
      - 253 mV

@@ -89,7 +89,8 @@ def whole(path, where, value):
     return value
 
 
-CORNER_POINT = re.compile(r"(\S+) temp=(\S+?)(?: sample (\d+))?")
+# a row may set testbench parameters of its own before the temperature (typ rsource=1.8k temp=0)
+CORNER_POINT = re.compile(r"(\S+)(?: [A-Za-z_]\w*=\S+)*? temp=(\S+?)(?: sample (\d+))?")
 
 
 def extracted_values(path):
@@ -116,7 +117,10 @@ def extracted_values(path):
                                  f"at {where!r}") from None
         # a mismatch sample at a corner is judged from the report's item, not plotted per point
         if sample is None:
-            values.setdefault(record["row"], {})[(corner, temp)] = value
+            points = values.setdefault(record["row"], {})
+            if (corner, temp) in points:
+                raise DatasheetError(f"{path}: row {record['row']}: two values at {corner} {temp:g} degC")
+            points[(corner, temp)] = value
     return values
 
 

@@ -23,13 +23,22 @@ INSTANCES = {
     "mpb": ("pair", ("outp", "inn", "sb", "sb")),
 
     # degeneration ladder and its switches
-    "rd3a": ("deg3", ("sa", "a1", "vss")),
-    "rd2a": ("deg2", ("a1", "a2", "vss")),
-    "rd1a": ("deg1", ("a2", "mid", "vss")),
-    "rd1b": ("deg1", ("mid", "b2", "vss")),
-    "rd2b": ("deg2", ("b2", "b1", "vss")),
-    "rd3b": ("deg3", ("b1", "sb", "vss")),
-    "ms3": ("switch3", ("sa", "t3", "sb", "vdd")),
+    "mc3a": ("trim3", ("sa", "vss", "c3a", "vdd")),
+    "rd3a": ("deg3", ("c3a", "e3a", "vss")),
+    "rd3c": ("deg3", ("e3a", "a1", "vss")),
+    "mc2a": ("trim2", ("a1", "vss", "c2a", "vdd")),
+    "rd2a": ("deg2", ("c2a", "a2", "vss")),
+    "rd1a": ("deg1", ("a2", "a3", "vss")),
+    "rd0a": ("deg0", ("a3", "mid", "vss")),
+    "rd0b": ("deg0", ("mid", "b3", "vss")),
+    "rd1b": ("deg1", ("b3", "b2", "vss")),
+    "rd2b": ("deg2", ("b2", "c2b", "vss")),
+    "mc2b": ("trim2", ("c2b", "vss", "b1", "vdd")),
+    "rd3d": ("deg3", ("b1", "e3b", "vss")),
+    "rd3b": ("deg3", ("e3b", "c3b", "vss")),
+    "mc3b": ("trim3", ("c3b", "vss", "sb", "vdd")),
+    "ms3a": ("switch3", ("sa", "t3", "a3", "vdd")),
+    "ms3b": ("switch3", ("b3", "t3", "sb", "vdd")),
     "ms2a": ("switch2", ("sa", "t2", "a2", "vdd")),
     "ms2b": ("switch2", ("b2", "t2", "sb", "vdd")),
     "ms1a": ("switch1", ("sa", "t1", "a1", "vdd")),
@@ -60,9 +69,9 @@ INSTANCES = {
 }
 
 FAMILIES = {"mos": ("ref_a", "ref_b", "ref_mirror", "start_pull", "start_sense", "start_kick", "tail_diode",
-                    "tail", "pair", "switch3", "switch2", "switch1", "sink", "cm_tail", "cm_pair", "cm_load",
+                    "tail", "pair", "switch3", "switch2", "switch1", "trim3", "trim2", "sink", "cm_tail", "cm_pair", "cm_load",
                     "logic_p", "logic_n"),
-            "rppd": ("ref_r", "deg1", "deg2", "deg3", "load")}
+            "rppd": ("ref_r", "deg0", "deg1", "deg2", "deg3", "load")}
 
 VGA = Shape("gimfo_vga", PORTS, {size: (family, None) for family, sizes in FAMILIES.items() for size in sizes}, {})
 

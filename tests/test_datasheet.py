@@ -356,3 +356,18 @@ def test_garbled_sample_at_a_corner(tree):
     assert "values.csv: row vcm_floor_mismatch: garbled value '0.301' at 'slow_fast_passives temp=0 sample one'" \
         in gather_stop(tree)
 
+
+
+def test_a_row_at_a_parameter_of_its_own(tree):
+    _, _, report = tree
+    path = report / "spec" / "values.csv"
+    path.write_text(path.read_text().rstrip("\n") + "\npeaking_vga,typ rsource=1.8k temp=85,0.21,dB,layout\n")
+    assert datasheet.extracted_values(path)["peaking_vga"] == {("typ", 85.0): pytest.approx(0.21)}
+
+
+def test_two_values_of_a_row_at_one_point(tree):
+    _, _, report = tree
+    path = report / "spec" / "values.csv"
+    rows = ["peaking_vga,typ rsource=1.8k temp=85,0.21,dB,layout", "peaking_vga,typ rsource=2.2k temp=85,0.35,dB,layout"]
+    path.write_text(path.read_text().rstrip("\n") + "\n" + "\n".join(rows) + "\n")
+    assert "values.csv: row peaking_vga: two values at typ 85 degC" in gather_stop(tree)

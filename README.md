@@ -92,6 +92,6 @@ The design point is written by `gimfo size fvf` from the specification and the d
 | gimfo/views/ | the symbol, LEF and Verilog-A writers |
 | views/ | the committed views of each block |
 | benchmarks/ | timing scripts that are run by hand, outside the tests |
-| studies/ | scripts of the design's own studies, run by hand: replica.py gives the replica's source-gate voltages by the tables and by ngspice at every corner point (doc/fvf.rst, section Input level) |
+| studies/ | scripts of the design's own studies, run by hand: replica.py gives the replica's source-gate voltages by the tables and by ngspice at every corner point (doc/fvf.rst, section Input level); vga_point.py runs the VGA's testbenches on a design point at the corner points, the crossing points or under mismatch, vga_trim.py trims its ladder lengths across the corners and vga_hand.py prints its gain relation and input capacitance by hand (doc/vga.rst) |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere, tests/faults the fault patches |
 | .ci/run | the CI entry |
