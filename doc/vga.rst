@@ -1,7 +1,7 @@
 gimfo_vga
 =========
 
-gimfo_vga is a degenerated differential VGA on the IHP SG13G2 1.2 V core devices that drives two gimfo_fvf buffers. A PMOS pair with split tails feeds a resistive load between the two outputs, whose midpoint cm carries no DC current and senses the output common mode. NMOS sinks at outp and outn return the pair current to vss, and a small common-mode amplifier drives their gates so that v(cm) equals v(vcm), the level exported by a buffer. The tails are mirrored from a constant-g_m reference, a beta multiplier on an rppd resistor with a start-up circuit, so that g_m·R of the pair holds over process and temperature. An rppd ladder between the pair sources sets four gains 6.02 dB apart under the two-bit code g1 g0. Its centre segment is never shorted, so the top setting is degenerated too, PMOS switches short the segments outside it, and two always-on PMOS devices in series with the outer segments hold the lower settings against the tails' output resistance over the corners.
+gimfo_vga is a degenerated differential VGA on the IHP SG13G2 1.2 V core devices that drives two gimfo_fvf buffers. A PMOS pair with split tails feeds a resistive load between the two outputs, whose midpoint cm carries no DC current and senses the output common mode. NMOS sinks at outp and outn return the pair current to vss, and a small common-mode amplifier drives their gates so that v(cm) equals v(vcm), the level exported by a buffer. The tails are mirrored from a constant-g_m reference, a beta multiplier on an rppd resistor with a start-up circuit, so that g_m·R of the pair holds over process and temperature. An rppd ladder between the pair sources sets four gains 6.02 dB apart under the two-bit code g1 g0. Its centre segment is never shorted, so the top setting is degenerated too, PMOS switches short the segments outside it, and always-on PMOS devices in series with the two outer segments of each side hold the lower settings against the tails' output resistance over the corners.
 
 ``make`` renders the netlist build/vga/gimfo_vga.spice from the starting design point specs/vga_start.toml through gimfo/templates/vga.spice.j2, with the instances and their terminals listed in gimfo/vga.py. The design point was chosen by ngspice runs of the schematic at the locked corners, not by a sizing step, which replaces it in a later step. The ladder lengths of the point come from ``python studies/vga_trim.py`` (section Steps across the corners), and ``python studies/vga_point.py`` runs the testbenches on a design point at the corner points, at the crossing points or under mismatch.
 
@@ -311,7 +311,7 @@ Each span (two steps, 12.04 dB, and three steps, 18.06 dB) must hold within 0.15
 
 A longer tail raises r_o,tail, and a wider one gains headroom, but both add junction capacitance at sa and sb, where at code 0 it meets the whole half ladder and makes the chain peak. Smaller switches take capacitance off those nodes but make R_on, which the reference does not track, a larger share of the settings. The trim devices MC3A, MC3B, MC2A and MC2B act on the lower settings alone, because the switches above them short them. Their R_on rises at ss, where the tails' headroom is least, and their share of the ladder rises with fast passives, where the tails' current is greatest, so the degeneration of the lower settings rises where the tails' shunt lowers it. Their R_on also rises with temperature, which the three-step span does not need. The segment deg3 is therefore two rppd units in series on each side, because the contact resistance of an rppd does not move with the passive corner and falls with temperature (tc1rc of −950 ppm/K against 170 ppm/K of the body), which takes back part of the trims' rise.
 
-The ladder lengths are trimmed by ``python studies/vga_trim.py``: Newton steps on the four lengths at typical, 27 °C toward the top gain (13.45 dB) and three step targets, after which each target moves by the offset of the centre of its corner spread (step 1, the two-step span and the three-step span), twice. Run on the design point, it returns the lengths of specs/vga_start.toml, with step targets at typical of 6.045 dB, 6.009 dB and 6.040 dB. The attempts below were each trimmed that way and run at the ten corner points with the buffer's schematic. Attempts 1 to 6 were run on versions of the cell's instance list without the trim devices or with a single deg3 unit, which are not kept in the repository.
+The ladder lengths are trimmed by ``python studies/vga_trim.py``: Newton steps on the four lengths at typical, 27 °C toward the top gain (13.45 dB) and three step targets, after which each target moves by the offset of the centre of its corner spread (step 1, the two-step span and the three-step span), twice. Run on the design point, it returns the lengths of specs/vga_start.toml, with step targets at typical of 6.045 dB, 6.009 dB and 6.040 dB. The attempts below were run at the ten corner points with the buffer's schematic. Attempt 7 and the design were trimmed that way. Attempts 1 to 6 were trimmed by an earlier form of the procedure, which centred each step rather than the spans, once, and they were run on versions of the cell's instance list without the trim devices or with a single deg3 unit, which are not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -353,12 +353,12 @@ The ladder lengths are trimmed by ``python studies/vga_trim.py``: Newton steps o
      - 0.83 dB
      - 1.40 pF
 
-The design's top switches are wider than attempt 7's so that g_m·R_on stays at 0.05 or less, at the cost of peaking, which the extracted buffer brings down to 0.66 dB. With the trims in place, R_L of 2.2 kΩ and 2.4 kΩ (load 4.0 µm and 4.4 µm long, trimmed the same way) spread the three-step span over 0.27 dB and 0.30 dB against the design's 0.17 dB, for 2 mV to 4 mV more range, so R_L is held where the span rows leave a margin.
+The design's top switches are wider than attempt 7's so that g_m·R_on stays at 0.05 or less, at the cost of peaking, which the extracted buffer brings down to 0.66 dB. On the point of attempt 6 with RREF 41 µm long, R_L of 2.2 kΩ and 2.4 kΩ (load 4.0 µm and 4.4 µm long, trimmed the same way) spread the three-step span over 0.27 dB and 0.30 dB against 0.24 dB at 1.97 kΩ, for 2 mV to 4 mV more range with the vcm input low, so R_L is held where the span rows leave a margin.
 
 Testbenches
 -----------
 
-Every deck has a title line and ``.param vicm``, takes its supply from the parameter vdd, and prints each figure as ``name = number``. Sign-off supplies the models, the temperature and the cells, with the buffer extracted from its layout. The buffers take 20 µA into ibias from ideal sources and drive 2 kΩ ∥ 1 pF (2 kΩ in vga_op and vga_startup). The first buffer's vcm port feeds the VGA's vcm input. The gain code comes from ideal sources on g0 and g1, and the decks step it with ``alter``. The decks solve their operating point from zero with ``.option noopiter`` and no ``.nodeset``, as the buffer's testbenches do (doc/check.rst, section Start from zero). All five decks were run once outside CI at the 15 corner points of the check and the 12 crossing points of ``gimfo check fvf --crossings`` in three ways: with the option and vga_startup's earlier nodeset on the reference node pb, without the option, and with the option and without that nodeset. Every run reached its operating point, and the three agreed on every figure within 0.01 % except the nanovolt ringing figures of vga_cm_step and release_us of vga_startup, which moved by at most 0.04 µs. The start-up testbench's operating current idd_op_ua was the same with and without the nodeset at all 27 points, so vga_startup carries no nodeset. Its copy b still starts from the zero-current state through ``.ic``, because that state is what it tests.
+Every deck has a title line and ``.param vicm``, takes its supply from the parameter vdd, and prints each figure as ``name = number``. Sign-off supplies the models, the temperature and the cells, with the buffer extracted from its layout. The buffers take 20 µA into ibias from ideal sources and drive 2 kΩ ∥ 1 pF (2 kΩ in vga_op and vga_startup). The first buffer's vcm port feeds the VGA's vcm input. The gain code comes from ideal sources on g0 and g1, and the decks step it with ``alter``. The decks solve their operating point from zero with ``.option noopiter`` and no ``.nodeset``, as the buffer's testbenches do (doc/check.rst, section Start from zero). The five decks other than vga_ports, on the design point of that time, were run once outside CI at the 15 corner points of the check and the 12 crossing points of ``gimfo check fvf --crossings`` in three ways: with the option and vga_startup's earlier nodeset on the reference node pb, without the option, and with the option and without that nodeset. Every run reached its operating point, and the three agreed on every figure within 0.01 % except the nanovolt ringing figures of vga_cm_step and release_us of vga_startup, which moved by at most 0.04 µs. The start-up testbench's operating current idd_op_ua was the same with and without the nodeset at all 27 points, so vga_startup carries no nodeset. Its copy b still starts from the zero-current state through ``.ic``, because that state is what it tests.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +383,7 @@ Every deck has a title line and ``.param vicm``, takes its supply from the param
      - cin3…0_pf (the greater side, from the imaginary part of the input current), cin_top_pf (code 3), rout3…0_ohm (half the differential voltage), rout_max_ohm
    * - vga_startup.sp
      - two copies in one transient of 200 µs: copy a with all supplies ramped from 0 V over 100 µs, copy b at full supply with ``.ic`` holding pb at vdd and nb at 0 V
-     - ramp_pct and release_pct (VGA current over 190 µs to 200 µs against the operating point), ramp_us (time after the ramp ends that copy a was last more than 5 % off), release_us
+     - ramp_pct and release_pct (VGA current over 190 µs to 200 µs against the operating point of the same copy), ramp_us (time after the ramp ends that copy a was last more than 5 % off), release_us
 
 Each deck also runs as it stands in this folder at typical, 27 °C, with the kit's .spiceinit beside it. ``signoff run signoff/vga.toml`` runs every deck at the five locked corners at 0 °C and 85 °C with the extracted buffer. The locked rows come from signoff/vga.limits.toml, and the project's own rows, with their limits, stand in signoff/vga.toml. tests/test_vga_benches.py runs vga_chain, vga_ports and vga_range on behavioural cells of known gains, capacitances and limits (tests/cases/cells), in both orders where a testbench picks the greater side or setting.
 
@@ -488,7 +488,7 @@ Results
      - 1.36 µs
      - ss, slow passives, 0 °C
 
-The margins against the design margins of specs/vga.toml are 0.27 dB on the step error (0.35 dB), 0.18 dB on the top gain (13 dB), 2.8 nV/√Hz on the noise (8.7 nV/√Hz), 19 MHz on the bandwidth (120 MHz) and 18 µA on the supply current (720 µA). The spans keep 0.074 dB and 0.062 dB to their nearer limits. Each output presents 1.49 kΩ in differential mode at typical, 27 °C and at most 1.76 kΩ (code 0, ff with slow passives at 85 °C), so the buffer holds a peaking row of its own from 1.8 kΩ (peaking_vga in signoff/fvf.toml) beside the one from 1 kΩ. At rest the pair keeps at least 189 mV above V_Dsat, the tails 86 mV and the sinks 166 mV (vga_op at every corner point). The switches and trim devices work in triode by design, and the start-up sense device MSN holds st low in triode.
+The margins against the design margins of specs/vga.toml are 0.27 dB on the step error (0.35 dB), 0.18 dB on the top gain (13 dB), 2.8 nV/√Hz on the noise (8.7 nV/√Hz), 19 MHz on the bandwidth (120 MHz) and 18 µA on the supply current (720 µA). The spans keep 0.074 dB and 0.062 dB to their nearer limits. Each output presents 1.49 kΩ in differential mode at typical, 27 °C and at most 1.76 kΩ (code 0, ff with slow passives at 85 °C), so the buffer holds a peaking row of its own from 1.8 kΩ (peaking_vga in signoff/fvf.toml) beside the one from 1 kΩ. At typical, 27 °C vga_ports gives 1493.8 Ω at code 3 and 1591.6 Ω at code 0, against R_eff of the relation of 1494 Ω and 1593 Ω (section Gain steps by hand). At rest the pair keeps at least 189 mV above V_Dsat, the tails 86 mV and the sinks 166 mV (vga_op at every corner point). The switches and trim devices work in triode by design, and the start-up sense device MSN holds st low in triode.
 
 Corners, crossings and mismatch
 -------------------------------

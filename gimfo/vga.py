@@ -69,8 +69,8 @@ INSTANCES = {
 }
 
 FAMILIES = {"mos": ("ref_a", "ref_b", "ref_mirror", "start_pull", "start_sense", "start_kick", "tail_diode",
-                    "tail", "pair", "switch3", "switch2", "switch1", "trim3", "trim2", "sink", "cm_tail", "cm_pair", "cm_load",
-                    "logic_p", "logic_n"),
+                    "tail", "pair", "switch3", "switch2", "switch1", "trim3", "trim2", "sink", "cm_tail", "cm_pair",
+                    "cm_load", "logic_p", "logic_n"),
             "rppd": ("ref_r", "deg0", "deg1", "deg2", "deg3", "load")}
 
 VGA = Shape("gimfo_vga", PORTS, {size: (family, None) for family, sizes in FAMILIES.items() for size in sizes}, {})
