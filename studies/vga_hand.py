@@ -6,12 +6,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 
 import test_vga_steps as steps  # noqa: E402
+from vga_point import CORNERS  # noqa: E402
 from gimfo.fvf import Point  # noqa: E402
 from gimfo.spec import load_spec  # noqa: E402
 from gimfo.vga import load_vga  # noqa: E402
-
-CORNERS = {"typ": ("tt", "typ", "typ"), "slow": ("ss", "wcs", "wcs"), "fast": ("ff", "bcs", "bcs"),
-           "slow_fast_passives": ("ss", "bcs", "bcs"), "fast_slow_passives": ("ff", "wcs", "wcs")}
 
 
 def main():

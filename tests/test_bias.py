@@ -1,6 +1,5 @@
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,25 +9,13 @@ from gimfo import benches, check, cli, datasheet, size
 from gimfo.design import DesignError, load_fvf
 from gimfo.spec import load_spec
 
+from commands import gimfo, stopped
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "specs" / "vga_buffer.toml"
 POINT = CASES / "design_point.toml"
 POINT_40 = CASES / "design_point_40ua.toml"
-
-
-def gimfo(*arguments, cwd):
-    return subprocess.run([sys.executable, "-m", "gimfo.cli", *arguments], cwd=cwd, capture_output=True, text=True)
-
-
-def stopped(run, *words):
-    """A stop of exit status 2 with one line on stderr that holds every word."""
-    assert run.returncode == 2, run.stderr
-    lines = run.stderr.strip().splitlines()
-    assert len(lines) == 1, run.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
-    return lines[0]
 
 
 def copied(tmp_path, name=None, old=".param ibias_ref = 20u", new=None):

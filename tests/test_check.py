@@ -2,8 +2,6 @@ import json
 import math
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,16 +13,13 @@ from gimfo.render import render_fvf
 from gimfo.spec import load_spec
 from gimfo.spice import SpiceError, bench_deck, run_deck
 
+from commands import gimfo
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "specs" / "vga_buffer.toml"
 BUILT = ROOT / "build" / "fvf" / "check.json"
 PENDING = ROOT / "signoff" / "pending"
-
-
-def gimfo(*arguments, cwd, environment=None):
-    return subprocess.run([sys.executable, "-m", "gimfo.cli", *arguments], cwd=cwd, capture_output=True, text=True,
-                          env=environment)
 
 
 def built():

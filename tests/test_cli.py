@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 import time
 from pathlib import Path
 
@@ -9,25 +7,13 @@ import pytest
 from gimfo.design import DesignError
 from gimfo.spec import load_spec
 
+from commands import gimfo, stopped
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "specs" / "vga_buffer.toml"
 VGA_SPEC = ROOT / "specs" / "vga.toml"
 POINT = CASES / "design_point.toml"
-
-
-def gimfo(*arguments, cwd):
-    return subprocess.run([sys.executable, "-m", "gimfo.cli", *arguments], cwd=cwd, capture_output=True, text=True)
-
-
-def stopped(run, *words):
-    """A stop of exit status 2 with one line on stderr that holds every word, before any ngspice run."""
-    assert run.returncode == 2, run.stderr
-    lines = run.stderr.strip().splitlines()
-    assert len(lines) == 1, run.stderr
-    for word in words:
-        assert word in lines[0], lines[0]
-    return lines[0]
 
 
 def spec_with(tmp_path, old, new):

@@ -1,8 +1,6 @@
 import math
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,14 +11,11 @@ from gimfo.lut import TableError
 from gimfo.spice import run_deck
 from gimfo.tables import DeviceTables
 
+from commands import gimfo
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
-
-
-def gimfo(*arguments, cwd, environment=None):
-    return subprocess.run([sys.executable, "-m", "gimfo.cli", *arguments], cwd=cwd, capture_output=True, text=True,
-                          env=environment)
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,4 @@
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +7,8 @@ import pytest
 from gimfo import fvf, lut, size
 from gimfo.design import load_fvf
 from gimfo.spec import load_spec
+
+from commands import gimfo
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -30,10 +30,6 @@ def sized(tables, tmp_path_factory):
     lines = []
     paths = size.size_fvf(SPEC, "noise", folder, tables, report=lines.append)
     return folder, paths, lines
-
-
-def gimfo(*arguments, cwd):
-    return subprocess.run([sys.executable, "-m", "gimfo.cli", *arguments], cwd=cwd, capture_output=True, text=True)
 
 
 def test_default_specification_leaves_survivors(tables, tmp_path):
