@@ -6,7 +6,7 @@ from pathlib import Path
 from gimfo import lut
 from gimfo.design import DesignError
 
-UNITS = ("V", "V/V", "ohm", "MHz", "dB", "nV/rtHz", "uA", "mV", "um2")
+UNITS = ("V", "V/V", "ohm", "MHz", "dB", "nV/rtHz", "uA", "mV", "um2", "pF")
 OBJECTIVES = ("noise", "current", "area")
 PROCESSES = ("tt", "ss", "ff")
 PASSIVES = ("typ", "wcs", "bcs")

@@ -147,10 +147,11 @@ def test_other_supply(spec):
 
 VGA_SPEC = ROOT / "specs" / "vga.toml"
 VGA_LOCK = ROOT / "signoff" / "vga.limits.toml"
+VGA_CONFIG = ROOT / "signoff" / "vga.toml"
 
 
 def test_vga_spec_equals_lock():
-    assert compare_with_lock(load_spec(VGA_SPEC), VGA_LOCK) == []
+    assert compare_with_lock(load_spec(VGA_SPEC), VGA_LOCK, VGA_CONFIG) == []
 
 
 def test_vga_spec_holds_its_input_level():
@@ -160,6 +161,6 @@ def test_vga_spec_holds_its_input_level():
 def test_vga_spec_row_looser_than_lock_is_caught():
     spec = load_spec(VGA_SPEC)
     loose = changed(spec, "step_error", limit=0.6)
-    assert compare_with_lock(loose, VGA_LOCK) == ["step_error: looser limit, max 0.6 against the locked 0.5"]
+    assert compare_with_lock(loose, VGA_LOCK, VGA_CONFIG) == ["step_error: looser limit, max 0.6 against the locked 0.5"]
     missing = replace(spec, rows={name: row for name, row in spec.rows.items() if name != "noise"})
-    assert compare_with_lock(missing, VGA_LOCK) == ["noise: missing from the specification"]
+    assert compare_with_lock(missing, VGA_LOCK, VGA_CONFIG) == ["noise: missing from the specification"]
