@@ -3,7 +3,7 @@ import os
 import time
 from pathlib import Path
 
-from gimfo.check import check_fvf
+from gimfo.fvf.check import check_fvf
 
 
 def main():

@@ -9,7 +9,7 @@ Check
 
 The testbenches are the decks that sign-off runs (op, ac, ac_source, rout, noise, noise_bias, span, psrr and powerup), the loop-gain testbench fvf_stb on the probe variant of the netlist, and an operating point that prints V_DS − V_Dsat and V_DS of every transistor instance. They run at every corner of the specification at both ends of its temperature range and at 27 °C (0, 27 and 85 °C for specs/vga_buffer.toml) and at its supply. op, ac and span run again on mismatch samples at the typical corner with the kit's mismatch libraries for the MOS devices, rppd and cap_cmim. The samples use seeds SEED to SEED + SAMPLES − 1 (``.options seed``), 1 to 30 by default, so a draw at another seed needs no change of code. ``make mc`` runs 300 samples. At least two samples are needed for a sigma. Each run has its own folder under build/fvf/check with the kit's .spiceinit beside the deck and one ngspice thread, and the runs share a process pool with one worker for each core unless ``--jobs`` sets the count. The runs done of the runs total are printed on stderr while the pool works.
 
-The predictions are made again from the design point with the sizing's model (gimfo/fvf.py), and the area with the layout's floorplan (gimfo/layout/predict.py), so a design point written by hand is held to the same model as a sized one. The specification, the design point and the device tables are read before any run starts. A row whose figure no buffer testbench prints stops the check, and so does a netlist in build/fvf that was rendered from another design point than the one given with ``--design``.
+The predictions are made again from the design point with the sizing's model (gimfo/fvf/model.py), and the area with the layout's floorplan over the modelled PCells (gimfo/fvf/layout.py, gimfo/layout/predict.py), so a design point written by hand is held to the same model as a sized one. The specification, the design point and the device tables are read before any run starts. A row whose figure no buffer testbench prints stops the check, and so does a netlist in build/fvf that was rendered from another design point than the one given with ``--design``.
 
 The testbenches and the saturation deck run at the bias current of the testbenches' ``.param ibias_ref`` line, which every benches/fvf_*.sp must hold with one value. The predictions are made at the design point's ibias_ua, so a design point at another current would show the difference as misses of the prediction. Such a point is refused instead, with one line that names the file, the key ibias_ua and both currents, and exit status 2, before any run, and so are testbenches that do not agree on the current (doc/fvf.rst, section Design point).
 

@@ -38,7 +38,7 @@ A finding that is not covered yet names the step that builds its cover, as numbe
      - With the input at a fixed level, V_SD1 = v(in) + V_SG1 + V_SG2 − vdd falls by 150 mV to 180 mV from tt 27 °C to ff 85 °C and M1 enters triode. The only range relation of the plan, V_GS + V_Dsat of the sink, belongs to a plain follower and moves the wrong way.
      - fails a row
      - A replica of M2 and M1 sets port vcm, and the VGA's common-mode feedback and the benches hold the input at v(vcm). The equation layer holds the FVF window, the quiescent point is solved at every corner, and span is predicted by a large-signal sweep that takes the greatest slope as its reference.
-     - The replica branch and the benches that drive the input from v(vcm) are built, and the gain and span rows run at every locked corner at 0 °C and 85 °C in sign-off. gimfo/equations.py holds the window, and gimfo/fvf.py solves the quiescent point with the replica at every corner point and predicts the span by the testbench's rule on a large-signal sweep (doc/sizing.rst).
+     - The replica branch and the benches that drive the input from v(vcm) are built, and the gain and span rows run at every locked corner at 0 °C and 85 °C in sign-off. gimfo/equations.py holds the window, and gimfo/fvf/model.py solves the quiescent point with the replica at every corner point and predicts the span by the testbench's rule on a large-signal sweep (doc/sizing.rst).
    * - R6
      - A resistively loaded pair at 1.2 V has g_m·R_L of at most (g_m/I_D)·0.85 V, so a degeneration R_S/2 that is large against 1/g_m leaves only 6.8 dB to 11.3 dB at the top setting. With 1/g_m drifting against rppd and without the g_mb term, the first step errs by 0.52 dB at ff 0 °C with slow resistors.
      - fails a row

@@ -172,7 +172,7 @@ A design point is a TOML file that ``gimfo render`` and ``gimfo layout`` read. E
      - plate width and length
      - cmim_minLW (1.14 µm) or more, on the 5 nm grid, with an area of at most Mim_g (5625 µm²)
 
-The bias current has one place, the line ``.param ibias_ref = 20u`` of every testbench benches/fvf_*.sp, because sign-off simulates the decks as they are committed. ``gimfo size fvf`` reads it before its search, sizes at it and writes it as ibias_ua, and the check's saturation deck and the datasheet's sweeps and port table take it from the same lines (gimfo/benches.py). Every command that reads a design point (render, layout, check, check --crossings and views) refuses one whose ibias_ua is not that current, to a relative 10⁻⁹, with one line that names the file, the key ibias_ua and both currents, and exit status 2, before any simulation. A testbench without the line, with a value that is not a number with an optional SPICE scale factor, with the line twice, with no use of ibias_ref, with a current outside the bound of ibias_ua, or with another current than the other testbenches stops every command that reads the benches (these and size and datasheet) in the same way, naming the testbench and the key ibias_ref. To run the block at another current, change the line in every testbench and size again. The VGA's decks (benches/vga_*.sp) feed their buffers from 20 µA sources of their own, which are not read.
+The bias current has one place, the line ``.param ibias_ref = 20u`` of every testbench benches/fvf_*.sp, because sign-off simulates the decks as they are committed. ``gimfo size fvf`` reads it before its search, sizes at it and writes it as ibias_ua, and the check's saturation deck and the datasheet's sweeps and port table take it from the same lines (gimfo/fvf/benches.py). Every command that reads a design point (render, layout, check, check --crossings and views) refuses one whose ibias_ua is not that current, to a relative 10⁻⁹, with one line that names the file, the key ibias_ua and both currents, and exit status 2, before any simulation. A testbench without the line, with a value that is not a number with an optional SPICE scale factor, with the line twice, with no use of ibias_ref, with a current outside the bound of ibias_ua, or with another current than the other testbenches stops every command that reads the benches (these and size and datasheet) in the same way, naming the testbench and the key ibias_ref. To run the block at another current, change the line in every testbench and size again. The VGA's decks (benches/vga_*.sp) feed their buffers from 20 µA sources of their own, which are not read.
 
 The netlist carries every size exactly as the PCell draws it, so a finger of 8.01 µm in 16 fingers is written as w=128.16u.
 

@@ -250,7 +250,7 @@ The table is the output of ``$PYTHON_EXE -m gimfo.rules.measure build/fvf/gimfo_
 Structure check
 ---------------
 
-The layout of gimfo_fvf makes promises about its NMOS row that neither the kit's DRC and LVS nor any spec row measure. gimfo/layout/assemble.py draws the current mirror M3 (gate on ibf, drain on x) and M4 (gate and drain on ibias) as repeated units in one row, in the order of centroid_order, which spreads the M4 units among the M3 units about a common centroid. The row begins with a dummy (Floorplan.left_roles starts with "dummy") and ends with one (right_roles ends with "dummy"), and row_wiring ties the gate, source and drain of each dummy to vss. doc/fvf.rst, section Layout, states the same: one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid.
+The layout of gimfo_fvf makes promises about its NMOS row that neither the kit's DRC and LVS nor any spec row measure. gimfo/fvf/layout.py draws the current mirror M3 (gate on ibf, drain on x) and M4 (gate and drain on ibias) as repeated units in one row, in the order of centroid_order, which spreads the M4 units among the M3 units about a common centroid. The row begins with a dummy (Floorplan.left_roles starts with "dummy") and ends with one (right_roles ends with "dummy"), and row_wiring ties the gate, source and drain of each dummy to vss. doc/fvf.rst, section Layout, states the same: one NMOS row with a dummy at each end, M3 and M4 interdigitated about a common centroid.
 
 The other device rows promise nothing of the kind, and the check does not look at them. The CF units below the row stand without dummies. The PMOS devices stand in one band above the row, in three n-wells: M2R and M2 in the vdd well, M1 in the M1 well, M1R and M6R in the replica well. A PMOS device of several units is drawn as copies side by side (Floorplan.copies), with no dummy and no centroid order. What doc/fvf.rst promises for the PMOS groups is where they stand (M2R above M3R, M1R above M5R, M6R beside M1R on the side away from M1) and which net ties each well, which LVS covers.
 

@@ -28,7 +28,7 @@ The span is predicted by the same rule as the span testbench, on a DC sweep of t
 Drawn area
 ----------
 
-The area row is predicted from the layout generator's own placement rules, without drawing the layout and without KLayout. gimfo/layout/predict.py models each PCell that the layout asks KLayout for (gimfo.layout.requests: nmos, pmos, rppd, cmim, ptap1, ntap1) by the boxes that the kit's PCell code (libs.tech/klayout/python/sg13g2_pycell_lib/ihp/*_code.py) draws, with the kit's technology parameters read through gimfo/kit.py: the Activ extent, Metal1 columns and gates of a transistor, pSD and NWell of a pmos, Metal5, TopMetal1 and the MIM plate of the capacitor, the heads, body, pSD, SalBlock and EXTBlock of the rppd, and Activ and Metal1 of the taps. The layout's floorplan (gimfo/layout/assemble.py, ``floorplan``: the class Floorplan and its method ``outline``, which also places RF and CC and gives the cell's width and height) then runs over these models as it runs over the cells that KLayout draws in build/fvf/devices.gds, so the predicted box is the drawn one wherever the models hold. The box is the ring's pSD, which reaches pSD_c1 (0.03 µm) past the ring's metal on every side.
+The area row is predicted from the layout generator's own placement rules, without drawing the layout and without KLayout. gimfo/layout/predict.py models each PCell that the layout asks KLayout for (requests in gimfo/fvf/layout.py: nmos, pmos, rppd, cmim, ptap1, ntap1) by the boxes that the kit's PCell code (libs.tech/klayout/python/sg13g2_pycell_lib/ihp/*_code.py) draws, with the kit's technology parameters read through gimfo/kit.py: the Activ extent, Metal1 columns and gates of a transistor, pSD and NWell of a pmos, Metal5, TopMetal1 and the MIM plate of the capacitor, the heads, body, pSD, SalBlock and EXTBlock of the rppd, and Activ and Metal1 of the taps. The layout's floorplan (gimfo/fvf/layout.py, ``floorplan``: the class Floorplan and its method ``outline``, which also places RF and CC and gives the cell's width and height) then runs over these models as it runs over the cells that KLayout draws in build/fvf/devices.gds, so the predicted box is the drawn one wherever the models hold. The box is the ring's pSD, which reaches pSD_c1 (0.03 µm) past the ring's metal on every side.
 
 tests/test_layout.py holds the models to KLayout's PCells, layer by layer to the 5 nm grid and in their whole extent, for 15 transistors, 8 resistors, 5 capacitors and 4 taps of several widths, lengths, finger counts and bends, so a change of the kit's PCells shows there. It holds the predicted box to the drawn one within a database unit (1 nm) at tests/cases/design_point.toml and at tests/cases/design_fingers.toml, whose finger and unit counts differ and whose longer rppd sets the width. ``gimfo size fvf`` prints the predicted area among its rows and writes width_um, height_um and area_um2 under layout in prediction.json. For the design point below it printed 1737 µm², a box of 41.81 µm × 41.54 µm (``make``), the box that ``gimfo layout fvf`` then drew. The area objective of the search (``--minimise area``) still ranks candidates by their gate and capacitor area, which needs no floorplan.
 

@@ -2,76 +2,54 @@ import argparse
 import sys
 from pathlib import Path
 
-from gimfo.design import DesignError, load_fvf
+from gimfo.blocks import block, offering
 
 BUILD = Path("build")
-DEFAULT_DESIGN = BUILD / "fvf" / "design.toml"
-VGA_DESIGN = Path("specs/vga_start.toml")
+
+
+def written(paths):
+    for path in paths:
+        print(f"wrote {path}")
 
 
 def render(args):
-    from gimfo.render import render_fvf, render_vga
-    from gimfo.vga import load_vga
-
-    if args.block == "vga":
-        path = render_vga(load_vga(args.design or VGA_DESIGN), BUILD / "vga" / "gimfo_vga.spice")
-        print(f"wrote {path}")
-        return
-    design = load_fvf(args.design or DEFAULT_DESIGN)
-    for path, probe in ((BUILD / "fvf" / "gimfo_fvf.spice", False), (BUILD / "fvf" / "gimfo_fvf_probe.spice", True)):
-        print(f"wrote {render_fvf(design, path, probe=probe)}")
+    written(block(args.block).render(args.design or block(args.block).DESIGN, BUILD))
 
 
 def layout(args):
-    from gimfo.layout import build_fvf
-
-    design = load_fvf(args.design)
-    for path in build_fvf(design, BUILD / "fvf"):
-        print(f"wrote {path}")
+    written(block(args.block).layout(args.design or block(args.block).DESIGN, BUILD))
 
 
 def lut(args):
-    from gimfo import lut as tables
+    from gimfo import lut as tables, tables as planes
 
     tables.build(args.device, args.L, args.corners, args.temps, args.out, kit_name=args.kit, workers=args.jobs)
     if args.plot:
-        for path in tables.plot(args.out, args.device, args.L):
-            print(f"wrote {path}")
+        written(planes.plot(args.out, args.device, args.L))
 
 
 def size(args):
-    from gimfo.size import size_fvf
-
-    for path in size_fvf(args.spec, args.minimise, BUILD / "fvf", args.tables):
-        print(f"wrote {path}")
+    written(block(args.block).size(args.spec or block(args.block).SPEC, args.minimise, BUILD, args.tables))
 
 
 def check(args):
-    from gimfo.check import check_fvf, check_sky130_follower, crossings_fvf
-
     if args.block == "sky130-follower":
+        from gimfo.check import check_sky130_follower
+
         check_sky130_follower(BUILD / "sky130_follower")
         return
-    if args.crossings:
-        for path in crossings_fvf(args.design, args.spec, BUILD / "fvf", args.samples, args.jobs, seed=args.seed):
-            print(f"wrote {path}")
-        return
-    for path in check_fvf(args.design, args.spec, BUILD / "fvf", args.tables, args.samples, args.jobs,
-                          seed=args.seed):
-        print(f"wrote {path}")
+    package = block(args.block)
+    written(package.check(args.design or package.DESIGN, args.spec or package.SPEC, BUILD, args.tables,
+                          args.samples, args.jobs, args.seed, crossings=args.crossings))
 
 
 def datasheet(args):
-    from gimfo.datasheet import datasheet_fvf
-
-    datasheet_fvf(args.spec, BUILD / "fvf", BUILD / "signoff" / "fvf")
+    block(args.block).datasheet(args.spec or block(args.block).SPEC, BUILD)
 
 
 def views(args):
-    from gimfo.views import build_fvf
-
-    for path in build_fvf(args.design, args.spec, BUILD / "fvf", BUILD / "views" / "fvf"):
-        print(f"wrote {path}")
+    package = block(args.block)
+    written(package.views(args.design or package.DESIGN, args.spec or package.SPEC, BUILD))
 
 
 def listed(kind):
@@ -117,45 +95,46 @@ def kit_corners():
         return f"those of the kit's cornerMOSlv.lib, which can't be read under PDK_ROOT={kit.pdk_root()}"
 
 
+def defaults(names, attribute):
+    return ", ".join(f"{getattr(block(name), attribute)} for {name}" for name in names)
+
+
 def main(argv=None):
     from gimfo import __version__, kit, lut as tables
-    from gimfo.check import CheckError
-    from gimfo.datasheet import DatasheetError
-    from gimfo.fvf import PredictionError
-    from gimfo.size import SizingError
-    from gimfo.spice import SpiceError
-    from gimfo.views import ViewsError
+    from gimfo.errors import Stop
 
-    spec = Path("specs/vga_buffer.toml")
     coldest, hottest = tables.TEMPERATURE_RANGE_C
     parser = Parser(prog="gimfo")
     parser.add_argument("--version", action="version", version=f"gimfo {__version__}")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
+    names = offering("render")
     command = commands.add_parser("render", help="render the netlist of a design point")
-    command.add_argument("block", choices=["fvf", "vga"])
-    command.add_argument("--design", type=Path, default=None,
-                         help=f"design point (default: {DEFAULT_DESIGN} for fvf, {VGA_DESIGN} for vga)")
+    command.add_argument("block", choices=names)
+    command.add_argument("--design", type=Path, help=f"design point (default: {defaults(names, 'DESIGN')})")
     command.set_defaults(handler=render)
 
+    names = offering("layout")
     command = commands.add_parser("layout", help="draw the layout of a design point")
-    command.add_argument("block", choices=["fvf"])
-    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, help="design point (default: %(default)s)")
+    command.add_argument("block", choices=names)
+    command.add_argument("--design", type=Path, help=f"design point (default: {defaults(names, 'DESIGN')})")
     command.set_defaults(handler=layout)
 
+    names = offering("size")
     command = commands.add_parser("size", help="size a block from its specification")
-    command.add_argument("block", choices=["fvf"])
-    command.add_argument("--spec", type=Path, default=spec, help="specification (default: %(default)s)")
+    command.add_argument("block", choices=names)
+    command.add_argument("--spec", type=Path, help=f"specification (default: {defaults(names, 'SPEC')})")
     command.add_argument("--minimise", choices=["noise", "current", "area"],
                          help="the objective (default: the specification's objective)")
     command.add_argument("--tables", type=Path, default=BUILD / "lut",
                          help="folder of the device tables, built by gimfo lut --out (default: %(default)s)")
     command.set_defaults(handler=size)
 
+    names = offering("check")
     command = commands.add_parser("check", help="simulate a block's schematic against its predictions")
-    command.add_argument("block", choices=["fvf", "sky130-follower"])
-    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, help="design point (default: %(default)s)")
-    command.add_argument("--spec", type=Path, default=spec, help="specification (default: %(default)s)")
+    command.add_argument("block", choices=names + ["sky130-follower"])
+    command.add_argument("--design", type=Path, help=f"design point (default: {defaults(names, 'DESIGN')})")
+    command.add_argument("--spec", type=Path, help=f"specification (default: {defaults(names, 'SPEC')})")
     command.add_argument("--tables", type=Path, default=BUILD / "lut",
                          help="folder of the device tables (default: %(default)s)")
     command.add_argument("--samples", type=whole(2), default=30,
@@ -170,15 +149,17 @@ def main(argv=None):
                               "(default: off)")
     command.set_defaults(handler=check)
 
+    names = offering("datasheet")
     command = commands.add_parser("datasheet", help="write a block's datasheet after sign-off")
-    command.add_argument("block", choices=["fvf"])
-    command.add_argument("--spec", type=Path, default=spec, help="specification (default: %(default)s)")
+    command.add_argument("block", choices=names)
+    command.add_argument("--spec", type=Path, help=f"specification (default: {defaults(names, 'SPEC')})")
     command.set_defaults(handler=datasheet)
 
+    names = offering("views")
     command = commands.add_parser("views", help="write a block's symbol, LEF abstract and Verilog-A model")
-    command.add_argument("block", choices=["fvf"])
-    command.add_argument("--design", type=Path, default=DEFAULT_DESIGN, help="design point (default: %(default)s)")
-    command.add_argument("--spec", type=Path, default=spec, help="specification (default: %(default)s)")
+    command.add_argument("block", choices=names)
+    command.add_argument("--design", type=Path, help=f"design point (default: {defaults(names, 'DESIGN')})")
+    command.add_argument("--spec", type=Path, help=f"specification (default: {defaults(names, 'SPEC')})")
     command.set_defaults(handler=views)
 
     command = commands.add_parser("lut", help="build the device tables")
@@ -203,8 +184,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.handler(args)
-    except (DesignError, tables.TableError, SpiceError, kit.KitError, SizingError, PredictionError,
-            CheckError, DatasheetError, ViewsError) as error:
+    except Stop as error:
         print(f"gimfo {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

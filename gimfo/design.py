@@ -4,27 +4,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gimfo import kit
+from gimfo.errors import Stop
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 ORIGINS = {"simulation": "chosen by ngspice runs of the schematic", "sizing": "written by gimfo size"}
-
-# device name: (model family, terminals in netlist order)
-FVF_DEVICES = {
-    "m1": ("mos", ("x", "in", "out", "out")),
-    "m2": ("mos", ("out", "x", "vdd", "vdd")),
-    "m3": ("mos", ("x", "ibf", "vss", "vss")),
-    "m4": ("mos", ("ibias", "ibias", "vss", "vss")),
-    "m1r": ("mos", ("vcm", "vcm", "sr", "sr")),
-    "m2r": ("mos", ("sr", "xr", "vdd", "vdd")),
-    "m3r": ("mos", ("xr", "ibf", "vss", "vss")),
-    "m5r": ("mos", ("vcm", "ibf", "vss", "vss")),
-    "cf": ("mos", ("vss", "ibf", "vss", "vss")),
-    "m6r": ("mos", ("xr", "xr", "sr", "sr")),
-    "rf": ("rppd", ("ibias", "ibf", "vss")),
-    "cc": ("cap_cmim", ("x", "out")),
-}
-
-FVF_PORTS = ("vdd", "vss", "in", "out", "ibias", "vcm")
 
 
 @dataclass(frozen=True)
@@ -37,8 +20,6 @@ class Shape:
     numbers: dict
 
 
-FVF = Shape("gimfo_fvf", FVF_PORTS, FVF_DEVICES, {"ibias_ua": (1, 200)})
-
 # the project's own ceilings, far above any real size, so that a value typed
 # in nanometres or a stray digit stops the read
 UNITS_MAX = 32
@@ -50,7 +31,7 @@ FINGER_MIN_UM = 0.3
 FINGER_GRID_UM = 0.01
 
 
-class DesignError(Exception):
+class DesignError(Stop):
     def __init__(self, path, key, reason):
         super().__init__(f"{path}: {key}: {reason}")
         self.path = path
@@ -214,8 +195,3 @@ def load_design(path, shape):
     return Design(path, data["cell"], data["origin"], numbers, devices)
 
 
-def load_fvf(path):
-    """A design point of gimfo_fvf, refused where its ibias_ua is not the current that the benches run."""
-    from gimfo.benches import require_bias
-
-    return require_bias(load_design(path, FVF))

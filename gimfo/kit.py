@@ -4,12 +4,14 @@ import os
 import re
 from pathlib import Path
 
+from gimfo.errors import Stop
+
 KIT = "ihp-sg13g2"
 TECH_JSON = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
 SCALE = {"": 1.0, "m": 1e3, "u": 1.0, "n": 1e-3}
 
 
-class KitError(Exception):
+class KitError(Stop):
     pass
 
 

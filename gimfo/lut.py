@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from gimfo import kit
+from gimfo.errors import Stop
 from gimfo.progress import pool_map
 from gimfo.spice import SpiceError, run_deck
 
@@ -46,7 +47,7 @@ DEFAULT_TEMPS = (0.0, 27.0, 85.0)
 TEMPERATURE_RANGE_C = (-55.0, 175.0)
 
 
-class TableError(Exception):
+class TableError(Stop):
     pass
 
 
@@ -294,38 +295,3 @@ def build(devices, lengths, corner_names, temps, out_folder, kit_name=kit.KIT, w
     return built + kept
 
 
-def plot(folder, devices=DEVICES, lengths=DEFAULT_LENGTHS, corner="mos_tt", temp=27.0, vds=0.6):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    from gimfo.tables import DeviceTables
-
-    out = Path(folder) / "plots"
-    out.mkdir(parents=True, exist_ok=True)
-    written = []
-    gates = VGS[VGS >= 0.2]
-    for device in devices:
-        tables = DeviceTables(folder, device, corner, lengths, [temp])
-        figure, (left, middle, right) = plt.subplots(1, 3, figsize=(15, 4.5))
-        for length in lengths:
-            where = dict(length=length, temp=temp)
-            gm_id = tables.gm_id(gates, vds, 0.0, **where)
-            label = f"L = {length:g} um"
-            left.semilogx(tables.id_w(gates, vds, 0.0, **where), gm_id, label=label)
-            middle.semilogy(gm_id, tables.ft(gates, vds, 0.0, **where), label=label)
-            right.plot(gm_id, tables.value("gm", gates, vds, 0.0, **where) / tables.value("gds", gates, vds, 0.0, **where),
-                       label=label)
-        left.set(xlabel="I_D/W (A/um)", ylabel="g_m/I_D (1/V)")
-        middle.set(xlabel="g_m/I_D (1/V)", ylabel="f_T (Hz)")
-        right.set(xlabel="g_m/I_D (1/V)", ylabel="g_m/g_ds")
-        for axis in (left, middle, right):
-            axis.grid(True, which="both", alpha=0.3)
-            axis.legend()
-        figure.suptitle(f"{device}, {corner}, {temp:g} degC, |V_DS| = {vds:g} V, V_SB = 0")
-        figure.tight_layout()
-        path = out / f"{device}_{corner}_{temp:g}.png"
-        figure.savefig(path, dpi=100)
-        plt.close(figure)
-        written.append(path)
-    return written

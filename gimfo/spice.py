@@ -4,7 +4,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from gimfo.errors import Stop
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 
 # every deck of the project solves its operating point by gmin stepping from zero, because a
@@ -12,7 +15,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 START = ".option noopiter"
 
 
-class SpiceError(Exception):
+class SpiceError(Stop):
     pass
 
 

@@ -113,3 +113,81 @@ class Plane:
         grid = self.grid
         return ((1 - a) * (1 - b) * grid[i, j] + a * (1 - b) * grid[i + 1, j]
                 + (1 - a) * b * grid[i, j + 1] + a * b * grid[i + 1, j + 1])
+
+
+class Library:
+    """Fast planes of the device tables, built once for each device, length, corner, temperature and quantity."""
+
+    def __init__(self, folder, lengths=lut.DEFAULT_LENGTHS, temps=lut.DEFAULT_TEMPS):
+        self.folder, self.lengths, self.temps = folder, list(lengths), list(temps)
+        self.tables, self.planes = {}, {}
+
+    def device(self, model, process):
+        key = (model, process)
+        if key not in self.tables:
+            self.tables[key] = DeviceTables(self.folder, model, f"mos_{process}", self.lengths, self.temps)
+        return self.tables[key]
+
+    def require(self, processes):
+        """Reads every table of both devices at these processes, so a missing one stops before any run."""
+        for process in sorted(processes):
+            for model in lut.DEVICES:
+                self.device(model, process)
+        return self
+
+    def plane(self, model, process, length, temp, quantity):
+        key = (model, process, length, temp, quantity)
+        if key not in self.planes:
+            self.planes[key] = self.device(model, process).plane(quantity, length, temp)
+        return self.planes[key]
+
+
+class Mixed:
+    """One device's planes where its length differs between candidates, the candidates on the last axis."""
+
+    def __init__(self, planes, lengths):
+        self.planes, self.lengths = planes, np.asarray(lengths)
+
+    def __call__(self, vgs, vds):
+        shape = np.broadcast_shapes(np.shape(vgs), np.shape(vds), self.lengths.shape)
+        vgs, vds = np.broadcast_to(vgs, shape), np.broadcast_to(vds, shape)
+        value = np.empty(shape)
+        for length, plane in self.planes.items():
+            pick = self.lengths == length
+            value[..., pick] = plane(vgs[..., pick], vds[..., pick])
+        return value
+
+
+def plot(folder, devices=lut.DEVICES, lengths=lut.DEFAULT_LENGTHS, corner="mos_tt", temp=27.0, vds=0.6):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out = Path(folder) / "plots"
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    gates = lut.VGS[lut.VGS >= 0.2]
+    for device in devices:
+        tables = DeviceTables(folder, device, corner, lengths, [temp])
+        figure, (left, middle, right) = plt.subplots(1, 3, figsize=(15, 4.5))
+        for length in lengths:
+            where = dict(length=length, temp=temp)
+            gm_id = tables.gm_id(gates, vds, 0.0, **where)
+            label = f"L = {length:g} um"
+            left.semilogx(tables.id_w(gates, vds, 0.0, **where), gm_id, label=label)
+            middle.semilogy(gm_id, tables.ft(gates, vds, 0.0, **where), label=label)
+            right.plot(gm_id, tables.value("gm", gates, vds, 0.0, **where) / tables.value("gds", gates, vds, 0.0, **where),
+                       label=label)
+        left.set(xlabel="I_D/W (A/um)", ylabel="g_m/I_D (1/V)")
+        middle.set(xlabel="g_m/I_D (1/V)", ylabel="f_T (Hz)")
+        right.set(xlabel="g_m/I_D (1/V)", ylabel="g_m/g_ds")
+        for axis in (left, middle, right):
+            axis.grid(True, which="both", alpha=0.3)
+            axis.legend()
+        figure.suptitle(f"{device}, {corner}, {temp:g} degC, |V_DS| = {vds:g} V, V_SB = 0")
+        figure.tight_layout()
+        path = out / f"{device}_{corner}_{temp:g}.png"
+        figure.savefig(path, dpi=100)
+        plt.close(figure)
+        written.append(path)
+    return written

@@ -3,10 +3,11 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gimfo import fvf
-from gimfo.benches import text_ua
-from gimfo.check import corner_lines
-from gimfo.design import load_fvf
+from gimfo.corners import corner_lines, points
+from gimfo.fvf.benches import text_ua
+from gimfo.fvf.cell import load_fvf
+from gimfo.fvf.model import Sizes
+from gimfo.tables import Library
 from gimfo.spec import load_spec
 from gimfo.spice import START, run_deck
 
@@ -48,7 +49,7 @@ def source_gate(sizes, point, library, name, current, drop=0.0):
 
 
 def by_tables(design, point, library, unit):
-    sizes = fvf.Sizes.of(design)
+    sizes = Sizes.of(design)
     vsg6 = source_gate(sizes, point, library, "m6r", unit)
     vsg1 = source_gate(sizes, point, library, "m1r", unit)
     vsg2 = source_gate(sizes, point, library, "m2r", 2 * unit, vsg6)
@@ -66,8 +67,8 @@ def main():
     args = parser.parse_args()
 
     design, spec = load_fvf(args.design), load_spec(args.spec)
-    grid = fvf.points(spec, spec.temperatures)
-    library = fvf.Library(args.tables, temps=spec.temperatures).require({point.process for point in grid})
+    grid = points(spec, spec.temperatures)
+    library = Library(args.tables, temps=spec.temperatures).require({point.process for point in grid})
     unit = design.ibias_ua * 1e-6 / design.devices["m4"].units
     netlist = Path(args.netlist).resolve()
 

@@ -7,9 +7,9 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import test_vga_steps as steps  # noqa: E402
 from vga_point import CORNERS  # noqa: E402
-from gimfo.fvf import Point  # noqa: E402
+from gimfo.corners import Point  # noqa: E402
 from gimfo.spec import load_spec  # noqa: E402
-from gimfo.vga import load_vga  # noqa: E402
+from gimfo.vga.cell import load_vga  # noqa: E402
 
 
 def main():

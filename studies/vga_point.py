@@ -4,11 +4,11 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gimfo.check import corner_lines, crossing_points, sample_lines
-from gimfo.fvf import Point
-from gimfo.render import render_vga
+from gimfo.corners import corner_lines, crossing_points, sample_lines
+from gimfo.corners import Point
+from gimfo.vga.render import render_vga
 from gimfo.spice import SpiceError, bench_deck, run_deck
-from gimfo.vga import load_vga
+from gimfo.vga.cell import load_vga
 
 ROOT = Path(__file__).resolve().parents[1]
 

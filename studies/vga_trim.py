@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from vga_point import CORNERS, design_with, points, run, summary
-from gimfo.check import corner_lines
-from gimfo.fvf import Point
-from gimfo.render import render_vga
-from gimfo.vga import load_vga
+from gimfo.corners import corner_lines
+from gimfo.corners import Point
+from gimfo.vga.render import render_vga
+from gimfo.vga.cell import load_vga
 
 SEGMENTS = ("deg0", "deg1", "deg2", "deg3")
 NOMINAL = {"step1_db": 6.0206, "span2_db": 12.0412, "span3_db": 18.0618}

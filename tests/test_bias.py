@@ -1,12 +1,13 @@
 import re
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
 
-from gimfo import benches, check, cli, datasheet, size
-from gimfo.design import DesignError, load_fvf
+from gimfo import cli
+from gimfo.design import DesignError
+from gimfo.fvf import benches, check, datasheet, size
+from gimfo.fvf.cell import load_fvf
 from gimfo.spec import load_spec
 
 from commands import gimfo, stopped

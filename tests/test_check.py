@@ -1,15 +1,16 @@
 import json
 import math
 import os
-import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from gimfo import check, fvf
-from gimfo.design import load_fvf
-from gimfo.render import render_fvf
+from gimfo.corners import Point
+from gimfo.fvf import check
+from gimfo.tables import Library
+from gimfo.fvf.cell import load_fvf
+from gimfo.fvf.render import render_fvf
 from gimfo.spec import load_spec
 from gimfo.spice import SpiceError, bench_deck, run_deck
 
@@ -29,7 +30,7 @@ def built():
 
 # the 15 % rule
 
-A, B = fvf.Point("a", "tt", "typ", "typ", 0.0), fvf.Point("b", "ss", "wcs", "wcs", 85.0)
+A, B = Point("a", "tt", "typ", "typ", 0.0), Point("b", "ss", "wcs", "wcs", 85.0)
 FIGURES = {"ac.gain": 0.95, "rout.rout_1meg": 40.0, "ac.bw_mhz": 250.0, "ac.peaking_db": 0.05,
            "noise.vn_10meg": 6.0, "op.idd_ua": 500.0, "span.span_mv": 300.0, "psrr.psrr_10meg_db": 22.0,
            "stb.pm_deg": 65.0, "op.level_shift_mv": 400.0, "op.vcm": 0.4}
@@ -56,11 +57,11 @@ def test_rule_just_past_fifteen_percent(factor, miss):
 
 def test_db_figure_near_zero_compared_linearly():
     # 0.00 dB predicted against 0.05 dB simulated is 0.6 % in |H|max/|H(1 MHz)|
-    assert check.relative_error("ac.peaking_db", 0.0, 0.05) == pytest.approx(10 ** (-0.05 / 20) - 1)
+    assert check.relative_error("ac.peaking_db", 0.0, 0.05, check.LINEAR) == pytest.approx(10 ** (-0.05 / 20) - 1)
     rows, misses = rows_for({"ac.peaking_db": 0.0})
     assert not rows["peaking"]["miss"] and "peaking" not in misses
     # psrr compares the supply gain: 3 dB off is 41 % off
-    assert abs(check.relative_error("psrr.psrr_10meg_db", 19.0, 22.0)) > 0.15
+    assert abs(check.relative_error("psrr.psrr_10meg_db", 19.0, 22.0, check.LINEAR)) > 0.15
 
 
 @pytest.mark.parametrize("sense, values, expected", [
@@ -118,7 +119,7 @@ def box_layout(path, width, height):
 
 
 def test_layout_of_a_missing_stale_garbled_or_drawn_layout(tmp_path):
-    from gimfo.layout import requests
+    from gimfo.fvf.layout import requests
 
     design = load_fvf(CASES / "design_point.toml")
     area, reason = check.layout_of(design, tmp_path)
@@ -388,7 +389,7 @@ def test_level_shift_sigma_against_pelgrom():
     area = lambda name: devices[name].total_w_um * devices[name].units * devices[name].l_um
     sigma_m1 = avt_p / math.sqrt(area("m1"))
 
-    library = fvf.Library(ROOT / "build" / "lut")
+    library = Library(ROOT / "build" / "lut")
     nmos = library.device("sg13_lv_nmos", "tt")
     pmos = library.device("sg13_lv_pmos", "tt")
     unit = design.ibias_ua * 1e-6 / devices["m4"].units / devices["m3"].total_w_um
@@ -432,6 +433,6 @@ def test_crossing_points_cover_the_ranges():
 
 
 def test_sample_lines_of_a_crossing():
-    lines = check.sample_lines(7, fvf.Point("x", "ss", "bcs", "bcs", 85.0))
+    lines = check.sample_lines(7, Point("x", "ss", "bcs", "bcs", 85.0))
     assert lines == [".lib cornerMOSlv.lib mos_ss_mismatch", ".lib cornerRES.lib res_bcs_mismatch",
                      ".lib cornerCAP.lib cap_bcs_mismatch", ".temp 85", ".options seed=7"]

@@ -59,7 +59,7 @@ def test_sampled_row_of_a_figure_without_samples(tmp_path):
     path = spec_with(tmp_path, 'figure = "span.span_mv"\nmin = 200\nmargin = 250',
                      'figure = "op.idd_ua"\nmin = 200\nmargin = 250')
     with pytest.raises(DesignError) as caught:
-        from gimfo import fvf
+        from gimfo.fvf import model as fvf
         fvf.check_spec(load_spec(path))
     assert caught.value.key == "row.span_mismatch.figure"
 
@@ -167,8 +167,8 @@ def test_check_of_a_design_point_without_a_key(tmp_path):
 
 
 def test_check_of_a_netlist_from_another_design_point(tmp_path):
-    from gimfo.design import load_fvf
-    from gimfo.render import render_fvf
+    from gimfo.fvf.cell import load_fvf
+    from gimfo.fvf.render import render_fvf
 
     design = load_fvf(POINT)
     render_fvf(design, tmp_path / "build" / "fvf" / "gimfo_fvf.spice")

@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from gimfo import datasheet
+from gimfo.fvf import datasheet
 from gimfo.spec import load_spec
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from gimfo.design import DesignError, bounds, load_fvf, um
-from gimfo.layout import requests
-from gimfo.render import render_fvf
+from gimfo.design import DesignError, bounds, um
+from gimfo.fvf.cell import load_fvf
+from gimfo.fvf.layout import requests
+from gimfo.fvf.render import render_fvf
 
 ROOT = Path(__file__).resolve().parents[1]
 POINT = ROOT / "tests" / "cases" / "design_point.toml"

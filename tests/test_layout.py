@@ -6,10 +6,12 @@ import gdstk
 import pytest
 
 from gimfo import kit
-from gimfo.design import FVF_PORTS, DesignError, load_fvf, um
-from gimfo.layout import build_fvf, draw_pcells, requests
+from gimfo.design import DesignError, um
+from gimfo.fvf.cell import FVF_PORTS, load_fvf
+from gimfo.fvf.layout import build_fvf, predict_box, requests
+from gimfo.layout import draw_pcells
 from gimfo.layout.assemble import Footprint, centroid_order, mos_cell, resistor_cell, union
-from gimfo.layout.predict import ModelError, model, predict_box
+from gimfo.layout.predict import ModelError, model
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gimfo import kit, lut
+from gimfo import kit, lut, tables
 from gimfo.lut import TableError
 from gimfo.spice import run_deck
 from gimfo.tables import DeviceTables
@@ -277,6 +277,6 @@ def test_ngspice_failure(tmp_path):
 
 
 def test_plots(tmp_path, folder):
-    paths = lut.plot(folder, lengths=[0.13, 0.5])
+    paths = tables.plot(folder, lengths=[0.13, 0.5])
     assert [path.name for path in paths] == ["sg13_lv_nmos_mos_tt_27.png", "sg13_lv_pmos_mos_tt_27.png"]
     assert all(path.read_bytes().startswith(b"\x89PNG") for path in paths)

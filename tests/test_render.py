@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from gimfo.design import FVF_PORTS, load_fvf
-from gimfo.render import render_fvf
+from gimfo.fvf.cell import FVF_PORTS, load_fvf
+from gimfo.fvf.render import render_fvf
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -32,7 +32,7 @@ def test_units_are_repeated_instances(netlist):
 
 
 def test_no_multiplier_on_any_instance(netlist):
-    template = (ROOT / "gimfo" / "templates" / "fvf.spice.j2").read_text()
+    template = (ROOT / "gimfo" / "fvf" / "fvf.spice.j2").read_text()
     for text in (netlist, template):
         assert not re.search(r"\bm\s*=", text)
 
@@ -42,7 +42,7 @@ def test_m1_body_is_its_source(netlist):
 
 
 def test_no_parameter_named_after_an_ngspice_function():
-    for path in [*ROOT.glob("benches/*.sp"), *ROOT.glob("gimfo/templates/*.j2")]:
+    for path in [*ROOT.glob("benches/*.sp"), *ROOT.glob("gimfo/*/*.j2")]:
         for name in re.findall(r"^\.param\s+(\w+)", path.read_text(), flags=re.M):
             assert name.lower() not in NGSPICE_FUNCTIONS, f"{path.name}: {name}"
 

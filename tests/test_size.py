@@ -4,8 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gimfo import fvf, lut, size
-from gimfo.design import load_fvf
+from gimfo import lut
+from gimfo.corners import Point, points
+from gimfo.fvf import model as fvf, size
+from gimfo.passives import Passives
+from gimfo.tables import Library
+from gimfo.fvf.cell import load_fvf
 from gimfo.spec import load_spec
 
 from commands import gimfo
@@ -34,8 +38,8 @@ def sized(tables, tmp_path_factory):
 
 def test_default_specification_leaves_survivors(tables, tmp_path):
     spec = load_spec(SPEC)
-    grid = fvf.points(spec, spec.temperatures)
-    sizer = size.Sizer(spec, fvf.Library(tables), fvf.Passives(grid, tmp_path), report=lambda line: None)
+    grid = points(spec, spec.temperatures)
+    sizer = size.Sizer(spec, Library(tables), Passives(grid, tmp_path), report=lambda line: None)
     kept, count = sizer.screen()
     assert count > 10 ** 5
     assert sum(len(group) for group, _, _ in kept) > 0
@@ -69,7 +73,7 @@ def test_sized_design_keeps_its_margins(sized):
 
 
 def test_prediction_carries_the_drawn_box(sized):
-    from gimfo.layout.predict import predict_box
+    from gimfo.fvf.layout import predict_box
 
     folder, _, lines = sized
     record = json.loads((folder / "prediction.json").read_text())
@@ -117,7 +121,7 @@ def test_ranking_of_a_tie_falls_to_the_sizes():
 
 def test_worst_value_picked_by_the_sense_of_its_row():
     spec = load_spec(SPEC)
-    low, high = fvf.Point("a", "tt", "typ", "typ", 0.0), fvf.Point("b", "tt", "typ", "typ", 85.0)
+    low, high = Point("a", "tt", "typ", "typ", 0.0), Point("b", "tt", "typ", "typ", 85.0)
     for results in ({low: {"ac.gain": 0.95, "op.idd_ua": 500.0, "stb.pm_deg": 70.0},
                      high: {"ac.gain": 0.93, "op.idd_ua": 520.0, "stb.pm_deg": 65.0}},
                     {high: {"ac.gain": 0.93, "op.idd_ua": 520.0, "stb.pm_deg": 65.0},
@@ -174,7 +178,7 @@ def test_window_margins_just_past_each_end():
 
 def test_window_takes_each_end_at_its_own_worst_point_in_both_orders():
     sizer = window_sizer()
-    low, high = fvf.Point("a", "ss", "bcs", "bcs", 0.0), fvf.Point("b", "ff", "wcs", "wcs", 85.0)
+    low, high = Point("a", "ss", "bcs", "bcs", 0.0), Point("b", "ff", "wcs", "wcs", 85.0)
     for results in ({low: {"op.vcm": np.array([0.31])}, high: {"op.vcm": np.array([0.49])}},
                     {high: {"op.vcm": np.array([0.49])}, low: {"op.vcm": np.array([0.31])}}):
         margins = sizer.margins(results)
@@ -206,8 +210,8 @@ def test_diode_voltage_gives_back_its_current(tables, tmp_path):
     design = load_fvf(CASES / "design_point.toml")
     sizes = fvf.Sizes.of(design)
     spec = load_spec(SPEC)
-    point = fvf.Point("typ", "tt", "typ", "typ", 27.0)
-    block = fvf.Block(sizes, point, fvf.Library(tables), fvf.Passives([point], tmp_path))
+    point = Point("typ", "tt", "typ", "typ", 27.0)
+    block = fvf.Block(sizes, point, Library(tables), Passives([point], tmp_path))
     for current in (2e-6, 10e-6, 40e-6):
         gate = block.diode("m6r", np.array([current]))
         assert block.current("m6r", gate, gate)[0] == pytest.approx(current, rel=0.02)
@@ -215,9 +219,9 @@ def test_diode_voltage_gives_back_its_current(tables, tmp_path):
 
 def test_diode_of_mixed_lengths_matches_each_length_alone(tables, tmp_path):
     design = load_fvf(CASES / "design_point.toml")
-    point = fvf.Point("typ", "tt", "typ", "typ", 27.0)
-    passives = fvf.Passives([point], tmp_path)
-    library = fvf.Library(tables)
+    point = Point("typ", "tt", "typ", "typ", 27.0)
+    passives = Passives([point], tmp_path)
+    library = Library(tables)
     alone = []
     for length in (0.13, 1.0):
         sizes = fvf.Sizes.of(design)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gimfo import check, fvf
+from gimfo import corners
 from gimfo.spec import load_spec
 from gimfo.spice import SpiceError, bench_deck, run_deck
 
@@ -19,12 +19,12 @@ NODES = (*BIAS_NODES, "x_v", "vcm")
 
 def every_point():
     spec = load_spec(ROOT / "specs" / "vga_buffer.toml")
-    return fvf.points(spec, spec.temperatures) + check.crossing_points()
+    return corners.points(spec, spec.temperatures) + corners.crossing_points()
 
 
 def run(bench, point, folder):
     assert SIZED.exists(), f"{SIZED} is missing, written by `make`"
-    deck = bench_deck(bench, [SIZED], vdd=point.vdd, lines=check.corner_lines(point))
+    deck = bench_deck(bench, [SIZED], vdd=point.vdd, lines=corners.corner_lines(point))
     return run_deck(deck, folder, name=Path(bench).stem, kit="ihp-sg13g2")
 
 
@@ -70,7 +70,7 @@ def test_a_node_not_printed_is_found():
 
 def test_a_bare_newton_run_lands_off_the_rails_at_sf_cold(tmp_path):
     # the same deck without the start by gmin stepping, which the benches carry
-    point = fvf.Point("sf", "sf", "typ", "typ", 0.0)
+    point = corners.Point("sf", "sf", "typ", "typ", 0.0)
     text = (ROOT / "benches" / "fvf_op.sp").read_text()
     assert text.count(".option noopiter\n") == 1
     bare = tmp_path / "fvf_op.sp"
@@ -81,7 +81,7 @@ def test_a_bare_newton_run_lands_off_the_rails_at_sf_cold(tmp_path):
 
 # power-up
 
-@pytest.mark.parametrize("point", [fvf.Point("typ", "tt", "typ", "typ", 27.0), fvf.Point("sf", "sf", "typ", "typ", 0.0)],
+@pytest.mark.parametrize("point", [corners.Point("typ", "tt", "typ", "typ", 27.0), corners.Point("sf", "sf", "typ", "typ", 0.0)],
                          ids=["typ_27", "sf_0"])
 def test_powerup_reaches_the_operating_point(point, tmp_path):
     figures = run(ROOT / "benches" / "fvf_powerup.sp", point, tmp_path)
@@ -94,7 +94,7 @@ def test_powerup_fails_when_the_bias_current_never_rises(tmp_path):
     (copy / "benches").mkdir(parents=True)
     shutil.copy(ROOT / "benches" / "fvf_powerup.sp", copy / "benches")
     subprocess.run(["patch", "-p1", "-s", "-i", str(NEVER_RISES)], cwd=copy, check=True)
-    figures = run(copy / "benches" / "fvf_powerup.sp", fvf.Point("typ", "tt", "typ", "typ", 27.0), tmp_path / "run")
+    figures = run(copy / "benches" / "fvf_powerup.sp", corners.Point("typ", "tt", "typ", "typ", 27.0), tmp_path / "run")
     assert figures["bias_mv"] > powerup_limit("powerup_bias")
 
 
@@ -102,7 +102,7 @@ def test_powerup_bench_that_prints_nothing_fails(tmp_path):
     text = (ROOT / "benches" / "fvf_powerup.sp").read_text().replace('echo "bias_mv = $&bias_mv"\n', "")
     bench = tmp_path / "fvf_powerup.sp"
     bench.write_text(text)
-    figures = run(bench, fvf.Point("typ", "tt", "typ", "typ", 27.0), tmp_path / "run")
+    figures = run(bench, corners.Point("typ", "tt", "typ", "typ", 27.0), tmp_path / "run")
     with pytest.raises(KeyError):
         figures["bias_mv"]
 
@@ -112,4 +112,4 @@ def test_powerup_bench_with_a_garbled_line_fails(tmp_path):
     bench = tmp_path / "fvf_powerup.sp"
     bench.write_text(text)
     with pytest.raises(SpiceError):
-        run(bench, fvf.Point("typ", "tt", "typ", "typ", 27.0), tmp_path / "run")
+        run(bench, corners.Point("typ", "tt", "typ", "typ", 27.0), tmp_path / "run")

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from gimfo.design import load_fvf
-from gimfo.layout import build_fvf
-from gimfo.render import render_fvf
+from gimfo.fvf.cell import load_fvf
+from gimfo.fvf.layout import build_fvf
+from gimfo.fvf.render import render_fvf
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "structure"

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from gimfo.render import render_vga
-from gimfo.vga import INSTANCES, PORTS, VGA, load_vga
+from gimfo.vga.render import render_vga
+from gimfo.vga.cell import INSTANCES, PORTS, VGA, load_vga
 
 ROOT = Path(__file__).resolve().parents[1]
 START = ROOT / "specs" / "vga_start.toml"

@@ -5,11 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gimfo.check import corner_lines
-from gimfo.fvf import Point
+from gimfo.corners import corner_lines
+from gimfo.corners import Point
 from gimfo.spec import load_spec
 from gimfo.spice import run_deck
-from gimfo.vga import load_vga
+from gimfo.vga.cell import load_vga
 
 ROOT = Path(__file__).resolve().parents[1]
 VGA = ROOT / "build" / "vga" / "gimfo_vga.spice"

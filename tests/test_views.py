@@ -9,9 +9,10 @@ import gdstk
 import numpy as np
 import pytest
 
-from gimfo.check import BENCHES, TYPICAL, corner_lines
-from gimfo.spice import bench_deck, run_deck
-from gimfo.views import build_fvf, subcircuit_ports
+from gimfo.corners import TYPICAL, corner_lines
+from gimfo.fvf.views import build_fvf
+from gimfo.spice import BENCHES, bench_deck, run_deck
+from gimfo.views import subcircuit_ports
 from gimfo.views.lef import PINS, routing_layers
 from gimfo.views.model import before_end_of_control
 

@@ -6,33 +6,8 @@ import tempfile
 from pathlib import Path
 
 from gimfo import kit
-from gimfo.design import um as length
-from gimfo.layout.assemble import RING, RING_TILE, TAP, assemble, mos_cell, resistor_cell
 
 PCELLS = Path(__file__).with_name("pcells.py")
-
-
-def requests(design):
-    devices = {}
-    for device in design.mos():
-        devices[mos_cell(device)] = {
-            "pcell": device.model.split("_")[-1],
-            "params": {"w": length(device.total_w_um), "l": length(device.l_um), "ng": str(device.fingers)},
-        }
-    rf = design.devices["rf"]
-    devices[resistor_cell(rf)] = {
-        "pcell": "rppd",
-        "params": {"w": length(rf.w_um), "l": length(rf.l_um), "b": str(rf.bends)},
-    }
-    cc = design.devices["cc"]
-    devices["cmim"] = {"pcell": "cmim", "params": {"w": length(cc.w_um), "l": length(cc.l_um)}}
-    devices["ptap"] = {"pcell": "ptap1", "params": {"w": length(RING_TILE), "l": length(RING)}}
-    devices["ntap"] = {"pcell": "ntap1", "params": {"w": length(TAP), "l": length(TAP)}}
-    return [{"name": name, **entry} for name, entry in devices.items()]
-
-
-def place_devices(design, folder):
-    return draw_pcells(requests(design), folder)
 
 
 def draw_pcells(devices, folder):
@@ -60,11 +35,3 @@ def draw_pcells(devices, folder):
         log.write_text(run.stdout + run.stderr)
         raise SystemExit(f"gimfo layout: klayout failed to place the PCells, see {log}")
     return request, output
-
-
-def build_fvf(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    request, devices = place_devices(design, folder)
-    layout = assemble(design, devices, folder / "gimfo_fvf.gds")
-    return [request, devices, layout]

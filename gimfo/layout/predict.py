@@ -6,9 +6,7 @@ import re
 import gdstk
 
 from gimfo import kit
-from gimfo.design import DesignError
-from gimfo.layout import requests
-from gimfo.layout.assemble import LAYER, floorplan
+from gimfo.layout.assemble import LAYER
 
 # the kit's layers that the models draw beside the ones the floorplan names
 KIT_LAYER = {**LAYER, "metal1.pin": (8, 2), "salblock": (28, 0), "mim": (36, 0), "heatres": (52, 0),
@@ -267,7 +265,7 @@ def rppd(name, w, l, bends):
 
 
 def model(entry):
-    """The modelled cell of one PCell request of gimfo.layout.requests."""
+    """The modelled cell of one PCell request of a block's layout requests."""
     name, pcell, params = entry["name"], entry["pcell"], entry["params"]
     if pcell in ("nmos", "pmos"):
         return mos(name, pcell, um(params["w"]), um(params["l"]), int(params["ng"]))
@@ -282,14 +280,3 @@ def model(entry):
     raise ModelError(f"no model of the PCell {pcell}")
 
 
-def predict_box(design):
-    """The predicted bounding box of the drawn gimfo_fvf: its width and height in um and its area in um2."""
-    cells = {}
-    for entry in requests(design):
-        try:
-            cells[entry["name"]] = model(entry)
-        except ModelError as error:
-            raise DesignError(design.path, entry["name"], f"can't predict the drawn area: {error}") from None
-    box = floorplan(design, cells).box
-    width, height = box.x1 - box.x0, box.y1 - box.y0
-    return {"width_um": round(width, 4), "height_um": round(height, 4), "area_um2": round(width * height, 6)}

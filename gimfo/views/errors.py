@@ -1,2 +1,5 @@
-class ViewsError(Exception):
+from gimfo.errors import Stop
+
+
+class ViewsError(Stop):
     pass

@@ -9,8 +9,8 @@ import jinja2
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from gimfo.check import BENCHES, TYPICAL, corner_lines
-from gimfo.spice import SpiceError, bench_deck, run_deck
+from gimfo.corners import TYPICAL, corner_lines
+from gimfo.spice import BENCHES, SpiceError, bench_deck, run_deck
 from gimfo.views.errors import ViewsError
 
 TEMPLATE = Path(__file__).with_name("model.va.j2")

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from gimfo import fvf
-from gimfo.benches import bias_ua, text_ua
-from gimfo.check import corner_lines
+from gimfo.corners import Point, corner_lines
+from gimfo.errors import Stop
+from gimfo.fvf import model as fvf
+from gimfo.fvf.benches import bias_ua, text_ua
 from gimfo.spec import load_spec
 from gimfo.spice import START, SpiceError, run_deck
 
@@ -28,7 +29,7 @@ def ports(ibias_ua):
     ]
 
 
-class DatasheetError(Exception):
+class DatasheetError(Stop):
     pass
 
 
@@ -343,8 +344,8 @@ def frequency_sweeps(netlist, folder):
     """Gain and input-referred noise of the extracted netlist at the typical and the two extreme corners."""
     sweeps = {}
     for corner, temp in SWEEP_POINTS.items():
-        point = {"typ": fvf.Point("typ", "tt", "typ", "typ", temp), "slow": fvf.Point("slow", "ss", "wcs", "wcs", temp),
-                 "fast": fvf.Point("fast", "ff", "bcs", "bcs", temp)}[corner]
+        point = {"typ": Point("typ", "tt", "typ", "typ", temp), "slow": Point("slow", "ss", "wcs", "wcs", temp),
+                 "fast": Point("fast", "ff", "bcs", "bcs", temp)}[corner]
         run = Path(folder) / f"{corner}_{temp:g}"
         run.mkdir(parents=True, exist_ok=True)
         deck = sweep_deck(run)

@@ -3,10 +3,10 @@ import math
 import re
 from pathlib import Path
 
-from gimfo.design import FVF, DesignError
+from gimfo.design import DesignError
+from gimfo.fvf.cell import FVF
+from gimfo.spice import BENCHES
 
-# the benches of the tree that this package runs from, whatever the working folder
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
 PATTERN = "fvf_*.sp"
 KEY = "ibias_ref"
 

@@ -1,14 +1,12 @@
 import math
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from gimfo import equations, lut
-from gimfo.design import DesignError, um
-from gimfo.spice import run_deck
-from gimfo.tables import DeviceTables
+from gimfo.design import DesignError
+from gimfo.solve import PredictionError, newton
+from gimfo.tables import Mixed
 
 FREQUENCIES = np.logspace(6, 10.5, 113)
 LOW, NOISE_AT, PSRR_AT = 1e6, 1e7, 1e7
@@ -17,33 +15,6 @@ SPAN_REACH = 0.5
 SOURCE_OHM = 1000.0
 SPAN_OFFSET = 0.03
 MAIN = ("m1", "m2", "m3", "m4", "m1r", "m2r", "m3r", "m5r", "m6r")
-
-# reference geometries of the passives' characterisation
-RPPD_LENGTHS = (10.0, 20.0)
-CMIM_SIDES = (10.0, 20.0)
-
-
-class PredictionError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Point:
-    corner: str
-    process: str
-    res: str
-    cap: str
-    temp: float
-    vdd: float = 1.2
-
-    @property
-    def label(self):
-        supply = "" if self.vdd == 1.2 else f" {self.vdd:g} V"
-        return f"{self.corner} {self.temp:g} degC{supply}"
-
-
-def points(spec, temps):
-    return [Point(c.name, c.process, c.res, c.cap, float(t), spec.supply_v) for c in spec.corners for t in temps]
 
 
 # bench: figures that it prints
@@ -81,133 +52,8 @@ def check_spec(spec):
 
 # passives
 
-def _passive_deck(res, cap, temp, width, bends):
-    lines = [
-        f"* gimfo passives res_{res} cap_{cap} {temp:g} degC",
-        f".lib cornerRES.lib res_{res}",
-        f".lib cornerCAP.lib cap_{cap}",
-        f".temp {temp:g}",
-    ]
-    for k, length in enumerate(RPPD_LENGTHS):
-        lines += [f"vr{k} r{k} 0 0.4", f"xr{k} r{k} 0 0 rppd w={um(width)} l={um(length)} b={bends}"]
-    for k, side in enumerate(CMIM_SIDES):
-        lines += [f"vc{k} c{k} 0 dc 0 ac 1", f"xc{k} c{k} 0 cap_cmim w={um(side)} l={um(side)}"]
-    lines += [".control", "op"]
-    lines += [f'let r{k} = 0.4 / abs(i(vr{k}))' for k in range(len(RPPD_LENGTHS))]
-    lines += [f'echo "r{k} = $&r{k}"' for k in range(len(RPPD_LENGTHS))]
-    lines += ["ac lin 1 1e6 1e6"]
-    lines += [f"let c{k} = abs(i(vc{k})) / (2 * pi * 1e6)" for k in range(len(CMIM_SIDES))]
-    lines += [f'echo "c{k} = $&c{k}"' for k in range(len(CMIM_SIDES))]
-    lines += [".endc", ".end"]
-    return "\n".join(lines)
-
-
-def _passive_job(arguments):
-    res, cap, temp, width, bends, folder = arguments
-    figures = run_deck(_passive_deck(res, cap, temp, width, bends), folder, name="passives", kit="ihp-sg13g2",
-                       count=4)
-    r0, r1 = figures["r0"], figures["r1"]
-    c0, c1 = figures["c0"], figures["c1"]
-    slope = (r1 - r0) / (RPPD_LENGTHS[1] - RPPD_LENGTHS[0])
-    # c = area * a + perimeter * p, from the two squares
-    (s0, s1) = CMIM_SIDES
-    matrix = np.array([[s0 * s0, 4 * s0], [s1 * s1, 4 * s1]])
-    area, perimeter = np.linalg.solve(matrix, [c0, c1])
-    return {"rppd_ohm": r0 - slope * RPPD_LENGTHS[0], "rppd_ohm_per_um": slope,
-            "cmim_f_per_um2": area, "cmim_f_per_um": perimeter}
-
-
-class Passives:
-    """The rppd and cap_cmim devices at each (res, cap, temp), as linear fits of ngspice runs."""
-
-    def __init__(self, grid, folder, width=0.5, bends=3):
-        self.width, self.bends = width, bends
-        keys = sorted({(p.res, p.cap, p.temp) for p in grid})
-        jobs = [(res, cap, temp, width, bends, Path(folder) / f"res_{res}_cap_{cap}_{temp:g}")
-                for res, cap, temp in keys]
-        with ProcessPoolExecutor() as pool:
-            self.fits = dict(zip(keys, pool.map(_passive_job, jobs)))
-
-    def fit(self, point):
-        return self.fits[(point.res, point.cap, point.temp)]
-
-    def rppd(self, point, length):
-        fit = self.fit(point)
-        return fit["rppd_ohm"] + fit["rppd_ohm_per_um"] * np.asarray(length)
-
-    def cmim(self, point, width, length):
-        fit = self.fit(point)
-        width, length = np.asarray(width), np.asarray(length)
-        return fit["cmim_f_per_um2"] * width * length + fit["cmim_f_per_um"] * 2 * (width + length)
-
 
 # devices over the tables
-
-class Library:
-    """Fast planes of the device tables, built once for each device, length, corner, temperature and quantity."""
-
-    def __init__(self, folder, lengths=lut.DEFAULT_LENGTHS, temps=lut.DEFAULT_TEMPS):
-        self.folder, self.lengths, self.temps = folder, list(lengths), list(temps)
-        self.tables, self.planes = {}, {}
-
-    def device(self, model, process):
-        key = (model, process)
-        if key not in self.tables:
-            self.tables[key] = DeviceTables(self.folder, model, f"mos_{process}", self.lengths, self.temps)
-        return self.tables[key]
-
-    def require(self, processes):
-        """Reads every table of both devices at these processes, so a missing one stops before any run."""
-        for process in sorted(processes):
-            for model in lut.DEVICES:
-                self.device(model, process)
-        return self
-
-    def plane(self, model, process, length, temp, quantity):
-        key = (model, process, length, temp, quantity)
-        if key not in self.planes:
-            self.planes[key] = self.device(model, process).plane(quantity, length, temp)
-        return self.planes[key]
-
-
-def newton(residual, start, bounds, count=80, tolerance=1e-6):
-    """Damped Newton on two unknowns, vectorised over their shape."""
-    u, v = (np.array(value, dtype=float) for value in start)
-    step = 1e-4
-    for _ in range(count):
-        r1, r2 = residual(u, v)
-        if max(np.max(np.abs(r1)), np.max(np.abs(r2))) < tolerance:
-            return u, v
-        a1, a2 = residual(u + step, v)
-        b1, b2 = residual(u, v + step)
-        j11, j21 = (a1 - r1) / step, (a2 - r2) / step
-        j12, j22 = (b1 - r1) / step, (b2 - r2) / step
-        det = j11 * j22 - j12 * j21
-        det = np.where(np.abs(det) < 1e-30, 1e-30, det)
-        du = np.clip((r1 * j22 - r2 * j12) / det, -0.05, 0.05)
-        dv = np.clip((r2 * j11 - r1 * j21) / det, -0.05, 0.05)
-        u = np.clip(u - du, *bounds[0])
-        v = np.clip(v - dv, *bounds[1])
-    r1, r2 = residual(u, v)
-    if max(np.max(np.abs(r1)), np.max(np.abs(r2))) > 1e-3:
-        raise PredictionError("the operating point did not converge")
-    return u, v
-
-
-class Mixed:
-    """One device's planes where its length differs between candidates, the candidates on the last axis."""
-
-    def __init__(self, planes, lengths):
-        self.planes, self.lengths = planes, np.asarray(lengths)
-
-    def __call__(self, vgs, vds):
-        shape = np.broadcast_shapes(np.shape(vgs), np.shape(vds), self.lengths.shape)
-        vgs, vds = np.broadcast_to(vgs, shape), np.broadcast_to(vds, shape)
-        value = np.empty(shape)
-        for length, plane in self.planes.items():
-            pick = self.lengths == length
-            value[..., pick] = plane(vgs[..., pick], vds[..., pick])
-        return value
 
 
 @dataclass

@@ -7,11 +7,18 @@ from pathlib import Path
 
 import numpy as np
 
-from gimfo import fvf, lut
-from gimfo.benches import bias_ua, text_ua
-from gimfo.design import FINGER_GRID_UM, DesignError, load_fvf
-from gimfo.fvf import Block, Library, Passives, Point, PredictionError, Sizes
+from gimfo import lut
+from gimfo.corners import Point, points
+from gimfo.design import FINGER_GRID_UM, DesignError
+from gimfo.errors import Stop
+from gimfo.fvf import model as fvf
+from gimfo.fvf.benches import bias_ua, text_ua
+from gimfo.fvf.cell import load_fvf
+from gimfo.fvf.model import Block, Sizes
+from gimfo.passives import Passives
 from gimfo.progress import Progress
+from gimfo.solve import PredictionError
+from gimfo.tables import Library
 
 SCREEN = Point("typ", "tt", "typ", "typ", 27.0)
 
@@ -64,7 +71,7 @@ OBJECTIVES = {
 }
 
 
-class SizingError(Exception):
+class SizingError(Stop):
     pass
 
 
@@ -113,7 +120,7 @@ class Sizer:
         self.cload = spec.load_pf * 1e-12
         self.rows = [row for row in spec.rows.values() if not row.stretch and row.samples is None]
         self.temps = spec.temperatures
-        self.grid = fvf.points(spec, self.temps)
+        self.grid = points(spec, self.temps)
         self.closest = None
         self.extremes = [point for point in self.grid if (point.process, point.res, point.temp) in
                          (("ff", "wcs", max(self.temps)), ("ss", "bcs", min(self.temps)))]
@@ -671,15 +678,15 @@ def sizable(spec):
 
 def size_fvf(spec_path, objective, out_folder, tables_folder, report=print):
     """Sizes gimfo_fvf for a specification file and writes the design point, its predictions and netlists."""
-    from gimfo.layout.predict import predict_box
-    from gimfo.render import render_fvf
+    from gimfo.fvf.layout import predict_box
+    from gimfo.fvf.render import render_fvf
     from gimfo.spec import load_spec
 
     spec = sizable(load_spec(spec_path))
     # the benches are read before the search, so a bench without one bias current stops it at once
     ibias_ua = bias_ua()
     objective = objective or spec.objective
-    grid = fvf.points(spec, spec.temperatures)
+    grid = points(spec, spec.temperatures)
     library = Library(tables_folder, temps=spec.temperatures).require({point.process for point in grid})
     out_folder = Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
@@ -705,7 +712,7 @@ def size_fvf(spec_path, objective, out_folder, tables_folder, report=print):
         "points": [{"corner": point.corner, "process": point.process, "res": point.res, "cap": point.cap,
                     "temp": point.temp, "figures": figures} for point, figures in results.items()],
         "mismatch": spread,
-        # the bounding box of the drawn layout as its floorplan predicts it (gimfo/layout/predict.py)
+        # the bounding box of the drawn layout as its floorplan predicts it (predict_box of gimfo/fvf/layout.py)
         "layout": layout,
         "rows": {name: {"value": None if math.isnan(value) else value, "at": where}
                  for name, (value, where) in rows.items()},

@@ -56,7 +56,7 @@ signoff is installed on the machine and is not part of this repository. It runs 
 |---|---|
 | `gimfo lut [--device ...] [--L ...] [--corners ...] [--temps ...] [--out DIR] [--jobs N] [--plot]` | build/lut/DEVICE/L_CORNER_TEMP.npz, and with --plot build/lut/plots/*.png (doc/tables.rst). Each run has a folder under build/lut/runs/, removed once its table is read back whole and kept, with its deck and log, where a run fails |
 | `gimfo size fvf [--spec FILE] [--minimise noise\|current\|area]` | build/fvf/design.toml, build/fvf/prediction.json (with the predicted box of the layout), build/fvf/gimfo_fvf.spice, build/fvf/gimfo_fvf_probe.spice and the passives' runs in build/fvf/passives/ (doc/sizing.rst) |
-| `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice and its probe variant build/fvf/gimfo_fvf_probe.spice from build/fvf/design.toml through gimfo/templates/fvf.spice.j2 |
+| `gimfo render fvf [--design FILE]` | build/fvf/gimfo_fvf.spice and its probe variant build/fvf/gimfo_fvf_probe.spice from build/fvf/design.toml through gimfo/fvf/fvf.spice.j2 |
 | `gimfo layout fvf [--design FILE]` | build/fvf/devices.json (the PCell request), build/fvf/devices.gds (kit PCells) and build/fvf/gimfo_fvf.gds |
 | `gimfo check fvf [--design FILE] [--samples N] [--seed S] [--jobs N]` | build/fvf/check.json and build/fvf/check.md, one folder a run under build/fvf/check/, with the mismatch samples at seeds S to S + N − 1; the area row reads build/fvf/gimfo_fvf.gds (doc/check.rst) |
 | `gimfo check fvf --crossings` | build/fvf/crossings.md, the corner testbenches and the power-up testbench at the crossing points, and mismatch samples at both ends of the v(vcm) window (ss with fast passives at 0 °C, ff with slow passives at 85 °C), run outside CI (doc/fvf.rst, section Corners and crossings) |
@@ -65,7 +65,7 @@ signoff is installed on the machine and is not part of this repository. It runs 
 | `make rules` | build/fvf/rules.txt, the project's own LU.b and wide-metal measurement of the layout, and build/fvf/structure.txt, its structure check (doc/rules.rst), also run by `make` |
 | `gimfo views fvf` | build/views/fvf/: the xschem symbol, the LEF abstract, the Verilog-A model, its OSDI compiled by OpenVAF and a wrapper subcircuit, held equal to the committed views/fvf/ by sign-off (doc/views.rst) |
 | `gimfo datasheet fvf` | build/fvf/datasheet.md and its plots in build/fvf/datasheet_fvf/, after `signoff run` (a copy is doc/datasheet_fvf.md) |
-| `gimfo render vga [--design FILE]` | build/vga/gimfo_vga.spice from specs/vga_start.toml through gimfo/templates/vga.spice.j2 |
+| `gimfo render vga [--design FILE]` | build/vga/gimfo_vga.spice from specs/vga_start.toml through gimfo/vga/vga.spice.j2 |
 | `make mc` | `gimfo check fvf` with 300 mismatch samples |
 | `signoff run signoff/fvf.toml` | build/signoff/fvf/, which holds report.json and each tool's scripts, logs and netlists |
 
@@ -81,9 +81,10 @@ The design point is written by `gimfo size fvf` from the specification and the d
 
 | Path | Holds |
 |---|---|
-| gimfo/ | the Python package: device tables (lut.py, tables.py), equation layer (equations.py), the buffer's operating point and predictions (fvf.py), the sizing search (size.py) and the check (check.py) |
-| gimfo/templates/ | the Jinja2 netlist template |
-| gimfo/layout/ | the PCell script, the gdstk assembly and the area prediction without KLayout (predict.py) |
+| gimfo/ | the shared modules: the command line (cli.py) and its block lookup (blocks.py), the kit (kit.py), the ngspice runner (spice.py), the specification and design-point readers (spec.py, design.py), the corner points (corners.py), the passives' characterisation (passives.py), the device tables (lut.py builds them, tables.py reads them), the equation layer (equations.py) and the comparison rules of every check (check.py) |
+| gimfo/fvf/ | the buffer: its design-point shape (cell.py), netlist template and rendering, operating point and predictions (model.py), sizing search (size.py), check (check.py), layout (layout.py), views and datasheet |
+| gimfo/vga/ | the VGA: its instances and design-point shape (cell.py), netlist template and rendering |
+| gimfo/layout/ | the drawing shared by the blocks: the PCell script, the gdstk primitives, guard ring and taps, and the modelled PCells of the area prediction without KLayout (predict.py) |
 | benches/ | ngspice testbenches shared by sign-off and the project's own runs; their `.param ibias_ref` is the block's bias current |
 | specs/ | the specifications of the buffer and the VGA, and the VGA's starting design point |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
