@@ -82,3 +82,23 @@ def check_sky130_follower(folder, report=print):
     for name, lesson in LESSON.items():
         report(f"{name:<8} {figures[name]:>10.4f} {lesson:>8.4f}")
     return figures
+
+
+def finite(value, where):
+    if value is None:
+        raise CheckError(f"{where}: missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"{where}: expected a finite number, found {value!r}")
+    return float(value)
+
+
+def fmt(value):
+    if value is None:
+        return "-"
+    if isinstance(value, float) and (math.isinf(value) or math.isnan(value)):
+        return str(value)
+    return f"{value:.4g}"
+
+
+def body(text):
+    return [line for line in text.splitlines() if not line.startswith("*")]

@@ -52,3 +52,8 @@ def crossing_points():
     # the supply is fixed at 1.2 V, so these two only tell what the block does off it
     grid += [Point("fast", "ff", "bcs", "bcs", 85.0, 1.14), Point("fast", "ff", "bcs", "bcs", 85.0, 1.26)]
     return grid
+
+
+# where v(vcm) is least and greatest, the two ends of its window
+WINDOW_ENDS = (Point("slow_fast_passives", "ss", "bcs", "bcs", 0.0),
+               Point("fast_slow_passives", "ff", "wcs", "wcs", 85.0))

@@ -51,12 +51,12 @@ def _passive_job(arguments):
 class Passives:
     """The rppd and cap_cmim devices at each (res, cap, temp), as linear fits of ngspice runs."""
 
-    def __init__(self, grid, folder, width=0.5, bends=3):
+    def __init__(self, grid, folder, width=0.5, bends=3, workers=None):
         self.width, self.bends = width, bends
         keys = sorted({(p.res, p.cap, p.temp) for p in grid})
         jobs = [(res, cap, temp, width, bends, Path(folder) / f"res_{res}_cap_{cap}_{temp:g}")
                 for res, cap, temp in keys]
-        with ProcessPoolExecutor() as pool:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
             self.fits = dict(zip(keys, pool.map(_passive_job, jobs)))
 
     def fit(self, point):

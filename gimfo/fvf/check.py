@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from gimfo.check import TOLERANCE, CheckError, plain, relative_error, seeds_of, worst, workers_of
-from gimfo.corners import TYPICAL, Point, corner_lines, crossing_points, points as corner_points, sample_lines
+from gimfo.check import TOLERANCE, CheckError, body, finite, fmt, plain, relative_error, seeds_of, worst, workers_of
+from gimfo.corners import (TYPICAL, WINDOW_ENDS, corner_lines, crossing_points, points as corner_points,
+                           sample_lines)
 from gimfo.fvf import model as fvf
 from gimfo.fvf.benches import bias_ua, text_ua
 from gimfo.fvf.cell import load_fvf
@@ -83,14 +84,6 @@ def saturation_of(design, printed, where="saturation deck"):
         figures[f"saturation.{device.name}"] = margin
         figures[f"vds.{device.name}"] = vds
     return figures
-
-
-def finite(value, where):
-    if value is None:
-        raise CheckError(f"{where}: missing")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CheckError(f"{where}: expected a finite number, found {value!r}")
-    return float(value)
 
 
 def _run(job):
@@ -325,14 +318,6 @@ def statistics(samples):
     return result
 
 
-def fmt(value):
-    if value is None:
-        return "-"
-    if isinstance(value, float) and (math.isinf(value) or math.isnan(value)):
-        return str(value)
-    return f"{value:.4g}"
-
-
 def table(rows):
     header = f"{'row':<19} {'limit':>10} {'predicted':>10} {'simulated':>10}  {'at':<28} {'margin':>8} {'error':>7}"
     lines = [header]
@@ -425,10 +410,6 @@ def inputs(design_path, spec_path, build):
     return spec, design, build, netlist, probe
 
 
-def body(text):
-    return [line for line in text.splitlines() if not line.startswith("*")]
-
-
 def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, report=print, seed=1):
     seeds = seeds_of(samples, seed)
     workers = workers_of(workers)
@@ -447,7 +428,7 @@ def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, r
                                      replace(TYPICAL, vdd=spec.supply_v))
     seconds = time.monotonic() - start
 
-    passives = Passives(grid, build / "check" / "passives")
+    passives = Passives(grid, build / "check" / "passives", workers=workers)
     predicted, spread = fvf.predict(design, spec, grid, library, passives)
 
     rows, misses = compare(spec, points, sampled, predicted, spread, drawn, area, no_layout or NO_LAYOUT)
@@ -494,11 +475,6 @@ def check_fvf(design_path, spec_path, build, tables, samples=30, workers=None, r
         report(f"mismatch {figure}: mean {entry['mean']:.4g}, sigma {entry['sigma']:.3g}, "
                f"worst {entry['worst']:.4g} (sample {entry['worst_sample']})")
     return [build / "check.json", build / "check.md"]
-
-
-# where v(vcm) is least and greatest, the two ends of its window
-WINDOW_ENDS = (Point("slow_fast_passives", "ss", "bcs", "bcs", 0.0),
-               Point("fast_slow_passives", "ff", "wcs", "wcs", 85.0))
 
 
 def crossings_fvf(design_path, spec_path, build, samples=30, workers=None, report=print, seed=1):
