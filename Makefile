@@ -9,10 +9,13 @@ DESIGN := build/fvf/design.toml
 NETLIST := build/fvf/gimfo_fvf.spice
 LAYOUT := build/fvf/gimfo_fvf.gds
 CHECK := build/fvf/check.json
-VGA_DESIGN := specs/vga_start.toml
+VGA_SPEC := specs/vga.toml
+VGA_DESIGN := build/vga/design.toml
 VGA_NETLIST := build/vga/gimfo_vga.spice
+VGA_CHECK := build/vga/check.json
 VIEWS := build/views/fvf/gimfo_fvf.osdi
-SOURCES := $(wildcard gimfo/*.py gimfo/fvf/*.py gimfo/fvf/*.j2 gimfo/vga/*.py gimfo/vga/*.j2)
+SOURCES := $(wildcard gimfo/*.py gimfo/fvf/*.py gimfo/fvf/*.j2)
+VGA_SOURCES := $(wildcard gimfo/*.py gimfo/vga/*.py gimfo/vga/*.j2)
 LAYOUT_SOURCES := $(wildcard gimfo/layout/*.py)
 VIEW_SOURCES := $(wildcard gimfo/views/*.py gimfo/views/*.j2)
 export PDK_ROOT ?= /opt/pdk
@@ -24,9 +27,9 @@ STRUCTURE := build/fvf/structure.txt
 TABLES := build/lut/plots/sg13_lv_pmos_mos_tt_27.png
 TABLE_SOURCES := gimfo/lut.py gimfo/tables.py gimfo/spice.py gimfo/kit.py
 
-.PHONY: all build design netlist layout rules tables check views mc vga test clean
+.PHONY: all build design netlist layout rules tables check views mc vga vga-check test clean
 
-all: tables build rules check views vga
+all: tables build rules check views vga vga-check
 
 $(BIN)/activate: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -76,8 +79,17 @@ $(STRUCTURE): $(LAYOUT) $(NETLIST) $(wildcard gimfo/rules/*.py) | $(RULES)
 
 vga: $(VGA_NETLIST)
 
-$(VGA_NETLIST): $(VGA_DESIGN) $(SOURCES) $(BIN)/activate
+# the vga is sized with the buffer's design point, whose v(vcm) and input it takes
+$(VGA_DESIGN): $(VGA_SPEC) $(VGA_SOURCES) $(TABLES) $(DESIGN) $(BIN)/activate
+	$(GIMFO) size vga --spec $(VGA_SPEC)
+
+$(VGA_NETLIST): $(VGA_DESIGN) $(VGA_SOURCES) $(BIN)/activate
 	$(GIMFO) render vga --design $(VGA_DESIGN)
+
+vga-check: $(VGA_CHECK)
+
+$(VGA_CHECK): $(VGA_DESIGN) $(VGA_NETLIST) $(NETLIST) $(VGA_SOURCES) $(wildcard benches/vga_*.sp) $(BIN)/activate
+	$(GIMFO) check vga --design $(VGA_DESIGN) --spec $(VGA_SPEC)
 
 check: $(CHECK)
 

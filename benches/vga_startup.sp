@@ -5,6 +5,10 @@
 * from zero can land on a root of the device models far outside their range
 .option noopiter
 
+* gear integration, because trapezoidal steps can stall on the fast kick of a
+* reference that leaves its zero-current state late (timestep too small at pb)
+.option method=gear
+
 * copy a: supplies ramped from 0 V over 100 us, their dc values give the operating point
 vdda vdda 0 dc {vdd} pwl(0 0 100u {vdd})
 vinpa inpa 0 {vicm}

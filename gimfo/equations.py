@@ -237,3 +237,25 @@ def phase_margin(frequency, loop):
     at = take(phase, k - 1) + fraction * (take(phase, k) - take(phase, k - 1))
     valid = (magnitude[..., 0] >= 1) & np.isfinite(crossing)
     return np.where(valid, 180 + np.degrees(at), np.nan), np.where(valid, crossing, np.nan)
+
+
+def degenerated_gm(gm, gds, degeneration):
+    """Short-circuit transconductance of a stage with an impedance in its source, its own r_o included."""
+    return gm / (1 + gm * degeneration + gds * degeneration)
+
+
+def degenerated_rout(gm, gds, degeneration):
+    return (1 + gm * degeneration) / gds + degeneration
+
+
+def vga_setting_gain(gm, ro_pair, ro_sink, ro_tail, r_load, degeneration):
+    """Low-frequency gain of one half circuit of the vga at a setting: degeneration is (R_S + R_on)/2, with
+    the tail's r_o across it, and the output sees R_L, the sink and the degenerated pair in parallel."""
+    source = parallel(degeneration, ro_tail)
+    r_eff = parallel(r_load, ro_sink, degenerated_rout(gm, 1 / ro_pair, source))
+    return degenerated_gm(gm, 1 / ro_pair, source) * r_eff
+
+
+def vga_input_capacitance(cgs, cgd, gm, degeneration, gain):
+    """Each input at a setting: C_gs bootstrapped by the degeneration, C_gd multiplied by the stage gain."""
+    return cgs / (1 + gm * degeneration) + cgd * (1 + gain)

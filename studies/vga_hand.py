@@ -14,7 +14,7 @@ from gimfo.vga.cell import load_vga  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="the vga's gain relation and input capacitance by hand at each code")
-    parser.add_argument("--design", default="specs/vga_start.toml")
+    parser.add_argument("--design", default="build/vga/design.toml")
     parser.add_argument("--corner", default="typ", choices=CORNERS)
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--folder", default="build/studies/vga_hand")

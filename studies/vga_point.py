@@ -88,7 +88,7 @@ def summary(results):
 
 def main():
     parser = argparse.ArgumentParser(description="the vga's testbenches on a design point at the corner points")
-    parser.add_argument("--design", default="specs/vga_start.toml")
+    parser.add_argument("--design", default="build/vga/design.toml")
     parser.add_argument("--set", nargs="*", default=[], help="device.field=value")
     parser.add_argument("--buffer", default="build/fvf/gimfo_fvf.spice")
     parser.add_argument("--benches", default="vga_op,chain,range,ports")

@@ -86,7 +86,7 @@ class Trim:
 
 def main():
     parser = argparse.ArgumentParser(description="the vga's ladder trimmed at typical and centred over the corners")
-    parser.add_argument("--design", default="specs/vga_start.toml")
+    parser.add_argument("--design", default="build/vga/design.toml")
     parser.add_argument("--set", nargs="*", default=[], help="device.field=value")
     parser.add_argument("--gain", type=float, default=13.45, help="top gain of the chain at typical, 27 degC")
     parser.add_argument("--rounds", type=int, default=2)

@@ -147,3 +147,37 @@ def test_phase_margin_without_a_crossing_is_nan():
     frequency = np.logspace(3, 6, 301)
     margin, crossing = equations.phase_margin(frequency, 0.5 / (1 + 2j * math.pi * frequency / 1e4))
     assert math.isnan(margin) and math.isnan(crossing)
+
+
+# the start point's half circuit at typical, 27 degC, as doc/vga.rst gives it
+VGA_HALF = {"gm": 5.136e-3, "ro_pair": 14.1e3, "ro_sink": 8.72e3, "ro_tail": 22.7e3, "r_load": 1968.1}
+VGA_LADDER = {3: 200.5, 2: 846.1, 1: 2188.1, 0: 5132.9}
+
+
+def vga_half_circuit(gm, ro_pair, ro_sink, ro_tail, r_load, degeneration):
+    """Nodal solution of the half circuit at DC: nodes source and drain, the gate at 1 V."""
+    g = np.array([[gm + 1 / ro_pair + 1 / ro_tail + 1 / degeneration, -1 / ro_pair],
+                  [-(gm + 1 / ro_pair), 1 / ro_pair + 1 / ro_sink + 1 / r_load]])
+    source, drain = np.linalg.solve(g, [gm, -gm])
+    return abs(drain)
+
+
+def test_vga_setting_gain_is_the_half_circuit():
+    for total in VGA_LADDER.values():
+        gain = equations.vga_setting_gain(**VGA_HALF, degeneration=total / 2)
+        assert gain == pytest.approx(vga_half_circuit(**VGA_HALF, degeneration=total / 2), rel=1e-9)
+
+
+def test_vga_steps_near_six_db_and_the_pair_ro_in_the_transconductance():
+    gains = {code: equations.vga_setting_gain(**VGA_HALF, degeneration=total / 2) for code, total in VGA_LADDER.items()}
+    for high, low in ((3, 2), (2, 1), (1, 0)):
+        assert 20 * math.log10(gains[high] / gains[low]) == pytest.approx(6.02, abs=0.1)
+    # without r_o of the pair in the transconductance the lowest setting reads about 1 % high
+    gm, source = VGA_HALF["gm"], equations.parallel(VGA_LADDER[0] / 2, VGA_HALF["ro_tail"])
+    plain = equations.degenerated_gm(gm, 0.0, source)
+    assert plain / equations.degenerated_gm(gm, 1 / VGA_HALF["ro_pair"], source) == pytest.approx(1.013, abs=0.003)
+
+
+def test_vga_input_capacitance_bootstrap_and_miller():
+    assert equations.vga_input_capacitance(1e-12, 0.1e-12, 5e-3, 100.0, 4.0) == pytest.approx(1e-12 / 1.5 + 0.5e-12)
+    assert equations.vga_input_capacitance(1e-12, 0.0, 5e-3, 0.0, 4.0) == pytest.approx(1e-12)

@@ -9,13 +9,13 @@ from gimfo.vga.render import render_vga
 from gimfo.vga.cell import INSTANCES, PORTS, VGA, load_vga
 
 ROOT = Path(__file__).resolve().parents[1]
-START = ROOT / "specs" / "vga_start.toml"
+START = ROOT / "gimfo" / "vga" / "start.toml"
 
 
-def test_clean_make_leaves_the_netlist(tmp_path):
+def test_clean_make_leaves_the_netlist_of_the_sized_point(tmp_path):
     built = ROOT / "build" / "vga" / "gimfo_vga.spice"
     assert built.exists(), f"{built} is missing, rendered by `make` (gimfo render vga)"
-    fresh = render_vga(load_vga(START), tmp_path / "gimfo_vga.spice").read_text()
+    fresh = render_vga(load_vga(ROOT / "build" / "vga" / "design.toml"), tmp_path / "gimfo_vga.spice").read_text()
     body = lambda text: [line for line in text.splitlines() if not line.startswith("*")]
     assert body(built.read_text()) == body(fresh)
 

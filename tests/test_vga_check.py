@@ -269,7 +269,7 @@ def test_row_that_no_bench_prints_is_refused(tmp_path):
 
 
 def test_missing_or_stale_netlist_is_refused(tmp_path):
-    design = ROOT / "specs" / "vga_start.toml"
+    design = ROOT / "gimfo" / "vga" / "start.toml"
     with pytest.raises(CheckError, match="gimfo_vga.spice is missing, rendered by `gimfo render vga`"):
         vga_check.vga_inputs(design, SPEC, tmp_path / "vga")
     (tmp_path / "vga").mkdir()

@@ -122,7 +122,7 @@ def relation(gm, ro_pair, ro_sink, ro_tail, load, degeneration):
 def steps(tmp_path_factory):
     assert VGA.exists() and BUFFER.exists(), "the netlists are rendered by `make`"
     folder = tmp_path_factory.mktemp("steps")
-    design = load_vga(ROOT / "specs" / "vga_start.toml")
+    design = load_vga(ROOT / "build" / "vga" / "design.toml")
     vicm = load_spec(ROOT / "specs" / "vga.toml").input_cm_v
     values = resistances(design, folder)
     rows, inputs = {}, {}

@@ -10,15 +10,15 @@ import numpy as np
 
 from gimfo.check import (TOLERANCE, CheckError, body, finite, fmt, plain, relative_error, seeds_of, workers_of,
                          worst)
-from gimfo.corners import TYPICAL, WINDOW_ENDS, corner_lines, crossing_points, points, sample_lines
+from gimfo.corners import TYPICAL, WINDOW_ENDS, corner_lines, crossing_points, points as corner_points, sample_lines
 from gimfo.design import DesignError
 from gimfo.fvf.check import inputs
-from gimfo.fvf.model import predict as predict_buffer
 from gimfo.passives import Passives
 from gimfo.progress import pool_map
 from gimfo.spec import load_spec
 from gimfo.spice import BENCHES, SpiceError, bench_deck, run_deck
 from gimfo.tables import Library
+from gimfo.vga import model
 from gimfo.vga.cell import load_vga
 from gimfo.vga.render import render_vga
 
@@ -494,17 +494,13 @@ def check_vga(design_path, spec_path, build, tables, samples=30, workers=None, r
     spec = given.spec
     library = Library(tables, temps=spec.temperatures)
     library.require({corner.process for corner in spec.corners})
-    if predict is None:
-        try:
-            from gimfo.vga.model import predict
-        except ImportError as error:
-            raise CheckError(f"the VGA's prediction model can't be imported ({error}), so nothing is predicted")
+    predict = predict or model.predict
 
     # predictions first, so that a model that fails stops the check before the long runs
-    grid = points(spec, spec.temperatures)
+    grid = corner_points(spec, spec.temperatures)
     folder = build / "check"
     passives = Passives(grid, folder / "passives", workers=workers)
-    buffer, _ = predict_buffer(given.buffer_design, given.buffer_spec, grid, library, passives)
+    buffer = model.buffer_predictions(given.buffer_design.path, BUFFER_SPEC, grid, library, passives)
     predicted, spread = predictions_of(predict(given.design, spec, grid, library, passives, buffer), grid)
 
     start = time.monotonic()
