@@ -1,7 +1,7 @@
 Check
 =====
 
-``gimfo check fvf`` simulates the schematic of the current design point with the project's testbenches and holds every prediction of the sizing step against it. It is the proof of the sizing tool: each prediction must lie within 15 % of the figure simulated at the same corner and temperature.
+``gimfo check fvf`` simulates the schematic of the current design point with the project's testbenches and holds every prediction of the sizing step against it. It is the proof of the sizing tool: each prediction must lie within 15 % of the figure simulated at the same corner and temperature. ``gimfo check vga`` does the same for the VGA (doc/vga.rst, section Predictions against simulation).
 
 ::
 

@@ -155,7 +155,7 @@ The bias filter, the final sizes and the project's own noise row went through on
      - Every testbench drives in from an ideal source. With a source resistance in front of the buffer, as the VGA's loads will present, the peaking rose from 0.34 dB to 1.22 dB at 1 kΩ and 2.74 dB at 3 kΩ at the slow corner with fast passives at 0 °C, because the follower's input has a negative real part at high frequency.
      - fails a row (in the chain)
      - CC widened from 17.5 µm to 21 µm, sized for a 1 kΩ source. The VGA must present 1 kΩ or less at the buffer's input.
-     - The project's own row peaking_source with benches/fvf_ac_source.sp, and peaking_vga from 1.8 kΩ, the VGA's greatest output resistance (1.76 kΩ) once its R_L was raised, which the buffer holds with the same CC (0.25 dB after extraction). The VGA's part is its chain_peaking row in signoff/vga.toml.
+     - The project's own row peaking_source with benches/fvf_ac_source.sp, and peaking_vga from 1.9 kΩ, the sized VGA's greatest output resistance (1.89 kΩ) once its R_L was raised, which the buffer holds with the same CC (0.27 dB after extraction). The VGA's part is its chain_peaking row in signoff/vga.toml.
 
 The same review found the start-up, the single operating point, the filter's settling after steps of ibias and of the supply, the MOS capacitor's inversion at every corner, its gate leakage and the noise of RF sound. Over 500 mismatch samples at the fast corner with slow passives at 85 °C the supply current reached 582 µA at most, and over 500 samples at the slow corner with fast passives at 85 °C the span fell to 201 mV at least, 3.1σ below its mean of 256 mV. RT was then lengthened from 17 µm to 18 µm to move the quiescent point away from the lower edge. The same scratch runs over 300 samples on the extracted netlist then gave a span of 228 mV at least (mean 281 mV, σ 19 mV) and a supply current of 588 µA at most (mean 569 µA, σ 6 µA). These corner Monte Carlo runs are not part of the project or of sign-off, which runs mismatch at the typical corner only.
 
@@ -176,7 +176,7 @@ The buffer as built exports v(vcm) between about 0.16 V and 0.54 V and wants a s
    * - V1
      - Only the VGA's sizing step rendered its netlist, and the cell came one step before that command, so CI never built or simulated a VGA netlist and every VGA row stayed pending.
      - stops the work
-     - The cell is drawn from a starting design point, specs/vga_start.toml, chosen by simulation, and ``make`` renders build/vga/gimfo_vga.spice from it. The sizing step replaces it later.
+     - The cell was first drawn from a starting design point chosen by simulation, which ``make`` rendered from the first landing. ``gimfo size vga`` now writes build/vga/design.toml from that point (gimfo/vga/start.toml) and ``make`` renders the netlist from it.
      - tests/test_vga.py holds that ``make`` leaves the netlist, and CI runs ``signoff run signoff/vga.toml`` whole.
    * - V2
      - The constant-g_m reference holds g_m·R, but not the switch R_on or the pair's r_o, and R_eff differs from setting to setting. With one R_L for every setting the top 6 dB step erred by −0.66 dB at typical and −1.18 dB at ff 85 °C with fast passives (r_o,p of 4 kΩ).
@@ -247,7 +247,7 @@ The plan gained the step attenuator, the channel and the PA driver, and the VGA 
      - The VGA variant of the simulation study gives 12.91 dB of top gain and 113.6 MHz, below the VGA's design margins of 13 dB and 120 MHz, before the input-capacitance target and extraction take their share.
      - misses a margin
      - ``gimfo size vga`` sizes to the file's margins with the input-capacitance cap and the v(vcm) window applied together, screened at ff with slow passives at 85 °C.
-     - Not built yet, step 8 (``gimfo size vga`` against ``gimfo check vga``). The starting design point of specs/vga_start.toml keeps the margins on the schematic with the extracted buffer, 13.18 dB and 139 MHz at the worst corner point, with the input capacitance at 1.40 pF (doc/vga.rst, section Results).
+     - ``gimfo size vga`` screens every candidate at ff with slow passives at 85 °C for bandwidth, input capacitance and top gain, and keeps only points with every design margin at every corner point. ``gimfo check vga`` holds each prediction within 15 % of simulation and found no miss at the sized point, whose top gain is 14.21 dB, bandwidth 149.8 MHz and input capacitance 1.533 pF at the worst corner point on the schematic (doc/vga.rst, sections Sizing and Predictions against simulation).
    * - N1
      - At the VGA's top code its input is about 4.4 pF per side (Miller on the pair's gate-drain capacitance, little degeneration), so the attenuator's 1/2 tap has its pole near 110 MHz, and the channel reaches only 73.9 MHz at −6 dB with the top code (ff, slow passives, 85 °C) against 100 MHz.
      - misses a row

@@ -369,7 +369,7 @@ Every testbench starts its operating point from zero with ``.option noopiter``, 
      - magnitude of v(out)/v(in) at 1 MHz, first frequency 3 dB below it, and the greatest gain over the 1 MHz value up to 100 GHz
    * - benches/fvf_ac_source.sp
      - gain, bw_mhz, peaking_db
-     - as fvf_ac, with the parameter rsource between the source and in (1 kΩ, and 1.8 kΩ for the row peaking_vga), and the gain taken from the source
+     - as fvf_ac, with the parameter rsource between the source and in (1 kΩ, and 1.9 kΩ for the row peaking_vga), and the gain taken from the source
    * - benches/fvf_rout.sp
      - rout_1meg
      - 1 A AC into out with the input held, the 2 kΩ load's conductance taken from the admittance at 1 MHz
@@ -462,10 +462,10 @@ The limits of every row are those of the specification, locked in signoff/fvf.li
      - slow_fast_passives, 0 °C
      - 0.13 dB
      - slow_fast_passives, 0 °C
-   * - peaking_vga (own row, from 1.8 kΩ)
-     - 0.54 dB
+   * - peaking_vga (own row, from 1.9 kΩ)
+     - 0.57 dB
      - slow_fast_passives, 0 °C
-     - 0.25 dB
+     - 0.27 dB
      - slow_fast_passives, 0 °C
    * - span_below (own row)
      - 253 mV

@@ -1,7 +1,7 @@
 Sizing
 ======
 
-``gimfo size fvf`` chooses the devices of gimfo_fvf from the specification file and the device tables, and writes the design point that every later step reads.
+``gimfo size fvf`` chooses the devices of gimfo_fvf from the specification file and the device tables, and writes the design point that every later step reads. The VGA's sizing, ``gimfo size vga``, is described in doc/vga.rst, section Sizing.
 
 ::
 

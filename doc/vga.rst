@@ -3,7 +3,7 @@ gimfo_vga
 
 gimfo_vga is a degenerated differential VGA on the IHP SG13G2 1.2 V core devices that drives two gimfo_fvf buffers. A PMOS pair with split tails feeds a resistive load between the two outputs, whose midpoint cm carries no DC current and senses the output common mode. NMOS sinks at outp and outn return the pair current to vss, and a small common-mode amplifier drives their gates so that v(cm) equals v(vcm), the level exported by a buffer. The tails are mirrored from a constant-g_m reference, a beta multiplier on an rppd resistor with a start-up circuit, so that g_m·R of the pair holds over process and temperature. An rppd ladder between the pair sources sets four gains 6.02 dB apart under the two-bit code g1 g0. Its centre segment is never shorted, so the top setting is degenerated too, PMOS switches short the segments outside it, and always-on PMOS devices in series with the two outer segments of each side hold the lower settings against the tails' output resistance over the corners.
 
-``make`` renders the netlist build/vga/gimfo_vga.spice from the starting design point specs/vga_start.toml through gimfo/templates/vga.spice.j2, with the instances and their terminals listed in gimfo/vga.py. The design point was chosen by ngspice runs of the schematic at the locked corners, not by a sizing step, which replaces it in a later step. The ladder lengths of the point come from ``python studies/vga_trim.py`` (section Steps across the corners), and ``python studies/vga_point.py`` runs the testbenches on a design point at the corner points, at the crossing points or under mismatch.
+``make`` sizes the cell with ``gimfo size vga --spec specs/vga.toml`` (section Sizing), which writes build/vga/design.toml, renders the netlist build/vga/gimfo_vga.spice from it through gimfo/vga/vga.spice.j2, with the instances and their terminals listed in gimfo/vga/cell.py, and holds the sizing's predictions against simulation with ``gimfo check vga`` (section Predictions against simulation). The search starts from gimfo/vga/start.toml, the design point that ngspice runs of the schematic chose before the sizing existed. The sections Gain steps by hand, Input capacitance and Steps across the corners were worked out on that starting point and give its figures. ``python studies/vga_point.py`` runs the testbenches on a design point at the corner points, at the crossing points or under mismatch.
 
 Ports
 -----
@@ -36,7 +36,7 @@ Ports
 Devices
 -------
 
-Each MOS size is units × fingers × finger width. The n-well of every PMOS is at vdd unless the table says otherwise. Resistances are at typical, 27 °C.
+The table gives the design point that ``gimfo size vga`` writes (section Sizing). Each MOS size is units × fingers × finger width. The n-well of every PMOS is at vdd unless the table says otherwise. Resistances and the on-resistance of the switches and trim devices are at typical, 27 °C, from ``python studies/vga_hand.py --design build/vga/design.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ Each MOS size is units × fingers × finger width. The n-well of every PMOS is a
    * - pair
      - MPA (inp, drain outn), MPB (inn, drain outp)
      - sg13_lv_pmos
-     - 3 × 40 × 3.57 µm, L 0.25 µm
+     - 3 × 33 × 4.04 µm, L 0.26 µm
      - input pair, n-wells at their sources sa and sb
    * - tail
      - MTA, MTB
@@ -64,17 +64,17 @@ Each MOS size is units × fingers × finger width. The n-well of every PMOS is a
    * - ref_a
      - MRA
      - sg13_lv_pmos
-     - 3 × 8.93 µm, L 1 µm
+     - 3 × 8.01 µm, L 1 µm
      - beta multiplier diode, the pair's W/L divided by 64
    * - ref_b
      - MRB
      - sg13_lv_pmos
-     - 4 × 6 × 8.93 µm, L 1 µm
+     - 4 × 6 × 8.01 µm, L 1 µm
      - K = 4 device, n-well at its source sr
    * - ref_r
      - RREF
      - rppd
-     - 0.5 µm × 41 µm, 20.96 kΩ
+     - 0.5 µm × 43.045 µm, 22.0 kΩ
      - sets g_m·R
    * - ref_mirror
      - MNA, MNB, MNC
@@ -89,57 +89,57 @@ Each MOS size is units × fingers × finger width. The n-well of every PMOS is a
    * - deg0
      - RD0A, RD0B
      - rppd
-     - 4 µm × 1.14 µm, 91.4 Ω
+     - 4 µm × 0.5 µm, 49.9 Ω
      - centre segments a3–mid–b3, never shorted
    * - deg1
      - RD1A, RD1B
      - rppd
-     - 1.54 µm × 1.575 µm, 309.3 Ω
+     - 1.54 µm × 1.37 µm, 275.0 Ω
      - a2–a3 and b3–b2
    * - deg2
      - RD2A, RD2B
      - rppd
-     - 0.74 µm × 1.355 µm, 563.1 Ω
+     - 0.74 µm × 1.235 µm, 521.6 Ω
      - c2a–a2 and b2–c2b
    * - deg3
      - RD3A, RD3C, RD3D, RD3B
      - rppd
-     - 0.5 µm × 0.89 µm, 592.0 Ω
+     - 0.5 µm × 0.845 µm, 569.1 Ω
      - two in series on each side, c3a–e3a–a1 and b1–e3b–c3b
    * - trim3
      - MC3A, MC3B
      - sg13_lv_pmos
-     - 10 × 1 µm, L 0.13 µm, 333 Ω
+     - 16 × 1 µm, L 0.13 µm, 207 Ω
      - always on (gate at vss), sa–c3a and c3b–sb
    * - trim2
      - MC2A, MC2B
      - sg13_lv_pmos
-     - 16 × 2.5 µm, L 0.13 µm, 85 Ω
+     - 26 × 2.5 µm, L 0.13 µm, 52.2 Ω
      - always on (gate at vss), a1–c2a and c2b–b1
    * - switch3
      - MS3A, MS3B
      - sg13_lv_pmos
-     - 76 × 5 µm, L 0.13 µm, 9.1 Ω
+     - 76 × 5 µm, L 0.13 µm, 9.07 Ω
      - sa to a3 and b3 to sb, closed at code 3
    * - switch2
      - MS2A, MS2B
      - sg13_lv_pmos
-     - 30 × 5 µm, L 0.13 µm, 23.1 Ω
+     - 30 × 5 µm, L 0.13 µm, 23.0 Ω
      - sa to a2 and b2 to sb, closed at codes 3 and 2
    * - switch1
      - MS1A, MS1B
      - sg13_lv_pmos
-     - 15 × 5 µm, L 0.13 µm, 46.2 Ω
+     - 15 × 5 µm, L 0.13 µm, 45.9 Ω
      - sa to a1 and b1 to sb, closed at codes 3, 2 and 1
    * - load
      - RLP, RLN
      - rppd
-     - 0.5 µm × 3.6 µm, 1968 Ω
+     - 0.5 µm × 4.645 µm, 2499 Ω
      - outp–cm–outn
    * - sink
      - MKP, MKN
      - sg13_lv_nmos
-     - 6 × 20 × 5 µm, L 3 µm
+     - 6 × 17 × 5 µm, L 1 µm
      - output sinks, gates at ng
    * - cm_tail
      - MCT
@@ -154,7 +154,7 @@ Each MOS size is units × fingers × finger width. The n-well of every PMOS is a
    * - cm_load
      - MCD (diode), MCO (output ng)
      - sg13_lv_nmos
-     - 4.69 µm, L 3 µm
+     - 3.98 µm, L 1 µm
      - a sink scaled down by 128, so that ng sits at the sinks' V_GS
    * - logic_p, logic_n
      - ML…
@@ -196,7 +196,7 @@ The ladder runs sa–MC3A–RD3A–RD3C–a1–MC2A–RD2A–a2–RD1A–a3–RD
 Currents
 --------
 
-At typical, 27 °C each tail carries 249 µA and the pair runs at g_m/I_D = 20.6 (g_m 5.14 mS a side). The reference carries 4.0 µA in each of its three branches (MRA, MRB and MPT), the common-mode amplifier as much again and the start-up pull-up about 1 µA, so the VGA draws 514.5 µA. The constant-g_m bias makes the current follow T/R. It rises to 701.6 µA (1.36 times typical) at the fast corner at 85 °C, which is the worst point, and to 672.9 µA at ss, 85 °C with fast passives.
+At typical, 27 °C each tail carries 240.1 µA and the pair runs at g_m/I_D = 20.3 (g_m 4.875 mS a side), and the VGA draws 496.6 µA. Each of the reference's three branches (MRA, MRB and MPT) carries a 64th of a tail, the common-mode amplifier as much again, and the start-up pull-up about 1 µA. The constant-g_m bias makes the current follow T/R. It rises to 677.3 µA (1.36 times typical) at the fast corner at 85 °C, which is the worst point, and to 649.8 µA at ss, 85 °C with fast passives. These figures come from vga_op in ``gimfo check vga`` (build/vga/check.json), and g_m from ``python studies/vga_hand.py --design build/vga/design.toml``.
 
 The reference devices MRA and MRB are 1 µm long and the NMOS mirrors 10 µm long, because short devices made the beta multiplier's K and mirror ratio depend on the different V_DS across MRA and MRB and across MNA and MNB. On an earlier design point (pair 0.26 µm long), g_m of the pair times a 1 kΩ rppd spread by −8 % to +9 % over the corners with MRA and MRB at the pair's length and 2 µm mirrors, and by −2 % to +2.3 % with the long devices. MRA keeps the pair's W/L divided by 64, so that the pair and MRA run at the same inversion level. At tt, 27 °C the product g_m·R_ref of the pair falls by 1.8 % with fast passives and rises by 1.6 % with slow ones, because the reference's current moves its inversion level.
 
@@ -205,14 +205,16 @@ Input common-mode level
 
 The benches hold inp and inn at 0.5 V. The pair sources then sit at 0.5 V + V_SG, 0.82 V to 0.97 V over the corners. The level is bounded from both sides:
 
-- The pair's V_SD is smallest at ff, 85 °C with slow passives, where v(vcm) is highest (0.479 V) and V_SG lowest. The pair keeps 189 mV above V_Dsat there at rest, which the +107 mV swing of the range row takes down to about 80 mV.
-- The tails' V_SD is smallest at ss with fast passives, where the larger current raises the pair's V_SG. They keep 89 mV above V_Dsat at 0 °C (V_SD 232 mV) and 86 mV at 85 °C. Their r_o shunts each half of the ladder, so a higher level costs the lower settings (section Steps across the corners).
-- The switches' gates are at vss, so their overdrive is about the pair source voltage less a body-affected threshold. R_on of S3 is 9.1 Ω at typical.
+- The pair's V_SD is smallest at ff, 85 °C with slow passives, where v(vcm) is highest (0.480 V) and V_SG lowest. The pair keeps 192 mV above V_Dsat there at rest, which the +107 mV swing of the range row takes down to about 85 mV.
+- The tails' V_SD is smallest at ss with fast passives, where the larger current raises the pair's V_SG. They keep 88 mV above V_Dsat at 0 °C and 85 mV at 85 °C. Their r_o shunts each half of the ladder, so a higher level costs the lower settings (section Steps across the corners).
+- The switches' gates are at vss, so their overdrive is about the pair source voltage less a body-affected threshold. R_on of S3 is 9.07 Ω at typical.
+
+The margins above V_Dsat are from vga_op in ``gimfo check vga``.
 
 Gain steps by hand
 ------------------
 
-The gain of each half circuit is R_eff/(1/g_m + (R_S + R_on)/2) with R_eff = R_L ∥ r_o,sink ∥ [r_o,p·(1 + g_m·(R_S + R_on)/2) + (R_S + R_on)/2]. The relation was evaluated with g_m, r_o of the pair, sink and tail and the R_on of each switch and trim device from an operating point of the chain at typical, 27 °C at every code, the rppd values from a separate operating point, and solves the ladder for R_S + R_on between sa and sb. ``python studies/vga_hand.py`` prints it. Against the simulated gain at typical, 27 °C, with the buffer's schematic:
+The gain of each half circuit is R_eff/(1/g_m + (R_S + R_on)/2) with R_eff = R_L ∥ r_o,sink ∥ [r_o,p·(1 + g_m·(R_S + R_on)/2) + (R_S + R_on)/2]. The relation was evaluated with g_m, r_o of the pair, sink and tail and the R_on of each switch and trim device from an operating point of the chain at typical, 27 °C at every code, the rppd values from a separate operating point, and solves the ladder for R_S + R_on between sa and sb. ``python studies/vga_hand.py --design gimfo/vga/start.toml`` prints it for the starting point. Against the simulated gain at typical, 27 °C, with the buffer's schematic:
 
 .. list-table::
    :header-rows: 1
@@ -297,12 +299,12 @@ The gain of each half circuit is R_eff/(1/g_m + (R_S + R_on)/2) with R_eff = R_L
      - 6.028
      - 6.036
 
-The relation as written leaves out the tails' output resistance, which lies across each half of the ladder (R_S/2 ∥ r_o,tail). It then overstates the three steps by 0.05 dB, 0.21 dB and 0.51 dB. With r_o,tail included, every setting agrees with simulation within 1.3 % and every step within 0.05 dB. The chain's figures come from the chain testbench with the extracted buffer (``python studies/vga_point.py --corners typ --temps 27``). tests/test_vga_steps.py repeats the relation, with the tails' output resistance, from an operating point of the rendered netlist at each setting, and holds each setting's simulated gain within 3 % of it, each step within 0.1 dB, the settings in order and g_m·R_on of the top switch at 0.05 or less.
+The relation as written leaves out the tails' output resistance, which lies across each half of the ladder (R_S/2 ∥ r_o,tail). It then overstates the three steps by 0.05 dB, 0.21 dB and 0.51 dB. With r_o,tail included, every setting agrees with simulation within 1.3 % and every step within 0.05 dB. The chain's figures come from the chain testbench with the extracted buffer (``python studies/vga_point.py --corners typ --temps 27``). tests/test_vga_steps.py repeats the relation, with the tails' output resistance, from an operating point of the rendered netlist of the sized point at each setting, and holds each setting's simulated gain within 3 % of it, each step within 0.1 dB, the settings in order and g_m·R_on of the top switch at 0.05 or less. On the sized point (``python studies/vga_hand.py --design build/vga/design.toml``) the relation with r_o,tail gives 5.895, 2.962, 1.487 and 0.742 at codes 3 to 0 against 5.877, 2.938, 1.471 and 0.733 simulated, within 1.3 %. The relation leaves the pair's own r_o out of the degenerated transconductance, g_m/(1 + (g_m + g_ds)·R_S/2), which at code 0 of the starting point reads 1.3 % high without it (tests/test_equations.py). The sizing's model keeps the term (equations.vga_setting_gain).
 
 Input capacitance
 -----------------
 
-At the top code little degeneration bootstraps the pair's gate-source capacitance, and its gate-drain capacitance is multiplied by the stage gain, so each input presents C_gs/(1 + g_m·R_S/2) + C_gd·(1 + A). C_gs here is the sum of the kit model's cgs, cgsol and cgb of one side's pair (the n-well is at the source), C_gd the sum of cgd and cgdol, and A the differential gain from inp to outn at 50 MHz. At typical, 27 °C the relation gives 1.297 pF at code 3 and 0.725 pF at code 2 against 1.313 pF and 0.746 pF from an AC run (``python studies/vga_hand.py``), and tests/test_vga_steps.py holds both codes within 20 %. The pair is 0.25 µm long at the W/L of a 0.35 µm pair 600 µm wide, which has about half the gate area and 71 % of the overlap. In the runs of the section Steps across the corners that change cut the top-code figure from 2.13 pF to 1.39 pF at the worst corner point, at the cost of r_o,p (14.1 kΩ at typical against 21 kΩ).
+At the top code little degeneration bootstraps the pair's gate-source capacitance, and its gate-drain capacitance is multiplied by the stage gain, so each input presents C_gs/(1 + g_m·R_S/2) + C_gd·(1 + A). C_gs here is the sum of the kit model's cgs, cgsol and cgb of one side's pair (the n-well is at the source), C_gd the sum of cgd and cgdol, and A the differential gain from inp to outn at 50 MHz. At typical, 27 °C the relation gives 1.297 pF at code 3 and 0.725 pF at code 2 against 1.313 pF and 0.746 pF from an AC run (``python studies/vga_hand.py --design gimfo/vga/start.toml``), and tests/test_vga_steps.py holds both codes within 20 %. The pair is 0.25 µm long at the W/L of a 0.35 µm pair 600 µm wide, which has about half the gate area and 71 % of the overlap. In the runs of the section Steps across the corners that change cut the top-code figure from 2.13 pF to 1.39 pF at the worst corner point, at the cost of r_o,p (14.1 kΩ at typical against 21 kΩ).
 
 Steps across the corners
 ------------------------
@@ -311,7 +313,7 @@ Each span (two steps, 12.04 dB, and three steps, 18.06 dB) must hold within 0.15
 
 A longer tail raises r_o,tail, and a wider one gains headroom, but both add junction capacitance at sa and sb, where at code 0 it meets the whole half ladder and makes the chain peak. Smaller switches take capacitance off those nodes but make R_on, which the reference does not track, a larger share of the settings. The trim devices MC3A, MC3B, MC2A and MC2B act on the lower settings alone, because the switches above them short them. Their R_on rises at ss, where the tails' headroom is least, and their share of the ladder rises with fast passives, where the tails' current is greatest, so the degeneration of the lower settings rises where the tails' shunt lowers it. Their R_on also rises with temperature, which the three-step span does not need. The segment deg3 is therefore two rppd units in series on each side, because the contact resistance of an rppd does not move with the passive corner and falls with temperature (tc1rc of −950 ppm/K against 170 ppm/K of the body), which takes back part of the trims' rise.
 
-The ladder lengths are trimmed by ``python studies/vga_trim.py``: Newton steps on the four lengths at typical, 27 °C toward the top gain (13.45 dB) and three step targets, after which each target moves by the offset of the centre of its corner spread (step 1, the two-step span and the three-step span), twice. Run on the design point, it returns the lengths of specs/vga_start.toml, with step targets at typical of 6.045 dB, 6.009 dB and 6.040 dB. The attempts below were run at the ten corner points with the buffer's schematic. Attempt 7 and the design were trimmed that way. Attempts 1 to 6 were trimmed by an earlier form of the procedure, which centred each step rather than the spans, once, and they were run on versions of the cell's instance list without the trim devices or with a single deg3 unit, which are not kept in the repository.
+The ladder lengths of the starting point were trimmed by ``python studies/vga_trim.py --design gimfo/vga/start.toml``: Newton steps on the four lengths at typical, 27 °C toward the top gain (13.45 dB) and three step targets, after which each target moves by the offset of the centre of its corner spread (step 1, the two-step span and the three-step span), twice. Run on the starting point, it returns the lengths of gimfo/vga/start.toml, with step targets at typical of 6.045 dB, 6.009 dB and 6.040 dB. The attempts below were run at the ten corner points with the buffer's schematic. Attempt 7 and the design were trimmed that way. Attempts 1 to 6 were trimmed by an earlier form of the procedure, which centred each step rather than the spans, once, and they were run on versions of the cell's instance list without the trim devices or with a single deg3 unit, which are not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -355,6 +357,107 @@ The ladder lengths are trimmed by ``python studies/vga_trim.py``: Newton steps o
 
 The design's top switches are wider than attempt 7's so that g_m·R_on stays at 0.05 or less, at the cost of peaking, which the extracted buffer brings down to 0.66 dB. On the point of attempt 6 with RREF 41 µm long, R_L of 2.2 kΩ and 2.4 kΩ (load 4.0 µm and 4.4 µm long, trimmed the same way) spread the three-step span over 0.27 dB and 0.30 dB against 0.24 dB at 1.97 kΩ, for 2 mV to 4 mV more range with the vcm input low, so R_L is held where the span rows leave a margin.
 
+Sizing
+------
+
+``gimfo size vga --spec specs/vga.toml [--minimise noise|current|area]`` sizes the cell from the device tables and the equation layer (gimfo/vga/model.py, gimfo/vga/size.py) and writes build/vga/design.toml, build/vga/prediction.json and the netlist. The model solves the operating point of the reference, the tails, the pair, the sinks and the common-mode amplifier at each corner point from the tables. On that point it solves the small-signal chain, each half circuit with the ladder, the switches and trim devices in triode and the buffer's two-node model on its output, for the gain at each setting, the bandwidth, the peaking, the noise at 10 MHz and the input capacitance at 50 MHz. The range comes from a large-signal sweep of the half circuit through the buffer's DC transfer, taken where the slope falls to 90 %. The rppd values come from the passives' runs, as for the buffer. The tables hold one 2 µm finger, so a short ngspice characterisation at each process and temperature (build/vga/junctions) adds the drain junctions of multi-finger devices, the overlap capacitance that grows with finger width and the current per µm of a wide finger. Without it the bandwidth was predicted 29 % low.
+
+The search runs over the grid below, with the widths drawn as whole fingers near 4 µm (pair), 5 µm (sinks and switches) and 6 µm (tails). The reference diode keeps the pair's W/L over the mirror ratio, the cm_load device is the sink scaled down by 128, and switch2 and switch1 take 0.4 and 0.2 of the top switch's fingers. The reference mirrors, the start-up devices, the common-mode amplifier's pair and tail, the decoder and the finger widths of the trim devices are taken from the starting point gimfo/vga/start.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Values
+   * - R_L per side
+     - 1000, 1375, 1750, 2125 and 2500 Ω
+   * - pair length
+     - 0.13, 0.26 and 0.5 µm
+   * - pair width
+     - 200, 300, 400, 550 and 700 µm
+   * - centre segment (both deg0 units)
+     - 100, 140 and 180 Ω
+   * - top switch
+     - 50, 76 and 100 fingers
+   * - reference resistor, which sets the tail current
+     - 16, 19, 22 and 26 kΩ
+   * - tail mirror ratio
+     - 48, 64 and 80
+   * - sinks
+     - 1, 2 and 3 µm long, 300, 500 and 700 µm wide
+   * - v(vcm) window
+     - the narrowest of 0.30 V to 0.50 V, 0.28 V to 0.50 V, 0.30 V to 0.54 V and 0.28 V to 0.54 V that holds the buffer's predicted v(vcm) at every corner point
+
+Every candidate is screened at three points. At ss with fast passives, 85 °C, where the reference runs hottest, it must keep the supply current's design margin. At ff with slow passives, 85 °C, the narrowest case of the channel, the top code with a first ladder from the relation must keep the margins of bandwidth, input capacitance and top gain. At ss with fast passives, 0 °C, code 0 must peak by 0.9 dB at most. Of the candidates that pass, at most 200 are predicted at all 15 corner points, taken from each group of lengths in turn by their least screened margin. For each of them the trim devices are scaled by 0.6, 1 or 1.6, and deg1, deg2 and deg3 are set by the model so that the first step, the two-step span and the three-step span are centred over the corner points. The scale that holds the spans closest is kept. The range is predicted at the two ends of the window, the sinks' edge at the window's floor at ss with fast passives, 0 °C, and the pair's edge at its ceiling at ff with slow passives, 85 °C, with the vcm input also 30 mV low. A candidate is kept where every row of specs/vga.toml keeps its design margin at its worst corner point, both spans stay within 0.12 dB of 12.04 dB and 18.06 dB (the rows' 0.15 dB less 0.03 dB for the model's own error), the chain peaks by 0.9 dB at most and g_m·R_on of the top switch is 0.05 or less at typical. The objective (the specification's, noise by default) picks one, and ties go to current, then area, then the order of the grid. Where no candidate is kept, the command exits with status 2 and names the binding row and the best margin found. The range under mismatch is predicted from the pair's and sinks' offset (2.04 σ, the expected worst of 30 samples) and printed, but not screened.
+
+On the default specification the search screened 72 900 candidates, of which 2 245 passed the screen, 200 were predicted at every corner point and 9 were kept, in 27.9 s (``make`` on 8 cores at the commit that added this section). ``python benchmarks/vga_size_speed.py`` times the search on one core against the 30 s budget. The sized point differs from the starting point in the pair (3 × 33 × 4.04 µm at L 0.26 µm against 3 × 40 × 3.57 µm at L 0.25 µm), R_L (2.50 kΩ against 1.97 kΩ), the centre segment (49.9 Ω against 91.4 Ω per unit), the reference resistor (22.0 kΩ against 20.96 kΩ), shorter sinks (L 1 µm against 3 µm), the trims (16 and 26 fingers against 10 and 16) and the outer ladder lengths. Its window is 0.30 V to 0.50 V, and the buffer's predicted v(vcm) runs from 0.306 V to 0.464 V.
+
+Predictions against simulation
+------------------------------
+
+``gimfo check vga`` runs vga_op, vga_chain, vga_range and vga_ports on the sized schematic with the buffer's schematic at the 15 corner points, and vga_op, vga_chain and vga_range on 30 mismatch samples at typical, 27 °C (seeds 1 to 30), and holds each row's prediction within 15 % of the simulated figure, dB figures as their voltage ratio. The common-mode step and start-up testbenches take two thirds of the time of all six and no prediction covers them, so the check lists their rows as not run and leaves them to sign-off, which runs both at every corner point. The run of ``make`` at the commit that added this section made 150 ngspice runs in 44 s on 8 cores and found no miss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Predicted worst
+     - Simulated worst
+     - Where simulated
+     - Largest error
+   * - step_error
+     - 0.087 dB
+     - 0.107 dB
+     - ff, fast passives, 85 °C
+     - +0.3 %
+   * - top_gain
+     - 14.15 dB
+     - 14.21 dB
+     - ss, fast passives, 85 °C
+     - −1.9 %
+   * - noise
+     - 5.51 nV/√Hz
+     - 5.49 nV/√Hz
+     - ss, slow passives, 85 °C
+     - +0.4 %
+   * - bandwidth
+     - 147.9 MHz
+     - 149.8 MHz
+     - ff, slow passives, 85 °C
+     - −3.4 %
+   * - supply_current
+     - 688.8 µA
+     - 677.3 µA
+     - ff, fast passives, 85 °C
+     - +2.5 %
+   * - range
+     - ±119.8 mV
+     - ±120.5 mV
+     - ff, slow passives, 85 °C
+     - −2.2 %
+   * - range_mismatch
+     - ±130.6 mV
+     - ±133.7 mV
+     - sample 8
+     - −2.3 %
+   * - input_capacitance
+     - 1.532 pF
+     - 1.533 pF
+     - ff, fast passives, 0 °C
+     - −0.9 %
+   * - chain_peaking
+     - 0.73 dB
+     - 0.84 dB
+     - ss, fast passives, 0 °C
+     - −1.3 %
+   * - range_vcm_low
+     - ±114.5 mV
+     - ±116.9 mV
+     - ff, slow passives, 85 °C
+     - −4.2 %
+
+Each step and span is also held at each corner point, within 1 % as voltage ratios, and the spans are predicted 0.017 dB to 0.086 dB high, most at the fast corners. The output common-mode level is predicted as the buffer's v(vcm), which the loop holds, and reads 3.1 % to 3.7 % low because the buffer's own model puts v(vcm) 12 mV to 16 mV below simulation. The model's figures at the starting point, against its simulated figures in tests/cases/vga_start_simulated.json, are held within 15 % by tests/test_vga_size.py, with the spans within 0.1 dB.
+
 Testbenches
 -----------
 
@@ -390,7 +493,7 @@ Each deck also runs as it stands in this folder at typical, 27 °C, with the kit
 Results
 -------
 
-``signoff run signoff/vga.toml`` runs every testbench on the schematic of the VGA with the extracted buffer, at the five locked corners at 0 °C and 85 °C, and draws the 30 mismatch samples of range_mismatch at typical, 0 °C and 85 °C. Every row is met on the schematic. The table gives the worst figure of that run, on the tree of this release.
+``signoff run signoff/vga.toml`` runs every testbench on the schematic of the sized VGA with the extracted buffer, at the five locked corners at 0 °C and 85 °C, and draws the 30 mismatch samples of range_mismatch at typical, 0 °C and 85 °C. Every row is met on the schematic. The table gives the worst figure of the run on the tree of the commit that sized the VGA.
 
 .. list-table::
    :header-rows: 1
@@ -401,79 +504,79 @@ Results
      - Where
    * - step_error (locked)
      - ≤ 0.5 dB
-     - 0.084 dB
-     - ss, slow passives, 0 °C
+     - 0.107 dB
+     - ff, fast passives, 85 °C
    * - top_gain (locked)
      - ≥ 12 dB
-     - 13.18 dB
+     - 14.20 dB
      - ss, fast passives, 85 °C
    * - noise (locked)
      - ≤ 10 nV/√Hz
-     - 5.90 nV/√Hz
-     - ff, slow passives, 85 °C
+     - 5.49 nV/√Hz
+     - ss, slow passives, 85 °C
    * - bandwidth (locked)
      - ≥ 100 MHz
-     - 139.2 MHz
-     - ss, slow passives, 85 °C
+     - 144.7 MHz
+     - ff, slow passives, 85 °C
    * - supply_current (locked)
      - ≤ 800 µA
-     - 701.6 µA
+     - 677.3 µA
      - ff, fast passives, 85 °C
    * - step_3_to_2
      - 6.02 ± 0.5 dB
-     - 5.952 dB
+     - 5.914 dB
      - ff, fast passives, 85 °C
    * - step_2_to_1
      - 6.02 ± 0.5 dB
-     - 5.939 dB
+     - 5.959 dB
      - ff, slow passives, 0 °C
    * - step_1_to_0
      - 6.02 ± 0.5 dB
-     - 5.936 dB
-     - ss, slow passives, 0 °C
+     - 6.105 dB
+     - ff, fast passives, 0 °C
    * - span_two_steps
      - 12.04 ± 0.15 dB
-     - 11.964 dB (11.964 dB to 12.112 dB)
-     - ff, slow passives, 85 °C
+     - 11.902 dB (11.902 dB to 12.087 dB)
+     - ff, fast passives, 85 °C
    * - span_three_steps
      - 18.06 ± 0.15 dB
-     - 18.148 dB (17.974 dB to 18.148 dB)
-     - tt, 85 °C
+     - 17.954 dB (17.954 dB to 18.098 dB)
+     - ss, fast passives, 0 °C
    * - chain_peaking
      - ≤ 1 dB
-     - 0.66 dB (code 0)
+     - 0.67 dB
      - ss, fast passives, 0 °C
    * - cm_error
      - ± 10 mV
-     - −0.26 mV
+     - −0.90 mV
      - ff, slow passives, 85 °C
    * - cm_settling
      - ≤ 1 µs
-     - 292 ns
+     - 42.2 ns
      - ss, slow passives, 85 °C
    * - cm_overshoot
      - ≤ 10 %
-     - 0.24 %
+     - 0.073 %
      - ff, fast passives, 85 °C
    * - cm_ringing
      - ≤ 0.1 mV
-     - 6 nV
+     - 3 nV
      - ff, fast passives, 0 °C
    * - range
      - ≥ ±100 mV
-     - ±122.3 mV
+     - ±120.5 mV
      - ff, slow passives, 85 °C
    * - range_vcm_low
      - ≥ ±100 mV
-     - ±119.4 mV
+     - ±116.9 mV
      - ff, slow passives, 85 °C
    * - range_mismatch
      - ≥ ±100 mV
-     - ±128.3 mV (sample 25)
+     - ±124.6 mV (sample 7)
      - tt, 0 °C
    * - input_capacitance
      - ≤ 2 pF
-     - 1.395 pF
+     - 1.533 pF
      - ff, fast passives, 0 °C
    * - startup_ramp
      - 100 ± 1 %
@@ -485,27 +588,69 @@ Results
      - every point
    * - startup_time
      - ≤ 5 µs
-     - 1.36 µs
-     - ss, slow passives, 0 °C
+     - 0.67 µs
+     - ss, slow passives, 85 °C
 
-The margins against the design margins of specs/vga.toml are 0.27 dB on the step error (0.35 dB), 0.18 dB on the top gain (13 dB), 2.8 nV/√Hz on the noise (8.7 nV/√Hz), 19 MHz on the bandwidth (120 MHz) and 18 µA on the supply current (720 µA). The spans keep 0.074 dB and 0.062 dB to their nearer limits. Each output presents 1.49 kΩ in differential mode at typical, 27 °C and at most 1.76 kΩ (code 0, ff with slow passives at 85 °C), so the buffer holds a peaking row of its own from 1.8 kΩ (peaking_vga in signoff/fvf.toml) beside the one from 1 kΩ. At typical, 27 °C vga_ports gives 1493.8 Ω at code 3 and 1591.6 Ω at code 0, against R_eff of the relation of 1494 Ω and 1593 Ω (section Gain steps by hand). At rest the pair keeps at least 189 mV above V_Dsat, the tails 86 mV and the sinks 166 mV (vga_op at every corner point). The switches and trim devices work in triode by design, and the start-up sense device MSN holds st low in triode.
+The margins against the design margins of specs/vga.toml are 0.24 dB on the step error (0.35 dB), 1.20 dB on the top gain (13 dB), 3.2 nV/√Hz on the noise (8.7 nV/√Hz), 24.7 MHz on the bandwidth (120 MHz), 42.7 µA on the supply current (720 µA), 10.5 mV on the range (110 mV) and 0.27 pF on the input capacitance (1.8 pF). The two-step span keeps only 0.012 dB to its lower limit at ff with fast passives, 85 °C, and the three-step span 0.044 dB, against 0.074 dB and 0.062 dB on the starting point. The sizing held both 0.03 dB inside their windows by its own prediction, which reads the spans 0.017 dB to 0.086 dB high (section Predictions against simulation), so that guard is smaller than the model's error at the fast corners. With the extracted buffer the bandwidth is 144.7 MHz, against 149.8 MHz with its schematic. Each output presents 1.55 kΩ in differential mode at typical, 27 °C and at most 1.89 kΩ (code 0, ff with slow passives at 0 °C, vga_ports in ``gimfo check vga``), so the buffer's own row peaking_vga in signoff/fvf.toml drives it from 1.9 kΩ. The sizing does not screen that output resistance against the buffer's row. At rest the pair keeps at least 192 mV above V_Dsat, the tails 85 mV and the sinks 189 mV (vga_op in ``gimfo check vga``). The switches and trim devices work in triode by design, and the start-up sense device MSN holds st low in triode.
 
 Corners, crossings and mismatch
 -------------------------------
 
-``python studies/vga_point.py --buffer FILE --crossings`` runs the testbenches at the 12 crossing points of ``gimfo check fvf --crossings`` (sf and fs with typical passives, both passive crossings, ss with slow passives at 0 °C and ff with fast passives at 85 °C at 1.14 V, 1.2 V and 1.26 V), with the extracted buffer that sign-off had written. Every row holds at 1.2 V. Off the supply, the three-step span reaches 17.91 dB at 1.14 V (ff, fast passives, 85 °C), on its limit, and the range falls to ±107.1 mV at 1.26 V, where the buffer's higher v(vcm) takes the pair's headroom.
+``gimfo check vga --crossings`` runs vga_op, vga_chain, vga_range and vga_startup on the sized schematic with the buffer's schematic at the 12 crossing points of ``gimfo check fvf --crossings`` (sf and fs with typical passives and both passive crossings at 0 °C and 85 °C, ss with slow passives at 0 °C, and ff with fast passives at 85 °C at 1.2 V, 1.14 V and 1.26 V), and 30 mismatch samples at each end of the v(vcm) window, and writes build/vga/crossings.md. It ran once outside CI at the commit that sized the VGA (168 ngspice runs, 248 s on 3 workers). Every row holds at 1.2 V. The table gives the figures that come nearest their limits.
 
-``python studies/vga_point.py --buffer FILE --samples 30`` runs the six testbenches on 30 mismatch samples at typical, 0 °C and 85 °C. The range holds at ±128.3 mV at the worst sample, the top gain at 13.10 dB, the input capacitance at 1.34 pF and the output common-mode error at 5.8 mV. The spans are held at the corner points only, and under mismatch they reach 12.30 dB and 18.30 dB (typical, 85 °C), outside the 0.15 dB that the rows allow at the corner points. The start-up testbench compares each copy with its own operating point, because the two copies draw different samples, and with that every sample starts within 1.25 µs (``python studies/vga_point.py --buffer FILE --benches startup --samples 30``).
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - span_two_steps
+     - span_three_steps
+     - range
+     - step_error
+     - startup_time
+   * - ff, fast passives, 85 °C
+     - 11.901 dB
+     - 18.000 dB
+     - ±123.3 mV
+     - 0.107 dB
+     - 0.55 µs
+   * - ff, slow passives, 85 °C
+     - 11.927 dB
+     - 18.007 dB
+     - ±120.5 mV
+     - 0.065 dB
+     - 0.60 µs
+   * - ss, fast passives, 0 °C
+     - 11.996 dB
+     - 17.953 dB
+     - ±132.4 mV
+     - 0.064 dB
+     - 0.59 µs
+   * - ff, fast passives, 85 °C, 1.14 V
+     - 11.881 dB (miss)
+     - 17.884 dB (miss)
+     - ±128.6 mV
+     - 0.090 dB
+     - 0.55 µs
+   * - ff, fast passives, 85 °C, 1.26 V
+     - 11.846 dB (miss)
+     - 17.993 dB
+     - ±106.6 mV
+     - 0.164 dB
+     - 0.53 µs
+
+Off the supply the spans leave their windows at ff with fast passives, 85 °C, by up to 0.044 dB. The supply is fixed at 1.2 V in the locked corners, so no row holds that case, and it stands in signoff/pending as gimfo:crossings:vga:spans_off_supply. The starting point reached 17.91 dB there at 1.14 V, on the limit. The sizing centres the spans at 1.2 V only. At 1.26 V the range also falls to ±106.6 mV, because the buffer's v(vcm) rises to 0.537 V and takes the pair's headroom.
+
+Under mismatch, 30 samples at ss with fast passives, 0 °C, hold the range at ±127.6 mV at the worst sample and ±129.8 mV with the vcm input 30 mV low, and 30 samples at ff with slow passives, 85 °C, at ±115.6 mV and ±109.6 mV, with the output common-mode error within 8.4 mV. The check's 30 samples at typical, 27 °C give the spans up to 12.30 dB and 18.29 dB, outside the 0.15 dB that the rows allow at the corner points, as on the starting point. The spans are held at the corner points only.
 
 Start-up fault
 --------------
 
-The fault startup_removed of signoff/vga.toml renders the cell without MSP, MSN and MSS, and sign-off holds that the start-up testbench fails then. In runs of that copy at the ten corner points (``python studies/vga_point.py --benches startup`` on a patched copy of the tree), copy b draws 0.001 % of its operating current after 200 µs at ss, 0 °C with either passive corner, and at the other points it starts only through leakage after 2.9 µs to 140 µs, against 0.97 µs to 1.36 µs with the start-up circuit. The slow ramp passes without the start-up circuit at every point, so the ramp alone would not have shown the fault.
+The fault startup_removed of signoff/vga.toml renders the cell without MSP, MSN and MSS, and sign-off holds that the start-up testbench fails then. In the fault's runs of the sign-off of the sized point at the ten corner points, copy b draws 0.001 % of its operating current after 200 µs at ss, 0 °C with either passive corner, and at the other points it starts only through leakage after 2.4 µs to 138 µs, against 0.56 µs to 0.67 µs with the start-up circuit. The slow ramp passes without the start-up circuit at every point, so the ramp alone would not have shown the fault. On the sized point the copy without start-up stalled ngspice's trapezoidal integration at ff with fast passives, 0 °C, where the reference kicks on after 35 µs (timestep too small at pb), and a run that stops is no catch, so vga_startup integrates with gear. On the same deck with gear the copy ran to its end, and the healthy cell's figures in the sign-off stayed within every row.
 
 Range
 -----
 
-At the top setting the pair's sources are joined through the centre segment and the top switches (200.5 Ω at typical), so the pair is degenerated by g_m·R of about 0.51 per side and its linear range grows. R_L of 1.97 kΩ per side doubles the impedance level of the first design, so ±107 mV at the VGA output needs about ±72 µA of the 249 µA in each side at typical, against ±125 µA of 245 µA at R_L near 1 kΩ. With the buffer's v(vcm) at 0.317 V or more, the sinks keep their output resistance over the swing, and the range is least (±122.3 mV) at ff with slow passives at 85 °C, where the pair's headroom is least. R_L is held where the span rows leave a margin (section Steps across the corners).
+At the top setting the pair's sources are joined through the centre segment and the top switches, so the pair is degenerated and its linear range grows. On the starting point they gave 200.5 Ω at typical, g_m·R of about 0.51 per side, and R_L of 1.97 kΩ per side doubled the impedance level of the first design, so ±107 mV at the VGA output needed about ±72 µA of the 249 µA in each side, against ±125 µA of 245 µA at R_L near 1 kΩ. The sized point has 117.4 Ω between the sources at typical (g_m·R of about 0.29 per side) and R_L of 2.50 kΩ, so the same swing needs about ±69 µA of its 240 µA (107 mV over R_eff of 1554 Ω, section Gain steps by hand). With the buffer's v(vcm) at 0.317 V or more, the sinks keep their output resistance over the swing, and the range is least (±120.5 mV) at ff with slow passives at 85 °C, where the pair's headroom is least. The sizing predicts the range at both ends of the v(vcm) window (section Sizing).
 
 Sign-off
 --------

@@ -145,7 +145,7 @@ def main(argv=None):
     command.add_argument("--jobs", type=whole(1), default=None,
                          help="workers, one ngspice thread each (default: the cores this process may use)")
     command.add_argument("--crossings", action="store_true",
-                         help="run at the crossing points and sample both passive crossings at 85 degC instead "
+                         help="run at the crossing points and sample both ends of the v(vcm) window instead "
                               "(default: off)")
     command.set_defaults(handler=check)
 

@@ -1,5 +1,8 @@
 import subprocess
 import sys
+from pathlib import Path
+
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 
 
 def gimfo(*arguments, cwd, environment=None):
@@ -15,3 +18,13 @@ def stopped(run, *words):
     for word in words:
         assert word in lines[0], lines[0]
     return lines[0]
+
+
+def pending_rows():
+    """The rows of signoff/pending, key to reason."""
+    rows = {}
+    for line in PENDING.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows

@@ -14,13 +14,12 @@ from gimfo.fvf.render import render_fvf
 from gimfo.spec import load_spec
 from gimfo.spice import SpiceError, bench_deck, run_deck
 
-from commands import gimfo
+from commands import gimfo, pending_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPEC = ROOT / "specs" / "vga_buffer.toml"
 BUILT = ROOT / "build" / "fvf" / "check.json"
-PENDING = ROOT / "signoff" / "pending"
 
 
 def built():
@@ -346,15 +345,6 @@ def test_probe_on_a_known_loop(tmp_path):
 
 
 # the built check
-
-def pending_rows():
-    rows = {}
-    for line in PENDING.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            rows[key] = reason.strip()
-    return rows
-
 
 def test_pending_rows_equal_the_prediction_misses():
     record = built()

@@ -226,3 +226,18 @@ def test_lut_help_names_devices_and_corners():
     text = " ".join(run.stdout.split())
     assert "sg13_lv_nmos, sg13_lv_pmos" in text
     assert "mos_tt" in text and "mos_sf" in text and "mos_fs" in text
+
+
+# the vga's commands
+
+@pytest.mark.parametrize("spec", ["spec_garbled.toml", "no_such_spec.toml"])
+def test_size_vga_stops_on_a_garbled_or_missing_specification(tmp_path, spec):
+    path = ROOT / "tests" / "cases" / spec
+    stopped(gimfo("size", "vga", "--spec", str(path), cwd=tmp_path), str(path))
+    assert not (tmp_path / "build" / "vga").exists()
+
+
+def test_check_vga_stops_on_a_missing_design_point(tmp_path):
+    path = tmp_path / "design.toml"
+    stopped(gimfo("check", "vga", "--design", str(path), "--spec", str(VGA_SPEC), cwd=tmp_path), str(path))
+    assert not (tmp_path / "build" / "vga" / "check").exists()

@@ -10,10 +10,11 @@ from gimfo.spec import load_spec
 from gimfo.spice import SpiceError
 from gimfo.vga import check as vga_check
 
+from commands import pending_rows
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "vga.toml"
 BUILT = ROOT / "build" / "vga" / "check.json"
-PENDING = ROOT / "signoff" / "pending"
 
 A, B = Point("typ", "tt", "typ", "typ", 0.0), Point("fast_slow_passives", "ff", "wcs", "wcs", 85.0)
 
@@ -241,15 +242,6 @@ def test_jobs_cover_every_bench_at_every_point_and_the_sampled_benches(tmp_path)
 
 
 # the built check
-
-def pending_rows():
-    rows = {}
-    for line in PENDING.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            rows[key] = reason.strip()
-    return rows
-
 
 def test_pending_rows_equal_the_prediction_misses():
     if not BUILT.exists():

@@ -1,13 +1,13 @@
 # gimfo
 
-gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. The second is gimfo_vga, that VGA, a degenerated PMOS pair with four gain settings 6 dB apart, built and signed off at schematic level in this release (doc/vga.rst). Its datasheet is doc/datasheet_fvf.md. Its design and measured figures are described in doc/fvf.rst, the sizing step in doc/sizing.rst and the check of its predictions in doc/check.rst.
+gimfo sizes follower buffers for the IHP SG13G2 1.2 V core devices from a written specification and carries each buffer through ngspice, a gdstk layout and sign-off after extraction. The first block is gimfo_fvf, a flipped voltage follower that drives 2 kΩ ∥ 1 pF after a baseband VGA. The second is gimfo_vga, that VGA, a degenerated PMOS pair with four gain settings 6 dB apart, sized by `gimfo size vga`, checked against its predictions by `gimfo check vga`, and signed off at schematic level in this release (doc/vga.rst). Its datasheet is doc/datasheet_fvf.md. Its design and measured figures are described in doc/fvf.rst, the sizing step in doc/sizing.rst and the check of its predictions in doc/check.rst.
 
 On a fresh machine:
 
     make
     make test
 
-`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, sizes gimfo_fvf from specs/vga_buffer.toml, renders its netlist, draws its layout, measures two kit rules on it with the project's own script, checks the dummies and the common-centroid mirror of its NMOS row with a second own script, and checks the sizing's predictions against simulation of the schematic and its predicted area against the drawn layout. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
+`make` creates a virtual environment in .venv, installs gimfo into it with its Python dependencies, builds the device tables, sizes gimfo_fvf from specs/vga_buffer.toml, renders its netlist, draws its layout, measures two kit rules on it with the project's own script, checks the dummies and the common-centroid mirror of its NMOS row with a second own script, and checks the sizing's predictions against simulation of the schematic and its predicted area against the drawn layout. It then sizes gimfo_vga from specs/vga.toml with the buffer's design point on its outputs, renders its netlist and checks its predictions against simulation. `make test` runs the tests with pytest. After `make` the command is `.venv/bin/gimfo` (or `gimfo` once `. .venv/bin/activate` has been run). The Makefile calls it as `.venv/bin/python -m gimfo.cli` from the checkout, so a patched copy of the project runs its own code.
 
 The sign-off step is
 
@@ -65,7 +65,10 @@ signoff is installed on the machine and is not part of this repository. It runs 
 | `make rules` | build/fvf/rules.txt, the project's own LU.b and wide-metal measurement of the layout, and build/fvf/structure.txt, its structure check (doc/rules.rst), also run by `make` |
 | `gimfo views fvf` | build/views/fvf/: the xschem symbol, the LEF abstract, the Verilog-A model, its OSDI compiled by OpenVAF and a wrapper subcircuit, held equal to the committed views/fvf/ by sign-off (doc/views.rst) |
 | `gimfo datasheet fvf` | build/fvf/datasheet.md and its plots in build/fvf/datasheet_fvf/, after `signoff run` (a copy is doc/datasheet_fvf.md) |
-| `gimfo render vga [--design FILE]` | build/vga/gimfo_vga.spice from specs/vga_start.toml through gimfo/vga/vga.spice.j2 |
+| `gimfo size vga [--spec FILE] [--minimise noise\|current\|area]` | build/vga/design.toml, build/vga/prediction.json, build/vga/gimfo_vga.spice, the passives' runs in build/vga/passives/ and the junction runs in build/vga/junctions/, sized with the buffer of build/fvf/design.toml (doc/vga.rst, section Sizing) |
+| `gimfo render vga [--design FILE]` | build/vga/gimfo_vga.spice from build/vga/design.toml through gimfo/vga/vga.spice.j2 |
+| `gimfo check vga [--design FILE] [--samples N] [--seed S] [--jobs N]` | build/vga/check.json and build/vga/check.md, one folder a run under build/vga/check/ (doc/vga.rst, section Predictions against simulation) |
+| `gimfo check vga --crossings` | build/vga/crossings.md, the VGA's op, chain, range and start-up testbenches at the crossing points and mismatch samples at both ends of the v(vcm) window, run outside CI (doc/vga.rst, section Corners, crossings and mismatch) |
 | `make mc` | `gimfo check fvf` with 300 mismatch samples |
 | `signoff run signoff/fvf.toml` | build/signoff/fvf/, which holds report.json and each tool's scripts, logs and netlists |
 
@@ -83,16 +86,16 @@ The design point is written by `gimfo size fvf` from the specification and the d
 |---|---|
 | gimfo/ | the shared modules: the command line (cli.py) and its block lookup (blocks.py), the kit (kit.py), the ngspice runner (spice.py), the specification and design-point readers (spec.py, design.py), the corner points (corners.py), the passives' characterisation (passives.py), the device tables (lut.py builds them, tables.py reads them), the equation layer (equations.py) and the comparison rules of every check (check.py) |
 | gimfo/fvf/ | the buffer: its design-point shape (cell.py), netlist template and rendering, operating point and predictions (model.py), sizing search (size.py), check (check.py), layout (layout.py), views and datasheet |
-| gimfo/vga/ | the VGA: its instances and design-point shape (cell.py), netlist template and rendering |
+| gimfo/vga/ | the VGA: its instances and design-point shape (cell.py), netlist template and rendering, model (model.py), sizing search (size.py) and its starting point (start.toml), check (check.py) |
 | gimfo/layout/ | the drawing shared by the blocks: the PCell script, the gdstk primitives, guard ring and taps, and the modelled PCells of the area prediction without KLayout (predict.py) |
 | benches/ | ngspice testbenches shared by sign-off and the project's own runs; their `.param ibias_ref` is the block's bias current |
-| specs/ | the specifications of the buffer and the VGA, and the VGA's starting design point |
+| specs/ | the specifications of the buffer and the VGA |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the block description and the design review |
 | gimfo/rules/ | the own rule measurement and the structure check, KLayout Python scripts run with $PYTHON_EXE |
 | gimfo/views/ | the symbol, LEF and Verilog-A writers |
 | views/ | the committed views of each block |
 | benchmarks/ | timing scripts that are run by hand, outside the tests |
-| studies/ | scripts of the design's own studies, run by hand: replica.py gives the replica's source-gate voltages by the tables and by ngspice at every corner point (doc/fvf.rst, section Input level); vga_point.py runs the VGA's testbenches on a design point at the corner points, the crossing points or under mismatch, vga_trim.py trims its ladder lengths across the corners and vga_hand.py prints its gain relation and input capacitance by hand (doc/vga.rst) |
+| studies/ | scripts of the design's own studies, run by hand: replica.py gives the replica's source-gate voltages by the tables and by ngspice at every corner point (doc/fvf.rst, section Input level); vga_point.py runs the VGA's testbenches on a design point at the corner points, the crossing points or under mismatch, vga_trim.py trims its ladder lengths across the corners by simulation, vga_hand.py prints its gain relation and input capacitance by hand, and vga_model.py prints the sizing's model against simulated figures (doc/vga.rst) |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/fixtures files taken from elsewhere, tests/faults the fault patches |
 | .ci/run | the CI entry |
