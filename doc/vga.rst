@@ -388,14 +388,14 @@ The search runs over the grid below, with the widths drawn as whole fingers near
    * - v(vcm) window
      - the narrowest of 0.30 V to 0.50 V, 0.28 V to 0.50 V, 0.30 V to 0.54 V and 0.28 V to 0.54 V that holds the buffer's predicted v(vcm) at every corner point
 
-Every candidate is screened at three points. At ss with fast passives, 85 °C, where the reference runs hottest, it must keep the supply current's design margin. At ff with slow passives, 85 °C, the narrowest case of the channel, the top code with a first ladder from the relation must keep the margins of bandwidth, input capacitance and top gain. At ss with fast passives, 0 °C, code 0 must peak by 0.9 dB at most. Of the candidates that pass, at most 200 are predicted at all 15 corner points, taken from each group of lengths in turn by their least screened margin. For each of them the trim devices are scaled by 0.6, 1 or 1.6, and deg1, deg2 and deg3 are set by the model so that the first step, the two-step span and the three-step span are centred over the corner points. The scale that holds the spans closest is kept. The range is predicted at the two ends of the window, the sinks' edge at the window's floor at ss with fast passives, 0 °C, and the pair's edge at its ceiling at ff with slow passives, 85 °C, with the vcm input also 30 mV low. A candidate is kept where every row of specs/vga.toml keeps its design margin at its worst corner point, both spans stay within 0.12 dB of 12.04 dB and 18.06 dB (the rows' 0.15 dB less 0.03 dB for the model's own error), the chain peaks by 0.9 dB at most and g_m·R_on of the top switch is 0.05 or less at typical. The objective (the specification's, noise by default) picks one, and ties go to current, then area, then the order of the grid. Where no candidate is kept, the command exits with status 2 and names the binding row and the best margin found. The range under mismatch is predicted from the pair's and sinks' offset (2.04 σ, the expected worst of 30 samples) and printed, but not screened.
+Every candidate is screened at three points. At ss with fast passives, 85 °C, where the reference runs hottest, it must keep the supply current's design margin. At ff with slow passives, 85 °C, the narrowest case of the channel, the top code with a first ladder from the relation must keep the margins of bandwidth, input capacitance and top gain. At ss with fast passives, 0 °C, code 0 must peak by 0.9 dB at most. Of the candidates that pass, at most 120 are predicted at all 15 corner points, taken from each group of lengths in turn by their least screened margin. For each of them the trim devices are scaled by 0.6, 1 or 1.6, and deg1, deg2 and deg3 are set by the model so that the first step, the two-step span and the three-step span are centred over the corner points. The scale that holds the spans closest is kept. The range is predicted at the two ends of the window, the sinks' edge at the window's floor at ss with fast passives, 0 °C, and the pair's edge at its ceiling at ff with slow passives, 85 °C, with the vcm input also 30 mV low. A candidate is kept where every row of specs/vga.toml keeps its design margin at its worst corner point, both spans stay within 0.12 dB of 12.04 dB and 18.06 dB (the rows' 0.15 dB less 0.03 dB for the model's own error), the chain peaks by 0.9 dB at most and g_m·R_on of the top switch is 0.05 or less at typical. The objective (the specification's, noise by default) picks one, and ties go to current, then area, then the order of the grid. Where no candidate is kept, the command exits with status 2 and names the binding row and the best margin found. The range under mismatch is predicted from the pair's and sinks' offset (2.04 σ, the expected worst of 30 samples) and printed, but not screened.
 
-On the default specification the search screened 72 900 candidates, of which 2 245 passed the screen, 200 were predicted at every corner point and 9 were kept, in 27.9 s (``make`` on 8 cores at the commit that added this section). ``python benchmarks/vga_size_speed.py`` times the search on one core against the 30 s budget. The sized point differs from the starting point in the pair (3 × 33 × 4.04 µm at L 0.26 µm against 3 × 40 × 3.57 µm at L 0.25 µm), R_L (2.50 kΩ against 1.97 kΩ), the centre segment (49.9 Ω against 91.4 Ω per unit), the reference resistor (22.0 kΩ against 20.96 kΩ), shorter sinks (L 1 µm against 3 µm), the trims (16 and 26 fingers against 10 and 16) and the outer ladder lengths. Its window is 0.30 V to 0.50 V, and the buffer's predicted v(vcm) runs from 0.306 V to 0.464 V.
+On the default specification the search screened 72 900 candidates, of which 2 245 passed the screen, 120 were predicted at every corner point and 7 were kept, in 23.7 s (the run of ``make`` on 8 cores before the commit that added this section). ``python benchmarks/vga_size_speed.py`` times the search on one core against the 30 s budget and gave 26.3 s and 27.3 s in two runs on that tree. The cost lies mostly in the survivors' predictions, one batch for each of the nine groups of lengths at each corner point, so it hardly falls with fewer survivors. With 200 survivors the same point was chosen. The sized point differs from the starting point in the pair (3 × 33 × 4.04 µm at L 0.26 µm against 3 × 40 × 3.57 µm at L 0.25 µm), R_L (2.50 kΩ against 1.97 kΩ), the centre segment (49.9 Ω against 91.4 Ω per unit), the reference resistor (22.0 kΩ against 20.96 kΩ), shorter sinks (L 1 µm against 3 µm), the trims (16 and 26 fingers against 10 and 16) and the outer ladder lengths. Its window is 0.30 V to 0.50 V, and the buffer's predicted v(vcm) runs from 0.306 V to 0.464 V.
 
 Predictions against simulation
 ------------------------------
 
-``gimfo check vga`` runs vga_op, vga_chain, vga_range and vga_ports on the sized schematic with the buffer's schematic at the 15 corner points, and vga_op, vga_chain and vga_range on 30 mismatch samples at typical, 27 °C (seeds 1 to 30), and holds each row's prediction within 15 % of the simulated figure, dB figures as their voltage ratio. The common-mode step and start-up testbenches take two thirds of the time of all six and no prediction covers them, so the check lists their rows as not run and leaves them to sign-off, which runs both at every corner point. The run of ``make`` at the commit that added this section made 150 ngspice runs in 44 s on 8 cores and found no miss:
+``gimfo check vga`` runs vga_op, vga_chain, vga_range and vga_ports on the sized schematic with the buffer's schematic at the 15 corner points, and vga_op, vga_chain and vga_range on 30 mismatch samples at typical, 27 °C (seeds 1 to 30), and holds each row's prediction within 15 % of the simulated figure, dB figures as their voltage ratio. The common-mode step and start-up testbenches take two thirds of the time of all six and no prediction covers them, so the check lists their rows as not run and leaves them to sign-off, which runs both at every corner point. The run of ``make`` on 8 cores before the commit that added this section made 150 ngspice runs in 37.8 s and found no miss:
 
 .. list-table::
    :header-rows: 1

@@ -101,18 +101,22 @@ class Plane:
 
     def __init__(self, grid):
         self.grid = grid
+        self.rows, self.columns = grid.shape
+        # corners are gathered from the flattened grid, which is faster than two index arrays
+        self.flat = np.ascontiguousarray(grid).ravel()
         self.gate_step = lut.VGS[1] - lut.VGS[0]
         self.drain_step = lut.VDS[1] - lut.VDS[0]
 
     def __call__(self, vgs, vds):
-        g = np.clip(np.asarray(vgs, dtype=float) / self.gate_step, 0, self.grid.shape[0] - 1)
-        d = np.clip(np.asarray(vds, dtype=float) / self.drain_step, 0, self.grid.shape[1] - 1)
-        i = np.minimum(g.astype(int), self.grid.shape[0] - 2)
-        j = np.minimum(d.astype(int), self.grid.shape[1] - 2)
+        g = np.clip(np.asarray(vgs, dtype=float) / self.gate_step, 0, self.rows - 1)
+        d = np.clip(np.asarray(vds, dtype=float) / self.drain_step, 0, self.columns - 1)
+        i = np.minimum(g.astype(int), self.rows - 2)
+        j = np.minimum(d.astype(int), self.columns - 2)
         a, b = g - i, d - j
-        grid = self.grid
-        return ((1 - a) * (1 - b) * grid[i, j] + a * (1 - b) * grid[i + 1, j]
-                + (1 - a) * b * grid[i, j + 1] + a * b * grid[i + 1, j + 1])
+        k = i * self.columns + j
+        flat = self.flat
+        return ((1 - a) * (1 - b) * flat.take(k) + a * (1 - b) * flat.take(k + self.columns)
+                + (1 - a) * b * flat.take(k + 1) + a * b * flat.take(k + self.columns + 1))
 
 
 class Library:

@@ -70,7 +70,7 @@ TRIM_FINGERS = {"trim3": 10, "trim2": 16}
 NOMINAL = {"step1": 20 * math.log10(2), "span2": 40 * math.log10(2), "span3": 60 * math.log10(2)}
 
 # at most this many screened candidates are predicted at every corner point
-SURVIVORS = 200
+SURVIVORS = 120
 BATCH = 100
 SCREEN_FREQUENCIES = np.array([1e6, 5e7, 9e7, 1.2e8, 1.5e8, 2e8, 3e8])
 SURVIVOR_FREQUENCIES = np.logspace(6, 9.5, 36)
