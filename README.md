@@ -30,6 +30,8 @@ Measured on a machine with 8 cores, one run each, at the commit that added this 
 | `signoff run signoff/fvf.toml` | 174 s | build/signoff/fvf 12 MB |
 | `signoff run signoff/vga.toml` | 208 s | build/signoff/vga 6.1 MB |
 | `gimfo check fvf --samples 300 --jobs 4` (as `make mc`, on 4 workers) | 100 s | build/fvf/check 19 MB, with the folders of the default 30 samples beside its own |
+| `gimfo size vga` in `make`, measured at the commit that added the VGA's sizing | 23.7 s of search, about 45 s with the passives' and junctions' runs | build/vga 6.1 MB after the check below |
+| `gimfo check vga` in `make`, at the same commit | 37.8 s, 150 ngspice runs | included above |
 
 Before the run folders of the tables were removed once their tables were read back, `make` left 886 MB in build/.
 
