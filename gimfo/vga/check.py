@@ -252,8 +252,7 @@ def predictions_of(result, grid):
 
 
 def error_of(figure, predicted, simulated):
-    convert = LINEAR.get(figure, lambda value: value)
-    return relative_error(figure, convert(predicted), convert(simulated))
+    return relative_error(figure, predicted, simulated, LINEAR)
 
 
 # comparison
