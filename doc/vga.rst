@@ -313,7 +313,7 @@ Each span (two steps, 12.04 dB, and three steps, 18.06 dB) must hold within 0.15
 
 A longer tail raises r_o,tail, and a wider one gains headroom, but both add junction capacitance at sa and sb, where at code 0 it meets the whole half ladder and makes the chain peak. Smaller switches take capacitance off those nodes but make R_on, which the reference does not track, a larger share of the settings. The trim devices MC3A, MC3B, MC2A and MC2B act on the lower settings alone, because the switches above them short them. Their R_on rises at ss, where the tails' headroom is least, and their share of the ladder rises with fast passives, where the tails' current is greatest, so the degeneration of the lower settings rises where the tails' shunt lowers it. Their R_on also rises with temperature, which the three-step span does not need. The segment deg3 is therefore two rppd units in series on each side, because the contact resistance of an rppd does not move with the passive corner and falls with temperature (tc1rc of −950 ppm/K against 170 ppm/K of the body), which takes back part of the trims' rise.
 
-The ladder lengths of the starting point were trimmed by ``python studies/vga_trim.py --design gimfo/vga/start.toml``: Newton steps on the four lengths at typical, 27 °C toward the top gain (13.45 dB) and three step targets, after which each target moves by the offset of the centre of its corner spread (step 1, the two-step span and the three-step span), twice. Run on the starting point, it returns the lengths of gimfo/vga/start.toml, with step targets at typical of 6.045 dB, 6.009 dB and 6.040 dB. The attempts below were run at the ten corner points with the buffer's schematic. Attempt 7 and the design were trimmed that way. Attempts 1 to 6 were trimmed by an earlier form of the procedure, which centred each step rather than the spans, once, and they were run on versions of the cell's instance list without the trim devices or with a single deg3 unit, which are not kept in the repository.
+The ladder lengths of the starting point were trimmed by ``python studies/vga_trim.py --design gimfo/vga/start.toml``: Newton steps on the four lengths at typical, 27 °C toward the top gain (13.45 dB) and three step targets, after which each target moves by the offset of the centre of its corner spread (step 1, the two-step span and the three-step span), twice. Run on the starting point, it returns the lengths of gimfo/vga/start.toml, with step targets at typical of 6.045 dB, 6.009 dB and 6.040 dB. The attempts below were run at the ten corner points with the buffer's schematic. Attempt 7 and the starting point were trimmed that way. Attempts 1 to 6 were trimmed by an earlier form of the procedure, which centred each step rather than the spans, once, and they were run on versions of the cell's instance list without the trim devices or with a single deg3 unit, which are not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -350,12 +350,12 @@ The ladder lengths of the starting point were trimmed by ``python studies/vga_tr
      - 17.97 dB to 18.14 dB
      - 0.47 dB
      - 1.40 pF
-   * - the design: attempt 7 with top switches of 76 fingers
+   * - the starting point: attempt 7 with top switches of 76 fingers
      - 17.97 dB to 18.15 dB
      - 0.83 dB
      - 1.40 pF
 
-The design's top switches are wider than attempt 7's so that g_m·R_on stays at 0.05 or less, at the cost of peaking, which the extracted buffer brings down to 0.66 dB. On the point of attempt 6 with RREF 41 µm long, R_L of 2.2 kΩ and 2.4 kΩ (load 4.0 µm and 4.4 µm long, trimmed the same way) spread the three-step span over 0.27 dB and 0.30 dB against 0.24 dB at 1.97 kΩ, for 2 mV to 4 mV more range with the vcm input low, so R_L is held where the span rows leave a margin.
+The starting point's top switches are wider than attempt 7's so that g_m·R_on stays at 0.05 or less, at the cost of peaking, which the extracted buffer brings down to 0.66 dB. On the point of attempt 6 with RREF 41 µm long, R_L of 2.2 kΩ and 2.4 kΩ (load 4.0 µm and 4.4 µm long, trimmed the same way) spread the three-step span over 0.27 dB and 0.30 dB against 0.24 dB at 1.97 kΩ, for 2 mV to 4 mV more range with the vcm input low, so R_L is held where the span rows leave a margin.
 
 Sizing
 ------
