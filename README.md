@@ -21,7 +21,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Time and disk
 
-Measured on a machine with 8 cores, one run each, at the commit that added this table. On 2 cores the ngspice steps take about four times as long, and the whole of .ci/run from a clean clone took 1294 s there (taskset on two cores) at the commit that added the power-up testbench and the structure check (tables 43 s, check 50 s, `make test` 197 s, `signoff run signoff/fvf.toml` 488 s of which its faults took 213 s, `signoff run signoff/vga.toml` 482 s).
+Measured on a machine with 8 cores, one run each, at the commit that added this table. On 2 cores the ngspice steps take about three to four times as long. The whole of .ci/run from a clean clone took 2364 s there (taskset on two cores, HOME an empty folder) at the commit that added the VGA's sizing and check (tables 56 s, `gimfo check fvf` 71 s, `gimfo size vga` 24 s of search, `gimfo check vga` 107 s, `make test` 271 s, the spec and faults of `signoff run signoff/fvf.toml` 411 s and 314 s, and those of `signoff run signoff/vga.toml` 810 s and 189 s).
 
 | Step | Time | Disk afterwards |
 |---|---|---|
