@@ -33,6 +33,26 @@ def relative_error(figure, predicted, simulated, linear=None):
     return (p - s) / abs(s)
 
 
+def point_misses(found, count):
+    """The reason of each per-point figure that missed, from its (point, prediction, error) misses over count
+    corner points."""
+    misses = {}
+    for figure, missed in found.items():
+        if not missed:
+            continue
+        reasons = []
+        unpredicted = [label for label, prediction, _ in missed if prediction is None]
+        if unpredicted:
+            reasons.append(f"no prediction at {len(unpredicted)} of {count} corner points")
+        off = [(label, error) for label, prediction, error in missed if prediction is not None]
+        if off:
+            label, error = max(off, key=lambda item: abs(item[1]))
+            reasons.append(f"off by more than {TOLERANCE * 100:.0f} % at {len(off)} corner points, "
+                           f"at most {error * 100:+.1f} % at {label}")
+        misses[figure] = " and ".join(reasons)
+    return misses
+
+
 def worst(values, sense, figure="figure"):
     """The worst (value, where) of a list in the sense of its row: the least for a min row, the greatest for a max."""
     if not values:

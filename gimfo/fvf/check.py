@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gimfo.check import TOLERANCE, CheckError, body, finite, fmt, plain, relative_error, seeds_of, worst, workers_of
+from gimfo.check import (TOLERANCE, CheckError, body, finite, fmt, plain, point_misses, relative_error, seeds_of,
+                         worst, workers_of)
 from gimfo.corners import (TYPICAL, WINDOW_ENDS, corner_lines, crossing_points, points as corner_points,
                            sample_lines)
 from gimfo.fvf import model as fvf
@@ -244,21 +245,7 @@ def point_figures(design, points, predicted):
                 found[figure].append((point.label, prediction, error))
         by_point.append({"point": point.label, "corner": point.corner, "temp": point.temp, "figures": entries})
 
-    misses = {}
-    for figure, missed in found.items():
-        if not missed:
-            continue
-        reasons = []
-        unpredicted = [label for label, prediction, _ in missed if prediction is None]
-        if unpredicted:
-            reasons.append(f"no prediction at {len(unpredicted)} of {len(points)} corner points")
-        off = [(label, error) for label, prediction, error in missed if prediction is not None]
-        if off:
-            label, error = max(off, key=lambda item: abs(item[1]))
-            reasons.append(f"off by more than {TOLERANCE * 100:.0f} % at {len(off)} corner points, "
-                           f"at most {error * 100:+.1f} % at {label}")
-        misses[figure] = " and ".join(reasons)
-    return by_point, misses
+    return by_point, point_misses(found, len(points))
 
 
 def drawn_area(gds):

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gimfo.check import (TOLERANCE, CheckError, body, finite, fmt, plain, relative_error, seeds_of, workers_of,
-                         worst)
+from gimfo.check import (TOLERANCE, CheckError, body, finite, fmt, plain, point_misses, relative_error, seeds_of,
+                         workers_of, worst)
 from gimfo.corners import TYPICAL, WINDOW_ENDS, corner_lines, crossing_points, points as corner_points, sample_lines
 from gimfo.design import DesignError
 from gimfo.fvf.check import inputs
@@ -315,20 +315,7 @@ def point_figures(points, predicted):
                 found[figure].append((point.label, prediction, error))
         by_point.append({"point": point.label, "corner": point.corner, "temp": point.temp, "figures": entries})
 
-    misses = {}
-    for figure, missed in found.items():
-        reasons = []
-        unpredicted = [label for label, prediction, _ in missed if prediction is None]
-        if unpredicted:
-            reasons.append(f"no prediction at {len(unpredicted)} of {len(points)} corner points")
-        off = [(label, error) for label, prediction, error in missed if prediction is not None]
-        if off:
-            label, error = max(off, key=lambda item: abs(item[1]))
-            reasons.append(f"off by more than {TOLERANCE * 100:.0f} % at {len(off)} corner points, at most "
-                           f"{error * 100:+.1f} % at {label}")
-        if reasons:
-            misses[figure] = " and ".join(reasons)
-    return by_point, misses
+    return by_point, point_misses(found, len(points))
 
 
 def simulated_only(signoff, compared, points, benches=tuple(DECKS)):
