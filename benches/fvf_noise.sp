@@ -9,8 +9,10 @@ vdd vdd 0 {vdd}
 iref vdd ib {ibias_ref}
 xdut vdd 0 in out ib vcm gimfo_fvf
 
-* in follows v(vcm) through a slow low-pass, as the vga's common-mode loop does;
-* the replica's noise is then common to both buffers of a channel and cancels
+* in follows v(vcm) through a 160 hz low-pass, which keeps the replica's noise
+* off the input so that the figure is the buffer's alone; in a channel the vga's
+* common-mode loop passes that noise to both outputs at 10 mhz as common mode,
+* which cancels only in the differential signal
 evcm vcmb 0 vcm 0 1
 rcm vcmb vcmf 1meg noisy=0
 ccm vcmf 0 1n

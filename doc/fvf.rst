@@ -351,7 +351,7 @@ The cell's width grows with the finger count and length of M6R. For the sized de
 Testbenches
 -----------
 
-Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parameter vdd, loads out with 2 kΩ ∥ 1 pF to ground and sinks the bias current of its ``.param ibias_ref`` line, 20 µA, into ibias from an ideal source on vdd (section Design point). The input is driven by an ideal source that follows v(vcm) through a 160 Hz low-pass, plus the signal. The low-pass stands for the VGA's common-mode loop, which is far slower than the 10 MHz noise figure, and it keeps the replica's noise out of the input. That noise is common to both buffers of a channel and cancels in the differential signal. The ideal elements belong to the testbenches only. benches/fvf_noise_bias.sp replaces the ideal bias source by a PMOS mirror, whose two kit devices sign-off notes as lying in no layout.
+Every testbench instantiates gimfo_fvf as xdut, takes its supply from the parameter vdd, loads out with 2 kΩ ∥ 1 pF to ground and sinks the bias current of its ``.param ibias_ref`` line, 20 µA, into ibias from an ideal source on vdd (section Design point). The input is driven by an ideal source that follows v(vcm) through a 160 Hz low-pass, plus the signal. The low-pass holds the input quiet, so that the rows see the buffer alone: the replica's noise and the supply ripple on v(vcm) stay off the input. A channel does not hold it so. The VGA's common-mode loop follows v(vcm) past 10 MHz, so it passes v(vcm)'s noise and supply ripple at 10 MHz to both buffers' inputs, and each buffer output carries them as common mode, on top of what the noise and PSRR rows give. They cancel only in the differential signal between the two buffer outputs, so a load that takes one buffer output alone sees them. The ideal elements belong to the testbenches only. benches/fvf_noise_bias.sp replaces the ideal bias source by a PMOS mirror, whose two kit devices sign-off notes as lying in no layout.
 
 Every testbench starts its operating point from zero with ``.option noopiter``, so ngspice goes straight to gmin stepping instead of a first bare Newton run, and the circuit is the same. At sf 0 °C that first run lands on a root of the device models far outside their range, and benches/fvf_powerup.sp shows that the cell reaches the working point by itself when its supply and bias current rise from zero (doc/check.rst, section Start from zero).
 
@@ -529,6 +529,8 @@ The limits of every row are those of the specification, locked in signoff/fvf.li
      - bounding box
 
 The gain and the supply current are the rows with the least margin. The sizing minimises the noise and so spends the margins of the other rows down to their design margins. Extraction lowers the bandwidth by about 5 % and the peaking from the 1 kΩ source by 0.2 dB, and moves the other corner rows by 3 % or less. On the schematic every transistor keeps at least 30 mV of V_DS over V_Dsat at every corner point, M2 least (30 mV at the slow corner, 0 °C).
+
+The noise rows and the PSRR row hold the input at v(vcm) through the testbenches' low-pass, so they give the buffer alone. In a channel the VGA's common-mode loop passes v(vcm)'s noise and supply ripple at 10 MHz to both outputs as common mode, on top of these rows, and only the differential signal is free of it (section Testbenches).
 
 Corners and crossings
 ---------------------

@@ -19,7 +19,7 @@ Ports
      - 1.2 V and ground
    * - inp, inn
      - input
-     - differential input, common mode 0.5 V in the testbenches
+     - differential input. The cell requires an input common mode of 0.5 V, because the steps and spans move with it (section Input common-mode level)
    * - outp, outn
      - output
      - to the buffers' inputs, common mode held at v(vcm)
@@ -210,6 +210,10 @@ The benches hold inp and inn at 0.5 V. The pair sources then sit at 0.5 V + V_SG
 - The switches' gates are at vss, so their overdrive is about the pair source voltage less a body-affected threshold. R_on of S3 is 9.07 Ω at typical.
 
 The margins above V_Dsat are from vga_op in ``gimfo check vga``.
+
+The cell requires an input common mode of 0.5 V, the level input_cm_v of specs/vga.toml at which the sizing and every testbench hold it. The steps and spans move with the level, because it sets the tails' headroom and their r_o, which shunts the ladder, so the spans hold their windows only near 0.5 V.
+
+``signoff sim signoff/vga.toml chain --schematic --at temp=0,27,85 --at vicm=0.47,0.48,0.49,0.5,0.51,0.52,0.53`` ran the chain on the schematics of both cells at the five locked corners, each at 0 °C, 27 °C and 85 °C, at 1.2 V and without mismatch. Every step and span held its window from 0.48 V to 0.50 V. At 0.47 V the three-step span rose to 18.245 dB (ss with slow passives, 85 °C), and at 0.51 V it fell to 17.865 dB (ss with fast passives, 27 °C), against its window of 17.91 dB to 18.21 dB. At those points and in those 10 mV steps the level's tolerance is therefore 0.48 V to 0.50 V, with 0.5 V at its upper end. At 0.6 V the steps fail their window: ``signoff sim signoff/vga.toml chain --corner slow_fast_passives --schematic --at temp=27 --at vicm=0.5,0.6`` gave 4.60 dB for the step from code 1 to code 0 at ss with fast passives, 27 °C, against 5.52 dB to 6.52 dB.
 
 Gain steps by hand
 ------------------
@@ -638,7 +642,7 @@ Corners, crossings and mismatch
      - 0.164 dB
      - 0.53 µs
 
-Off the supply the spans leave their windows at ff with fast passives, 85 °C, by up to 0.044 dB. The supply is fixed at 1.2 V in the locked corners, so no row holds that case, and it stands in signoff/pending as gimfo:crossings:vga:spans_off_supply. The starting point reached 17.91 dB there at 1.14 V, on the limit. The sizing centres the spans at 1.2 V only. At 1.26 V the range also falls to ±106.6 mV, because the buffer's v(vcm) rises to 0.537 V and takes the pair's headroom.
+The crossings run takes only one point off the supply, ff with fast passives at 85 °C, and there the spans leave their windows: the two-step span at 1.14 V and at 1.26 V, the three-step span at 1.14 V (table above). That point does not bound the other corners off the supply. At 1.14 V and ss with fast passives, 85 °C, the step from code 1 to code 0 and both spans also fail: ``signoff sim signoff/vga.toml chain --corner slow_fast_passives,fast --schematic --at temp=85 --at vdd=1.14,1.2`` gave 5.496 dB for that step against 5.52 dB to 6.52 dB, and 11.672 dB and 17.168 dB for the spans, with the schematics of both cells. The supply is fixed at 1.2 V in the locked corners, so no row holds these cases, and they stand in signoff/pending as gimfo:crossings:vga:spans_off_supply. The starting point reached 17.91 dB for the three-step span at ff with fast passives, 85 °C and 1.14 V, on the limit. The sizing centres the spans at 1.2 V only. At 1.26 V the range also falls to ±106.6 mV, because the buffer's v(vcm) rises to 0.537 V and takes the pair's headroom.
 
 Under mismatch, 30 samples at ss with fast passives, 0 °C, hold the range at ±127.6 mV at the worst sample and ±129.8 mV with the vcm input 30 mV low, and 30 samples at ff with slow passives, 85 °C, at ±115.6 mV and ±109.6 mV, with the output common-mode error within 8.4 mV. The check's 30 samples at typical, 27 °C give the spans up to 12.30 dB and 18.29 dB, outside the 0.15 dB that the rows allow at the corner points, as on the starting point. The spans are held at the corner points only.
 

@@ -17,7 +17,7 @@ The symbol has the subcircuit's six ports in its order, with in and ibias on the
 LEF abstract
 ------------
 
-The abstract is MACRO gimfo_fvf of CLASS BLOCK. Its ORIGIN and SIZE are the bounding box of the layout, 34.985 µm × 43.540 µm with the pSD ring edge at −0.030 µm, so the geometry keeps the coordinates of the GDS. Layer names and numbers are read from the kit: the routing layers of sg13g2_tech.lef and their GDS layers from sg13g2.map.
+The abstract is MACRO gimfo_fvf of CLASS BLOCK. Its ORIGIN and SIZE are the bounding box of the layout, 41.810 µm × 41.540 µm with the pSD ring edge at −0.030 µm, so the geometry keeps the coordinates of the GDS. Layer names and numbers are read from the kit: the routing layers of sg13g2_tech.lef and their GDS layers from sg13g2.map.
 
 The metal of each routing layer is flattened and merged. A merged piece that holds a port's label in the top cell is that port's PIN on the labelled layer, and every other piece is OBS on its layer. Both are written as rectangles, in vertical slabs merged sideways.
 
