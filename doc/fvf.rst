@@ -530,7 +530,7 @@ The limits of every row are those of the specification, locked in signoff/fvf.li
 
 The gain and the supply current are the rows with the least margin. The sizing minimises the noise and so spends the margins of the other rows down to their design margins. Extraction lowers the bandwidth by about 5 % and the peaking from the 1 kΩ source by 0.2 dB, and moves the other corner rows by 3 % or less. On the schematic every transistor keeps at least 30 mV of V_DS over V_Dsat at every corner point, M2 least (30 mV at the slow corner, 0 °C).
 
-The noise rows and the PSRR row hold the input at v(vcm) through the testbenches' low-pass, so they give the buffer alone. In a channel the VGA's common-mode loop passes v(vcm)'s noise and supply ripple at 10 MHz to both outputs as common mode, on top of these rows, and only the differential signal is free of it (section Testbenches).
+The noise rows and the PSRR row give the buffer alone, with its input held quiet. What a channel adds to each buffer output on top of them is in section Testbenches.
 
 Corners and crossings
 ---------------------
