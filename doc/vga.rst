@@ -19,7 +19,7 @@ Ports
      - 1.2 V and ground
    * - inp, inn
      - input
-     - differential input. The cell requires an input common mode of 0.5 V, because the steps and spans move with it (section Input common-mode level)
+     - differential input. The cell requires an input common mode of 0.5 V (section Input common-mode level)
    * - outp, outn
      - output
      - to the buffers' inputs, common mode held at v(vcm)
